@@ -1,0 +1,44 @@
+.subckt ctdsm inp inn vrefp vrefn ibias clk dout vcm code0 code1 code2 code3 code4 rep_rst rep_chg cal_en int_rst cal_cmp vdd vss
+
+* references and bias
+xladder vrefp vrefn vcm vth vss ref_ladder
+xbias ibias ib1 ib2 vdd vss bias
+
+* logic inputs
+xbufclk clk vss vss vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
+xbufc0 code0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
+xbufc1 code1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+xbufc2 code2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+xbufc3 code3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+xbufc4 code4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+xbufrst int_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+xbufrr rep_rst vss vss vdd vdd rrst sky130_fd_sc_hd__buf_2
+xbufrc rep_chg vss vss vdd vdd rchg sky130_fd_sc_hd__buf_2
+xgate clkb cal_en vss vss vdd vdd calclk sky130_fd_sc_hd__dlclkp_1
+
+* loop filter, resonator crossed back into int1
+xint1 inp inn x2n x2p vg1p vg1n x1p x1n vcm ib1 rst d0 d1 d2 d3 d4 vdd vss int1
+xint2 x1p x1n x2p x2n vcm ib2 rst d0 d1 d2 d3 d4 vdd vss int2
+cwx1p x1p vss 10f  $ wire load estimate
+cwx1n x1n vss 10f  $ wire load estimate
+cwx2p x2p vss 10f  $ wire load estimate
+cwx2n x2n vss 10f  $ wire load estimate
+xsum x1p x1n x2p x2n drvp drvn sump sumn vss summer
+
+* quantizer
+xcmp sump sumn clkb q qb vdd vss comparator
+xbufout q vss vss vdd vdd dout sky130_fd_sc_hd__buf_4
+
+* dac data retimed on the falling clock edge, so its edges carry no decision time
+xinvclk clkb vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_2
+xretime clkn q vss vss vdd vdd qr qrb sky130_fd_sc_hd__dfxbp_1
+xbufd qr vss vss vdd vdd dd sky130_fd_sc_hd__buf_2
+xbufdb qrb vss vss vdd vdd ddb sky130_fd_sc_hd__buf_2
+xdac dd ddb vrefp vrefn vg1p vg1n drvp drvn vdd vss dac
+
+* calibration path
+xrep vrefp vrefn rrst rchg d0 d1 d2 d3 d4 rep vdd vss cal_replica
+xcal rep vth calclk cq cqb vdd vss cal_comparator
+xbufcal cq vss vss vdd vdd cal_cmp sky130_fd_sc_hd__buf_2
+
+.ends ctdsm

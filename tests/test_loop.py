@@ -1,0 +1,92 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from ctdsm import loop as model
+
+
+def ideal(**changes):
+    base = model.Loop(r_g=1e30, tau_sum=1e-15, tau_ota1=1e-15, tau_ota2=1e-15, r_s0=1e30, rc=1.0)
+    return dataclasses.replace(base, **changes)
+
+
+def test_pulse_response_matches_rectangle_integrals():
+    loop = ideal(t_dac=0.3 * model.T)
+    tau1 = loop.r_in1 * loop.c1 * loop.r_dac1 / loop.r_in1
+    tau2 = loop.r_2 * loop.c2
+    legs = model.pulse_response(loop, 6)
+    times = np.arange(1, 7) * model.T
+    first = -model.VFS * model.T / tau1
+    assert legs[0, 1:] == pytest.approx(np.full(5, first), rel=1e-6)
+    assert legs[0, 0] == pytest.approx(-model.VFS * 0.7 * model.T / tau1, rel=1e-6)
+    after = times[1:] - loop.t_dac - model.T / 2
+    assert legs[1, 1:] == pytest.approx(first * after / tau2, rel=1e-6)
+
+
+def test_nrz_second_order_loop_is_the_textbook_one():
+    # L(s) = (1.5 sT + 1)/(sT)^2 with an undelayed NRZ pulse samples to (2z - 1)/(z - 1)^2
+    loop = model.fit_summer(ideal(t_dac=1e-15, r_s0=180e3), 0.0, 4.0)
+    legs = model.pulse_response(loop, 8)
+    weights = np.array([1 / loop.r_s1, 1 / loop.r_s2, 1 / loop.r_s0])
+    response = -(weights / weights.sum()) @ legs
+    response = response / response[0] * 2
+    assert response == pytest.approx([2, 3, 4, 5, 6, 7, 8, 9], rel=1e-3, abs=1e-3)
+
+
+def test_sqnr_of_a_known_signal_and_noise():
+    count, tone_bin, osr = 8192, 37, 16
+    rng = np.random.default_rng(5)
+    sigma, amplitude = 0.01, 0.5
+    record = amplitude * np.sin(2 * np.pi * tone_bin * np.arange(count) / count) + rng.normal(0, sigma, count)
+    expected = 10 * math.log10((amplitude ** 2 / 2) / (sigma ** 2 / osr))
+    assert model.sqnr_db(record, tone_bin, osr) == pytest.approx(expected, abs=0.7)
+
+
+def test_linearised_loop_shapes_noise_as_the_textbook_ntf():
+    # with the comparator replaced by a unit-gain sum, NTF = (1 - 1/z)^2 and the in-band error power is exact
+    loop = model.fit_summer(ideal(t_dac=1e-15, r_s0=180e3), 0.0, 4.0)
+    legs = model.pulse_response(loop, 2)
+    weights = np.array([1 / loop.r_s1, 1 / loop.r_s2, 1 / loop.r_s0])
+    gain = 2 / (-(weights / weights.sum()) @ legs)[0]
+    cycles, tone_bin, amplitude, sigma, osr = 2 ** 14, 11, 0.5, 0.3, 64
+    errors = np.random.default_rng(3).normal(0, sigma, cycles + 512)
+    bits = model.simulate(loop, amplitude, cycles, tone_bin, linear=(gain, errors))
+    omega = np.linspace(0, np.pi / osr, 20001)
+    shaped = sigma ** 2 * np.trapezoid((2 * np.sin(omega / 2)) ** 4, omega) / np.pi
+    expected = 10 * math.log10(amplitude ** 2 / 2 / shaped)
+    assert model.sqnr_db(bits, tone_bin, osr) == pytest.approx(expected, abs=1.0)
+
+
+def test_one_bit_second_order_modulator_at_osr_64():
+    # about 3 dB under the linear model, whose quantizer gain is one
+    loop = model.fit_summer(ideal(t_dac=1e-15, r_s0=180e3), 0.0, 4.0)
+    bits = model.simulate(loop, 0.5, 2 ** 14, 11)
+    linear_model = 10 * math.log10(0.5 ** 2 / 2 / ((1 / 3) * math.pi ** 4 / (5 * 64 ** 5)))
+    assert linear_model - 6 < model.sqnr_db(bits, 11, osr=64) < linear_model
+
+
+def test_resonator_places_the_notch():
+    loop = model.Loop()
+    notch = 0.05
+    loop = dataclasses.replace(loop, r_g=model.resonator(loop, notch))
+    omega = 1 / math.sqrt(loop.r_g * loop.c1 * loop.r_2 * loop.c2)
+    assert omega * model.T == pytest.approx(notch, rel=1e-9)
+
+
+@pytest.mark.parametrize("record", [np.array([1.0, -1.0] * 8), np.full(256, np.nan), np.zeros((16, 16))])
+def test_sqnr_refuses_a_short_or_garbled_record(record):
+    with pytest.raises(ValueError):
+        model.sqnr_db(record, 5)
+
+
+def test_sqnr_refuses_a_tone_outside_the_band():
+    with pytest.raises(ValueError):
+        model.sqnr_db(np.ones(4096), 200, osr=32)
+
+
+def test_unstable_loop_is_reported():
+    loop = dataclasses.replace(model.design(), rc=0.3)
+    with pytest.raises(OverflowError):
+        model.simulate(loop, 0.9, 2048, 3)
