@@ -58,19 +58,19 @@ def triangular_mean(bits):
 
 def conversion(folder, vin, vdd):
     """(mean code, error in % of full scale) of the record after calibration and settling."""
-    waves = read_waveforms(Path(folder) / "conversion.txt", ["time", "v(clk)", "v(dout)", "v(cal_done)"])
+    waves = read_waveforms(Path(folder) / "conversion.txt", ["time", "clk", "dout", "cal_done"])
     time, half = waves["time"], vdd / 2
-    done = rising_edges(time, waves["v(cal_done)"], half)
+    done = rising_edges(time, waves["cal_done"], half)
     if len(done) == 0:
         raise MeasureError("cal_done never rose, so no record follows calibration")
-    edges = rising_edges(time, waves["v(clk)"], half)
+    edges = rising_edges(time, waves["clk"], half)
     edges = edges[edges > done[0]][SETTLE_CYCLES:]
     if len(edges) < RECORD_BITS:
         raise MeasureError(f"the run holds {len(edges)} clock edges after calibration and settling, not {RECORD_BITS}")
     instants = edges[:RECORD_BITS] + SAMPLE_AFTER_EDGE
     if instants[-1] > time[-1]:
         raise MeasureError("the run ends before the last bit of the record is valid")
-    levels = np.interp(instants, time, waves["v(dout)"])
+    levels = np.interp(instants, time, waves["dout"])
     if np.any(np.abs(levels - half) < 0.3 * vdd):
         raise MeasureError("DOUT is between the rails at a sampling instant")
     mean = triangular_mean(np.where(levels > half, 1.0, -1.0))

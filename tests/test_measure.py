@@ -32,7 +32,7 @@ def write_run(folder, bits, done_at=40, valid=(2e-9, 20e-9), step=0.25e-9, colum
     inside = (phase > valid[0]) & (phase < valid[1])
     dout = np.where(inside, level, -level) * VDD / 2 + VDD / 2
     done = np.where((time > done_at * T + 3e-9) & calibrated, VDD, 0.0)
-    names = columns or ["time", "v(clk)", "v(dout)", "v(cal_done)"]
+    names = columns or ["time", "clk", "dout", "cal_done"]
     table = np.column_stack([time, clock, dout, done])
     lines = [" ".join(names)] + [" ".join(f"{number:.9e}" for number in row) for row in table]
     (folder / "conversion.txt").write_text("\n".join(lines) + "\n")
@@ -91,7 +91,7 @@ def test_garbled_file_fails(tmp_path):
 
 
 def test_missing_column_fails(tmp_path):
-    write_run(tmp_path, modulate(0.0, 300), columns=["time", "v(clk)", "v(q)", "v(cal_done)"])
+    write_run(tmp_path, modulate(0.0, 300), columns=["time", "clk", "q", "cal_done"])
     with pytest.raises(measure.MeasureError, match="no column"):
         measure.conversion(tmp_path, 0.0, VDD)
 

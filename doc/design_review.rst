@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the modulator was reviewed before design work by working concrete failing cases through it. The table keeps each finding, its severity, what was done about it and the test or run that covers it. DR14 and DR15 come from a second reading of the plan and the specification, after the first cut was planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR1
+     - serious
+     - With ideal blocks the quantization-limited SQNR sat at 58 to 60 dB, so any other noise above -72 dBFS or a resonator zero at 0.50 of the band edge left the worst corner near 57 dB.
+     - Loop coefficients fitted at the calibrated point with the measured delays, zero at 0.58 of the band edge, peak searched over 12 amplitudes and two tone bins at RC 1.012, 1.1 and 1.188.
+     - ``make loop`` (ctdsm/loop.py) prints the three peaks. The model row at every corner is not built yet.
+   * - DR2
+     - serious
+     - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.
+     - OTA designed for a 200 MHz loaded UGF, small loop comparator, summer legs of 150 kohm and more, delays fed to the loop design.
+     - The loop_delay bench prints the comparator, DAC and summer delays at each corner.
+   * - DR3
+     - serious
+     - The resonator makes the loop's DC gain finite, which errs by about -0.25 % FS at ±0.5 FS.
+     - R_dac1 is 201/200 of R_in1. The loop design prints the residual DC gain.
+     - The conversion rows at -0.5, 0 and +0.5 FS. The model's DC test waits for the model.
+   * - DR4
+     - serious
+     - A symmetric start-up bench can never show the cross-coupled pair latching.
+     - The startup bench adds a fixed ±3 sigma offset, presets the outputs at both rails and orders the supplies both ways.
+     - The startup row at every corner.
+   * - DR5
+     - serious
+     - G_net judged at balance only misses the growth of the negative conductance over the swing at ss_cold.
+     - Ratio window 0.75 to 0.9 at balance, degeneration with gm R_deg of 1 or more, a DC servo sweep over ±0.3 V per side both ways.
+     - ota_dc with its samples at every corner.
+   * - DR6
+     - serious
+     - The replica trims an RC that int1 does not have (its resistor's parasitics, the comparator's input, int1's 1/wu term).
+     - VTH placed from a transistor run of the calibration path at tt, replica switches on the plate held at VREFN, cal_comparator clocked only at the decision edge.
+     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins.
+   * - DR7
+     - serious
+     - With the references not valid, all five trials agree and the code ends at 0 or 31 with cal_done raised.
+     - cal_sar raises cal_fail and holds INT_RST for a final code outside 4 to 27.
+     - Icarus cases with cal_cmp stuck at 0 and at 1 (tests/test_cal_sar.py). The ff_hot run with late references is not built yet.
+   * - DR8
+     - serious
+     - Bank switches sized at tt have 3.4 times their R C budget at ss_cold.
+     - nfet_01v8_lvt switches sized at ss_cold.
+     - The cap_bank bench, which prints R C of each unit.
+   * - DR9
+     - moderate
+     - The 5-bit 50 to 200 % bank has a 5.5 % step at ss_cold, which left the calibration budget at 7.8 %.
+     - cal_comparator offset sigma of 1 mV or less.
+     - The calibration row at ss_cold with its samples.
+   * - DR10
+     - moderate
+     - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
+     - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
+     - CONVERSION_TIME
+   * - DR11
+     - moderate
+     - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.
+     - REP_CHG falls at the decision edge, the clock gate passes that edge alone, cal_sar reads CAL_CMP on the following falling edge.
+     - An Icarus case that delays cal_cmp from 0.1 ns to T/2 (tests/test_cal_sar.py).
+   * - DR12
+     - moderate
+     - At a ratio of 0.68 and ff_hot the 40 dB row leaves 7 uS for every other conductance.
+     - Ratio floor 0.75, the OTA loads of 150 kohm and more.
+     - ota_dc at ff_hot with samples prints the ratio and the gain.
+   * - DR13
+     - moderate
+     - A DC-bias inductor written 1MH is one millihenry and resonates near 4 MHz.
+     - Written 1e6 in every deck.
+     - The psrr and ota_ac benches.
+   * - DR14
+     - serious
+     - The StrongARM's decision time moves with its input (tau ln(1/vin)), so an unretimed NRZ DAC carries tens of ps of signal-dependent edge jitter at ss_cold, far above the noise budget, and no mean-code row sees it.
+     - DOUT is retimed by a kit flip-flop on the falling clock edge before the DAC. The fixed half period is inside the loop coefficients.
+     - The loop_delay bench prints the comparator delay against input and the DAC edge from the falling clock. The model's delay curve waits for the model.
+   * - DR15
+     - serious
+     - References that become valid just before RST_N leave VTH still rising at the first decision, and the search can end at code 16 with RC 16 % high and cal_done raised.
+     - cal_sar waits 48 clocks after reset, more than eight ladder time constants at the slowest corner, before its first trial.
+     - The calibration bench raises the references just before RST_N. An Icarus case checks that no trial starts before the wait ends.
