@@ -13,7 +13,18 @@ loop:
 
 # rtl
 
-cosim:
+COSIM_DIR := build/cosim
+COSIM_SRC := rtl/cal_sar.sv rtl/cal_sar_cosim.sv
+
+cosim: $(COSIM_DIR)/cal_sar.so
+
+# vlnggen names the library after its first .v source, so the wrapper is linked in as cal_sar.v
+$(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(abspath rtl/cal_sar_cosim.sv) $(COSIM_DIR)/cal_sar.v
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module cal_sar_cosim cal_sar.v $(abspath rtl/cal_sar.sv)
+	test -f $@
 
 sim: cosim
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25

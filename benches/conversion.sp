@@ -43,11 +43,11 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save clk dout cal_done cal_fail code0 code1 code2 code3 code4 i(vdd)
+save vdd clk dout cal_done cal_fail code0 code1 code2 code3 code4 i(vdd)
 tran 0.25n 10100n 0 0.25n
 
 * calibrated code and flags
-let logic_high = {vdd}/2
+let logic_high = v(vdd)[length(v(vdd))-1]/2
 let cal_code = (code0[length(code0)-1] > logic_high) + 2*(code1[length(code1)-1] > logic_high) + 4*(code2[length(code2)-1] > logic_high) + 8*(code3[length(code3)-1] > logic_high) + 16*(code4[length(code4)-1] > logic_high)
 let cal_failed = cal_fail[length(cal_fail)-1] > logic_high
 print cal_code cal_failed

@@ -1,0 +1,72 @@
+cap_bank switch r times c per unit, and the replica's capacitance against its node voltage
+
+* supplies
+vdd vdd 0 {vdd}
+vrefn_src vrefn_in 0 0.4
+rrefn vrefn_in vrefn 10
+vrefp_src vrefp_in 0 1.2
+rrefp vrefp_in vrefp 10
+
+* int1 bank, both plates at the 0.8 V common mode
+* a carries the ac drive and the current into b is read through vbsrc
+vasrc a_in 0 dc 0.8 ac 1
+ra a_in a 10
+vbsrc b_in 0 dc 0.8
+rb b_in b 10
+vg0 g0_in 0 0
+vg1 g1_in 0 0
+vg2 g2_in 0 0
+vg3 g3_in 0 0
+vg4 g4_in 0 0
+rg0 g0_in g0 1k
+rg1 g1_in g1 1k
+rg2 g2_in g2 1k
+rg3 g3_in g3 1k
+rg4 g4_in g4 1k
+xbank a b g0 g1 g2 g3 g4 0 cap_bank cnom=1.2e-12
+
+* replica at code 12, both switches open, node driven through 1k
+vrep rep_in 0 dc 0.4 ac 1
+rrep rep_in rep 1k
+vcode2 c2_in 0 {vdd}
+vcode3 c3_in 0 {vdd}
+rc2 c2_in c2 1k
+rc3 c3_in c3 1k
+xrep vrefp vrefn 0 0 0 0 c2 c3 0 rep vdd 0 cal_replica
+
+.control
+set num_threads=1
+op
+let vdd_level = v(vdd)
+set gate_on = "$&vdd_level"
+
+* bank with every unit open
+ac lin 1 100meg 100meg
+let y_open = i(vbsrc)/(v(a)-v(b))
+let c_open = 1e15*imag(y_open)/(2*pi*1e8)
+echo c_open_ff = $&c_open
+
+* each unit closed alone, r and c from the added admittance
+foreach k 0 1 2 3 4
+  alter vg$k dc=$gate_on
+  ac lin 1 100meg 100meg
+  let z_unit = 1/(i(vbsrc)/(v(a)-v(b)) - ac1.y_open)
+  let r_unit = real(z_unit)
+  let c_unit = -1e15/(2*pi*1e8*imag(z_unit))
+  let rc_unit = 1e-3*r_unit*c_unit
+  echo rc_unit{$k}_ps = $&rc_unit
+  echo ron_unit{$k}_ohm = $&r_unit
+  echo c_unit{$k}_ff = $&c_unit
+  alter vg$k dc=0
+end
+
+* replica node capacitance over the charge range
+foreach tag 04 06 08 10 12
+  let v_node = $tag/10
+  alter vrep dc=$&v_node
+  ac lin 1 1meg 1meg
+  let c_rep = 1e15*imag(-i(vrep)/v(rep))/(2*pi*1e6)
+  echo crep_v{$tag}_ff = $&c_rep
+end
+.endc
+.end
