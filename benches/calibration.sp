@@ -48,7 +48,8 @@ xgate clk cal_en 0 0 vdd vdd calclk sky130_fd_sc_hd__dlclkp_1
 
 * calibration path
 xladder vrefp vrefn vcm vth 0 ref_ladder
-xvthbank vrefn vth d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
+* a second replica, never charged, gives vth the same load so that kickback is common mode
+xvthrep vrefp vrefn 0 0 d0 d1 d2 d3 d4 vth vdd 0 cal_replica
 xrep vrefp vrefn rrst rchg d0 d1 d2 d3 d4 rep vdd 0 cal_replica
 xcal rep vth calclk cq cqb vdd 0 cal_comparator
 xbufcal cq 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2

@@ -44,7 +44,7 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save vdd clk dout cal_done cal_fail code0 code1 code2 code3 code4 i(vdd)
-tran 0.25n 10100n 0 0.25n
+tran 0.25n 10100n 0 1n
 
 * calibrated code and flags
 let logic_high = v(vdd)[length(v(vdd))-1]/2

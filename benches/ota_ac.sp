@@ -1,8 +1,8 @@
 integrator loop gain of ota1 in int1 and ota2 in int2
 
 .param vdd=1.8
-.param rdl1=28.2
-.param rdl2=43
+.param rdl1=15.5
+.param rdl2=24
 
 * supplies, references and bias
 vdd vdd 0 {vdd}

@@ -2,8 +2,8 @@ ota dc gain and net output conductance with the full load
 
 .param vdd=1.8
 .param dvid=0.2m
-.param rdl1=28.2
-.param rdl2=43
+.param rdl1=15.5
+.param rdl2=24
 
 * supplies, references and bias
 vdd vdd 0 {vdd}

@@ -2,8 +2,8 @@ ota start-up in both integrators, four cases
 
 .param vdd=1.8
 .param vos=7m
-.param rdl1=28.2
-.param rdl2=43
+.param rdl1=15.5
+.param rdl2=24
 
 * both integrators are written out as in int1 and int2, so that a fixed 3 sigma offset
 * (7 mV, from the ota_dc samples) can sit in series with each ota's positive gate.

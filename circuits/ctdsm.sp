@@ -32,12 +32,14 @@ xbufout q vss vss vdd vdd dout sky130_fd_sc_hd__buf_4
 * dac data retimed on the falling clock edge, so its edges carry no decision time
 xinvclk clkb vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_2
 xretime clkn q vss vss vdd vdd qr qrb sky130_fd_sc_hd__dfxbp_1
-xbufd qr vss vss vdd vdd dd sky130_fd_sc_hd__buf_2
-xbufdb qrb vss vss vdd vdd ddb sky130_fd_sc_hd__buf_2
+xbufd qr vss vss vdd vdd dd sky130_fd_sc_hd__buf_8
+xbufdb qrb vss vss vdd vdd ddb sky130_fd_sc_hd__buf_8
 xdac dd ddb vrefp vrefn vg1p vg1n drvp drvn vdd vss dac
 
 * calibration path
 xrep vrefp vrefn rrst rchg d0 d1 d2 d3 d4 rep vdd vss cal_replica
+* an idle replica loads vth like rep, so the comparator's kickback is common to both inputs
+xvthrep vrefp vrefn vss vss d0 d1 d2 d3 d4 vth vdd vss cal_replica
 xcal rep vth calclk cq cqb vdd vss cal_comparator
 xbufcal cq vss vss vdd vdd cal_cmp sky130_fd_sc_hd__buf_2
 

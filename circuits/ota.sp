@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm ib vdd vss rdl=28.2
+.subckt ota inp inn outp outn vcm ib vdd vss rdl=15.5
 
 * bias from ib
 xmb ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for ib, 1.25 uA/um, l=1 for the mirror
@@ -27,12 +27,12 @@ xm10 outn gx2 sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25
 xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l={rdl}  $ 2 R_deg, gm R_deg about 6 so G_neg follows 1/R_deg
 
 * gate dividers to a replica level
-* the cross gates see half the output swing, centred where the pair's sources sit 0.3 V under vdd,
+* the cross gates see a third of the output swing, centred where the pair's sources sit 0.3 V under vdd,
 * so the device on the low output stays saturated at ff_hot and the other stays on at ss_cold
-xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xrk2 gx1 vx vss sky130_fd_pr__res_high_po w=0.35 l=401
-xrk3 outp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=401
-xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=401
+xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=534
+xrk2 gx1 vx vss sky130_fd_pr__res_high_po w=0.35 l=267
+xrk3 outp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=534
+xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=267
 
 * gate level replica
 xrh vdd hr vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 0.3 V at 3 uA

@@ -13,8 +13,8 @@ xr8 l7 vcm vss sky130_fd_pr__res_high_po w=1 l=5  $ split unit
 
 * upper half, vcm to vrefp, with the vth tap inside the split unit
 xr9 vcm u1 vss sky130_fd_pr__res_high_po w=1 l=10
-xr10 u1 vth vss sky130_fd_pr__res_high_po w=1 l=9.44  $ split unit, sets vth
-xr11 vth u3 vss sky130_fd_pr__res_high_po w=1 l=0.56  $ split unit, rest of it
+xr10 u1 vth vss sky130_fd_pr__res_high_po w=1 l=6.46  $ split unit, sets vth
+xr11 vth u3 vss sky130_fd_pr__res_high_po w=1 l=3.54  $ split unit, rest of it
 xr12 u3 u4 vss sky130_fd_pr__res_high_po w=1 l=10
 xr13 u4 u5 vss sky130_fd_pr__res_high_po w=1 l=10
 xr14 u5 u6 vss sky130_fd_pr__res_high_po w=1 l=10
@@ -22,7 +22,7 @@ xr15 u6 u7 vss sky130_fd_pr__res_high_po w=1 l=10
 xr16 u7 vrefp vss sky130_fd_pr__res_high_po w=1 l=10
 
 * decoupling
-* vth has none of its own. the bank copy on it at the top level matches the replica node,
+* vth has none of its own. an idle cal_replica on it at the top level matches the replica node,
 * so the cal_comparator's kickback lands on both inputs alike.
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2  $ 3.6 pF, holds vcm against the cmfb gates
 

@@ -1,0 +1,65 @@
+int1 supply rejection, input-referred, with the dac
+
+.param vdd=1.8
+
+* supply with ac in the first run
+vdd vdd 0 dc {vdd} ac 1
+
+* references and bias
+vcmsrc vcms 0 0.8
+rcm vcms vcm 1k
+vrp vrps 0 1.2
+rrp vrps vrefp 20
+vrn vrns 0 0.4
+rrn vrns vrefn 20
+iib vdd ibias 10u
+rib vdd ibias 10meg
+xbias ibias ib1 ib2 vdd 0 bias
+
+* code 12, reset off, dac data held
+vhi hi 0 {vdd}
+rrst 0 rst 1k
+rhi2 hi d2 1k
+rhi3 hi d3 1k
+rlo0 0 d0 1k
+rlo1 0 d1 1k
+rlo4 0 d4 1k
+rdd hi dd 1k
+rdb 0 db 1k
+
+* input through its source resistance, ac in the second run
+vinp inps 0 0.8 ac 0
+vinn inns 0 0.8 ac 0 180
+rsa inps inp 100
+rsb inns inn 100
+
+.include ../circuits/int1.sp
+
+* int1 with the dac on its virtual grounds
+xint1 inp inn vcm vcm vgp vgn x1p x1n vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
+xdac dd db vrefp vrefn vgp vgn drvp drvn vdd 0 dac
+
+* 1e6 H across each bank sets the operating point and is invisible above 1 kHz
+lbp vgp x1n 1e6
+lbn vgn x1p 1e6
+
+* loads: r_2 to int2's virtual ground, the summer and the comparator input
+xr2p x1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xr2n x1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xsum x1p x1n vcm vcm drvp drvn sump sumn 0 summer
+ccp sump 0 15f
+ccn sumn 0 15f
+
+.control
+ac dec 10 1k 1meg
+alter @vdd[acmag] = 0
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+ac dec 10 1k 1meg
+let hs = mag(ac1.v(x1p) - ac1.v(x1n))
+let hi = mag(v(x1p) - v(x1n))
+let rej = db(hi/hs)
+let psrr_db = vecmin(rej)
+print psrr_db
+.endc
+.end
