@@ -49,15 +49,15 @@ xri1p ia1p v1p 0 sky130_fd_pr__res_high_po w=1.41 l=216
 vmi1n inb ia1n 0
 xri1n ia1n v1n 0 sky130_fd_pr__res_high_po w=1.41 l=216
 vmg1p x2n ig1p 0
-xrg1p1 ig1p rg1p1 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrg1p2 rg1p1 rg1p2 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrg1p3 rg1p2 rg1p3 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrg1p4 rg1p3 v1p 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
+xrg1p1 ig1p rg1p1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrg1p2 rg1p1 rg1p2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrg1p3 rg1p2 rg1p3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrg1p4 rg1p3 v1p 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 vmg1n x2p ig1n 0
-xrg1n1 ig1n rg1n1 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrg1n2 rg1n1 rg1n2 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrg1n3 rg1n2 rg1n3 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrg1n4 rg1n3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
+xrg1n1 ig1n rg1n1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrg1n2 rg1n1 rg1n2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrg1n3 rg1n2 rg1n3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrg1n4 rg1n3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
 xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

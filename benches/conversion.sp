@@ -48,8 +48,8 @@ tran 0.25n 10100n 0 1n
 
 * calibrated code and flags
 let logic_high = v(vdd)[length(v(vdd))-1]/2
-let cal_code = (code0[length(code0)-1] > logic_high) + 2*(code1[length(code1)-1] > logic_high) + 4*(code2[length(code2)-1] > logic_high) + 8*(code3[length(code3)-1] > logic_high) + 16*(code4[length(code4)-1] > logic_high)
-let cal_failed = cal_fail[length(cal_fail)-1] > logic_high
+let cal_code = (code0[length(code0)-1] gt logic_high) + 2*(code1[length(code1)-1] gt logic_high) + 4*(code2[length(code2)-1] gt logic_high) + 8*(code3[length(code3)-1] gt logic_high) + 16*(code4[length(code4)-1] gt logic_high)
+let cal_failed = cal_fail[length(cal_fail)-1] gt logic_high
 print cal_code cal_failed
 
 meas tran idd_avg avg i(vdd) from=3000n to=10000n

@@ -88,7 +88,6 @@ let ig1 = i(vm1)
 let ig2 = i(vm2)
 
 * per side: g = -2 di/dvod, gm = 2 di/dvid, gain = gm/g
-let vod = v(sw)
 let gnet1 = -2*deriv(dc1.iu1)
 let gnet2 = -2*deriv(dc1.iu2)
 let gm1 = 2*(ig1 - dc1.iu1)/0.2m
@@ -103,7 +102,7 @@ let npt = length(dc1.iu1)
 let hy1 = 0*gnet1
 let hy2 = 0*gnet2
 let k = 0
-while k < npt
+while k lt npt
   let hy1[k] = abs(dc1.iu1[k] - dc2.id1[npt - 1 - k])
   let hy2[k] = abs(dc1.iu2[k] - dc2.id2[npt - 1 - k])
   let k = k + 1
@@ -125,13 +124,13 @@ print gneg_ratio
 let gneg_ratio = ratio2
 print gneg_ratio
 
-* worst figures; a latch or hysteresis over 1 nA prints as negative
+* worst figures, with a latch or over 1 nA of hysteresis printed as negative
 let g1 = 1e6*vecmin(gnet1)
 let g2 = 1e6*vecmin(gnet2)
-if hyst1_na > 1
+if hyst1_na gt 1
   let g1 = -hyst1_na
 end
-if hyst2_na > 1
+if hyst2_na gt 1
   let g2 = -hyst2_na
 end
 let gnet_us = g1
@@ -141,12 +140,12 @@ print gnet_us
 let amin1 = vecmin(a1)
 let amin2 = vecmin(a2)
 let gain_db = -100
-if amin1 > 0
+if amin1 gt 0
   let gain_db = 20*log10(amin1)
 end
 print gain_db
 let gain_db = -100
-if amin2 > 0
+if amin2 gt 0
   let gain_db = 20*log10(amin2)
 end
 print gain_db

@@ -1,25 +1,25 @@
 ota start-up in both integrators, four cases
 
 .param vdd=1.8
-.param vos=7m
+.param vos=12m
 .param rdl1=15.5
 .param rdl2=24
 
 * both integrators are written out as in int1 and int2, so that a fixed 3 sigma offset
-* (7 mV, from the ota_dc samples) can sit in series with each ota's positive gate.
+* (12 mV, from sigma 4 mV in the ota_dc samples) can sit in series with each ota's positive gate.
 * the dac is left out, so that with int_rst low the integrators see only the offset.
-.subckt startup_core vdd vcm ibias rst d0 d1 d2 d3 d4 vos=7m
+.subckt startup_core vdd vcm ibias rst d0 d1 d2 d3 d4 vos=12m
 xbias ibias ib1 ib2 vdd 0 bias
 xri1p vcm v1p 0 sky130_fd_pr__res_high_po w=1.41 l=216
 xri1n vcm v1n 0 sky130_fd_pr__res_high_po w=1.41 l=216
-xrgp1 x2n rgp1 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgp2 rgp1 rgp2 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgp3 rgp2 rgp3 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgp4 rgp3 v1p 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
-xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=514.6
+xrgp1 x2n rgp1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgp2 rgp1 rgp2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgp3 rgp2 rgp3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgp4 rgp3 v1p 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
 xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,7 +92,7 @@ tran 2n 4u uic
 * settled: both otas' output cm within 50 mV of vcm, and unlatched. with int_rst held the
 * output pairs must also meet within 0.2 V. with int_rst low the banks keep the loop filter's
 * state, which rings at the resonator's 360 kHz, so there each ota must hold its virtual
-* ground within 30 mV (7 mV of it is the offset). settle_us runs from the ramp's end to the
+* ground within 30 mV (12 mV of it is the offset). settle_us runs from the ramp's end to the
 * last violation.
 let cm1 = abs((v(xa.x1p) + v(xa.x1n))/2 - v(vcma))
 let cm2 = abs((v(xa.x2p) + v(xa.x2n))/2 - v(vcma))

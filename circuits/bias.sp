@@ -1,11 +1,11 @@
 .subckt bias ibias ib1 ib2 vdd vss
 
 * ibias diode and its copy
-xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, 2.5 uA/um, l=2 so the copy holds at any drain
+xm1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA, 2.5 uA/um, gm/ID 11.7 and vgs 0.79 V at ss_cold, l=2
 xm2 pd ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1:1 into the pmos diode
 
 * pmos outputs
-xm3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA a unit, vsg 0.9 V at ss_cold matches the ota diode drain
+xm3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.25 uA/um, vsg 1.23 V at ss_cold against 1.0 V across the outputs, l=2 for gm/gds 750
 xm4 ib1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 10 uA for ota1
 xm5 ib2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 6 uA for ota2
 

@@ -13,8 +13,8 @@ xmp4 drvn db vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=
 xmn4 drvn db vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmn3
 
 * r_dac1
-xrdp dacp outp vss sky130_fd_pr__res_high_po w=0.35 l=49.54  $ 50.25 k, 201/200 of r_in1
-xrdn dacn outn vss sky130_fd_pr__res_high_po w=0.35 l=49.54  $ 50.25 k, 201/200 of r_in1
+xrdp dacp outp vss sky130_fd_pr__res_high_po w=1.41 l=217.08  $ 201/200 of r_in1, drawn at r_in1's width so the ratio holds over corners
+xrdn dacn outn vss sky130_fd_pr__res_high_po w=1.41 l=217.08
 
 * parasitics
 cw_d d vss 3f  $ wire load estimate

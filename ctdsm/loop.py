@@ -237,7 +237,7 @@ def dc_gain(loop):
     return (loop.r_dac1 / loop.r_in1) / (1 + loop.r_dac1 / loop.r_g * direct_over_int2)
 
 
-def design(t_dac=13.0e-9, tau_sum=1.0e-9, tau_ota=0.8e-9, obg=2.8, notch_fraction=0.58):
+def design(t_dac=13.2e-9, tau_sum=1.5e-9, tau_ota=0.8e-9, obg=2.8, notch_fraction=0.58):
     """The loop at its calibrated point (RC 1.1) with measured delays."""
     notch_rad = 2 * math.pi * notch_fraction * BAND_HZ * T
     loop = Loop(t_dac=t_dac, tau_sum=tau_sum, tau_ota1=tau_ota, tau_ota2=tau_ota)
@@ -248,10 +248,12 @@ def design(t_dac=13.0e-9, tau_sum=1.0e-9, tau_ota=0.8e-9, obg=2.8, notch_fractio
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ctdsm.loop")
-    parser.add_argument("--t-dac-ns", type=float, default=13.0, help="rising clock edge to DAC edge")
-    parser.add_argument("--tau-sum-ns", type=float, default=1.0)
+    parser.add_argument("--t-dac-ns", type=float, default=13.2, help="rising clock edge to DAC edge")
+    parser.add_argument("--tau-sum-ns", type=float, default=1.5)
     parser.add_argument("--tau-ota-ns", type=float, default=0.8)
     parser.add_argument("--obg", type=float, default=2.8)
+    parser.add_argument("--run-t-dac-ns", type=float, help="simulate the designed loop with another DAC delay")
+    parser.add_argument("--run-tau-sum-ns", type=float, help="simulate the designed loop with another summer pole")
     parser.add_argument("--cycles", type=int, default=2 ** 15)
     parser.add_argument("--amplitudes", type=int, default=12)
     args = parser.parse_args(argv)
@@ -265,6 +267,12 @@ def main(argv=None):
     print(f"dc_gain = {dc_gain(loop):.5f}")
     peaks = swing(loop, -3)
     print("swing at -3 dBFS (differential, V): " + ", ".join(f"{key} {value:.3f}" for key, value in peaks.items()))
+
+    if args.run_t_dac_ns is not None:
+        loop = dataclasses.replace(loop, t_dac=args.run_t_dac_ns * 1e-9)
+    if args.run_tau_sum_ns is not None:
+        loop = dataclasses.replace(loop, tau_sum=args.run_tau_sum_ns * 1e-9)
+    print(f"simulated with t_dac = {loop.t_dac * 1e9:.2f} ns, tau_sum = {loop.tau_sum * 1e9:.2f} ns")
 
     amplitudes = np.linspace(-9, -0.5, args.amplitudes)
     band = args.cycles // (2 * OSR)
