@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all tables loop cosim sim test signoff clean
+.PHONY: all tables loop cosim sim test clean
 
 all: cosim
 
@@ -31,7 +31,7 @@ sim: cosim
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
 clean:
 	rm -rf build

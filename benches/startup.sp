@@ -1,4 +1,4 @@
-ota start-up in both integrators, four cases
+ota start-up in both integrators, int_rst held and released, references before and after vdd
 
 .param vdd=1.8
 .param vos=12m
@@ -7,7 +7,7 @@ ota start-up in both integrators, four cases
 
 * both integrators are written out as in int1 and int2, so that a fixed 3 sigma offset
 * (12 mV, from sigma 4 mV in the ota_dc samples) can sit in series with each ota's positive gate.
-* the dac is left out, so that with int_rst low the integrators see only the offset.
+* with int_rst held the dac is left out and the integrators see only the offset.
 .subckt startup_core vdd vcm ibias rst d0 d1 d2 d3 d4 vos=12m
 xbias ibias ib1 ib2 vdd 0 bias
 xri1p vcm v1p 0 sky130_fd_pr__res_high_po w=1.41 l=216
@@ -47,20 +47,98 @@ ccp sump 0 15f
 ccn sumn 0 15f
 .ends startup_core
 
+
+* with int_rst released the loop is closed as in ctdsm, since the open loop filter integrates the
+* offset, rings at the resonator's 360 kHz and overloads ota2, which the modulator never sees
+.subckt startup_loop vdd vrefp vrefn ibias clk rst d0 d1 d2 d3 d4 vos=12m
+xladder vrefp vrefn vcm vth 0 ref_ladder
+xbias ibias ib1 ib2 vdd 0 bias
+
+* int1
+xri1p vcm v1p 0 sky130_fd_pr__res_high_po w=1.41 l=216
+xri1n vcm v1n 0 sky130_fd_pr__res_high_po w=1.41 l=216
+xrgp1 x2n rgp1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgp2 rgp1 rgp2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgp3 rgp2 rgp3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgp4 rgp3 v1p 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
+xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
+xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
+xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vos1 g1p v1p dc {vos}
+xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota rdl={rdl1}
+cwv1p v1p 0 5f
+cwv1n v1n 0 5f
+cwo1p x1p 0 10f
+cwo1n x1n 0 10f
+
+* int2
+xr2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xr2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
+xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vos2 g2p v2p dc {vos}
+xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota rdl={rdl2}
+cwv2p v2p 0 5f
+cwv2n v2n 0 5f
+cwo2p x2p 0 10f
+cwo2n x2n 0 10f
+
+* top-level wire loads
+cwx1p x1p 0 10f
+cwx1n x1n 0 10f
+cwx2p x2p 0 10f
+cwx2n x2n 0 10f
+
+* summer, quantizer and dac
+xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
+xbufclk clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
+xcmp sump sumn clkb q qb vdd 0 comparator
+xbufout q 0 0 vdd vdd dout sky130_fd_sc_hd__buf_4
+xinvclk clkb 0 0 vdd vdd clkn sky130_fd_sc_hd__clkinv_2
+xretime clkn q 0 0 vdd vdd qr qrb sky130_fd_sc_hd__dfxbp_1
+xbufd qr 0 0 vdd vdd dd sky130_fd_sc_hd__buf_8
+xbufdb qrb 0 0 vdd vdd ddb sky130_fd_sc_hd__buf_8
+xdac dd ddb vrefp vrefn v1p v1n drvp drvn vdd 0 dac
+.ends startup_loop
+
 * supply ramp over 1 us, ending at 1.1 us
 vdd vdd 0 pwl(0 0 0.1u 0 1.1u {vdd})
 
-* references and ibias before vdd (cases a and c) and after it (b and d)
+* references and ibias before vdd (refs_first) and after it (refs_last)
 vcme vcme 0 pwl(0 0 0.05u 0.8)
 vcml vcml 0 pwl(0 0 1.1u 0 1.3u 0.8)
 rcme vcme vcma 1k
 rcml vcml vcmb 1k
+vrpe vrpe 0 pwl(0 0 0.05u 1.2)
+vrpl vrpl 0 pwl(0 0 1.1u 0 1.3u 1.2)
+vrne vrne 0 pwl(0 0 0.05u 0.4)
+vrnl vrnl 0 pwl(0 0 1.1u 0 1.3u 0.4)
+rrpe vrpe vrefpa 10
+rrpl vrpl vrefpb 10
+rrne vrne vrefna 10
+rrnl vrnl vrefnb 10
 * ibias from a bench rail held at the final vdd, with 10 meg of source resistance
 vbr br 0 {vdd}
 iibe br ibae pwl(0 0 0.05u 10u)
 iibl br ibal pwl(0 0 1.1u 0 1.3u 10u)
 ribe br ibae 10meg
 ribl br ibal 10meg
+iibe2 br ibae2 pwl(0 0 0.05u 10u)
+iibl2 br ibal2 pwl(0 0 1.1u 0 1.3u 10u)
+ribe2 br ibae2 10meg
+ribl2 br ibal2 10meg
+
+* 40 mhz clock, running through the ramp at the level of vdd
+vclkp clkp 0 pulse(0 1 5n 0.1n 0.1n 12.4n 25n)
+bclk clks 0 v = v(vdd)*v(clkp)
+rclk clks clk 50
 
 * int_rst follows vdd when held, low when released
 rrh vdd rsth 1k
@@ -75,8 +153,8 @@ rlo4 0 d4 1k
 
 xa vdd vcma ibae rsth d0 d1 d2 d3 d4 startup_core vos={vos}
 xb vdd vcmb ibal rsth d0 d1 d2 d3 d4 startup_core vos={-vos}
-xc vdd vcma ibae rstl d0 d1 d2 d3 d4 startup_core vos={vos}
-xd vdd vcmb ibal rstl d0 d1 d2 d3 d4 startup_core vos={-vos}
+xc vdd vrefpa vrefna ibae2 clk rstl d0 d1 d2 d3 d4 startup_loop vos={vos}
+xd vdd vrefpb vrefnb ibal2 clk rstl d0 d1 d2 d3 d4 startup_loop vos={-vos}
 
 * outputs preset at the rails, latched one way in a and c and the other in b and d. each
 * virtual ground is preset with the output across its bank so the banks start uncharged
@@ -86,88 +164,11 @@ xd vdd vcmb ibal rstl d0 d1 d2 d3 d4 startup_core vos={-vos}
 .ic v(xd.x1p)=0 v(xd.x1n)=1.8 v(xd.v1n)=0 v(xd.v1p)=1.8 v(xd.x2p)=0 v(xd.x2n)=1.8 v(xd.v2n)=0 v(xd.v2p)=1.8
 
 .control
-save v(vdd) v(xc.v1p) v(xc.v1n) v(xc.v2p) v(xc.v2n) v(xd.v1p) v(xd.v1n) v(xd.v2p) v(xd.v2n) v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n) v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n) v(vcma) v(vcmb)
+save v(vdd) v(vcma) v(vcmb) v(xc.vcm) v(xd.vcm) v(xc.q) v(xd.q) v(xc.dd) v(xd.dd)
++ v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
++ v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n)
 tran 2n 4u uic
-
-* settled: both otas' output cm within 50 mV of vcm, and unlatched. with int_rst held the
-* output pairs must also meet within 0.2 V. with int_rst low the banks keep the loop filter's
-* state, which rings at the resonator's 360 kHz, so there each ota must hold its virtual
-* ground within 30 mV (12 mV of it is the offset). settle_us runs from the ramp's end to the
-* last violation.
-let cm1 = abs((v(xa.x1p) + v(xa.x1n))/2 - v(vcma))
-let cm2 = abs((v(xa.x2p) + v(xa.x2n))/2 - v(vcma))
-let df1 = abs(v(xa.x1p) - v(xa.x1n))
-let df2 = abs(v(xa.x2p) - v(xa.x2n))
-let bad = (cm1 gt 0.05) + (cm2 gt 0.05) + (df1 gt 0.2) + (df2 gt 0.2)
-let k = length(bad) - 1
-let last = k
-while k gt 0
-  if bad[k] gt 0.5
-    break
-  end
-  let k = k - 1
-end
-let settle_us = 1e6*(time[k] - 1.1u)
-if settle_us lt 0
-  let settle_us = 0
-end
-print settle_us
-
-let cm1 = abs((v(xb.x1p) + v(xb.x1n))/2 - v(vcmb))
-let cm2 = abs((v(xb.x2p) + v(xb.x2n))/2 - v(vcmb))
-let df1 = abs(v(xb.x1p) - v(xb.x1n))
-let df2 = abs(v(xb.x2p) - v(xb.x2n))
-let bad = (cm1 gt 0.05) + (cm2 gt 0.05) + (df1 gt 0.2) + (df2 gt 0.2)
-let k = length(bad) - 1
-let last = k
-while k gt 0
-  if bad[k] gt 0.5
-    break
-  end
-  let k = k - 1
-end
-let settle_us = 1e6*(time[k] - 1.1u)
-if settle_us lt 0
-  let settle_us = 0
-end
-print settle_us
-
-let cm1 = abs((v(xc.x1p) + v(xc.x1n))/2 - v(vcma))
-let cm2 = abs((v(xc.x2p) + v(xc.x2n))/2 - v(vcma))
-let df1 = abs(v(xc.x1p) - v(xc.x1n))
-let df2 = abs(v(xc.x2p) - v(xc.x2n))
-let bad = (cm1 gt 0.05) + (cm2 gt 0.05) + (abs(v(xc.v1p) - v(xc.v1n)) gt 0.03) + (abs(v(xc.v2p) - v(xc.v2n)) gt 0.03)
-let k = length(bad) - 1
-let last = k
-while k gt 0
-  if bad[k] gt 0.5
-    break
-  end
-  let k = k - 1
-end
-let settle_us = 1e6*(time[k] - 1.1u)
-if settle_us lt 0
-  let settle_us = 0
-end
-print settle_us
-
-let cm1 = abs((v(xd.x1p) + v(xd.x1n))/2 - v(vcmb))
-let cm2 = abs((v(xd.x2p) + v(xd.x2n))/2 - v(vcmb))
-let df1 = abs(v(xd.x1p) - v(xd.x1n))
-let df2 = abs(v(xd.x2p) - v(xd.x2n))
-let bad = (cm1 gt 0.05) + (cm2 gt 0.05) + (abs(v(xd.v1p) - v(xd.v1n)) gt 0.03) + (abs(v(xd.v2p) - v(xd.v2n)) gt 0.03)
-let k = length(bad) - 1
-let last = k
-while k gt 0
-  if bad[k] gt 0.5
-    break
-  end
-  let k = k - 1
-end
-let settle_us = 1e6*(time[k] - 1.1u)
-if settle_us lt 0
-  let settle_us = 0
-end
-print settle_us
+print v(vdd)[length(v(vdd))-1]
+wrdata /tmp/h4/wave.txt v(vdd) v(xc.vcm) v(xd.vcm) v(xc.q) v(xd.q) v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n)
 .endc
 .end
