@@ -48,8 +48,9 @@ ccn sumn 0 15f
 .ends startup_core
 
 
-* with int_rst released the loop is closed as in ctdsm, since the open loop filter integrates the
-* offset, rings at the resonator's 360 kHz and overloads ota2, which the modulator never sees
+* with int_rst released the loop is closed as in ctdsm, because an open loop filter integrates the
+* offset, rings at the resonator's 360 kHz and overloads ota2, which the modulator never does.
+* vcm comes from the ladder as in the top. the calibration path is idle here and is left out
 .subckt startup_loop vdd vrefp vrefn ibias clk rst d0 d1 d2 d3 d4 vos=12m
 xladder vrefp vrefn vcm vth 0 ref_ladder
 xbias ibias ib1 ib2 vdd 0 bias
@@ -124,7 +125,8 @@ rrpe vrpe vrefpa 10
 rrpl vrpl vrefpb 10
 rrne vrne vrefna 10
 rrnl vrnl vrefnb 10
-* ibias from a bench rail held at the final vdd, with 10 meg of source resistance
+* ibias from a bench rail held at the final vdd, with 10 meg of source resistance. each bias block
+* has its own source, because one source shared by two bias inputs gives each about half of 10 uA
 vbr br 0 {vdd}
 iibe br ibae pwl(0 0 0.05u 10u)
 iibl br ibal pwl(0 0 1.1u 0 1.3u 10u)
@@ -164,11 +166,93 @@ xd vdd vrefpb vrefnb ibal2 clk rstl d0 d1 d2 d3 d4 startup_loop vos={-vos}
 .ic v(xd.x1p)=0 v(xd.x1n)=1.8 v(xd.v1n)=0 v(xd.v1p)=1.8 v(xd.x2p)=0 v(xd.x2n)=1.8 v(xd.v2n)=0 v(xd.v2p)=1.8
 
 .control
-save v(vdd) v(vcma) v(vcmb) v(xc.vcm) v(xd.vcm) v(xc.q) v(xd.q) v(xc.dd) v(xd.dd)
+save v(vdd) v(vcma) v(vcmb) v(xc.vcm) v(xd.vcm)
 + v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 + v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n)
-tran 2n 4u uic
-print v(vdd)[length(v(vdd))-1]
-wrdata /tmp/h4/wave.txt v(vdd) v(xc.vcm) v(xd.vcm) v(xc.q) v(xd.q) v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n)
+tran 2n 3u 0 5n uic
+
+* settle_us runs from the ramp's end to the last time point that breaks the case's criterion.
+* held: both otas' output cm within 50 mV of vcm and each output pair within 0.2 V
+let bad = (abs((v(xa.x1p) + v(xa.x1n))/2 - v(vcma)) gt 0.05) + (abs((v(xa.x2p) + v(xa.x2n))/2 - v(vcma)) gt 0.05)
+let bad = bad + (abs(v(xa.x1p) - v(xa.x1n)) gt 0.2) + (abs(v(xa.x2p) - v(xa.x2n)) gt 0.2)
+let settle_us = 1e6*(vecmax(time*(bad gt 0.5)) - 1.1u)
+if settle_us lt 0
+  let settle_us = 0
+end
+let settle_held_refs_first_us = settle_us
+print settle_us
+print settle_held_refs_first_us
+
+let bad = (abs((v(xb.x1p) + v(xb.x1n))/2 - v(vcmb)) gt 0.05) + (abs((v(xb.x2p) + v(xb.x2n))/2 - v(vcmb)) gt 0.05)
+let bad = bad + (abs(v(xb.x1p) - v(xb.x1n)) gt 0.2) + (abs(v(xb.x2p) - v(xb.x2n)) gt 0.2)
+let settle_us = 1e6*(vecmax(time*(bad gt 0.5)) - 1.1u)
+if settle_us lt 0
+  let settle_us = 0
+end
+let settle_held_refs_last_us = settle_us
+print settle_us
+print settle_held_refs_last_us
+
+* released: output cm within 50 mV of the ladder's vcm and every output within 0.3 to 1.3 V. a
+* differential output beyond 0.5 V must also change sign within the next 0.2 us. int1's own swing
+* reaches 0.7 V at ff_hot with code 12, but only a latch holds one sign for 8 clocks
+let d1 = v(xc.x1p) - v(xc.x1n)
+let d2 = v(xc.x2p) - v(xc.x2n)
+let bad = (abs((v(xc.x1p) + v(xc.x1n))/2 - v(xc.vcm)) gt 0.05) + (abs((v(xc.x2p) + v(xc.x2n))/2 - v(xc.vcm)) gt 0.05)
+let bad = bad + (v(xc.x1p) lt 0.3) + (v(xc.x1n) lt 0.3) + (v(xc.x2p) lt 0.3) + (v(xc.x2n) lt 0.3)
+let bad = bad + (v(xc.x1p) gt 1.3) + (v(xc.x1n) gt 1.3) + (v(xc.x2p) gt 1.3) + (v(xc.x2n) gt 1.3)
+let k = length(time) - 1
+let flip1 = time[k]
+let flip2 = time[k]
+while k gt 0
+  if (d1[k] gt 0) ne (d1[k-1] gt 0)
+    let flip1 = time[k]
+  end
+  if (d2[k] gt 0) ne (d2[k-1] gt 0)
+    let flip2 = time[k]
+  end
+  let stuck = (abs(d1[k]) gt 0.5)*(flip1 - time[k] gt 0.2u) + (abs(d2[k]) gt 0.5)*(flip2 - time[k] gt 0.2u)
+  if bad[k] + stuck gt 0.5
+    break
+  end
+  let k = k - 1
+end
+let settle_us = 1e6*(time[k] - 1.1u)
+if settle_us lt 0
+  let settle_us = 0
+end
+let settle_released_refs_first_us = settle_us
+print settle_us
+print settle_released_refs_first_us
+
+let d1 = v(xd.x1p) - v(xd.x1n)
+let d2 = v(xd.x2p) - v(xd.x2n)
+let bad = (abs((v(xd.x1p) + v(xd.x1n))/2 - v(xd.vcm)) gt 0.05) + (abs((v(xd.x2p) + v(xd.x2n))/2 - v(xd.vcm)) gt 0.05)
+let bad = bad + (v(xd.x1p) lt 0.3) + (v(xd.x1n) lt 0.3) + (v(xd.x2p) lt 0.3) + (v(xd.x2n) lt 0.3)
+let bad = bad + (v(xd.x1p) gt 1.3) + (v(xd.x1n) gt 1.3) + (v(xd.x2p) gt 1.3) + (v(xd.x2n) gt 1.3)
+let k = length(time) - 1
+let flip1 = time[k]
+let flip2 = time[k]
+while k gt 0
+  if (d1[k] gt 0) ne (d1[k-1] gt 0)
+    let flip1 = time[k]
+  end
+  if (d2[k] gt 0) ne (d2[k-1] gt 0)
+    let flip2 = time[k]
+  end
+  let stuck = (abs(d1[k]) gt 0.5)*(flip1 - time[k] gt 0.2u) + (abs(d2[k]) gt 0.5)*(flip2 - time[k] gt 0.2u)
+  if bad[k] + stuck gt 0.5
+    break
+  end
+  let k = k - 1
+end
+let settle_us = 1e6*(time[k] - 1.1u)
+if settle_us lt 0
+  let settle_us = 0
+end
+let settle_released_refs_last_us = settle_us
+print settle_us
+print settle_released_refs_last_us
+
 .endc
 .end
