@@ -16,12 +16,12 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - With ideal blocks the quantization-limited SQNR sat at 58 to 60 dB, so any other noise above -72 dBFS or a resonator zero at 0.50 of the band edge left the worst corner near 57 dB.
      - Loop coefficients fitted at the calibrated point with the measured delays, zero at 0.58 of the band edge, peak searched over 12 amplitudes and two tone bins at RC 1.012, 1.1 and 1.188.
-     - ``make loop`` (ctdsm/loop.py) prints the three peaks. The model row at every corner is not built yet.
+     - ``make loop`` (ctdsm/loop.py) prints the three peaks: 59.8 to 60.6 dB at RC 1.012 and 1.1, but 58.9 dB at RC 1.188, so the 60 dB design target is not reached at the slow end yet. The model row at every corner is not built yet.
    * - DR2
      - serious
      - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.
      - OTA designed for a 200 MHz loaded UGF, small loop comparator, summer legs of 150 kohm and more, delays fed to the loop design.
-     - The loop_delay bench prints the comparator, DAC and summer delays at each corner.
+     - The loop_delay bench prints the comparator, DAC and summer delays at each corner. The summer pole is 1.49 ns at tt and 1.83 ns at ss_cold, over its 1 ns budget, and is taken into the coefficient fit at its tt value instead.
    * - DR3
      - serious
      - The resonator makes the loop's DC gain finite, which errs by about -0.25 % FS at ±0.5 FS.
@@ -41,7 +41,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The replica trims an RC that int1 does not have (its resistor's parasitics, the comparator's input, int1's 1/wu term).
      - VTH placed from a transistor run of the calibration path at tt, replica switches on the plate held at VREFN, cal_comparator clocked only at the decision edge.
-     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins.
+     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins. The comparator's kickback on VTH is 80 to 94 mV, far over its 0.5 mV budget, but an idle replica on VTH makes it common to both inputs, and the calibrated error stays within -4.4 to +6.5 % over the corners and samples.
    * - DR7
      - serious
      - With the references not valid, all five trials agree and the code ends at 0 or 31 with cal_done raised.
@@ -61,7 +61,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
-     - CONVERSION_TIME
+     - One conversion run at tt (10.1 us of transient) took 6.4 CPU minutes alone with a 1 ns step limit, and 7 to 12 minutes each when nine ran together with the other benches on 8 cores. The spec check of the whole sign-off run took 1193 s.
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.
