@@ -41,7 +41,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The replica trims an RC that int1 does not have (its resistor's parasitics, the comparator's input, int1's 1/wu term).
      - VTH placed from a transistor run of the calibration path at tt, replica switches on the plate held at VREFN, cal_comparator clocked only at the decision edge.
-     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins. The comparator's kickback on VTH is 80 to 94 mV, far over its 0.5 mV budget, but an idle replica on VTH makes it common to both inputs, and the calibrated error stays within -4.4 to +6.5 % over the corners and samples.
+     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins. The comparator's kickback on VTH is 61 to 92 mV, far over its 0.5 mV budget, but an idle replica on VTH makes it common to both inputs, and the calibrated error stays within -4.4 to +6.5 % over the corners and samples.
    * - DR7
      - serious
      - With the references not valid, all five trials agree and the code ends at 0 or 31 with cal_done raised.
@@ -81,9 +81,9 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The StrongARM's decision time moves with its input (tau ln(1/vin)), so an unretimed NRZ DAC carries tens of ps of signal-dependent edge jitter at ss_cold, far above the noise budget, and no mean-code row sees it.
      - DOUT is retimed by a kit flip-flop on the falling clock edge before the DAC. The fixed half period is inside the loop coefficients.
-     - The loop_delay bench prints the comparator delay against input and the DAC edge from the falling clock. The model's delay curve waits for the model.
+     - The loop_delay bench prints the comparator delay against input (0.78 ns at 100 mV to 1.46 ns at 1 mV at ss_cold, which is the case) and the DAC edge from the falling clock. The project row dr14_decision_before_retiming holds the 1 mV decision under 10 ns at every corner. The model's delay curve waits for the model.
    * - DR15
      - serious
      - References that become valid just before RST_N leave VTH still rising at the first decision, and the search can end at code 16 with RC 16 % high and cal_done raised.
      - cal_sar waits 48 clocks after reset, more than eight ladder time constants at the slowest corner, before its first trial.
-     - The calibration bench raises the references just before RST_N. An Icarus case checks that no trial starts before the wait ends.
+     - The calibration bench raises the references just before RST_N. With a one-clock wait (a copy of cal_sar run outside the project), VTH was still 7.7 mV low at the first decision at ss_cold, although the code still ended at 7. With the 48-clock wait it moves by 1.4 mV at most. The project row dr15_reference_settled holds that change within ±3 mV at every corner and sample, and an Icarus case checks that no trial starts before the wait ends.
