@@ -212,6 +212,13 @@ def peak_sqnr(loop, amplitudes_db, tone_bins, cycles):
     return found
 
 
+def worst_peak(found):
+    """The lowest of the per-bin peaks that peak_sqnr returns."""
+    if not found:
+        raise ValueError("no tone bin was simulated")
+    return min(value for value, _ in found.values())
+
+
 def swing(loop, amplitude_db, cycles=4096):
     """Largest differential excursion of each integrator and the summer for a -amplitude_db sine."""
     a, b, c = state_space(loop)
@@ -282,7 +289,7 @@ def main(argv=None):
         found = peak_sqnr(dataclasses.replace(loop, rc=rc), amplitudes, bins, args.cycles)
         for tone_bin, (value, level_db) in found.items():
             print(f"rc {rc}: bin {tone_bin}: peak sqnr {value:.2f} dB at {level_db:.1f} dBFS")
-        worst = min(worst, min(value for value, _ in found.values()))
+        worst = min(worst, worst_peak(found))
     print(f"sqnr_peak_worst_db = {worst:.2f}")
     return 0
 

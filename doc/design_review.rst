@@ -81,7 +81,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The StrongARM's decision time moves with its input (tau ln(1/vin)), so an unretimed NRZ DAC carries tens of ps of signal-dependent edge jitter at ss_cold, far above the noise budget, and no mean-code row sees it.
      - DOUT is retimed by a kit flip-flop on the falling clock edge before the DAC. The fixed half period is inside the loop coefficients.
-     - The loop_delay bench prints the comparator delay against input (0.78 ns at 100 mV to 1.46 ns at 1 mV at ss_cold, which is the case) and the DAC edge from the falling clock. The project row dr14_decision_before_retiming holds the 1 mV decision under 10 ns at every corner. The model's delay curve waits for the model.
+     - The loop_delay bench prints the comparator delay against input (0.68 ns at 100 mV to 1.46 ns at 1 mV at ss_cold, which is the case) and the DAC edge from the falling clock. The project row dr14_decision_before_retiming holds the 1 mV decision under 10 ns at every corner. The model's delay curve waits for the model.
    * - DR15
      - serious
      - References that become valid just before RST_N leave VTH still rising at the first decision, and the search can end at code 16 with RC 16 % high and cal_done raised.

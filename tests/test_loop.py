@@ -90,3 +90,35 @@ def test_unstable_loop_is_reported():
     loop = dataclasses.replace(model.design(), rc=0.3)
     with pytest.raises(OverflowError):
         model.simulate(loop, 0.9, 2048, 3)
+
+
+@pytest.mark.parametrize("levels", [[-9.0, -3.0, -6.0], [-6.0, -3.0, -9.0]])
+def test_peak_is_the_best_amplitude_in_either_order(monkeypatch, levels):
+    by_level = {-9.0: 50.0, -6.0: 55.0, -3.0: 61.0}
+    monkeypatch.setattr(model, "simulate", lambda loop, amplitude, cycles, tone_bin: amplitude)
+    monkeypatch.setattr(model, "sqnr_db", lambda bits, tone_bin: by_level[round(20 * math.log10(bits), 6)] - tone_bin / 100)
+    found = model.peak_sqnr(model.Loop(), levels, [7, 9], 4096)
+    assert found[7] == (pytest.approx(60.93), -3.0)
+    assert found[9] == (pytest.approx(60.91), -3.0)
+
+
+def test_unstable_amplitude_counts_as_zero(monkeypatch):
+    def simulate(loop, amplitude, cycles, tone_bin):
+        if amplitude > 0.9:
+            raise OverflowError("loop states diverged")
+        return amplitude
+
+    monkeypatch.setattr(model, "simulate", simulate)
+    monkeypatch.setattr(model, "sqnr_db", lambda bits, tone_bin: 40.0)
+    found = model.peak_sqnr(model.Loop(), [-0.1, -6.0], [7], 4096)
+    assert found[7] == (40.0, -6.0)
+
+
+@pytest.mark.parametrize("found", [{7: (59.0, -3.0), 9: (61.0, -2.0)}, {9: (61.0, -2.0), 7: (59.0, -3.0)}])
+def test_worst_peak_in_either_order(found):
+    assert model.worst_peak(found) == 59.0
+
+
+def test_worst_peak_needs_a_bin():
+    with pytest.raises(ValueError):
+        model.worst_peak({})

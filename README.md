@@ -60,7 +60,7 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | C1 nominal, C2 nominal | 1.2 pF, 0.4 pF per side, both banks at C_nom (0.5 + 1.5 code/31) |
 | tau1, tau2 at the calibrated point (RC 1.1) | 2.64 T, 3.17 T (R_2 = 180 kohm) |
 | R_g | 1.84 Mohm, NTF zero at 0.58 of the band edge |
-| Summer legs (int1, int2, DAC) | 178 kohm, 150 kohm, 890 kohm |
+| Summer legs (int1, int2, DAC) | 177.5 kohm, 150 kohm, 882 kohm |
 | DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.7 ns) |
 | Summer pole with the comparator input | 1.49 ns at tt, 1.83 ns at ss_cold |
 
