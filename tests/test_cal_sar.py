@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -10,7 +9,6 @@ RTL = ROOT / "rtl" / "cal_sar.sv"
 BENCH = ROOT / "tests" / "cases" / "cal_sar_tb.sv"
 THRESHOLD = 1.1 * (1.0 + 0.5 * 1.5 / 31.0 / 1.1)
 
-pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not on PATH")
 
 
 def parse_figures(text, names):
