@@ -37,8 +37,8 @@ vm2 f2 o2n dc 0
 xo1 ip1 in1 o1p o1n vcm ib1 vdd 0 ota rdl={rdl1}
 xl1a o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xl1b o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xl1c o1p s1p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xl1d o1n s1n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xl1c o1p s1p 0 sky130_fd_pr__res_high_po w=0.35 l=177.4
+xl1d o1n s1n 0 sky130_fd_pr__res_high_po w=0.35 l=177.4
 xl1e s1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
 xl1f s1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
 
@@ -48,8 +48,8 @@ xl2c o2p s2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xl2d o2n s2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xl2e s2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
 xl2f s2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
-xl2g o2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=2059.5
-xl2h o2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=2059.5
+xl2g o2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1852.3
+xl2h o2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1852.3
 
 * degeneration replicas, to turn the source-node swing into cross-pair current
 vr1 r1 0 1

@@ -1,39 +1,42 @@
 .subckt ota inp inn outp outn vcm ib vdd vss rdl=15.5
 
+* multi-finger devices are single instances, not m copies, because m copies share one mismatch
+* draw and would overstate the load and tail current errors that the cmfb has to absorb
+
 * bias from ib
-xmb ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ib diode, 1.25 uA/um, gm/ID 16 tt, l=1
-xmt tail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 m=32 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16 ib, 1.25 uA/um, gm/ID 18.6 at ss_cold, saturated with 0.15 V
-xmct ctail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 ib for the cmfb amplifier
+xmb ib ib vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ ib diode, 1.25 uA/um, gm/ID 16 tt, l=1
+xmt tail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86  $ 16 ib, 1.25 uA/um, gm/ID 18.6 at ss_cold, saturated with 0.15 V
+xmct ctail ib vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 2 ib for the cmfb amplifier
 xmpl pb ib vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ ib/2 into the pmos bias diode
-xmpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.5 uA/um, vsg 1.1 V tt, 1.22 V ss_cold
+xmpd pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74  $ 0.5 uA/um, vsg 1.1 V tt, 1.22 V ss_cold
 
 * input pair
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ 2 uA/um, gm/ID 13.8 tt, 16.6 ss_cold, vgs 0.64 V at ss_cold, l=1 for half the gds of l=0.5
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ matched to xm1
 
 * fixed part of the loads
-xm3 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 34 uA fixed, 0.5 uA/um, gm/gds 470
-xm4 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 m=17 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 6 uA fixed, 0.5 uA/um, kept small so the cmfb carries most of the load
+xm4 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * cmfb part of the loads
-xm5 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=26 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 26 uA, 2.6 times the cmfb diode so the mirror pole stays above the cm ugf
-xm6 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=26 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm5 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18  $ 40 uA, 4 times the cmfb diode for cm accuracy, mirror pole still above the cm ugf
+xm6 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 * cross-coupled pair, degenerated
-xm7 sx1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 20 uA, 0.5 uA/um, gm/ID 15 at ss_cold, holds with 0.2 V
-xm8 sx2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9 outp gx1 sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ 0.5 uA/um, gm/ID 13.1 tt, vsg 0.69 V ss_cold, 0.27 V ff_hot, gm/gds 18 at l=0.5
-xm10 outn gx2 sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9  $ matched to xm9
+xm7 sx1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28  $ 30 uA, 0.5 uA/um, gm/ID 15 at ss_cold, holds with 0.2 V, the higher current keeps g_neg from compressing at the swing ends
+xm8 sx2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
+xm9 outp gx1 sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um, gm/ID 13.1 tt, vsg 0.69 V ss_cold, 0.27 V ff_hot, gm/gds 18 at l=0.5
+xm10 outn gx2 sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
 * rdl sets g_neg to about 0.83 of the positive output conductance at tt: 15.5 for int1's load, 24 for int2's
-xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l={rdl}  $ 2 r_deg, gm r_deg about 2
+xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l={rdl}  $ 2 r_deg, gm r_deg about 3
 
 * gate dividers to a replica level
-* the cross gates see a third of the output swing, centred where the pair's sources sit 0.3 V under vdd,
+* the cross gates see 0.3 of the output swing, centred where the pair's sources sit 0.3 V under vdd,
 * so the device on the low output stays saturated at ff_hot and the other stays on at ss_cold
-xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=534  $ 533 k and 267 k, a third of the swing
-xrk2 gx1 vx vss sky130_fd_pr__res_high_po w=0.35 l=267
-xrk3 outp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=534
-xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=267
+xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=557.7  $ 557 k and 243 k, 0.3 of the swing
+xrk2 gx1 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
+xrk3 outp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=557.7
+xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 
 * gate level replica
 xrh vdd hr vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 k, 0.3 V at 3 uA
@@ -50,8 +53,8 @@ xcc2 outn avg sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * cmfb amplifier
 xm11 cmx avg ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 10 uA, 2.5 uA/um, gm/ID 16.5 tt, 19 ss_cold
 xm12 cmfb vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm13 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm14 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode on the vcm side sets the loop sign
+xm13 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xm14 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ diode on the vcm side sets the loop sign
 
 * wire loads
 cw1 outp vss 8f

@@ -7,6 +7,16 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Out-of-band gain at 1.5 and 4 missed the 60 dB design target.** `make loop` gave a worst quantization-limited peak of 56.5 dB (OBG 1.5) and 56.9 dB (OBG 4, at RC 1.012), because a low OBG gives too little in-band shaping and a high one overloads a one-bit loop at the slow end of the window. The NTF was set to OBG 2.8, which gave 59.8 to 60.7 dB over RC 1.012 to 1.188.
 - **Summer pole slower than its 1 ns budget.** With the fitted legs (177.5 k, 150 k, 882 k) the loop_delay bench gives 1.49 ns at tt and 1.83 ns at ss_cold. Lower legs would load both OTAs further, so the pole was taken into the coefficient fit at its measured tt value instead.
 
+## OTA
+
+- **Negative conductance collapsed over the swing.** With the cross-pair gates on the outputs, G_neg fell to zero at ±0.3 V per side: the device on the high output cut off at ss_cold and the one on the low output went into triode at ff_hot. The gates now see 0.3 of the output swing through res_high_po dividers referred to a replica level that puts the pair's sources 0.3 V under VDD.
+- **Input pair gds too high at l = 0.5.** The pair alone gave about 18 uS, so G_pos reached 32 uS. The pair is now at l = 1.
+- **Input-pair VGS of 0.5 V is not reachable at ss_cold.** The gm/ID tables give 0.64 V for the lvt pair at 2 uA/um (more with body effect), which left the tail at 0.146 V against its 0.15 V budget. The tail runs at 1.25 uA/um (gm/ID 18.6) so that it stays saturated near 0.1 V.
+- **One R_deg cannot serve both OTAs.** G_pos is 25 uS for OTA1 and 17 uS for OTA2, so R_deg is an instance parameter (15.5 and 24 um of res_high_po).
+- **Gain at ff_hot with mismatch was 38.0 dB.** The whole sign-off run gave 9 of 60 ota_dc values under 40 dB. Raising the tail to 180 uA did not help. The cause was mostly output common-mode error: devices written as m copies shared one mismatch draw, which overstated their current errors, and the CMFB had too small a share of the load to correct them. The devices are now single multi-finger instances, the CMFB mirror carries 40 uA of each load (4 times its diode), the fixed load is 6 uA, and the cross pair runs at 30 uA a side so that its negative conductance does not compress at the swing ends. The gate divider was trimmed to 0.304 of the swing to keep the ratio in 0.75 to 0.9. Five attempts were recorded; the kept one gives 40.31 dB worst at ff_hot (ota_dc, 10 samples) with the ratio at 0.7503 at ss_cold. The CMFB phase margin fell from 65 to 49 deg because the larger mirror lowers its pole.
+- **Start-up with INT_RST released failed in an open loop.** Without the DAC the released loop filter integrated the bench's 12 mV offset and OTA2 overloaded at the resonator's ring (1.5 to 1.9 us). The modulator never runs open, so the released cases now close the loop through the comparator, the retiming flip-flop and the DAC, and settle within 0.35 us.
+- **Start-up bench bias sources were shared.** Two bias blocks shared each 10 uA source, so each got about half its current. Every bias block has its own source now.
+
 ## Comparators
 
 - **Loop comparator missed decisions at 1 mV.** The NAND latch loaded the StrongARM outputs by an amount that depended on the previous decision, which gave hysteresis. An inverter pair now sits on each side between the StrongARM and the latch.
