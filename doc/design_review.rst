@@ -41,7 +41,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The replica trims an RC that int1 does not have (its resistor's parasitics, the comparator's input, int1's 1/wu term).
      - VTH placed from a transistor run of the calibration path at tt, replica switches on the plate held at VREFN, cal_comparator clocked only at the decision edge.
-     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins. The comparator's kickback on VTH is 61 to 92 mV, far over its 0.5 mV budget, but an idle replica on VTH makes it common to both inputs, and the calibrated error stays within -4.4 to +6.5 % over the corners and samples.
+     - The calibration rows, and the calibration bench, which prints the replica against int1 and the decision margins. The comparator's kickback on VTH is 76 to 92 mV, far over its 0.5 mV budget, but an idle replica on VTH makes it common to both inputs, and the calibrated error stays within -4.5 to +1.0 % over the corners and samples.
    * - DR7
      - serious
      - With the references not valid, all five trials agree and the code ends at 0 or 31 with cal_done raised.
@@ -61,7 +61,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
-     - One conversion run at tt (10.1 us of transient) took 6.4 CPU minutes alone with a 1 ns step limit, and 7 to 12 minutes each when nine ran together with the other benches on 8 cores. The spec check of the whole sign-off run took 1193 s.
+     - One conversion run at tt (10.1 us of transient) took 6.4 CPU minutes alone with a 1 ns step limit, and 6.3 to 8.3 minutes each when nine ran together with the other benches on 8 cores in .ci/run, whose whole run took about 16 minutes (spec check 902 s).
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.

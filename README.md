@@ -29,23 +29,23 @@ Figures from `signoff run signoff/ctdsm.toml` on the schematic netlists (every b
 
 | Row | Limit | Worst | Where | Bench | Status |
 |---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | WORST_CT | CT_WHERE | conversion | met |
-| Conversion error, every corner | ±1 %FS | WORST_C | C_WHERE | conversion | met |
-| Supply current at typical | ≤ 1.5 mA | WORST_I | tt, vin 0 | conversion | met |
-| Calibrated RC error | ±8 % | WORST_RC | RC_WHERE | calibration | met |
-| RC error before trim (code 12) | reported | UNTRIM | every corner | calibration | measured |
-| OTA DC gain, full load | ≥ 40 dB | WORST_G | G_WHERE | ota_dc | GAIN_STATUS |
-| OTA net output conductance | ≥ 0 uS | WORST_GN | GN_WHERE | ota_dc | met |
-| OTA unity-gain frequency, integrator load | ≥ 50 MHz | WORST_U | U_WHERE | ota_ac | met |
-| Integrator loop phase margin | ≥ 45 deg | WORST_PM | PM_WHERE | ota_ac | met |
-| CMFB phase margin | ≥ 45 deg | WORST_CM | CM_WHERE | cmfb | met |
-| Start-up settling | ≤ 1 us | WORST_S | S_WHERE | startup | met |
-| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | WORST_P | P_WHERE | psrr | met |
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | +0.279 %FS (range -0.218 to +0.279) | tt, vin -0.5 | conversion | met |
+| Conversion error, every corner | ±1 %FS | +0.303 %FS (range -0.254 to +0.303) | ss_cold, vin -0.5 | conversion | met |
+| Supply current at typical | ≤ 1.5 mA | 0.318 mA | tt, vin 0 | conversion | met |
+| Calibrated RC error | ±8 % | -4.50 % (range -4.50 to +1.00) | tt sample 1 | calibration | met |
+| RC error before trim (code 12) | reported | -25.7 to +30.0 % | every corner | calibration | measured |
+| OTA DC gain, full load | ≥ 40 dB | 40.31 dB (range to 47.03) | ff_hot sample 1 | ota_dc | met |
+| OTA net output conductance | ≥ 0 uS | 1.76 uS | ff_hot sample 7 | ota_dc | met |
+| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 176.9 MHz | ff_hot | ota_ac | met |
+| Integrator loop phase margin | ≥ 45 deg | 86.8 deg | ss_cold | ota_ac | met |
+| CMFB phase margin | ≥ 45 deg | 49.2 deg | ff_hot | cmfb | met |
+| Start-up settling | ≤ 1 us | 0.31 us | ss_cold | startup | met |
+| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 49.7 dB | ss_cold sample 1 | psrr | met |
 | Peak SNDR, model | ≥ 58 dB | not built | | model | pending |
 | Model against transistors | ≤ 1 %FS | not built | | agreement | pending |
 | cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | logic, flow | pending |
 
-RUN_NAME
+Run: `signoff run signoff/ctdsm.toml` in `.ci/run` on a clean clone of commit 0e68a9d, ending SIGNOFF OPEN (spec check 902 s on 8 cores). The OTA gain stretch row (50 dB) is missed at 40.3 dB. Two project rows hold design-review cases: the loop comparator decides a 1 mV input within 1.46 ns at ss_cold (loop_delay, at most 10 ns), and VTH changes by at most 1.39 mV between the first and the last calibration decision (calibration, ±3 mV).
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The loop design (`make loop`) gives a quantization-limited peak SQNR of 59.8 to 60.6 dB at RC 1.012 and 1.1 and 58.9 to 59.5 dB at RC 1.188 over 12 amplitudes and two tone bins (ideal OTAs apart from a 0.8 ns pole, measured delays). It is a design estimate, not the SNDR row, which needs the model.
 

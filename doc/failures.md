@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 ## Calibration path
 
-- **Comparator kickback mistrimmed RC by 26 % at tt.** About 45 mV of kickback on the 1.3 pF replica against a 7.2 pF VTH decoupling capacitor made wrong decisions with the replica 15 to 40 mV above VTH (code 6). The VTH decoupling capacitor was removed and VTH is loaded by an idle cal_replica instead, so the kickback is common to both comparator inputs. VTH now moves by 61 to 92 mV at the decision (calibration runs of the sign-off run), which is outside the 0.5 mV kickback budget but common-mode.
+- **Comparator kickback mistrimmed RC by 26 % at tt.** About 45 mV of kickback on the 1.3 pF replica against a 7.2 pF VTH decoupling capacitor made wrong decisions with the replica 15 to 40 mV above VTH (code 6). The VTH decoupling capacitor was removed and VTH is loaded by an idle cal_replica instead, so the kickback is common to both comparator inputs. VTH now moves by 76 to 92 mV at the decision (calibration runs of the sign-off run), which is outside the 0.5 mV kickback budget but common-mode.
 - **The replica's own node load made it 17 % slow.** About 190 fF of resistor and comparator capacitance sat on the replica node, and the error changed with code. The replica's fixed part was cut from 31 to 21 units to cancel it.
 - **A bare bank copy on VTH unbalanced the kickback again.** Once only the replica's fixed part was trimmed, decisions went wrong with the replica 5.5 mV above VTH (-8.9 % at tt). The idle load on VTH is now a whole cal_replica.
 - **Replica unit at the old size.** A 3.9 um unit side left over from an earlier half-LSB unit ended the trim at code 4 (-35 %). The unit is now cnom/62.
