@@ -1,9 +1,13 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all tables loop cosim sim test clean
+.PHONY: all deps tables loop cosim sim test clean
 
 all: cosim
+
+# python packages that the tests import, installed once on a fresh machine
+deps:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 tables:
 	$(PYTHON) -m ctdsm.gmid
@@ -29,7 +33,7 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 sim: cosim
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
 
-test: cosim
+test: deps cosim
 	$(PYTHON) -m pytest -q tests
 	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
 
