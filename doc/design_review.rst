@@ -21,7 +21,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.
      - OTA designed for a 200 MHz loaded UGF, small loop comparator, summer legs of 150 kohm and more, delays fed to the loop design.
-     - The loop_delay bench prints the comparator, DAC and summer delays at each corner. The summer pole is 1.49 ns at tt and 1.83 ns at ss_cold, over its 1 ns budget, and is taken into the coefficient fit at its tt value instead.
+     - The loop_delay bench prints the comparator, DAC and summer delays at each corner. The summer pole is 1.48 ns at tt and 1.82 ns at ss_cold in the sign-off run, over its 1 ns budget, and is taken into the coefficient fit at its tt value instead.
    * - DR3
      - serious
      - The resonator makes the loop's DC gain finite, which errs by about -0.25 % FS at ±0.5 FS.
@@ -61,7 +61,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
-     - One conversion run at tt (10.1 us of transient) took 6.4 CPU minutes alone with a 1 ns step limit, and 6.3 to 8.3 minutes each when nine ran together with the other benches on 8 cores in .ci/run, whose whole run took about 16 minutes (spec check 902 s).
+     - One conversion run at tt (10.1 us of transient) took 6.4 CPU minutes alone with a 1 ns step limit, and 6.4 to 10 minutes each when nine ran together with the other benches on 8 cores in .ci/run, whose whole run took about 17 minutes (spec check 977 s) at commit d6b5e3f.
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.

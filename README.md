@@ -45,7 +45,7 @@ Figures from `signoff run signoff/ctdsm.toml` on the schematic netlists (every b
 | Model against transistors | ≤ 1 %FS | not built | | agreement | pending |
 | cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | logic, flow | pending |
 
-Run: `signoff run signoff/ctdsm.toml` in `.ci/run` on a clean clone of commit 0e68a9d, ending SIGNOFF OPEN (spec check 902 s on 8 cores). The OTA gain stretch row (50 dB) is missed at 40.3 dB. Two project rows hold design-review cases: the loop comparator decides a 1 mV input within 1.46 ns at ss_cold (loop_delay, at most 10 ns), and VTH changes by at most 1.39 mV between the first and the last calibration decision (calibration, ±3 mV).
+Run: `signoff run signoff/ctdsm.toml` in `.ci/run` on a clean clone of commit d6b5e3f, ending SIGNOFF OPEN (spec check 977 s on 8 cores). An earlier clean-clone run of commit 0e68a9d, with the same circuits, printed the same figures. The OTA gain stretch row (50 dB) is missed at 40.3 dB. Two project rows hold design-review cases: the loop comparator decides a 1 mV input within 1.46 ns at ss_cold (loop_delay, at most 10 ns), and VTH changes by at most 1.39 mV between the first and the last calibration decision (calibration, ±3 mV).
 
 Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The loop design (`make loop`) gives a quantization-limited peak SQNR of 59.8 to 60.6 dB at RC 1.012 and 1.1 and 58.9 to 59.5 dB at RC 1.188 over 12 amplitudes and two tone bins (ideal OTAs apart from a 0.8 ns pole, measured delays). It is a design estimate, not the SNDR row, which needs the model.
 
@@ -61,8 +61,8 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | tau1, tau2 at the calibrated point (RC 1.1) | 2.64 T, 3.17 T (R_2 = 180 kohm) |
 | R_g | 1.84 Mohm, NTF zero at 0.58 of the band edge |
 | Summer legs (int1, int2, DAC) | 177.5 kohm, 150 kohm, 882 kohm |
-| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.7 ns) |
-| Summer pole with the comparator input | 1.49 ns at tt, 1.83 ns at ss_cold |
+| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.71 ns, loop_delay in the sign-off run) |
+| Summer pole with the comparator input | 1.48 ns at tt, 1.82 ns at ss_cold (loop_delay in the sign-off run) |
 
 ## Blocks
 

@@ -5,7 +5,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 ## Loop
 
 - **Out-of-band gain at 1.5 and 4 missed the 60 dB design target.** `make loop` gave a worst quantization-limited peak of 56.5 dB (OBG 1.5) and 56.9 dB (OBG 4, at RC 1.012), because a low OBG gives too little in-band shaping and a high one overloads a one-bit loop at the slow end of the window. The NTF was set to OBG 2.8, which gave 59.8 to 60.7 dB over RC 1.012 to 1.188.
-- **Summer pole slower than its 1 ns budget.** With the fitted legs (177.5 k, 150 k, 882 k) the loop_delay bench gives 1.49 ns at tt and 1.83 ns at ss_cold. Lower legs would load both OTAs further, so the pole was taken into the coefficient fit at its measured tt value instead.
+- **Summer pole slower than its 1 ns budget.** With the fitted legs (177.5 k, 150 k, 882 k) the loop_delay bench gives 1.48 ns at tt and 1.82 ns at ss_cold in the sign-off run. Lower legs would load both OTAs further, so the pole was taken into the coefficient fit at its measured tt value instead.
 
 ## OTA
 
