@@ -105,7 +105,6 @@ ccn sumn 0 15f
 
 .control
 * sources off except the one run
-let run = 0
 alter @iz1p[acmag] = 0
 alter @iz1n[acmag] = 0
 alter @vz2p[acmag] = 0

@@ -4,6 +4,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 ## Loop
 
+- **Coefficient fit one clock off.** The first fit compared the sampled pulse response one edge early against L(z), so the direct DAC leg came out negative and far too large. The response is now compared from the first edge after the pulse starts, and a test checks the undelayed NRZ loop against (2z - 1)/(z - 1)^2.
+
 - **Out-of-band gain at 1.5 and 4 missed the 60 dB design target.** `make loop` gave a worst quantization-limited peak of 56.5 dB (OBG 1.5) and 56.9 dB (OBG 4, at RC 1.012), because a low OBG gives too little in-band shaping and a high one overloads a one-bit loop at the slow end of the window. The NTF was set to OBG 2.8, which gave 59.8 to 60.7 dB over RC 1.012 to 1.188.
 - **Summer pole slower than its 1 ns budget.** With the fitted legs (177.5 k, 150 k, 882 k) the loop_delay bench gives 1.48 ns at tt and 1.82 ns at ss_cold in the sign-off run. Lower legs would load both OTAs further, so the pole was taken into the coefficient fit at its measured tt value instead.
 
@@ -16,6 +18,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Gain at ff_hot with mismatch was 38.0 dB.** The whole sign-off run gave 9 of 60 ota_dc values under 40 dB. Raising the tail to 180 uA did not help. The cause was mostly output common-mode error: devices written as m copies shared one mismatch draw, which overstated their current errors, and the CMFB had too small a share of the load to correct them. The devices are now single multi-finger instances, the CMFB mirror carries 40 uA of each load (4 times its diode), the fixed load is 6 uA, and the cross pair runs at 30 uA a side so that its negative conductance does not compress at the swing ends. The gate divider was trimmed to 0.304 of the swing to keep the ratio in 0.75 to 0.9. Five attempts were recorded; the kept one gives 40.31 dB worst at ff_hot (ota_dc, 10 samples) with the ratio at 0.7503 at ss_cold. The CMFB phase margin fell from 65 to 49 deg because the larger mirror lowers its pole.
 - **Start-up with INT_RST released failed in an open loop.** Without the DAC the released loop filter integrated the bench's 12 mV offset and OTA2 overloaded at the resonator's ring (1.5 to 1.9 us). The modulator never runs open, so the released cases now close the loop through the comparator, the retiming flip-flop and the DAC, and settle within 0.35 us.
 - **Start-up bench bias sources were shared.** Two bias blocks shared each 10 uA source, so each got about half its current. Every bias block has its own source now.
+
+## Benches
+
+- **Comparison in a .control line read as a redirect.** `>` in a `let` of the conversion and start-up decks made ngspice stop with an ambiguous output redirect. The decks use `gt` and `lt`.
 
 ## Comparators
 
