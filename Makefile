@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim sim test clean
+.PHONY: all deps tables loop cosim sim crossed test clean
 
 all: cosim
 
@@ -32,6 +32,10 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 
 sim: cosim
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
+
+# each block's shortest bench at every crossing of the specified range, outside CI
+crossed: cosim
+	$(PYTHON) -m ctdsm.crossed
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,114 @@
+"""Crossings of the specified range: a configuration in build/ and one run of each block's shortest bench there.
+
+Every process corner of the kit is crossed with both ends of the supply and temperature ranges and
+both passive corners, and tt transistors are crossed with typical passives. The locked corners
+stay as they are; this configuration includes the project's and only adds corners.
+"""
+
+import argparse
+import itertools
+import pathlib
+import re
+import subprocess
+import sys
+
+PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
+SUPPLIES = {"lv": 1.62, "hv": 1.98}
+TEMPERATURES = {"cold": -40, "hot": 85}
+PASSIVES = {"pl": "low", "ph": "high"}
+BENCHES = ["ota_dc", "ota_ac", "cmfb", "startup", "psrr", "loop_delay", "cal_offset", "cap_bank", "calibration"]
+LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+
+
+def crossings():
+    corners = []
+    for process, (vname, vdd), (tname, temp) in itertools.product(PROCESSES, SUPPLIES.items(), TEMPERATURES.items()):
+        if process == "tt":
+            corners.append((f"tt_{vname}_{tname}", process, vdd, temp, None))
+        for pname, passive in PASSIVES.items():
+            corners.append((f"{process}_{vname}_{tname}_{pname}", process, vdd, temp, passive))
+    for pname, passive in PASSIVES.items():
+        corners.append((f"tt_{pname}", "tt", 1.8, 27, passive))
+    return corners
+
+
+def configuration(base):
+    lines = [f'include = "{base}"', ""]
+    for name, process, vdd, temp, passive in crossings():
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
+        if passive:
+            lines += [f'res = "{passive}"', f'cap = "{passive}"']
+        lines.append("")
+    return "\n".join(lines)
+
+
+def parse(text):
+    """Figures of `signoff sim` output lines 'BENCH CORNER: name=value, ...' as {(bench, corner): {name: text}}."""
+    figures = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or "=" not in match.group(3):
+            continue
+        values = {}
+        for item in re.split(r", (?=\w+=)", match.group(3)):
+            name, _, value = item.partition("=")
+            if not value:
+                raise ValueError(f"garbled figure {item!r} in: {line}")
+            values[name] = value
+        figures[(match.group(1), match.group(2))] = values
+    return figures
+
+
+def table(figures, bench):
+    corners = [corner for (b, corner) in figures if b == bench]
+    if not corners:
+        return ""
+    names = list(figures[(bench, corners[0])])
+    rows = [f"| corner | {' | '.join(names)} |", "|---" * (len(names) + 1) + "|"]
+    for corner in corners:
+        values = figures[(bench, corner)]
+        rows.append(f"| {corner} | {' | '.join(values.get(name, '') for name in names)} |")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--config", default="signoff/ctdsm.toml")
+    parser.add_argument("--out", default="build/crossed")
+    parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--corners", default="", help="comma-separated subset of the crossings")
+    parser.add_argument("--cores", default="4")
+    parser.add_argument("--write-only", action="store_true")
+    args = parser.parse_args(argv)
+
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    config = out / "crossed.toml"
+    config.write_text(configuration(args.config))
+    if args.write_only:
+        print(config)
+        return 0
+
+    corners = args.corners or ",".join(name for name, *_ in crossings())
+    failed = []
+    sections = []
+    for bench in args.benches.split(","):
+        log = out / f"{bench}.log"
+        print(f"crossed: {bench} at {len(corners.split(','))} corners", flush=True)
+        run = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corners, "--samples", "0",
+                              "-j", args.cores, "--out", str(out / bench)],
+                             capture_output=True, text=True)
+        log.write_text(run.stdout + run.stderr)
+        if run.returncode != 0:
+            failed.append(bench)
+        sections.append(f"## {bench}\n\n{table(parse(run.stdout), bench) or 'no figures, see ' + str(log)}\n")
+    (out / "table.md").write_text("\n".join(sections))
+    print(f"crossed: tables in {out / 'table.md'}")
+    if failed:
+        print(f"crossed: signoff sim failed for {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
