@@ -23,7 +23,7 @@ rg1 g1_in g1 1k
 rg2 g2_in g2 1k
 rg3 g3_in g3 1k
 rg4 g4_in g4 1k
-xbank a b g0 g1 g2 g3 g4 0 cap_bank cnom=1.2e-12
+xbank a b g0 g1 g2 g3 g4 0 cap_bank cnom=1.14e-12
 
 * replica at code 12, both switches open, node driven through 1k
 vrep rep_in 0 dc 0.4 ac 1

@@ -1,20 +1,20 @@
 .subckt cal_replica vrefp vrefn rep_rst rep_chg d0 d1 d2 d3 d4 rep vdd vss
 
 * bank copy with the int1 units and switches, switch plates held at vrefn
-* the fixed part drops 10 of its 31 units (194 fF) for the node's own load: r_rep's substrate
+* the fixed part drops 10 of its 31 units (184 fF) for the node's own load: r_rep's substrate
 * capacitance, the reset switch, wiring and the cal_comparator input. without it that load is a
 * fixed part of a code-dependent total and the trim moves by up to 3 % from code 8 to code 19.
-xcf vrefn rep sky130_fd_pr__cap_mim_m3_1 w=2.9609 l=2.9609 m=21  $ int1 unit of 19.35 fF
-xc0 n0 rep sky130_fd_pr__cap_mim_m3_1 w=2.9609 l=2.9609 m=3
-xc1 n1 rep sky130_fd_pr__cap_mim_m3_1 w=2.9609 l=2.9609 m=6
-xc2 n2 rep sky130_fd_pr__cap_mim_m3_1 w=2.9609 l=2.9609 m=12
-xc3 n3 rep sky130_fd_pr__cap_mim_m3_1 w=2.9609 l=2.9609 m=24
-xc4 n4 rep sky130_fd_pr__cap_mim_m3_1 w=2.9609 l=2.9609 m=48
-xm0 vrefn d0 n0 vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.35 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ as in cap_bank, 1.22 V of drive here
-xm1 vrefn d1 n1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=0.35 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-xm2 vrefn d2 n2 vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74
-xm3 vrefn d3 n3 vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
-xm4 vrefn d4 n4 vss sky130_fd_pr__nfet_01v8_lvt w=56 l=0.35 nf=16 ad=8.12 as=9.135 pd=60.64 ps=68.22
+xcf vrefn rep sky130_fd_pr__cap_mim_m3_1 w=2.8821 l=2.8821 m=21  $ int1 unit of 18.39 fF
+xc0 n0 rep sky130_fd_pr__cap_mim_m3_1 w=2.8821 l=2.8821 m=3
+xc1 n1 rep sky130_fd_pr__cap_mim_m3_1 w=2.8821 l=2.8821 m=6
+xc2 n2 rep sky130_fd_pr__cap_mim_m3_1 w=2.8821 l=2.8821 m=12
+xc3 n3 rep sky130_fd_pr__cap_mim_m3_1 w=2.8821 l=2.8821 m=24
+xc4 n4 rep sky130_fd_pr__cap_mim_m3_1 w=2.8821 l=2.8821 m=48
+xm0 vrefn d0 n0 vss sky130_fd_pr__nfet_01v8_lvt w=3.325 l=0.35 nf=1 ad=0.964 as=0.964 pd=7.23 ps=7.23  $ as in cap_bank, 1.22 V of drive here
+xm1 vrefn d1 n1 vss sky130_fd_pr__nfet_01v8_lvt w=6.65 l=0.35 nf=2 ad=0.964 as=1.928 pd=7.23 ps=14.46
+xm2 vrefn d2 n2 vss sky130_fd_pr__nfet_01v8_lvt w=13.3 l=0.35 nf=4 ad=1.928 as=2.893 pd=14.46 ps=21.69
+xm3 vrefn d3 n3 vss sky130_fd_pr__nfet_01v8_lvt w=26.6 l=0.35 nf=8 ad=3.857 as=4.821 pd=28.92 ps=36.15
+xm4 vrefn d4 n4 vss sky130_fd_pr__nfet_01v8_lvt w=53.2 l=0.35 nf=16 ad=7.714 as=8.678 pd=57.84 ps=65.07
 
 * r_rep, three r_in1 units in series
 xr1 top r1 vss sky130_fd_pr__res_high_po w=1.41 l=216  $ same geometry as r_in1, 50 k

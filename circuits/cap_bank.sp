@@ -1,4 +1,4 @@
-.subckt cap_bank a b d0 d1 d2 d3 d4 vss cnom=1.2e-12
+.subckt cap_bank a b d0 d1 d2 d3 d4 vss cnom=1.14e-12
 
 * fixed half of nominal
 * the mim unit is cnom/62, a third of an lsb, so that the fixed half is 31 whole units

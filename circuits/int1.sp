@@ -15,8 +15,9 @@ xrgn3 rgn2 rgn3 vss sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn4 rgn3 vgn vss sky130_fd_pr__res_high_po w=0.35 l=462.4
 
 * integrating banks
-xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank cnom=1.2e-12
-xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank cnom=1.2e-12
+* cnom 0.95 of the loop's c1 puts typical at code 14, so the kit's rc spread lands on codes 6 to 25
+xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank cnom=1.14e-12
+xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank cnom=1.14e-12
 
 * reset switches
 * off leakage 2 pA at ff_hot with the source at 0.8 V, against 8 uA of signal current

@@ -2,8 +2,8 @@ module cal_sar #(
     parameter int SETTLE_CYCLES = 48,
     parameter int RESET_CYCLES = 2,
     parameter int CHARGE_CYCLES = 8,
-    parameter int CODE_MIN = 4,
-    parameter int CODE_MAX = 27
+    parameter int CODE_MIN = 1,
+    parameter int CODE_MAX = 30
 ) (
     input  logic       clk,
     input  logic       rst_n,

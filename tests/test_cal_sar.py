@@ -49,20 +49,21 @@ def image(tmp_path_factory):
     return build(tmp_path_factory.mktemp("cal_sar"))
 
 
-@pytest.mark.parametrize("scale", [0.78, 0.9, 1.0, 1.1, 1.22, 1.3])
+@pytest.mark.parametrize("scale", [0.6, 0.68, 0.78, 0.9, 0.95, 1.1, 1.22, 1.3, 1.45, 2.0])
 def test_search_lands_on_model_code(image, scale):
     figures = run(image, scale=scale)
     assert figures["failures"] == 0
     assert figures["cal_code"] == expected_code(scale)
-    assert 4 <= figures["cal_code"] <= 27
+    assert 1 <= figures["cal_code"] <= 30
     assert (figures["cal_done"], figures["cal_fail"], figures["int_rst"]) == (1, 0, 0)
 
 
-def test_typical_lands_on_code_12(image):
-    assert run(image, scale=1.0)["cal_code"] == 12
+def test_typical_lands_on_code_14(image):
+    # the banks are drawn at 0.95 of the loop's nominal capacitance
+    assert run(image, scale=0.95)["cal_code"] == 14
 
 
-@pytest.mark.parametrize("scale, code", [(0.5, 31), (2.0, 1)])
+@pytest.mark.parametrize("scale, code", [(0.5, 31), (2.3, 0)])
 def test_code_out_of_range_fails(image, scale, code):
     figures = run(image, scale=scale)
     assert figures["failures"] == 0

@@ -149,7 +149,7 @@ module cal_sar_tb;
         if (trials != 5) fail($sformatf("%0d trials", trials));
         if (gated_edges != 5) fail($sformatf("%0d gated edges", gated_edges));
         if (code != 5'(want)) fail($sformatf("code %0d, expected %0d", code, want));
-        if (want >= 4 && want <= 27) begin
+        if (want >= 1 && want <= 30) begin
             if (!cal_done || cal_fail || int_rst) fail("in-range code without cal_done");
         end else begin
             if (cal_done || !cal_fail || !int_rst) fail("out-of-range code without cal_fail");
