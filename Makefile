@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim sim crossed test clean
+.PHONY: all deps tables loop cosim sim crossed mc test clean
 
 all: cosim
 
@@ -36,6 +36,14 @@ sim: cosim
 # each block's shortest bench at every crossing of the specified range, outside CI
 crossed: cosim
 	$(PYTHON) -m ctdsm.crossed
+
+# long mismatch sweeps at the three locked corners, outside CI; the spread goes to build/mc/spread.md
+MC_CORNERS := tt,ss_cold,ff_hot
+mc: cosim
+	signoff sim $(CONFIG) ota_dc cmfb --corner $(MC_CORNERS) --samples 100 --out build/mc/ota
+	signoff sim $(CONFIG) calibration --corner $(MC_CORNERS) --samples 30 --out build/mc/calibration
+	$(PYTHON) -m ctdsm.spread build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md
+	cat build/mc/spread.md
 
 test: deps cosim
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,55 @@
+"""Spread of each row's figures from a signoff run's values.csv, as a Markdown table."""
+
+import argparse
+import csv
+import math
+import pathlib
+import sys
+
+
+def spread(rows):
+    """{row: (count, mean, sigma, least, greatest, unit)} from values.csv records."""
+    figures = {}
+    units = {}
+    for record in rows:
+        try:
+            value = float(record["value"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"unreadable record: {record}") from None
+        figures.setdefault(record["row"], []).append(value)
+        units[record["row"]] = record.get("unit") or ""
+    result = {}
+    for name, values in figures.items():
+        count = len(values)
+        mean = sum(values) / count
+        sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (count - 1)) if count > 1 else 0.0
+        result[name] = (count, mean, sigma, min(values), max(values), units[name])
+    return result
+
+
+def table(result):
+    lines = ["| Row | Values | Mean | Sigma | Least | Greatest | Unit |", "|---|---|---|---|---|---|---|"]
+    for name, (count, mean, sigma, least, greatest, unit) in result.items():
+        lines.append(f"| {name} | {count} | {mean:.4g} | {sigma:.3g} | {least:.4g} | {greatest:.4g} | {unit} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", nargs="+", help="values.csv files of signoff runs")
+    args = parser.parse_args(argv)
+    records = []
+    for path in args.values:
+        with pathlib.Path(path).open(newline="") as handle:
+            reader = csv.DictReader(handle)
+            if not reader.fieldnames or not {"row", "value"} <= set(reader.fieldnames):
+                raise SystemExit(f"error: {path} has no row and value columns")
+            records += list(reader)
+    if not records:
+        raise SystemExit("error: no figures read")
+    print(table(spread(records)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+import pytest
+
+from ctdsm.crossed import configuration, crossings, parse, table
+
+
+def test_every_crossing_once():
+    names = [name for name, *_ in crossings()]
+    assert len(names) == len(set(names)) == 46
+    assert ("ff_lv_hot_ph", "ff", 1.62, 85, "high") in crossings()
+    assert ("tt_hv_cold", "tt", 1.98, -40, None) in crossings()
+    assert ("tt_pl", "tt", 1.8, 27, "low") in crossings()
+
+
+def test_configuration_sets_both_passives():
+    text = configuration("signoff/ctdsm.toml")
+    assert text.startswith('include = "signoff/ctdsm.toml"')
+    block = text.split('name = "ss_hv_cold_pl"')[1].split("[[corner]]")[0]
+    assert 'process = "ss"' in block and "vdd = 1.98" in block and "temp = -40" in block
+    assert 'res = "low"' in block and 'cap = "low"' in block
+
+
+def test_parse_known_line():
+    figures = parse("ota_dc ff_lv_hot_ph: gm1_us=987.05, gain_db=30.38..34.602\nNot a sign-off. runs in x\n")
+    assert figures == {("ota_dc", "ff_lv_hot_ph"): {"gm1_us": "987.05", "gain_db": "30.38..34.602"}}
+    assert "| ff_lv_hot_ph | 987.05 | 30.38..34.602 |" in table(figures, "ota_dc")
+
+
+def test_parse_garbled_figure_fails():
+    with pytest.raises(ValueError):
+        parse("ota_dc tt: gain_db=, gnet_us=2\n")

@@ -1,0 +1,39 @@
+import pytest
+
+from ctdsm.spread import main, spread
+
+
+def records(row, values, unit="dB"):
+    return [{"row": row, "value": str(v), "unit": unit} for v in values]
+
+
+def test_known_mean_and_sigma():
+    result = spread(records("gain", [40.0, 42.0, 44.0]))
+    count, mean, sigma, least, greatest, unit = result["gain"]
+    assert (count, least, greatest, unit) == (3, 40.0, 44.0, "dB")
+    assert mean == pytest.approx(42.0)
+    assert sigma == pytest.approx(2.0)
+
+
+def test_rows_kept_apart_in_both_orders():
+    forward = spread(records("a", [1.0, 5.0]) + records("b", [-3.0, 2.0]))
+    backward = spread(records("b", [2.0, -3.0]) + records("a", [5.0, 1.0]))
+    assert forward["a"][3:5] == backward["a"][3:5] == (1.0, 5.0)
+    assert forward["b"][3:5] == backward["b"][3:5] == (-3.0, 2.0)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        spread([{"row": "gain", "value": "4O.1", "unit": "dB"}])
+
+
+def test_missing_columns_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("name,figure\ngain,40\n")
+    with pytest.raises(SystemExit):
+        main([str(path)])
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        main([str(tmp_path / "absent.csv")])
