@@ -47,6 +47,7 @@ let c_open = 1e15*imag(y_open)/(2*pi*1e8)
 echo c_open_ff = $&c_open
 
 * each unit closed alone, r and c from the added admittance
+set rc_worst = 0
 foreach k 0 1 2 3 4
   alter vg$k dc=$gate_on
   ac lin 1 100meg 100meg
@@ -57,8 +58,12 @@ foreach k 0 1 2 3 4
   echo rc_unit{$k}_ps = $&rc_unit
   echo ron_unit{$k}_ohm = $&r_unit
   echo c_unit{$k}_ff = $&c_unit
+  if rc_unit gt $rc_worst
+    set rc_worst = "$&rc_unit"
+  end
   alter vg$k dc=0
 end
+echo rc_worst_ps = $rc_worst
 
 * replica node capacitance over the charge range
 foreach tag 04 06 08 10 12
