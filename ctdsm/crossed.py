@@ -91,7 +91,6 @@ def main(argv=None):
 
     corners = args.corners or ",".join(name for name, *_ in crossings())
     failed = []
-    sections = []
     for bench in args.benches.split(","):
         log = out / f"{bench}.log"
         print(f"crossed: {bench} at {len(corners.split(','))} corners", flush=True)
@@ -101,9 +100,8 @@ def main(argv=None):
         log.write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             failed.append(bench)
-        sections.append(f"## {bench}\n\n{table(parse(run.stdout), bench) or 'no figures, see ' + str(log)}\n")
-    (out / "table.md").write_text("\n".join(sections))
-    print(f"crossed: tables in {out / 'table.md'}")
+        (out / f"{bench}.md").write_text(f"## {bench}\n\n{table(parse(run.stdout), bench) or 'no figures, see ' + str(log)}\n")
+        print(f"crossed: {out / (bench + '.md')}", flush=True)
     if failed:
         print(f"crossed: signoff sim failed for {', '.join(failed)}", file=sys.stderr)
         return 1
