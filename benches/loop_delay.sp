@@ -1,4 +1,8 @@
-loop delay of the summer, comparator, retiming flip-flop and dac
+loop delay of the summer legs, comparator, retiming flip-flop and dac
+
+* leg values of circuits/summer.sp, for the drive that puts a true 1 mV on the comparator
+.param r_s1=177.5k r_s2=150k r_s0=882k
+.param gain_s1={(1/r_s1) / (1/r_s1 + 1/r_s2 + 1/r_s0)}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -9,50 +13,78 @@ rrefn vrefn_in vrefn 10
 vcm_src vcm_in 0 0.8
 rcm vcm_in vcm 100
 
-* clock, 40 MHz through a kit buffer
+* clock, 40 MHz through a kit buffer, rising at 2.05 ns + k 25 ns
 vclk clk_in 0 pulse(0 {vdd} 2n 0.1n 0.1n 12.4n 25n)
-rclk clk_in clk_src 50
-xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+rclk clk_in clk 50
+xclkbuf clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
 
-* int1 legs carry the test input, 1.5 times the comparator target per side
-vi1p i1p_in 0 pwl(0 0.65 16.5n 0.65 16.6n 0.95 41.5n 0.95 41.6n 0.65 66.5n 0.65 66.6n 0.815
-+ 91.5n 0.815 91.6n 0.785 116.5n 0.785 116.6n 0.8015 141.5n 0.8015 141.6n 0.7985)
-vi1n i1n_in 0 pwl(0 0.95 16.5n 0.95 16.6n 0.65 41.5n 0.65 41.6n 0.95 66.5n 0.95 66.6n 0.785
-+ 91.5n 0.785 91.6n 0.815 116.5n 0.815 116.6n 0.7985 141.5n 0.7985 141.6n 0.8015)
-ri1p i1p_in i1p 100
-ri1n i1n_in i1n 100
-
-* summer and comparator under test
+* decisions: the int1 leg carries +-100, +-10 and +-1 mV of comparator input, changed 3 ns after each rising edge
+* -1 mV is held for two edges so the 1 mV decisions start from a settled input
+.param d1={0.05/gain_s1} d2={0.005/gain_s1} d3={0.0005/gain_s1}
+vi1p i1p_in 0 pwl(0 {0.8-d1} 5.1n {0.8-d1} 5.15n {0.8+d1} 30.1n {0.8+d1} 30.15n {0.8-d1} 55.1n {0.8-d1} 55.15n {0.8+d2}
++ 80.1n {0.8+d2} 80.15n {0.8-d2} 105.1n {0.8-d2} 105.15n {0.8-d3} 130.1n {0.8-d3} 130.15n {0.8+d3}
++ 155.1n {0.8+d3} 155.15n {0.8-d3})
+vi1n i1n_in 0 pwl(0 {0.8+d1} 5.1n {0.8+d1} 5.15n {0.8-d1} 30.1n {0.8-d1} 30.15n {0.8+d1} 55.1n {0.8+d1} 55.15n {0.8-d2}
++ 80.1n {0.8-d2} 80.15n {0.8+d2} 105.1n {0.8+d2} 105.15n {0.8+d3} 130.1n {0.8+d3} 130.15n {0.8-d3}
++ 155.1n {0.8-d3} 155.15n {0.8+d3})
+ri1p i1p_in i1p 1k
+ri1n i1n_in i1n 1k
 xsum i1p i1n vcm vcm vcm vcm sp sn 0 summer
-xcmp sp sn clk q qb vdd 0 comparator
+xcmp sp sn clkb q qb vdd 0 comparator
 
-* retiming on the falling edge
-xclkinv clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkinv_2
-xff clkb q 0 0 vdd vdd ff_q ff_qb sky130_fd_sc_hd__dfxbp_1
+* retiming on the falling edge, dac into int1 virtual grounds and a loaded summer
+xclkinv clkb 0 0 vdd vdd clkf sky130_fd_sc_hd__clkinv_2
+xff clkf q 0 0 vdd vdd ff_q ff_qb sky130_fd_sc_hd__dfxbp_1
 xbufd ff_q 0 0 vdd vdd d sky130_fd_sc_hd__buf_8
 xbufdb ff_qb 0 0 vdd vdd db sky130_fd_sc_hd__buf_8
-
-* dac into int1 virtual grounds and a loaded summer
 xdac d db vrefp vrefn vgp vgn drvp drvn vdd 0 dac
 rvgp vgp vcm 100
 rvgn vgn vcm 100
-xsumload vcm vcm vcm vcm drvp drvn lp ln 0 summer
-xcmpload lp ln clk lq lqb vdd 0 comparator
+xsumd vcm vcm vcm vcm drvp drvn dlp dln 0 summer
+xcmpd dlp dln clkb dq dqb vdd 0 comparator
+
+* leg steps: the dac leg steps once, at the falling edge of 89.55 ns, from data set by an ideal logic fixture
+vdata data_in 0 pwl(0 0 70n 0 70.1n {vdd})
+rdata data_in data 100
+xffs clkf data 0 0 vdd vdd s_q s_qb sky130_fd_sc_hd__dfxbp_1
+xbufs s_q 0 0 vdd vdd ds sky130_fd_sc_hd__buf_8
+xbufsb s_qb 0 0 vdd vdd dsb sky130_fd_sc_hd__buf_8
+xdacs ds dsb vrefp vrefn vgsp vgsn s0p s0n vdd 0 dac
+rvgsp vgsp vcm 100
+rvgsn vgsn vcm 100
+xsum0 vcm vcm vcm vcm s0p s0n o0p o0n 0 summer
+xcmp0 o0p o0n clkb q0 q0b vdd 0 comparator
+
+* int1 and int2 legs step at the same instant by their -3 dBFS swing of the loop design (0.45 V differential)
+* the sources are ideal behind 1 k and 1.4 k, about 1/gm of each OTA in its integrator
+vs1p s1p_in 0 pwl(0 0.6875 90.25n 0.6875 90.3n 0.9125)
+vs1n s1n_in 0 pwl(0 0.9125 90.25n 0.9125 90.3n 0.6875)
+rs1p s1p_in s1p 1k
+rs1n s1n_in s1n 1k
+xsum1 s1p s1n vcm vcm vcm vcm o1p o1n 0 summer
+xcmp1 o1p o1n clkb q1 q1b vdd 0 comparator
+vs2p s2p_in 0 pwl(0 0.6875 90.25n 0.6875 90.3n 0.9125)
+vs2n s2n_in 0 pwl(0 0.9125 90.25n 0.9125 90.3n 0.6875)
+rs2p s2p_in s2p 1.4k
+rs2n s2n_in s2n 1.4k
+xsum2 vcm vcm s2p s2n vcm vcm o2p o2n 0 summer
+xcmp2 o2p o2n clkb q2 q2b vdd 0 comparator
 
 * input capacitance probe
 vcin_src cin_in 0 pwl(0 0.8 20n 0.8 20.1n 0.82 30n 0.82 30.1n 0.8)
 rcin cin_in cin 100
-xcin cin vcm clk cq cqb vdd 0 comparator
+xcin cin vcm clkb cq cqb vdd 0 comparator
 
 .control
 set num_threads=1
-save vdd clk q sp sn drvp drvn xdac.dacp xdac.dacn vcin_src#branch
-tran 5p 180n
+save vdd clkb q sp sn drvp drvn xdac.dacp xdac.dacn vcin_src#branch s0p s0n o0p o0n s1p s1n o1p o1n s2p s2n o2p o2n
+tran 5p 190n
 
-let clkn = v(clk) / v(vdd)
+let clkn = v(clkb) / v(vdd)
 let qn = v(q) / v(vdd)
+let vsum = v(sp) - v(sn)
 
-* comparator decisions, 100 mV, 10 mV, 1 mV each way
+* comparator decisions and the input that each one saw
 meas tran tc1 when clkn=0.5 rise=1 td=26n
 meas tran tq1 when qn=0.5 rise=1 td=26n
 meas tran tc2 when clkn=0.5 rise=1 td=51n
@@ -61,13 +93,17 @@ meas tran tc3 when clkn=0.5 rise=1 td=76n
 meas tran tq3 when qn=0.5 rise=1 td=76n
 meas tran tc4 when clkn=0.5 rise=1 td=101n
 meas tran tq4 when qn=0.5 fall=1 td=101n
-meas tran tc5 when clkn=0.5 rise=1 td=126n
-meas tran tq5 when qn=0.5 rise=1 td=126n
 meas tran tc6 when clkn=0.5 rise=1 td=151n
-meas tran tq6 when qn=0.5 fall=1 td=151n
+meas tran tq6 when qn=0.5 rise=1 td=151n
+meas tran tc7 when clkn=0.5 rise=1 td=176n
+meas tran tq7 when qn=0.5 fall=1 td=176n
+meas tran vin3 find vsum at=76.9n
+meas tran vin4 find vsum at=101.9n
+meas tran vin6 find vsum at=151.9n
+meas tran vin7 find vsum at=176.9n
 let delay100 = max(tq1 - tc1, tq2 - tc2)
 let delay10 = max(tq3 - tc3, tq4 - tc4)
-let delay1 = max(tq5 - tc5, tq6 - tc6)
+let delay1 = max(tq6 - tc6, tq7 - tc7)
 
 * dac edges after the falling clock edges at 39.55 ns and 64.55 ns
 meas tran tf2 when clkn=0.5 fall=1 td=38n
@@ -84,10 +120,53 @@ let dacfall = max(max(tdp1, tdn1), max(trp1, trn1)) - tf2
 let dacrise = max(max(tdp2, tdn2), max(trp2, trn2)) - tf3
 let dacskew = max(abs(tdp1 - tdn1), abs(tdp2 - tdn2))
 
-* summer step from +100 mV to -100 mV at 41.55 ns
-let vsum = v(sp) - v(sn)
-meas tran tsum when vsum=-0.0264 fall=1 td=41n
-let tau = tsum - 41.55n
+* leg steps at the comparator input, from the source's midpoint to the sampling edges that follow
+* levels are taken as the clock rises through 20 %, just before the comparator's tail conducts, because the
+* comparator kicks its input by several mV as it latches and again as it resets
+meas tran te1 when clkn=0.5 rise=1 td=101n
+meas tran te2 when clkn=0.5 rise=1 td=126n
+let src0 = v(s0p) - v(s0n)
+let src1 = v(s1p) - v(s1n)
+let src2 = v(s2p) - v(s2n)
+let leg0 = v(o0p) - v(o0n)
+let leg1 = v(o1p) - v(o1n)
+let leg2 = v(o2p) - v(o2n)
+
+meas tran l0_start find leg0 when clkn=0.2 rise=1 td=76n
+meas tran l0_end find leg0 when clkn=0.2 rise=1 td=176n
+meas tran s0_start find src0 at=88n
+meas tran s0_end find src0 at=185n
+let y0 = (leg0 - l0_start) / (l0_end - l0_start)
+let x0 = (src0 - s0_start) / (s0_end - s0_start)
+meas tran ts0 when x0=0.5 cross=1 td=88n
+meas tran t0_50 when y0=0.5 cross=1 td=88n
+meas tran t0_90 when y0=0.9 cross=1 td=88n
+meas tran y0_e1 find y0 when clkn=0.2 rise=1 td=101n
+meas tran y0_e2 find y0 when clkn=0.2 rise=1 td=126n
+
+meas tran l1_start find leg1 when clkn=0.2 rise=1 td=76n
+meas tran l1_end find leg1 when clkn=0.2 rise=1 td=176n
+meas tran s1_start find src1 at=88n
+meas tran s1_end find src1 at=185n
+let y1 = (leg1 - l1_start) / (l1_end - l1_start)
+let x1 = (src1 - s1_start) / (s1_end - s1_start)
+meas tran ts1 when x1=0.5 cross=1 td=88n
+meas tran t1_50 when y1=0.5 cross=1 td=88n
+meas tran t1_90 when y1=0.9 cross=1 td=88n
+meas tran y1_e1 find y1 when clkn=0.2 rise=1 td=101n
+meas tran y1_e2 find y1 when clkn=0.2 rise=1 td=126n
+
+meas tran l2_start find leg2 when clkn=0.2 rise=1 td=76n
+meas tran l2_end find leg2 when clkn=0.2 rise=1 td=176n
+meas tran s2_start find src2 at=88n
+meas tran s2_end find src2 at=185n
+let y2 = (leg2 - l2_start) / (l2_end - l2_start)
+let x2 = (src2 - s2_start) / (s2_end - s2_start)
+meas tran ts2 when x2=0.5 cross=1 td=88n
+meas tran t2_50 when y2=0.5 cross=1 td=88n
+meas tran t2_90 when y2=0.9 cross=1 td=88n
+meas tran y2_e1 find y2 when clkn=0.2 rise=1 td=101n
+meas tran y2_e2 find y2 when clkn=0.2 rise=1 td=126n
 
 * input charge in the reset phase and after regeneration
 meas tran qreset integ vcin_src#branch from=19.9n to=22n
@@ -97,11 +176,38 @@ let cin = max(abs(qreset), abs(qlatched)) / 0.02
 let comp_delay_100mv_ns = delay100 * 1e9
 let comp_delay_10mv_ns = delay10 * 1e9
 let comp_delay_1mv_ns = delay1 * 1e9
+let comp_input_10mv_mv = min(abs(vin3), abs(vin4)) * 1e3
+let comp_input_1mv_mv = min(abs(vin6), abs(vin7)) * 1e3
 let dac_delay_ns = max(dacfall, dacrise) * 1e9
 let dac_skew_ns = dacskew * 1e9
-let summer_tau_ns = tau * 1e9
 let comp_cin_ff = cin * 1e15
-print comp_delay_100mv_ns comp_delay_10mv_ns comp_delay_1mv_ns dac_delay_ns dac_skew_ns summer_tau_ns comp_cin_ff
+print comp_delay_100mv_ns comp_delay_10mv_ns comp_delay_1mv_ns comp_input_10mv_mv comp_input_1mv_mv
+print dac_delay_ns dac_skew_ns comp_cin_ff
+
+let dac_leg_step_mv = abs(l0_end - l0_start) * 1e3
+let dac_leg_gain = (l0_end - l0_start) / (s0_end - s0_start)
+let dac_leg_delay_ns = (t0_50 - ts0) * 1e9
+let dac_leg_t90_ns = (t0_90 - ts0) * 1e9
+let dac_leg_edge_fraction = y0_e1
+let dac_leg_next_edge_fraction = y0_e2
+let dac_leg_edge_ns = (te1 - ts0) * 1e9
+print dac_leg_step_mv dac_leg_gain dac_leg_delay_ns dac_leg_t90_ns dac_leg_edge_fraction dac_leg_next_edge_fraction dac_leg_edge_ns
+
+let int1_leg_step_mv = (l1_end - l1_start) * 1e3
+let int1_leg_gain = (l1_end - l1_start) / (s1_end - s1_start)
+let int1_leg_delay_ns = (t1_50 - ts1) * 1e9
+let int1_leg_t90_ns = (t1_90 - ts1) * 1e9
+let int1_leg_edge_fraction = y1_e1
+let int1_leg_next_edge_fraction = y1_e2
+print int1_leg_step_mv int1_leg_gain int1_leg_delay_ns int1_leg_t90_ns int1_leg_edge_fraction int1_leg_next_edge_fraction
+
+let int2_leg_step_mv = (l2_end - l2_start) * 1e3
+let int2_leg_gain = (l2_end - l2_start) / (s2_end - s2_start)
+let int2_leg_delay_ns = (t2_50 - ts2) * 1e9
+let int2_leg_t90_ns = (t2_90 - ts2) * 1e9
+let int2_leg_edge_fraction = y2_e1
+let int2_leg_next_edge_fraction = y2_e2
+print int2_leg_step_mv int2_leg_gain int2_leg_delay_ns int2_leg_t90_ns int2_leg_edge_fraction int2_leg_next_edge_fraction
 .endc
 
 .end

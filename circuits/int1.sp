@@ -4,15 +4,40 @@
 xrip inp vgp vss sky130_fd_pr__res_high_po w=1.41 l=216  $ 231 ohm/um at w=1.41, tt
 xrin inn vgn vss sky130_fd_pr__res_high_po w=1.41 l=216
 
-* resonator r_g, 1.84 M for a zero at 0.58 of the band edge
-xrgp1 resp rgp1 vss sky130_fd_pr__res_high_po w=0.35 l=462.4  $ four of 461 k, 994.9 ohm/um
-xrgp2 rgp1 rgp2 vss sky130_fd_pr__res_high_po w=0.35 l=462.4
-xrgp3 rgp2 rgp3 vss sky130_fd_pr__res_high_po w=0.35 l=462.4
-xrgp4 rgp3 vgp vss sky130_fd_pr__res_high_po w=0.35 l=462.4
-xrgn1 resn rgn1 vss sky130_fd_pr__res_high_po w=0.35 l=462.4
-xrgn2 rgn1 rgn2 vss sky130_fd_pr__res_high_po w=0.35 l=462.4
-xrgn3 rgn2 rgn3 vss sky130_fd_pr__res_high_po w=0.35 l=462.4
-xrgn4 rgn3 vgn vss sky130_fd_pr__res_high_po w=0.35 l=462.4
+* resonator r_g, 1.844 M for a zero at 0.58 of the band edge
+* a distributed line with 17 ns of current delay at tt, so it is drawn in 16 pieces (32 move it by 0.2 ns)
+xrgp1 resp rgp1 vss sky130_fd_pr__res_high_po w=0.35 l=114.87  $ 115.25 k each, l = (r - 964) / 994.9 at tt
+xrgp2 rgp1 rgp2 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp3 rgp2 rgp3 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp4 rgp3 rgp4 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp5 rgp4 rgp5 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp6 rgp5 rgp6 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp7 rgp6 rgp7 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp8 rgp7 rgp8 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp9 rgp8 rgp9 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp10 rgp9 rgp10 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp11 rgp10 rgp11 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp12 rgp11 rgp12 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp13 rgp12 rgp13 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp14 rgp13 rgp14 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp15 rgp14 rgp15 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgp16 rgp15 vgp vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn1 resn rgn1 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn2 rgn1 rgn2 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn3 rgn2 rgn3 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn4 rgn3 rgn4 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn5 rgn4 rgn5 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn6 rgn5 rgn6 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn7 rgn6 rgn7 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn8 rgn7 rgn8 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn9 rgn8 rgn9 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn10 rgn9 rgn10 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn11 rgn10 rgn11 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn12 rgn11 rgn12 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn13 rgn12 rgn13 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn14 rgn13 rgn14 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn15 rgn14 rgn15 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
+xrgn16 rgn15 vgn vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 
 * integrating banks
 xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank cnom=1.2e-12
