@@ -1,8 +1,9 @@
 loop delay of the summer legs, comparator, retiming flip-flop and dac
 
 * leg values of circuits/summer.sp, for the drive that puts a true 1 mV on the comparator
-.param r_s1=177.5k r_s2=150k r_s0=882k
-.param gain_s1={(1/r_s1) / (1/r_s1 + 1/r_s2 + 1/r_s0)}
+.param r_s1=157.2k r_s2=150k r_a=100k r_b=100k r_c=27.17k
+.param r_tee={r_b + r_a * r_c / 2 / (r_a + r_c / 2)}
+.param gain_s1={(1/r_s1) / (1/r_s1 + 1/r_s2 + 1/r_tee)}
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -123,8 +124,7 @@ let dacskew = max(abs(tdp1 - tdn1), abs(tdp2 - tdn2))
 * leg steps at the comparator input, from the source's midpoint to the sampling edges that follow
 * levels are taken as the clock rises through 20 %, just before the comparator's tail conducts, because the
 * comparator kicks its input by several mV as it latches and again as it resets
-meas tran te1 when clkn=0.5 rise=1 td=101n
-meas tran te2 when clkn=0.5 rise=1 td=126n
+meas tran te1 when clkn=0.2 rise=1 td=101n
 let src0 = v(s0p) - v(s0n)
 let src1 = v(s1p) - v(s1n)
 let src2 = v(s2p) - v(s2n)
@@ -199,7 +199,8 @@ let int1_leg_delay_ns = (t1_50 - ts1) * 1e9
 let int1_leg_t90_ns = (t1_90 - ts1) * 1e9
 let int1_leg_edge_fraction = y1_e1
 let int1_leg_next_edge_fraction = y1_e2
-print int1_leg_step_mv int1_leg_gain int1_leg_delay_ns int1_leg_t90_ns int1_leg_edge_fraction int1_leg_next_edge_fraction
+let int1_leg_edge_ns = (te1 - ts1) * 1e9
+print int1_leg_step_mv int1_leg_gain int1_leg_delay_ns int1_leg_t90_ns int1_leg_edge_fraction int1_leg_next_edge_fraction int1_leg_edge_ns
 
 let int2_leg_step_mv = (l2_end - l2_start) * 1e3
 let int2_leg_gain = (l2_end - l2_start) / (s2_end - s2_start)
@@ -207,7 +208,8 @@ let int2_leg_delay_ns = (t2_50 - ts2) * 1e9
 let int2_leg_t90_ns = (t2_90 - ts2) * 1e9
 let int2_leg_edge_fraction = y2_e1
 let int2_leg_next_edge_fraction = y2_e2
-print int2_leg_step_mv int2_leg_gain int2_leg_delay_ns int2_leg_t90_ns int2_leg_edge_fraction int2_leg_next_edge_fraction
+let int2_leg_edge_ns = (te1 - ts2) * 1e9
+print int2_leg_step_mv int2_leg_gain int2_leg_delay_ns int2_leg_t90_ns int2_leg_edge_fraction int2_leg_next_edge_fraction int2_leg_edge_ns
 .endc
 
 .end

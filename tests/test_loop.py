@@ -8,8 +8,59 @@ from ctdsm import loop as model
 
 
 def ideal(**changes):
-    base = model.Loop(r_g=1e30, tau_sum=1e-15, tau_ota1=1e-15, tau_ota2=1e-15, r_s0=1e30, rc=1.0)
+    base = model.Loop(r_g=1e30, tau_ota1=1e-15, tau_ota2=1e-15, r_s0=1e30, rc=1.0)
     return dataclasses.replace(base, **changes)
+
+
+def test_leg_step_of_a_delay_and_pole():
+    leg = model.Leg(delay=2e-9, tau_fast=3e-9, tau_slow=3e-9)
+    assert leg.step([1e-9, 2e-9, 2e-9 + 3e-9 * math.log(2), 5e-9]) == pytest.approx([0, 0, 0.5, 1 - math.exp(-1)], abs=1e-12)
+
+
+def test_leg_fits_give_back_the_leg_they_came_from():
+    edge = 11.8e-9
+    delayed = model.Leg(delay=2.6e-9, tau_fast=3.6e-9, tau_slow=3.6e-9)
+    t50 = delayed.delay + delayed.tau_fast * math.log(2)
+    t90 = delayed.delay + delayed.tau_fast * math.log(10)
+    for leg in (model.leg_from_edge(t50, edge, float(delayed.step(edge))), model.leg_from_rise(t50, t90)):
+        assert leg.delay == pytest.approx(delayed.delay, rel=1e-9)
+        assert leg.tau_fast == pytest.approx(delayed.tau_fast, rel=1e-9)
+
+    tailed = model.Leg(share=0.7, tau_fast=1.1e-9, tau_slow=3.4e-9)
+    times = np.linspace(0.01e-9, 20e-9, 200001)
+    trace = tailed.step(times)
+    t50, t90 = np.interp(0.5, trace, times), np.interp(0.9, trace, times)
+    leg = model.leg_from_steps(t50, t90, edge, float(tailed.step(edge)))
+    assert (leg.share, leg.tau_fast, leg.tau_slow) == pytest.approx((0.7, 1.1e-9, 3.4e-9), rel=1e-3)
+
+
+def test_leg_fits_refuse_what_no_delay_and_pole_can_give():
+    with pytest.raises(ValueError):
+        model.leg_from_rise(1e-9, 5e-9)
+    with pytest.raises(ValueError):
+        model.leg_from_edge(1e-9, 11.8e-9, 0.6)
+
+
+def test_delayed_dac_leg_samples_its_own_step():
+    leg = model.Leg(delay=2.6e-9, tau_fast=3.6e-9, tau_slow=3.6e-9)
+    loop = ideal(t_dac=13.2e-9, leg_s0=leg, r_s0=180e3)
+    response = model.pulse_response(loop, 4)[2]
+    edges = np.arange(1, 5) * model.T
+    expected = -model.VFS * (leg.step(edges - loop.t_dac) - leg.step(edges - loop.t_dac - model.T))
+    assert response == pytest.approx(expected, rel=1e-6, abs=1e-9)
+    assert response[0] == pytest.approx(-model.VFS * 0.92, abs=0.01)
+
+
+def test_refit_loop_matches_its_target_filter():
+    # the fitted legs must give L(z) = 1/NTF - 1, so a leg of the wrong sign or size shows here
+    notch = 2 * math.pi * 0.58 * model.BAND_HZ * model.T
+    loop = model.design(model.REFIT["tt"])
+    numerator, denominator = model.target_ntf(notch, 2.8)
+    wanted = model.impulse(denominator - numerator, numerator, 40)[1:]
+    got = -(np.array([1 / loop.r_s1, 1 / loop.r_s2, 1 / loop.r_s0]) @ model.pulse_response(loop, 40))[:-1]
+    scale = (got @ wanted) / (got @ got)
+    assert np.max(np.abs(scale * got - wanted)) < 0.02 * np.max(np.abs(wanted))
+    assert loop.r_s2 == pytest.approx(150e3)
 
 
 def test_pulse_response_matches_rectangle_integrals():
@@ -87,7 +138,7 @@ def test_sqnr_refuses_a_tone_outside_the_band():
 
 
 def test_unstable_loop_is_reported():
-    loop = dataclasses.replace(model.design(), rc=0.3)
+    loop = dataclasses.replace(model.design(model.REFIT["tt"]), rc=0.3)
     with pytest.raises(OverflowError):
         model.simulate(loop, 0.9, 2048, 3)
 
@@ -122,3 +173,9 @@ def test_worst_peak_in_either_order(found):
 def test_worst_peak_needs_a_bin():
     with pytest.raises(ValueError):
         model.worst_peak({})
+
+
+def test_drawn_legs_are_the_refit():
+    loop = model.design(model.REFIT["tt"])
+    for name, value in model.REFIT_LEGS.items():
+        assert getattr(loop, name) == pytest.approx(value, rel=0.005), name
