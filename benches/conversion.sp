@@ -44,7 +44,8 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save vdd clk dout cal_done cal_fail code0 code1 code2 code3 code4 i(vdd)
-tran 0.25n 10100n 0 1n
+* the step is set by the clock edges, and between them the integrators only ramp, so 5 ns is enough there
+tran 0.25n 10100n 0 5n
 
 * calibrated code and flags
 let logic_high = v(vdd)[length(v(vdd))-1]/2
@@ -60,6 +61,9 @@ set wr_singlescale
 set wr_vecnames
 linearize clk dout cal_done
 wrdata conversion.txt clk dout cal_done
+
+* tran statistics for the log
+rusage all
 .endc
 
 .end

@@ -1,7 +1,7 @@
 loop delay of the summer legs, comparator, retiming flip-flop and dac
 
 * leg values of circuits/summer.sp, for the drive that puts a true 1 mV on the comparator
-.param r_s1=157.2k r_s2=150k r_a=100k r_b=100k r_c=27.17k
+.param r_s1=177.5k r_s2=150k r_a=100k r_b=100k r_c=29.3k
 .param r_tee={r_b + r_a * r_c / 2 / (r_a + r_c / 2)}
 .param gain_s1={(1/r_s1) / (1/r_s1 + 1/r_s2 + 1/r_tee)}
 

@@ -5,7 +5,7 @@ xrip inp vgp vss sky130_fd_pr__res_high_po w=1.41 l=216  $ 231 ohm/um at w=1.41,
 xrin inn vgn vss sky130_fd_pr__res_high_po w=1.41 l=216
 
 * resonator r_g, 1.844 M for a zero at 0.58 of the band edge
-* a distributed line with 17 ns of current delay at tt, so it is drawn in 16 pieces (32 move it by 0.2 ns)
+* a distributed line whose current reaches half its step 16 ns late at tt, drawn in 16 pieces (32 move that by 0.2 ns)
 xrgp1 resp rgp1 vss sky130_fd_pr__res_high_po w=0.35 l=114.87  $ 115.25 k each, l = (r - 964) / 994.9 at tt
 xrgp2 rgp1 rgp2 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 xrgp3 rgp2 rgp3 vss sky130_fd_pr__res_high_po w=0.35 l=114.87

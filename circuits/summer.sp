@@ -4,14 +4,14 @@
 * drawn in pieces of at most 50 k, where one halving more moves its delay by under 0.05 ns
 
 * int1 legs
-xrs1p1 i1p rs1p1 vss sky130_fd_pr__res_high_po w=0.35 l=38.53  $ r_s1 157.2 k in 4, l = (r/4 - 964) / 994.9 at tt
-xrs1p2 rs1p1 rs1p2 vss sky130_fd_pr__res_high_po w=0.35 l=38.53
-xrs1p3 rs1p2 rs1p3 vss sky130_fd_pr__res_high_po w=0.35 l=38.53
-xrs1p4 rs1p3 outp vss sky130_fd_pr__res_high_po w=0.35 l=38.53
-xrs1n1 i1n rs1n1 vss sky130_fd_pr__res_high_po w=0.35 l=38.53
-xrs1n2 rs1n1 rs1n2 vss sky130_fd_pr__res_high_po w=0.35 l=38.53
-xrs1n3 rs1n2 rs1n3 vss sky130_fd_pr__res_high_po w=0.35 l=38.53
-xrs1n4 rs1n3 outn vss sky130_fd_pr__res_high_po w=0.35 l=38.53
+xrs1p1 i1p rs1p1 vss sky130_fd_pr__res_high_po w=0.35 l=43.63  $ r_s1 177.5 k in 4, l = (r/4 - 964) / 994.9 at tt
+xrs1p2 rs1p1 rs1p2 vss sky130_fd_pr__res_high_po w=0.35 l=43.63
+xrs1p3 rs1p2 rs1p3 vss sky130_fd_pr__res_high_po w=0.35 l=43.63
+xrs1p4 rs1p3 outp vss sky130_fd_pr__res_high_po w=0.35 l=43.63
+xrs1n1 i1n rs1n1 vss sky130_fd_pr__res_high_po w=0.35 l=43.63
+xrs1n2 rs1n1 rs1n2 vss sky130_fd_pr__res_high_po w=0.35 l=43.63
+xrs1n3 rs1n2 rs1n3 vss sky130_fd_pr__res_high_po w=0.35 l=43.63
+xrs1n4 rs1n3 outn vss sky130_fd_pr__res_high_po w=0.35 l=43.63
 
 * int2 legs
 xrs2p1 i2p rs2p1 vss sky130_fd_pr__res_high_po w=0.35 l=36.72  $ r_s2 150 k in 4
@@ -30,7 +30,7 @@ xrs0ap1 dp rs0ap1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29  $ r_a 100 k in 2
 xrs0ap2 rs0ap1 tp vss sky130_fd_pr__res_high_po w=0.35 l=49.29
 xrs0an1 dn rs0an1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29
 xrs0an2 rs0an1 tn vss sky130_fd_pr__res_high_po w=0.35 l=49.29
-xrs0c tp tn vss sky130_fd_pr__res_high_po w=0.35 l=26.34  $ r_c 27.17 k, the tee passes the short-circuit current of a 936 k leg
+xrs0c tp tn vss sky130_fd_pr__res_high_po w=0.35 l=28.48  $ r_c 29.3 k, the tee passes the short-circuit current of an 882 k leg
 xrs0bp1 tp rs0bp1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29  $ r_b 100 k in 2
 xrs0bp2 rs0bp1 outp vss sky130_fd_pr__res_high_po w=0.35 l=49.29
 xrs0bn1 tn rs0bn1 vss sky130_fd_pr__res_high_po w=0.35 l=49.29

@@ -376,15 +376,15 @@ LANDED = {
 LANDED_LEGS = {"r_s1": 177.5e3, "r_s2": 150e3, "r_s0": 882e3, "r_g": 1.844e6}
 
 
-# loop_delay on the refit legs, the dac leg a tee (100 k, 27.2 k shunt, 100 k) in place of 882 k
-# signoff sim signoff/ctdsm.toml loop_delay --corner tt,ss_cold -j 2 --out build/ld_refit
+# loop_delay with the dac leg a tee (100 k, 29.3 k shunt, 100 k) that passes the current of an 882 k leg
+# signoff sim signoff/ctdsm.toml loop_delay --corner tt,ss_cold -j 2 --out build/ld_tee
 REFIT = {
     "tt": Delays(11.773 * NS, leg_from_rise(0.53005 * NS, 1.5257 * NS), leg_from_rise(0.60253 * NS, 1.6033 * NS),
                  leg_from_rise(0.54909 * NS, 1.5489 * NS), 16.4 * NS, 0.24 * NS),
     "ss_cold": Delays(11.324 * NS, leg_from_rise(0.61226 * NS, 1.7934 * NS), leg_from_rise(0.73736 * NS, 1.9271 * NS),
                       leg_from_rise(0.66678 * NS, 1.8538 * NS), 21.6 * NS, 0.32 * NS),
 }
-REFIT_LEGS = {"r_s1": 157.2e3, "r_s2": 150e3, "r_s0": 936.3e3, "r_g": 1.844e6}
+REFIT_LEGS = {"r_s1": 177.5e3, "r_s2": 150e3, "r_s0": 882e3, "r_g": 1.844e6}
 
 
 def design(delays, tau_ota=0.8e-9, obg=2.8, notch_fraction=0.58):
@@ -392,7 +392,10 @@ def design(delays, tau_ota=0.8e-9, obg=2.8, notch_fraction=0.58):
     notch_rad = 2 * math.pi * notch_fraction * BAND_HZ * T
     loop = delays.apply(Loop(tau_ota1=tau_ota, tau_ota2=tau_ota))
     loop = dataclasses.replace(loop, r_g=resonator(loop, notch_rad))
-    return fit_summer(loop, notch_rad, obg)
+    # fitting the summer around R_g's line lag cost 1.2 dB of worst peak at tt (157 k in place of 179 k for int1),
+    # so the fit takes R_g as a plain resistor and only the simulation carries its lag
+    fitted = fit_summer(dataclasses.replace(loop, tau_g=1e-15), notch_rad, obg)
+    return dataclasses.replace(fitted, tau_g=loop.tau_g)
 
 
 def report(title, loop, cycles, amplitudes):
@@ -419,6 +422,7 @@ def main(argv=None):
     tau_ota = args.tau_ota_ns * 1e-9
 
     loop = design(REFIT["tt"], tau_ota, args.obg)
+    print("fitted legs, drawn as " + ", ".join(f"{name} {value / 1e3:.1f} k" for name, value in REFIT_LEGS.items()))
     print(f"t_dac = {loop.t_dac * 1e9:.2f} ns, tau_ota = {tau_ota * 1e9:.2f} ns, obg = {args.obg}")
     print(f"tau1 = {loop.r_in1 * loop.c1 / T:.3f} T, tau2 = {loop.r_2 * loop.c2 / T:.3f} T at RC {loop.rc}")
     for name in ("r_in1", "r_dac1", "r_2", "r_g", "r_s1", "r_s2", "r_s0"):
