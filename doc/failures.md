@@ -9,6 +9,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Out-of-band gain at 1.5 and 4 missed the 60 dB design target.** `make loop` gave a worst quantization-limited peak of 56.5 dB (OBG 1.5) and 56.9 dB (OBG 4, at RC 1.012), because a low OBG gives too little in-band shaping and a high one overloads a one-bit loop at the slow end of the window. The NTF was set to OBG 2.8, which gave 59.8 to 60.7 dB over RC 1.012 to 1.188.
 - **Summer pole slower than its 1 ns budget.** With the fitted legs (177.5 k, 150 k, 882 k) the loop_delay bench gives 1.48 ns at tt and 1.82 ns at ss_cold in the sign-off run. Lower legs would load both OTAs further, so the pole was taken into the coefficient fit at its measured tt value instead.
 
+- **Direct DAC leg too slow at the sampling edge (DR19).** The 882 kohm leg, drawn as two halves, delivered 0.92 of its step at the sampling edge at tt and 0.82 at ss_cold once it was split into eight pieces as the distributed line it is (loop_delay, runs at tt and ss_cold while designing). The loop design with those responses gave 53.99 dB at ss_cold. The leg is now a tee (100 kohm, a 29.3 kohm differential shunt, 100 kohm) that passes the same short-circuit current and settles within 0.99997 of its step. `make loop` then gives 58.50 dB worst over RC 1.012 to 1.188 with the ss_cold delays.
+- **A least-squares refit with R_g's line lag lost 1 dB.** Refitting the legs with every measured lag gave 157.2, 150 and 936 kohm and only 57.5 to 57.9 dB. Out-of-band gains of 2.4 to 3.2 gave 56.6 to 58.4 dB. The fit now treats R_g as a plain resistor, and only the simulation carries its lag. The 60 dB design target is missed by 1.5 dB at RC 1.188 after three recorded attempts (these two and the tee), and R_g's lag costs about 1 dB of it.
+- **Comparator kickback in the leg measurement.** The comparator kicks its inputs by 6 to 9 mV when it latches and resets, so leg levels taken at the clock's 50 % point read gains of 0.408 and 0.425. Levels are taken as the clock rises through 20 %.
+
 ## OTA
 
 - **Negative conductance collapsed over the swing.** With the cross-pair gates on the outputs, G_neg fell to zero at ±0.3 V per side: the device on the high output cut off at ss_cold and the one on the low output went into triode at ff_hot. The gates now see 0.3 of the output swing through res_high_po dividers referred to a replica level that puts the pair's sources 0.3 V under VDD.
