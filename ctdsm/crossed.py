@@ -17,7 +17,21 @@ SUPPLIES = {"lv": 1.62, "hv": 1.98}
 TEMPERATURES = {"cold": -40, "hot": 85}
 PASSIVES = {"pl": "low", "ph": "high"}
 BENCHES = ["ota_dc", "ota_ac", "cmfb", "startup", "psrr", "loop_delay", "cal_offset", "cap_bank", "calibration"]
+# the figures that the crossed tables show, where a bench prints more
+SHOWN = {
+    "ota_dc": ["gain_db", "gnet_us", "gneg_ratio"],
+    "ota_ac": ["ugf_mhz", "pm_deg"],
+    "cmfb": ["cm_ugf_mhz", "pm_deg"],
+    "startup": ["settle_us"],
+    "psrr": ["psrr_db"],
+    "loop_delay": ["comp_delay_1mv_ns", "dac_delay_ns", "dac_leg_edge_fraction", "int1_leg_edge_fraction",
+                   "int2_leg_edge_fraction", "comp_cin_ff"],
+    "cal_offset": ["cal_offset_mv"],
+    "cap_bank": ["rc_worst_ps", "c_open_ff"],
+    "calibration": ["cal_code", "cal_fail", "rc_error_pct", "rc_untrimmed_pct", "vth_settle_mv"],
+}
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def crossings():
@@ -59,11 +73,30 @@ def parse(text):
     return figures
 
 
+def read_runs(folder, bench):
+    """Figures of every run.log under FOLDER/spec/BENCH/CORNER/, as parse() gives them.
+
+    signoff's own summary line stops after 30 figures, so the run logs are read. A name printed more
+    than once (one value for each OTA, say) is given as least..greatest.
+    """
+    figures = {}
+    for log in sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/run.log")):
+        values = {}
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line)
+            if match:
+                values.setdefault(match.group(1), []).append(float(match.group(2)))
+        figures[(bench, log.parent.name)] = {
+            name: (f"{v[0]:.5g}" if min(v) == max(v) else f"{min(v):.5g}..{max(v):.5g}")
+            for name, v in values.items()}
+    return figures
+
+
 def table(figures, bench):
     corners = [corner for (b, corner) in figures if b == bench]
     if not corners:
         return ""
-    names = list(figures[(bench, corners[0])])
+    names = SHOWN.get(bench) or list(figures[(bench, corners[0])])
     rows = [f"| corner | {' | '.join(names)} |", "|---" * (len(names) + 1) + "|"]
     for corner in corners:
         values = figures[(bench, corner)]
@@ -100,7 +133,8 @@ def main(argv=None):
         log.write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             failed.append(bench)
-        (out / f"{bench}.md").write_text(f"## {bench}\n\n{table(parse(run.stdout), bench) or 'no figures, see ' + str(log)}\n")
+        figures = read_runs(out / bench, bench) or parse(run.stdout)
+        (out / f"{bench}.md").write_text(f"## {bench}\n\n{table(figures, bench) or 'no figures, see ' + str(log)}\n")
         print(f"crossed: {out / (bench + '.md')}", flush=True)
     if failed:
         print(f"crossed: signoff sim failed for {', '.join(failed)}", file=sys.stderr)

@@ -1,6 +1,6 @@
 import pytest
 
-from ctdsm.crossed import configuration, crossings, parse, table
+from ctdsm.crossed import configuration, crossings, parse, read_runs, table
 
 
 def test_every_crossing_once():
@@ -22,7 +22,16 @@ def test_configuration_sets_both_passives():
 def test_parse_known_line():
     figures = parse("ota_dc ff_lv_hot_ph: gm1_us=987.05, gain_db=30.38..34.602\nNot a sign-off. runs in x\n")
     assert figures == {("ota_dc", "ff_lv_hot_ph"): {"gm1_us": "987.05", "gain_db": "30.38..34.602"}}
-    assert "| ff_lv_hot_ph | 987.05 | 30.38..34.602 |" in table(figures, "ota_dc")
+    assert "| ff_lv_hot_ph | 30.38..34.602 |  |  |" in table(figures, "ota_dc")
+    assert "| ff_lv_hot_ph | 987.05 | 30.38..34.602 |" in table(figures, "other")
+
+
+def test_run_logs_give_every_figure_and_both_ends(tmp_path):
+    run = tmp_path / "spec" / "ota_dc" / "tt_lv_hot"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("gain_db = 4.5e+01\nnoise line\ngain_db = 3.9e+01\ngnet_us = -2.0e-02\n")
+    figures = read_runs(tmp_path, "ota_dc")
+    assert figures == {("ota_dc", "tt_lv_hot"): {"gain_db": "39..45", "gnet_us": "-0.02"}}
 
 
 def test_parse_garbled_figure_fails():
