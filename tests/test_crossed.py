@@ -23,7 +23,8 @@ def test_parse_known_line():
     figures = parse("ota_dc ff_lv_hot_ph: gm1_us=987.05, gain_db=30.38..34.602\nNot a sign-off. runs in x\n")
     assert figures == {("ota_dc", "ff_lv_hot_ph"): {"gm1_us": "987.05", "gain_db": "30.38..34.602"}}
     assert "| ff_lv_hot_ph | 30.38..34.602 |  |  |" in table(figures, "ota_dc")
-    assert "| ff_lv_hot_ph | 987.05 | 30.38..34.602 |" in table(figures, "other")
+    other = parse("summer_step tt: gm1_us=987.05, gain_db=30.38..34.602\n")
+    assert "| tt | 987.05 | 30.38..34.602 |" in table(other, "summer_step")
 
 
 def test_run_logs_give_every_figure_and_both_ends(tmp_path):
