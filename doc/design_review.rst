@@ -87,3 +87,13 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - References that become valid just before RST_N leave VTH still rising at the first decision, and the search can end at code 16 with RC 16 % high and cal_done raised.
      - cal_sar waits 48 clocks after reset, more than eight ladder time constants at the slowest corner, before its first trial.
      - The calibration bench raises the references just before RST_N. With a one-clock wait (a copy of cal_sar run outside the project), VTH was still 7.7 mV low at the first decision at ss_cold, although the code still ended at 7. With the 48-clock wait it moves by 1.4 mV at most. The project row dr15_reference_settled holds that change within ±3 mV at every corner and sample, and an Icarus case checks that no trial starts before the wait ends.
+   * - DR19
+     - serious
+     - The loop delays were measured wrong and in part not at all. The summer gain was taken as 1/3 where it is 0.419, and the direct DAC leg, two 441 kohm halves with about 15 fF on their middle node, delivered only 0.92 of its step at the sampling edge at tt and 0.82 at ss_cold. With those responses the landed loop design gave 53.99 dB at ss_cold.
+     - Every long res_high_po leg is split into pieces as the distributed line it is (summer legs in four, R_g in sixteen). The direct DAC leg is a tee (100 kohm, a 29.3 kohm differential shunt, 100 kohm) with the same short-circuit current, which settles to 0.99997 of its step. loop_delay steps each leg at its real size and threshold, and the loop design takes a step response for each leg and the line delays of R_g and R_dac1.
+     - ``make loop`` (run on the merged design while designing) gives a worst quantization-limited peak of 58.67 dB before and 58.77 dB after with the tt delays, and 53.99 dB before and 58.50 dB after with the ss_cold delays, over RC 1.012, 1.1 and 1.188, two tone bins and 12 amplitudes. The 60 dB design target is missed by 1.5 dB at RC 1.188, and R_g's line lag costs about 1 dB of it. The SNDR row itself needs the model. loop_delay ran at 20 crossings (tables in doc/crossed.md).
+   * - DR21
+     - serious
+     - Calibration at ff, 1.62 V, 85 C with passives high ended at code 5 with the RC product 40.4 to 40.9 % high before trim, one step above the lowest code that cal_sar accepted (4). The kit's RC spread is lopsided about code 12.
+     - The banks are drawn at 0.95 of the loop's nominal capacitance (1.14 pF and 0.38 pF per side), so typical lands on code 13 or 14, and cal_sar accepts codes 1 to 30. A stuck comparator still ends at 0 or 31 and raises cal_fail.
+     - Calibration with 10 samples at ss, 1.62 V, 85 C, passives high ended on codes 6 and 7 (RC 42.9 to 43.4 % high before trim) and at ff, 1.98 V, -40 C, passives low on codes 23 and 24 (27.7 to 28.0 % low), with the calibrated RC within -3.7 to +2.2 % (``signoff sim`` of the crossed configuration while designing). The project rows dr21_code_hot_passives_high, dr21_rc_hot_passives_high, dr21_code_cold_passives_low and dr21_rc_cold_passives_low hold codes 4 to 27 and ±8 % there, and Icarus cases check the stuck comparator and the new window.
