@@ -1,67 +1,84 @@
-ota dc gain and net output conductance with the full load
+ota dc gain and net output conductance with the real next stages
+.include ../circuits/int1.sp
+.include ../circuits/int2.sp
 
 .param vdd=1.8
 .param dvid=0.2m
-.param rdl1=15.5
-.param rdl2=24
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
 vcmsrc vcms 0 0.8
 rcm vcms vcm 1k
+vrp vrps 0 1.2
+rrp vrps vrefp 20
+vrn vrns 0 0.4
+rrn vrns vrefn 20
 iib vdd ibias 10u
 rib vdd ibias 10meg
 xbias ibias ib1 ib2 vdd 0 bias
 
+* code 12, dac data held, loop comparator clock low
+vhi hi 0 {vdd}
+rrst 0 rst 1k
+rrsth hi rsth 1k
+rhi2 hi d2 1k
+rhi3 hi d3 1k
+rlo0 0 d0 1k
+rlo1 0 d1 1k
+rlo4 0 d4 1k
+rdd hi dd 1k
+rdb 0 db 1k
+rclk 0 clk 1k
+
 * input servo
-* the servo and the input drive are ideal bench elements outside the ip. the servo nulls the
-* forced-output current at balance in the operating point and is then frozen, so the sweeps
-* see fixed inputs
+* the servo, the input drive and the output forcing are ideal bench elements outside the ip. the
+* servo nulls each forced-output current at balance in the operating point and is then frozen,
+* so the sweeps see fixed inputs
 hs1 h1 0 vm1 -1e6
 vfix1 d1 h1 dc 0
-bp1 ip1 0 v = v(vcm) + 0.5*v(d1)
-bn1 in1 0 v = v(vcm) - 0.5*v(d1)
+bp1 v1p 0 v = v(vcm) + 0.5*v(d1)
+bn1 v1n 0 v = v(vcm) - 0.5*v(d1)
 hs2 h2 0 vm2 -1e6
 vfix2 d2 h2 dc 0
-bp2 ip2 0 v = v(vcm) + 0.5*v(d2)
-bn2 in2 0 v = v(vcm) - 0.5*v(d2)
+bp2 g2p 0 v = v(vcm) + 0.5*v(d2)
+bn2 g2n 0 v = v(vcm) - 0.5*v(d2)
 
-* differential output forced by one sweep, common mode left to the cmfb
-vsw sw 0 dc 0
-ef1 o1p f1 sw 0 1
-vm1 f1 o1n dc 0
-ef2 o2p f2 sw 0 1
-vm2 f2 o2n dc 0
+* differential outputs forced one ota at a time, common mode left to each cmfb
+vsw1 sw1 0 dc 0
+ef1 x1p f1 sw1 0 1
+vm1 f1 x1n dc 0
+vsw2 sw2 0 dc 0
+ef2 x2p f2 sw2 0 1
+vm2 f2 x2n dc 0
 
-* ota1: r_2 to int2's virtual ground, summer int1 leg into 60 k
-xo1 ip1 in1 o1p o1n vcm ib1 vdd 0 ota rdl={rdl1}
-xl1a o1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xl1b o1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xl1c o1p s1p 0 sky130_fd_pr__res_high_po w=0.35 l=177.4
-xl1d o1n s1n 0 sky130_fd_pr__res_high_po w=0.35 l=177.4
-xl1e s1p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
-xl1f s1n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
+* ota1 in its own int1, virtual grounds driven by the servo. r_g from ota2 lands there, so ota2
+* sees the resonator into a held virtual ground as in the circuit
+xint1 vcm vcm x2n x2p v1p v1n x1p x1n vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
+xdac dd db vrefp vrefn v1p v1n drvp drvn vdd 0 dac
 
-* ota2: summer int2 leg into 60 k, r_g back to int1's virtual ground
-xo2 ip2 in2 o2p o2n vcm ib2 vdd 0 ota rdl={rdl2}
-xl2c o2p s2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xl2d o2n s2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xl2e s2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
-xl2f s2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
-xl2g o2p vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1852.3
-xl2h o2n vcm 0 sky130_fd_pr__res_high_po w=0.35 l=1852.3
+* ota2 bare, because int2 has no port on its virtual grounds
+xo2 g2p g2n x2p x2n vcm ib2 vdd 0 ota rdl=24
 
-* degeneration replicas, to turn the source-node swing into cross-pair current
-vr1 r1 0 1
-xr1 r1 0 0 sky130_fd_pr__res_high_po w=0.35 l={rdl1}
-vr2 r2 0 1
-xr2 r2 0 0 sky130_fd_pr__res_high_po w=0.35 l={rdl2}
+* ota1's r_2 into int2's virtual ground. this copy of int2 is held in reset with its outputs
+* forced to vcm, so its virtual ground sits at vcm behind the reset switch (about 1 % of r_2,
+* which reads the load slightly light). it has its own bias, so the otas under test keep theirs
+xint2l x1p x1n l2p l2n vcm lb2 rsth d0 d1 d2 d3 d4 vdd 0 int2
+iibl vdd ibiasl 10u
+ribl vdd ibiasl 10meg
+xbiasl ibiasl lb1 lb2 vdd 0 bias
+vl2p l2p vcm dc 0
+vl2n l2n vcm dc 0
+
+* summer with the loop comparator, its dac legs from the dac drivers
+xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
+xcmp sump sumn clk q qb vdd 0 comparator
+
+* start the operating point at the common mode, else it can settle with the outputs near ground
+.nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8 v(d1)=0 v(d2)=0
 
 .control
 op
 setplot const
-let rd1 = 1/abs(op1.vr1#branch)
-let rd2 = 1/abs(op1.vr2#branch)
 let vid1 = op1.d1
 let vid2 = op1.d2
 let vos1_mv = 1000*vid1
@@ -72,30 +89,30 @@ alter @hs2[gain] = 0
 alter @vfix1[dc] = vid1
 alter @vfix2[dc] = vid2
 
-* up, down, and up with the input stepped by dvid
-dc vsw -0.6 0.6 0.01
+* each ota up, down, and up with its input stepped by dvid, the other held at balance
+dc vsw1 -0.6 0.6 0.01
 let iu1 = i(vm1)
-let iu2 = i(vm2)
-let xu1 = (v(xo1.sx1) - v(xo1.sx2))/rd1
-let xu2 = (v(xo2.sx1) - v(xo2.sx2))/rd2
-dc vsw 0.6 -0.6 -0.01
+dc vsw1 0.6 -0.6 -0.01
 let id1 = i(vm1)
-let id2 = i(vm2)
 alter @vfix1[dc] = vid1 + 0.2m
-alter @vfix2[dc] = vid2 + 0.2m
-dc vsw -0.6 0.6 0.01
+dc vsw1 -0.6 0.6 0.01
 let ig1 = i(vm1)
+alter @vfix1[dc] = vid1
+dc vsw2 -0.6 0.6 0.01
+let iu2 = i(vm2)
+dc vsw2 0.6 -0.6 -0.01
+let id2 = i(vm2)
+alter @vfix2[dc] = vid2 + 0.2m
+dc vsw2 -0.6 0.6 0.01
 let ig2 = i(vm2)
 
 * per side: g = -2 di/dvod, gm = 2 di/dvid, gain = gm/g
 let gnet1 = -2*deriv(dc1.iu1)
-let gnet2 = -2*deriv(dc1.iu2)
-let gm1 = 2*(ig1 - dc1.iu1)/0.2m
-let gm2 = 2*(ig2 - dc1.iu2)/0.2m
+let gnet2 = -2*deriv(dc4.iu2)
+let gm1 = 2*(dc3.ig1 - dc1.iu1)/0.2m
+let gm2 = 2*(dc6.ig2 - dc4.iu2)/0.2m
 let a1 = gm1/gnet1
 let a2 = gm2/gnet2
-let gneg1 = -2*deriv(dc1.xu1)
-let gneg2 = -2*deriv(dc1.xu2)
 
 * hysteresis between the sweeps, down reversed onto the up points
 let npt = length(dc1.iu1)
@@ -104,25 +121,20 @@ let hy2 = 0*gnet2
 let k = 0
 while k lt npt
   let hy1[k] = abs(dc1.iu1[k] - dc2.id1[npt - 1 - k])
-  let hy2[k] = abs(dc1.iu2[k] - dc2.id2[npt - 1 - k])
+  let hy2[k] = abs(dc4.iu2[k] - dc5.id2[npt - 1 - k])
   let k = k + 1
 end
 let hyst1_na = 1e9*vecmax(hy1)
 let hyst2_na = 1e9*vecmax(hy2)
 print hyst1_na hyst2_na
 
+* ratio at balance, with g_neg from a run of the cross pair alone left to the ac bench
 let mid = 60
-let ratio1 = gneg1[mid]/(gnet1[mid] + gneg1[mid])
-let ratio2 = gneg2[mid]/(gnet2[mid] + gneg2[mid])
 let gm1_us = 1e6*gm1[mid]
 let gm2_us = 1e6*gm2[mid]
-let gpos1_us = 1e6*(gnet1[mid] + gneg1[mid])
-let gpos2_us = 1e6*(gnet2[mid] + gneg2[mid])
-print gm1_us gm2_us gpos1_us gpos2_us
-let gneg_ratio = ratio1
-print gneg_ratio
-let gneg_ratio = ratio2
-print gneg_ratio
+let gbal1_us = 1e6*gnet1[mid]
+let gbal2_us = 1e6*gnet2[mid]
+print gm1_us gm2_us gbal1_us gbal2_us
 
 * worst figures, with a latch or over 1 nA of hysteresis printed as negative
 let g1 = 1e6*vecmin(gnet1)
