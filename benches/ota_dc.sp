@@ -57,7 +57,7 @@ xint1 vcm vcm x2n x2p v1p v1n x1p x1n vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
 xdac dd db vrefp vrefn v1p v1n drvp drvn vdd 0 dac
 
 * ota2 bare, because int2 has no port on its virtual grounds
-xo2 g2p g2n x2p x2n vcm ib2 vdd 0 ota rdl=24
+xo2 g2p g2n x2p x2n vcm ib2 vdd 0 ota
 
 * ota1's r_2 into int2's virtual ground. this copy of int2 is held in reset with its outputs
 * forced to vcm, so its virtual ground sits at vcm behind the reset switch (about 1 % of r_2,
@@ -73,12 +73,20 @@ vl2n l2n vcm dc 0
 xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
 xcmp sump sumn clk q qb vdd 0 comparator
 
+* degeneration replica, both halves of xrd in series, to turn the source swing into pair current
+vr r 0 1
+xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=16.6
+
 * start the operating point at the common mode, else it can settle with the outputs near ground
 .nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8 v(d1)=0 v(d2)=0
 
 .control
 op
 setplot const
+let rd = 1/abs(op1.vr#branch)
+let sx1_mv = 1000*(op1.v(xint1.xota.sxm) - op1.v(x1p)/2 - op1.v(x1n)/2)
+let sx2_mv = 1000*(op1.v(xo2.sxm) - op1.v(x2p)/2 - op1.v(x2n)/2)
+print sx1_mv sx2_mv
 let vid1 = op1.d1
 let vid2 = op1.d2
 let vos1_mv = 1000*vid1
@@ -92,6 +100,7 @@ alter @vfix2[dc] = vid2
 * each ota up, down, and up with its input stepped by dvid, the other held at balance
 dc vsw1 -0.6 0.6 0.01
 let iu1 = i(vm1)
+let xu1 = (v(xint1.xota.sx1) - v(xint1.xota.sx2))/rd
 dc vsw1 0.6 -0.6 -0.01
 let id1 = i(vm1)
 alter @vfix1[dc] = vid1 + 0.2m
@@ -100,6 +109,7 @@ let ig1 = i(vm1)
 alter @vfix1[dc] = vid1
 dc vsw2 -0.6 0.6 0.01
 let iu2 = i(vm2)
+let xu2 = (v(xo2.sx1) - v(xo2.sx2))/rd
 dc vsw2 0.6 -0.6 -0.01
 let id2 = i(vm2)
 alter @vfix2[dc] = vid2 + 0.2m
@@ -128,8 +138,14 @@ let hyst1_na = 1e9*vecmax(hy1)
 let hyst2_na = 1e9*vecmax(hy2)
 print hyst1_na hyst2_na
 
-* ratio at balance, with g_neg from a run of the cross pair alone left to the ac bench
+* ratio of the pair's negative conductance to the positive one at balance
+let gneg1 = -2*deriv(dc1.xu1)
+let gneg2 = -2*deriv(dc4.xu2)
 let mid = 60
+let gneg_ratio = gneg1[mid]/(gnet1[mid] + gneg1[mid])
+print gneg_ratio
+let gneg_ratio = gneg2[mid]/(gnet2[mid] + gneg2[mid])
+print gneg_ratio
 let gm1_us = 1e6*gm1[mid]
 let gm2_us = 1e6*gm2[mid]
 let gbal1_us = 1e6*gnet1[mid]

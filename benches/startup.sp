@@ -2,13 +2,11 @@ ota start-up in both integrators, int_rst held and released, references before a
 
 .param vdd=1.8
 .param vos=12m
-.param rdl1=15.5
-.param rdl2=24
 
 * both integrators are written out as in int1 and int2, so that a fixed 3 sigma offset
 * (12 mV, from sigma 4 mV in the ota_dc samples) can sit in series with each ota's positive gate.
 * with int_rst held the dac is left out and the integrators see only the offset.
-.subckt startup_core vdd vcm ibias rst d0 d1 d2 d3 d4 vos=12m
+.subckt startup_core vdd vcm ibias rst d0 d1 d2 d3 d4 frc fhi flo vos=12m
 xbias ibias ib1 ib2 vdd 0 bias
 xri1p vcm v1p 0 sky130_fd_pr__res_high_po w=1.41 l=216
 xri1n vcm v1n 0 sky130_fd_pr__res_high_po w=1.41 l=216
@@ -40,18 +38,23 @@ xr2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xr2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 vos1 g1p v1p dc {vos}
 vos2 g2p v2p dc {vos}
-xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota rdl={rdl1}
-xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota rdl={rdl2}
+xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota
+xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota
 xsum x1p x1n x2p x2n vcm vcm sump sumn 0 summer
 ccp sump 0 15f
 ccn sumn 0 15f
+* output forcing
+s1p x1p fhi frc 0 force
+s1n x1n flo frc 0 force
+s2p x2p fhi frc 0 force
+s2n x2n flo frc 0 force
 .ends startup_core
 
 
 * with int_rst released the loop is closed as in ctdsm, because an open loop filter integrates the
 * offset, rings at the resonator's 360 kHz and overloads ota2, which the modulator never does.
 * vcm comes from the ladder as in the top. the calibration path is idle here and is left out
-.subckt startup_loop vdd vrefp vrefn ibias clk rst d0 d1 d2 d3 d4 vos=12m
+.subckt startup_loop vdd vrefp vrefn ibias clk rst d0 d1 d2 d3 d4 frc fhi flo vos=12m
 xladder vrefp vrefn vcm vth 0 ref_ladder
 xbias ibias ib1 ib2 vdd 0 bias
 
@@ -71,7 +74,7 @@ xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos1 g1p v1p dc {vos}
-xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota rdl={rdl1}
+xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota
 cwv1p v1p 0 5f
 cwv1n v1n 0 5f
 cwo1p x1p 0 10f
@@ -85,7 +88,7 @@ xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos2 g2p v2p dc {vos}
-xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota rdl={rdl2}
+xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota
 cwv2p v2p 0 5f
 cwv2n v2n 0 5f
 cwo2p x2p 0 10f
@@ -107,6 +110,11 @@ xretime clkn q 0 0 vdd vdd qr qrb sky130_fd_sc_hd__dfxbp_1
 xbufd qr 0 0 vdd vdd dd sky130_fd_sc_hd__buf_8
 xbufdb qrb 0 0 vdd vdd ddb sky130_fd_sc_hd__buf_8
 xdac dd ddb vrefp vrefn v1p v1n drvp drvn vdd 0 dac
+* output forcing
+s1p x1p fhi frc 0 force
+s1n x1n flo frc 0 force
+s2p x2p fhi frc 0 force
+s2n x2n flo frc 0 force
 .ends startup_loop
 
 * supply ramp over 1 us, ending at 1.1 us
@@ -153,29 +161,29 @@ rlo0 0 d0 1k
 rlo1 0 d1 1k
 rlo4 0 d4 1k
 
-xa vdd vcma ibae rsth d0 d1 d2 d3 d4 startup_core vos={vos}
-xb vdd vcmb ibal rsth d0 d1 d2 d3 d4 startup_core vos={-vos}
-xc vdd vrefpa vrefna ibae2 clk rstl d0 d1 d2 d3 d4 startup_loop vos={vos}
-xd vdd vrefpb vrefnb ibal2 clk rstl d0 d1 d2 d3 d4 startup_loop vos={-vos}
+xa vdd vcma ibae rsth d0 d1 d2 d3 d4 frc rail 0 startup_core vos={vos}
+xb vdd vcmb ibal rsth d0 d1 d2 d3 d4 frc 0 rail startup_core vos={-vos}
+xc vdd vrefpa vrefna ibae2 clk rstl d0 d1 d2 d3 d4 frc rail 0 startup_loop vos={vos}
+xd vdd vrefpb vrefnb ibal2 clk rstl d0 d1 d2 d3 d4 frc 0 rail startup_loop vos={-vos}
 
-* outputs preset at the rails, latched one way in a and c and the other in b and d. each
-* virtual ground is preset with the output across its bank so the banks start uncharged
-.ic v(xa.x1p)=1.8 v(xa.x1n)=0 v(xa.v1n)=1.8 v(xa.v1p)=0 v(xa.x2p)=1.8 v(xa.x2n)=0 v(xa.v2n)=1.8 v(xa.v2p)=0
-.ic v(xb.x1p)=0 v(xb.x1n)=1.8 v(xb.v1n)=0 v(xb.v1p)=1.8 v(xb.x2p)=0 v(xb.x2n)=1.8 v(xb.v2n)=0 v(xb.v2p)=1.8
-.ic v(xc.x1p)=1.8 v(xc.x1n)=0 v(xc.v1n)=1.8 v(xc.v1p)=0 v(xc.x2p)=1.8 v(xc.x2n)=0 v(xc.v2n)=1.8 v(xc.v2p)=0
-.ic v(xd.x1p)=0 v(xd.x1n)=1.8 v(xd.v1n)=0 v(xd.v1p)=1.8 v(xd.x2p)=0 v(xd.x2n)=1.8 v(xd.v2n)=0 v(xd.v2p)=1.8
+* outputs forced to the rails once the supply, ibias and references are up, latched one way in
+* a and c and the other in b and d, and released at 1.6 us. the switches are ideal bench elements
+* outside the ip, 100 ohm on, and settle_us runs from the release
+.model force sw vt=0.5 vh=0 ron=100 roff=1e12
+vfrc frc 0 pwl(0 0 1.4u 0 1.401u 1 1.6u 1 1.601u 0)
+vrail rail 0 {vdd}
 
 .control
 save v(vdd) v(vcma) v(vcmb) v(xc.vcm) v(xd.vcm)
 + v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 + v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n)
-tran 2n 3u 0 5n uic
+tran 2n 3.2u 0 5n uic
 
-* settle_us runs from the ramp's end to the last time point that breaks the case's criterion.
+* settle_us runs from the release to the last time point that breaks the case's criterion.
 * held: both otas' output cm within 50 mV of vcm and each output pair within 0.2 V
 let bad = (abs((v(xa.x1p) + v(xa.x1n))/2 - v(vcma)) gt 0.05) + (abs((v(xa.x2p) + v(xa.x2n))/2 - v(vcma)) gt 0.05)
 let bad = bad + (abs(v(xa.x1p) - v(xa.x1n)) gt 0.2) + (abs(v(xa.x2p) - v(xa.x2n)) gt 0.2)
-let settle_us = 1e6*(vecmax(time*(bad gt 0.5)) - 1.1u)
+let settle_us = 1e6*(vecmax(time*(bad gt 0.5)) - 1.6u)
 if settle_us lt 0
   let settle_us = 0
 end
@@ -185,7 +193,7 @@ print settle_held_refs_first_us
 
 let bad = (abs((v(xb.x1p) + v(xb.x1n))/2 - v(vcmb)) gt 0.05) + (abs((v(xb.x2p) + v(xb.x2n))/2 - v(vcmb)) gt 0.05)
 let bad = bad + (abs(v(xb.x1p) - v(xb.x1n)) gt 0.2) + (abs(v(xb.x2p) - v(xb.x2n)) gt 0.2)
-let settle_us = 1e6*(vecmax(time*(bad gt 0.5)) - 1.1u)
+let settle_us = 1e6*(vecmax(time*(bad gt 0.5)) - 1.6u)
 if settle_us lt 0
   let settle_us = 0
 end
@@ -217,7 +225,7 @@ while k gt 0
   end
   let k = k - 1
 end
-let settle_us = 1e6*(time[k] - 1.1u)
+let settle_us = 1e6*(time[k] - 1.6u)
 if settle_us lt 0
   let settle_us = 0
 end
@@ -246,7 +254,7 @@ while k gt 0
   end
   let k = k - 1
 end
-let settle_us = 1e6*(time[k] - 1.1u)
+let settle_us = 1e6*(time[k] - 1.6u)
 if settle_us lt 0
   let settle_us = 0
 end

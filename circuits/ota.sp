@@ -1,4 +1,4 @@
-.subckt ota inp inn outp outn vcm ib vdd vss rdl=15.5
+.subckt ota inp inn outp outn vcm ib vdd vss
 
 * multi-finger devices are single instances, not m copies, because m copies share one mismatch
 * draw and would overstate the load and tail current errors that the cmfb has to absorb
@@ -27,21 +27,32 @@ xm7 sx1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7
 xm8 sx2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
 xm9 outp gx1 sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um, gm/ID 13.1 tt, vsg 0.69 V ss_cold, 0.27 V ff_hot, gm/gds 18 at l=0.5
 xm10 outn gx2 sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
-* rdl sets g_neg to about 0.83 of the positive output conductance at tt: 15.5 for int1's load, 24 for int2's
-xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l={rdl}  $ 2 r_deg, gm r_deg about 3
+* one cell for both integrators. the degenerated g_neg hardly moves with ib, so int2's ota, whose
+* external load is 3.9 uS per side against int1's 8.8 uS, runs at 1.6 times the ib to bring its own
+* positive conductance near int1's
+xrd1 sx1 sxm vss sky130_fd_pr__res_high_po w=0.35 l=8.3  $ r_deg, split so that sxm is the pair's source common mode
+xrd2 sxm sx2 vss sky130_fd_pr__res_high_po w=0.35 l=8.3
 
-* gate dividers to a replica level
-* the cross gates see 0.3 of the output swing, centred where the pair's sources sit 0.3 V under vdd,
-* so the device on the low output stays saturated at ff_hot and the other stays on at ss_cold
+* gate dividers to the servo level
+* the cross gates see 0.3 of the output swing, which moves the pair's sources by about 0.07 V at
+* +-0.3 V per side, so the pair and its current sources share what is left above the high output
 xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=557.7  $ 557 k and 243 k, 0.3 of the swing
 xrk2 gx1 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 xrk3 outp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=557.7
 xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 
-* gate level replica
-xrh vdd hr vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 k, 0.3 V at 3 uA
-xm15 vx vx hr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ xm9 at 0.6 uA/um, its source 0.3 V under vdd
-xm16 vx ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 3 uA
+* source level servo
+* the divider gate level vx is servoed so that the pair's source common mode sits at 1.8 vcm,
+* 0.64 V over the output common mode at every supply, because the pair's vsg spans 0.27 to 0.69 V
+* over the corners and a replica tied to vdd left the high output no room at 1.62 V
+xrs1 sxm st vss sky130_fd_pr__res_high_po w=0.35 l=400.9  $ 400 k and 500 k, st = sxm/1.8, 1.6 uA
+xrs2 st vss vss sky130_fd_pr__res_high_po w=0.35 l=501.6
+xm17 vx st stl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ 5 uA, 1.25 uA/um, gm/ID 16 tt, loop gain near 15 against the dividers' 400 k
+xm18 sd vcm stl vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ matched to xm17
+xm19 stl ib vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16  $ ib
+xm20 vx sd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ 0.5 uA/um, vsd 0.4 V left at vx 1.23 V and 1.62 V
+xm21 sd sd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ diode on the vcm side sets the loop sign
+xcx vx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, servo pole under the gate-divider pole
 cw5 vx vss 5f
 
 * cm sense
