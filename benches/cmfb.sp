@@ -1,8 +1,6 @@
 common-mode loop gain of ota1 in int1 and ota2 in int2
 
 .param vdd=1.8
-.param rdl1=15.5
-.param rdl2=24
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -68,7 +66,7 @@ cwo1p x1p 0 10f
 cwo1n x1n 0 10f
 lb1p v1p x1n 1e6
 lb1n v1n x1p 1e6
-xota1 v1p v1n x1p x1n vcm1 ib1 vdd 0 ota rdl={rdl1}
+xota1 v1p v1n x1p x1n vcm1 ib1 vdd 0 ota
 xdac dd db vrefp vrefn dap dan drvp drvn vdd 0 dac
 vmd1p dap v1p 0
 vmd1n dan v1n 0
@@ -86,11 +84,11 @@ cwo2p x2p 0 10f
 cwo2n x2n 0 10f
 lb2p v2p x2n 1e6
 lb2n v2n x2p 1e6
-xota2 v2p v2n x2p x2n vcm2 ib2 vdd 0 ota rdl={rdl2}
-* summer and comparator input
+xota2 v2p v2n x2p x2n vcm2 ib2 vdd 0 ota
+* summer with the loop comparator, clock held low
 xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
-ccp sump 0 15f
-ccn sumn 0 15f
+rclk 0 clk 1k
+xcmp sump sumn clk q qb vdd 0 comparator
 
 .control
 ac dec 20 1k 10g

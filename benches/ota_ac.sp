@@ -1,8 +1,6 @@
 integrator loop gain of ota1 in int1 and ota2 in int2
 
 .param vdd=1.8
-.param rdl1=15.5
-.param rdl2=24
 
 * supplies, references and bias
 vdd vdd 0 {vdd}
@@ -71,7 +69,7 @@ vmy1n v1n j1n 0
 vmx1n j1n k1n 0
 vz1n g1n k1n dc 0 ac 0.5 180
 iz1n 0 j1n dc 0 ac 0.5 180
-xota1 g1p g1n x1p x1n vcm ib1 vdd 0 ota rdl={rdl1}
+xota1 g1p g1n x1p x1n vcm ib1 vdd 0 ota
 xdac dd db vrefp vrefn dap dan drvp drvn vdd 0 dac
 vmd1p dap v1p 0
 vmd1n dan v1n 0
@@ -97,11 +95,11 @@ vmy2n v2n j2n 0
 vmx2n j2n k2n 0
 vz2n g2n k2n dc 0 ac 0.5 180
 iz2n 0 j2n dc 0 ac 0.5 180
-xota2 g2p g2n x2p x2n vcm ib2 vdd 0 ota rdl={rdl2}
-* summer and comparator input
+xota2 g2p g2n x2p x2n vcm ib2 vdd 0 ota
+* summer with the loop comparator, clock held low
 xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
-ccp sump 0 15f
-ccn sumn 0 15f
+rclk 0 clk 1k
+xcmp sump sumn clk q qb vdd 0 comparator
 
 .control
 * sources off except the one run
