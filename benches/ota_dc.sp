@@ -101,22 +101,22 @@ alter @vfix1[dc] = vid1
 alter @vfix2[dc] = vid2
 
 * each ota up, down, and up with its input stepped by dvid, the other held at balance
-dc vsw1 -0.6 0.6 0.01
+dc vsw1 -0.6 0.6 0.02
 let iu1 = i(vm1)
 let xu1 = (v(xint1.xota.sx1) - v(xint1.xota.sx2))/rd
-dc vsw1 0.6 -0.6 -0.01
+dc vsw1 0.6 -0.6 -0.02
 let id1 = i(vm1)
 alter @vfix1[dc] = vid1 + 0.2m
-dc vsw1 -0.6 0.6 0.01
+dc vsw1 -0.6 0.6 0.02
 let ig1 = i(vm1)
 alter @vfix1[dc] = vid1
-dc vsw2 -0.6 0.6 0.01
+dc vsw2 -0.6 0.6 0.02
 let iu2 = i(vm2)
 let xu2 = (v(xo2.sx1) - v(xo2.sx2))/rd
-dc vsw2 0.6 -0.6 -0.01
+dc vsw2 0.6 -0.6 -0.02
 let id2 = i(vm2)
 alter @vfix2[dc] = vid2 + 0.2m
-dc vsw2 -0.6 0.6 0.01
+dc vsw2 -0.6 0.6 0.02
 let ig2 = i(vm2)
 
 * per side: g = -2 di/dvod, gm = 2 di/dvid, gain = gm/g
@@ -144,7 +144,7 @@ print hyst1_na hyst2_na
 * ratio of the pair's negative conductance to the positive one at balance
 let gneg1 = -2*deriv(dc1.xu1)
 let gneg2 = -2*deriv(dc4.xu2)
-let mid = 60
+let mid = 30
 let gneg_ratio = gneg1[mid]/(gnet1[mid] + gneg1[mid])
 print gneg_ratio
 let gneg_ratio = gneg2[mid]/(gnet2[mid] + gneg2[mid])
