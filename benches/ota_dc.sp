@@ -75,7 +75,7 @@ xcmp sump sumn clk q qb vdd 0 comparator
 
 * degeneration replica, both halves of xrd in series, to turn the source swing into pair current
 vr r 0 1
-xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=14.4
+xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=20.0
 
 * start the operating point at the common mode, else it can settle with the outputs near ground
 .nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8 v(d1)=0 v(d2)=0

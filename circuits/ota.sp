@@ -29,9 +29,11 @@ xm9 outp gx1 sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.1
 xm10 outn gx2 sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
 * one cell for both integrators. the degenerated g_neg hardly moves with ib, so int2's ota, whose
 * external load is 3.9 uS per side against int1's 8.8 uS, runs at twice the ib to bring its own
-* positive conductance near int1's
-xrd1 sx1 sxm vss sky130_fd_pr__res_high_po w=0.35 l=7.2  $ r_deg, split so that sxm is the pair's source common mode
-xrd2 sxm sx2 vss sky130_fd_pr__res_high_po w=0.35 l=7.2
+* positive conductance near int1's. that conductance is mostly device gds, which does not follow
+* the resistor corner and temperature as g_neg does, so r_deg is set for int2 at ss, 1.62 V, 85 C
+* with resistors low, and int1 keeps a lower ratio
+xrd1 sx1 sxm vss sky130_fd_pr__res_high_po w=0.35 l=10.0  $ r_deg, split so that sxm is the pair's source common mode
+xrd2 sxm sx2 vss sky130_fd_pr__res_high_po w=0.35 l=10.0
 
 * gate dividers to the servo level
 * the cross gates see 0.3 of the output swing, which moves the pair's sources by about 0.07 V at
