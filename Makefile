@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim sim crossed test clean
+.PHONY: all deps tables loop cosim gds sim crossed test clean
 
 all: cosim
 
@@ -29,6 +29,10 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 	ln -s $(abspath rtl/cal_sar_cosim.sv) $(COSIM_DIR)/cal_sar.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module cal_sar_cosim cal_sar.v $(abspath rtl/cal_sar.sv)
 	test -f $@
+
+# the drawn ota, from its netlist
+gds:
+	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 
 sim: cosim
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
