@@ -22,8 +22,8 @@ SD = 0.29                 # diffusion between gates, licon centred
 GATE_END = 0.13           # poly past the diffusion
 BAR = (0.11, 0.485)       # gate contact bar above the diffusion, its licons 0.235 clear of a p-diffusion
 ISLAND_GAP = 0.6
-TRACK_PITCH = 0.56
-TRUNK_PITCH = 0.8
+TRACK_PITCH = 0.7
+TRUNK_PITCH = 1.0
 PAD = 0.32                # via1 landing on m1 and m2
 
 # resistor heads: licon 0.19 x 2.0 and poly 0.08 past it
@@ -157,6 +157,30 @@ def read_subckt(path, top):
 
 # drawing
 
+def pairs(nets):
+    """Differential pairs (inp and inn, sx1 and sx2) and the shared nets, vss first and vdd last."""
+    nets, found = set(nets), []
+    for net in sorted(nets):
+        for first, second in (("p", "n"), ("1", "2")):
+            if net.endswith(first) and net[:-1] + second in nets:
+                found.append((net, net[:-1] + second))
+    paired = {net for pair in found for net in pair}
+    return found, sorted(nets - paired, key=lambda net: (net != "vss", net == "vdd", net))
+
+
+def mirrored(nets):
+    """Trunk order, each pair mirrored about the shared nets in the middle."""
+    found, shared = pairs(nets)
+    return [pair[0] for pair in found] + shared + [pair[1] for pair in reversed(found)]
+
+
+def stacked(nets):
+    """Track order from the devices outwards: shared nets first, then each pair side by side, so that both
+    halves of a pair cross the same tracks."""
+    found, shared = pairs(nets)
+    return shared + [net for pair in found for net in pair]
+
+
 @dataclass
 class Wiring:
     """Tracks on m2 that end on trunks on m3, one trunk a net."""
@@ -234,8 +258,8 @@ def mos_row(wiring, groups, devices, y, rail):
         row += [dummy(devices[names[0]], rail), *parts, dummy(devices[names[-1]], rail)]
     model = {part["shape"][0] for part in row}
     height = max(part["shape"][1] for part in row)
-    sd_nets = sorted({net for part in row for net in part["nets"]})
-    gate_nets = sorted({part.get("gate") or devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail})
+    sd_nets = stacked({net for part in row for net in part["nets"]})
+    gate_nets = stacked({part.get("gate") or devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail})
     low = y + 0.6 + (len(sd_nets) - 1) * TRACK_PITCH
     wiring.straps.append(low + 0.5)
     centre = low + 0.5 + 0.41 + 0.6 + height / 2
@@ -301,8 +325,8 @@ def resistor_row(wiring, groups, devices, y, rail):
     terminals = {net for group in groups for name in group for net in devices[name].nets[:2]} | {rail}
     low = y + 0.6 + (len(terminals) - 1) * TRACK_PITCH
     centre = low + 0.9 + span
-    below = {net: low - index * TRACK_PITCH for index, net in enumerate(sorted(terminals))}
-    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(sorted(terminals))}
+    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(terminals))}
+    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(terminals))}
     slots = {name: index for group in groups for index, name in enumerate(group)}
 
     previous = {}
@@ -434,7 +458,7 @@ def draw(netlist, top):
     for net, _ in wiring.tracks:
         counts[net] = counts.get(net, 0) + 1
     nets = {net for net in counts if counts[net] > 1 or net in ports}
-    nets = sorted(nets | {net for name in CAPACITORS for net in devices[name].nets[:2]})
+    nets = mirrored(nets | {net for name in CAPACITORS for net in devices[name].nets[:2]})
     trunk = {net: first + index * TRUNK_PITCH for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
     for (net, ty), xs in wiring.tracks.items():
