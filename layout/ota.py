@@ -38,13 +38,18 @@ def snap(value):
 
 # floorplan, bottom up, by instance name
 
-def centroid(a, b):
-    """Two-finger units in ABBA order, so both devices share one centroid."""
-    return lambda devices: _units([a, b], devices, lambda count: "ABBA" * (count // 2) + "AB" * (count % 2))
+def abba(count):
+    return "ABBA" * (count // 2) + "AB" * (count % 2)
+
+
+def centroid(a, b, unit=2):
+    """Units in ABBA order, so that both devices share one centroid."""
+    return lambda devices: _units([a, b], devices, abba, unit)
 
 
 def interleave(a, b, unit=2, part=(0, 1)):
-    return lambda devices: _units([a, b], devices, lambda count: "AB" * count, unit, part)
+    """Units in turn. Single fingers go ABBA, so that each contact between them is shared."""
+    return lambda devices: _units([a, b], devices, abba if unit == 1 else lambda count: "AB" * count, unit, part)
 
 
 def spread(outer, *inner):
@@ -196,16 +201,19 @@ class Wiring:
         self.tracks.setdefault((net, snap(y)), []).append(x)
 
     def via1(self, x, y):
+        x, y = snap(x), snap(y)
         self.box(M1, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
         self.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
         self.box(M2, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
 
     def via2(self, x, y):
+        x, y = snap(x), snap(y)
         self.box(M2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
         self.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     def via3(self, x, y):
+        x, y = snap(x), snap(y)
         self.box(M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         self.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.box(M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -214,8 +222,8 @@ class Wiring:
         """A centred column or row of square cuts inside the box."""
         nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
         ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
-        left = (x0 + x1 - size - (nx - 1) * pitch) / 2
-        bottom = (y0 + y1 - size - (ny - 1) * pitch) / 2
+        left = snap((x0 + x1 - size - (nx - 1) * pitch) / 2)
+        bottom = snap((y0 + y1 - size - (ny - 1) * pitch) / 2)
         for i in range(nx):
             for j in range(ny):
                 x, y = left + i * pitch, bottom + j * pitch
@@ -262,7 +270,7 @@ def mos_row(wiring, groups, devices, y, rail):
     gate_nets = stacked({part.get("gate") or devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail})
     low = y + 0.6 + (len(sd_nets) - 1) * TRACK_PITCH
     wiring.straps.append(low + 0.5)
-    centre = low + 0.5 + 0.41 + 0.6 + height / 2
+    centre = snap(low + 0.5 + 0.41 + 0.6 + height / 2)
     sd_track = {net: low - index * TRACK_PITCH for index, net in enumerate(sd_nets)}
     gate_base = centre + height / 2 + BAR[1] + 0.7
     gate_track = {net: gate_base + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
@@ -324,7 +332,7 @@ def resistor_row(wiring, groups, devices, y, rail):
     span = max(lengths.values()) / 2 + HEAD + 0.08
     terminals = {net for group in groups for name in group for net in devices[name].nets[:2]} | {rail}
     low = y + 0.6 + (len(terminals) - 1) * TRACK_PITCH
-    centre = low + 0.9 + span
+    centre = snap(low + 0.9 + span)
     below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(terminals))}
     above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(terminals))}
     slots = {name: index for group in groups for index, name in enumerate(group)}
