@@ -179,11 +179,13 @@ def mirrored(nets):
     return [pair[0] for pair in found] + shared + [pair[1] for pair in reversed(found)]
 
 
-def stacked(nets):
-    """Track order from the devices outwards: shared nets first, then each pair side by side, so that both
-    halves of a pair cross the same tracks."""
+def stacked(nets, rail):
+    """Track order from the devices outwards: shared nets first, then each pair side by side with a rail
+    track on each side, so that both halves of a pair cross the same tracks and have like neighbours.
+    Those rail tracks are named rail#0, rail#1 and carry no via."""
     found, shared = pairs(nets)
-    return shared + [net for pair in found for net in pair]
+    first = [f"{rail}#0"] if found and shared[-1:] != [rail] else []
+    return shared + first + [net for index, pair in enumerate(found) for net in (*pair, f"{rail}#{index + 1}")]
 
 
 @dataclass
@@ -199,6 +201,11 @@ class Wiring:
     def tap(self, net, x, y):
         self.via1(x, y)
         self.tracks.setdefault((net, snap(y)), []).append(x)
+
+    def shields(self, tracks, x0, x1):
+        for name, y in tracks.items():
+            if "#" in name:
+                self.tracks.setdefault((name.split("#")[0], snap(y)), []).extend([x0, x1])
 
     def via1(self, x, y):
         x, y = snap(x), snap(y)
@@ -266,8 +273,8 @@ def mos_row(wiring, groups, devices, y, rail):
         row += [dummy(devices[names[0]], rail), *parts, dummy(devices[names[-1]], rail)]
     model = {part["shape"][0] for part in row}
     height = max(part["shape"][1] for part in row)
-    sd_nets = stacked({net for part in row for net in part["nets"]})
-    gate_nets = stacked({part.get("gate") or devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail})
+    sd_nets = stacked({net for part in row for net in part["nets"]}, rail)
+    gate_nets = stacked({part.get("gate") or devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail}, rail)
     low = y + 0.6 + (len(sd_nets) - 1) * TRACK_PITCH
     wiring.straps.append(low + 0.5)
     centre = snap(low + 0.5 + 0.41 + 0.6 + height / 2)
@@ -316,6 +323,8 @@ def mos_row(wiring, groups, devices, y, rail):
         wiring.box(LVTN, left - 0.18, centre - height / 2 - 0.18, right + 0.18, centre + height / 2 + 0.18)
     elif any("lvt" in name for name in model):
         raise SystemExit("error: a row mixes lvt and standard devices")
+    wiring.shields(sd_track, left, right)
+    wiring.shields(gate_track, left, right)
     return max(gate_track.values()) + 0.16, right
 
 
@@ -331,11 +340,18 @@ def resistor_row(wiring, groups, devices, y, rail):
     lengths = {name: snap(devices[name].l / max(1, round(devices[name].l / SEGMENT))) for group in groups for name in group}
     span = max(lengths.values()) / 2 + HEAD + 0.08
     terminals = {net for group in groups for name in group for net in devices[name].nets[:2]} | {rail}
-    low = y + 0.6 + (len(terminals) - 1) * TRACK_PITCH
+    low = y + 0.6 + (len(stacked(terminals, rail)) - 1) * TRACK_PITCH
     centre = snap(low + 0.9 + span)
-    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(terminals))}
-    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(terminals))}
+    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(terminals, rail))}
+    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(terminals, rail))}
     slots = {name: index for group in groups for index, name in enumerate(group)}
+    # a resistor that shares an end with the first of its group turns to have that end on the same side
+    facing = {}
+    for group in groups:
+        first = devices[group[0]].nets[:2]
+        for name in group:
+            nets = devices[name].nets[:2]
+            facing[name] = nets[::-1] if nets[0] == first[1] or nets[1] == first[0] else nets
 
     previous = {}
     for column, (name, index) in enumerate(columns):
@@ -353,7 +369,7 @@ def resistor_row(wiring, groups, devices, y, rail):
             wiring.contacts(MCON, cx - 0.085, low_edge + 0.01, cx + 0.085, high_edge - 0.01, CONTACT, 0.36)
             wiring.box(M1, cx - 0.125, low_edge - 0.055, cx + 0.125, high_edge + 0.055)
             heads[side] = (inner, outer)
-        nets = devices[name].nets if name else [rail, rail]
+        nets = facing[name] if name else [rail, rail]
         count = max(1, round(devices[name].l / SEGMENT)) if name else 1
         # segment k joins k + 1 at the top for even k, at the bottom for odd k
         ends = {-1: nets[0] if index == 0 else None, 1: None}
@@ -383,6 +399,8 @@ def resistor_row(wiring, groups, devices, y, rail):
     bottom = 2 * centre - top
     wiring.box(RPM, -0.635, bottom - 0.28, right + 0.635, top + 0.28)
     wiring.box(PSDM, -0.285, bottom - 0.19, right + 0.285, top + 0.19)
+    wiring.shields(below, 0.0, right)
+    wiring.shields(above, 0.0, right)
     return max(above.values()) + 0.16, right
 
 
@@ -469,8 +487,10 @@ def draw(netlist, top):
     nets = mirrored(nets | {net for name in CAPACITORS for net in devices[name].nets[:2]})
     trunk = {net: first + index * TRUNK_PITCH for index, net in enumerate(nets)}
     reach = {net: [] for net in nets}
+    # a pair's tracks both run to the farther of its two trunks, so that both halves see the same wire
+    partner = {one: other for pair in pairs(nets)[0] for one, other in (pair, pair[::-1])}
     for (net, ty), xs in wiring.tracks.items():
-        end = trunk[net] + 0.185 if net in trunk else max(xs) + PAD / 2
+        end = max(trunk[net], trunk.get(partner.get(net), 0)) + 0.185 if net in trunk else max(xs) + PAD / 2
         wiring.box(M2, min(xs) - PAD / 2, ty - PAD / 2, end, ty + PAD / 2)
         if net in trunk:
             wiring.via2(trunk[net], ty)
