@@ -30,9 +30,10 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module cal_sar_cosim cal_sar.v $(abspath rtl/cal_sar.sv)
 	test -f $@
 
-# the drawn ota, from its netlist
+# the drawn ota, from its netlist, and its extraction with parallel fingers joined
 gds:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
+	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
 
 sim: cosim
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25

@@ -14,7 +14,7 @@ POLY, POLY_RES, LICON, NPC = (66, 20), (66, 13), (66, 44), (95, 20)
 NSDM, PSDM, LVTN, RPM = (93, 44), (94, 20), (125, 44), (86, 20)
 LI, MCON, M1, VIA1, M2, VIA2, M3, VIA3, M4, CAPM = (
     (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44))
-M3_LABEL = (70, 5)
+M2_LABEL, M3_LABEL = (69, 5), (70, 5)
 
 # contact and finger geometry, as the kit's Magic generators draw it
 CONTACT = 0.17
@@ -173,19 +173,24 @@ def pairs(nets):
     return found, sorted(nets - paired, key=lambda net: (net != "vss", net == "vdd", net))
 
 
-def mirrored(nets):
-    """Trunk order, each pair mirrored about the shared nets in the middle."""
+def mirrored(nets, weight):
+    """Trunk order: the pairs nested about a free slot (None), the heaviest innermost, then the shared nets,
+    the heaviest first."""
     found, shared = pairs(nets)
-    return [pair[0] for pair in found] + shared + [pair[1] for pair in reversed(found)]
+    found.sort(key=lambda pair: weight(pair[0]) + weight(pair[1]))
+    return ([pair[0] for pair in found] + [None] * bool(found) + [pair[1] for pair in reversed(found)]
+            + sorted(shared, key=lambda net: -weight(net)))
 
 
 def stacked(nets, rail):
-    """Track order from the devices outwards: shared nets first, then each pair side by side with a rail
-    track on each side, so that both halves of a pair cross the same tracks and have like neighbours.
+    """Track order from the devices outwards: shared nets first, then each half of each pair between rail
+    tracks, so that both halves cross the same tracks, have like neighbours and no long run side by side.
     Those rail tracks are named rail#0, rail#1 and carry no via."""
     found, shared = pairs(nets)
-    first = [f"{rail}#0"] if found and shared[-1:] != [rail] else []
-    return shared + first + [net for index, pair in enumerate(found) for net in (*pair, f"{rail}#{index + 1}")]
+    order = shared + ([f"{rail}#0"] if found and shared[-1:] != [rail] else [])
+    for net in (net for pair in found for net in pair):
+        order += [net, f"{rail}#{len(order)}"]
+    return order
 
 
 @dataclass
@@ -484,20 +489,21 @@ def draw(netlist, top):
     for net, _ in wiring.tracks:
         counts[net] = counts.get(net, 0) + 1
     nets = {net for net in counts if counts[net] > 1 or net in ports}
-    nets = mirrored(nets | {net for name in CAPACITORS for net in devices[name].nets[:2]})
-    trunk = {net: first + index * TRUNK_PITCH for index, net in enumerate(nets)}
+    nets = mirrored(nets | {net for name in CAPACITORS for net in devices[name].nets[:2]}, lambda net: counts.get(net, 0))
+    trunk = {net: first + index * TRUNK_PITCH for index, net in enumerate(nets) if net}
+    nets = list(trunk)
     reach = {net: [] for net in nets}
     # a pair's tracks both run to the farther of its two trunks, so that both halves see the same wire
     partner = {one: other for pair in pairs(nets)[0] for one, other in (pair, pair[::-1])}
     for (net, ty), xs in wiring.tracks.items():
         end = max(trunk[net], trunk.get(partner.get(net), 0)) + 0.185 if net in trunk else max(xs) + PAD / 2
-        wiring.box(M2, min(xs) - PAD / 2, ty - PAD / 2, end, ty + PAD / 2)
+        wiring.box(M2, min(xs) - PAD / 2, ty - 0.1, end, ty + 0.1)
         if net in trunk:
             wiring.via2(trunk[net], ty)
             reach[net].append(ty)
 
     # capacitors right of the trunks, fed on m4
-    x = first + len(nets) * TRUNK_PITCH + 2.0
+    x = max(trunk.values()) + 3.0
     cy = 0.0
     for name in CAPACITORS:
         device = devices[name]
@@ -508,10 +514,13 @@ def draw(netlist, top):
             reach[net].append(fy)
         cy += device.l + 4.0
 
+    # every net is labelled, so that the extraction keeps the schematic's names for probes
     for net, ys in reach.items():
         wiring.box(M3, trunk[net] - 0.2, min(ys) - 0.4, trunk[net] + 0.2, max(ys) + 0.4)
-        if net in ports:
-            cell.add(gdstk.Label(net, (trunk[net], (min(ys) + max(ys)) / 2), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+        cell.add(gdstk.Label(net, (trunk[net], (min(ys) + max(ys)) / 2), layer=M3_LABEL[0], texttype=M3_LABEL[1]))
+    for (net, ty), xs in wiring.tracks.items():
+        if net not in trunk and "#" not in net:
+            cell.add(gdstk.Label(net, (min(xs), ty), layer=M2_LABEL[0], texttype=M2_LABEL[1]))
     unlabelled = [port for port in ports if port not in trunk]
     if unlabelled:
         raise SystemExit(f"error: the ports {unlabelled} reach no device")
