@@ -74,25 +74,25 @@ def _units(names, devices, pattern, unit=2, part=(0, 1)):
 
 
 NMOS_ROWS = [
-    [spread("xmt", "xmct", "xmb"), single("xmpl"), single("xm16")],
-    [centroid("xm1", "xm2"), interleave("xm11", "xm12", unit=1)],
+    [spread("xmt", "xmct", "xmb", "xm19"), single("xmpl")],
+    [centroid("xm1", "xm2"), interleave("xm11", "xm12", unit=1), centroid("xm17", "xm18", unit=1)],
 ]
 
 PMOS_ROWS = [
-    [interleave("xm3", "xm4", unit=1), single("xmpd"), interleave("xm13", "xm14")],
+    [interleave("xm3", "xm4", unit=1), single("xmpd"), interleave("xm13", "xm14"), interleave("xm20", "xm21", unit=1)],
     [interleave("xm5", "xm6", part=(0, 2))],
     [interleave("xm5", "xm6", part=(1, 2))],
     [interleave("xm7", "xm8", part=(0, 2))],
     [interleave("xm7", "xm8", part=(1, 2))],
-    [centroid("xm9", "xm10"), single("xm15")],
+    [centroid("xm9", "xm10")],
 ]
 
 RESISTOR_ROWS = [
-    [("xrk1", "xrk3"), ("xrk2", "xrk4")],
-    [("xrc1", "xrc2"), ("xrh",), ("xrd",)],
+    [("xrk1", "xrk3"), ("xrk2", "xrk4"), ("xrd1", "xrd2")],
+    [("xrc1", "xrc2"), ("xrs1",), ("xrs2",)],
 ]
 
-CAPACITORS = ["xcc1", "xcc2"]
+CAPACITORS = ["xcc1", "xcc2", "xcx"]
 
 
 # netlist
