@@ -344,11 +344,6 @@ def resistor_row(wiring, groups, devices, y, rail):
     columns.append((None, 0))
     lengths = {name: snap(devices[name].l / max(1, round(devices[name].l / SEGMENT))) for group in groups for name in group}
     span = max(lengths.values()) / 2 + HEAD + 0.08
-    terminals = {net for group in groups for name in group for net in devices[name].nets[:2]} | {rail}
-    low = y + 0.6 + (len(stacked(terminals, rail)) - 1) * TRACK_PITCH
-    centre = snap(low + 0.9 + span)
-    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(terminals, rail))}
-    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(terminals, rail))}
     slots = {name: index for group in groups for index, name in enumerate(group)}
     # a resistor that shares an end with the first of its group turns to have that end on the same side
     facing = {}
@@ -357,6 +352,15 @@ def resistor_row(wiring, groups, devices, y, rail):
         for name in group:
             nets = devices[name].nets[:2]
             facing[name] = nets[::-1] if nets[0] == first[1] or nets[1] == first[0] else nets
+    # the first segment's free end is at the bottom, the last one's at the bottom for an even count
+    bottom_nets, top_nets = {rail}, {rail}
+    for name, nets in facing.items():
+        bottom_nets.add(nets[0])
+        (bottom_nets if max(1, round(devices[name].l / SEGMENT)) % 2 == 0 else top_nets).add(nets[1])
+    low = y + 0.6 + (len(stacked(bottom_nets, rail)) - 1) * TRACK_PITCH
+    centre = snap(low + 0.9 + span)
+    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(bottom_nets, rail))}
+    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(top_nets, rail))}
 
     previous = {}
     for column, (name, index) in enumerate(columns):
