@@ -79,11 +79,13 @@ NMOS_ROWS = [
 ]
 
 PMOS_ROWS = [
-    [interleave("xm3", "xm4", unit=1), single("xmpd"), interleave("xm13", "xm14"), interleave("xm20", "xm21", unit=1)],
+    [interleave("xm3", "xm4", unit=1), single("xmpd")],
+    [interleave("xm13", "xm14"), interleave("xm20", "xm21", unit=1)],
     [interleave("xm5", "xm6", part=(0, 2))],
     [interleave("xm5", "xm6", part=(1, 2))],
-    [interleave("xm7", "xm8", part=(0, 2))],
-    [interleave("xm7", "xm8", part=(1, 2))],
+    [interleave("xm7", "xm8", part=(0, 3))],
+    [interleave("xm7", "xm8", part=(1, 3))],
+    [interleave("xm7", "xm8", part=(2, 3))],
     [centroid("xm9", "xm10")],
 ]
 
@@ -270,7 +272,7 @@ def dummy(device, rail):
 
 
 def mos_row(wiring, groups, devices, y, rail):
-    """Draw one row of MOS groups with a dummy at each end. Returns the row's top."""
+    """Draw one row of MOS groups with a dummy at each end. Returns the row's top and right edge."""
     row = []
     for group in groups:
         names = group(devices)
