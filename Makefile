@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim sim crossed mc test clean
+.PHONY: all deps tables loop cosim gds sim crossed mc test clean
 
 all: cosim
 
@@ -29,6 +29,11 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 	ln -s $(abspath rtl/cal_sar_cosim.sv) $(COSIM_DIR)/cal_sar.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module cal_sar_cosim cal_sar.v $(abspath rtl/cal_sar.sv)
 	test -f $@
+
+# the drawn ota, from its netlist, and its extraction with parallel fingers joined
+gds:
+	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
+	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
 
 sim: cosim
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
