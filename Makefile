@@ -7,7 +7,7 @@ all: cosim
 
 # python packages that the tests import, installed once on a fresh machine
 deps:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 tables:
 	$(PYTHON) -m ctdsm.gmid
@@ -35,17 +35,17 @@ gds:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
 
-sim: cosim
+sim: cosim gds
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
 
 # each block's shortest bench at every crossing of the specified range, outside CI
-crossed: cosim
+crossed: cosim gds
 	$(PYTHON) -m ctdsm.crossed
 
 # long mismatch sweeps at the three locked corners, outside CI; the spread goes to build/mc/spread.md
 MC_CORNERS := tt,ss_cold,ff_hot
 # the cmfb row has no samples of its own, so a configuration in build/ adds one with samples
-mc: cosim
+mc: cosim gds
 	mkdir -p build/mc
 	printf '%s\n' 'include = "$(CONFIG)"' '' '[[spec]]' 'name = "cmfb_phase_margin_mismatch"' \
 	  'figure = "cmfb.pm_deg"' 'min = 45' 'unit = "deg"' 'samples = 100' \
@@ -55,9 +55,22 @@ mc: cosim
 	$(PYTHON) -m ctdsm.spread build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md
 	cat build/mc/spread.md
 
-test: deps cosim
+# both configurations run at once so that the short one fills the cores that the long one leaves idle;
+# their logs are printed whole, one after the other, and either failing fails the target
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+test: deps cosim gds
 	$(PYTHON) -m pytest -q tests
-	set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config (log in build/logs/signoff-$$name.log)"; \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/logs/signoff-$$name.log; \
+	  test "$$(cat build/logs/signoff-$$name.status)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -14,13 +14,13 @@ iib vdd ibias 10u
 rib vdd ibias 10meg
 xbias ibias ib1 ib2 vdd 0 bias
 
-* code 12, reset off, dac data held
+* code 14 (typical), reset off, dac data held
 vhi hi 0 {vdd}
 rrst 0 rst 1k
 rhi2 hi d2 1k
 rhi3 hi d3 1k
 rlo0 0 d0 1k
-rlo1 0 d1 1k
+rhi1 hi d1 1k
 rlo4 0 d4 1k
 rdd hi dd 1k
 rdb 0 db 1k
@@ -56,8 +56,8 @@ xrg1n1 ig1n rg1n1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrg1n2 rg1n1 rg1n2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrg1n3 rg1n2 rg1n3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrg1n4 rg1n3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
-xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
-xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
+xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
+xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv1p v1p 0 5f
@@ -66,7 +66,8 @@ cwo1p x1p 0 10f
 cwo1n x1n 0 10f
 lb1p v1p x1n 1e6
 lb1n v1n x1p 1e6
-xota1 v1p v1n x1p x1n vcm1 ib1 vdd 0 ota
+xota1 v1p v1n x1p x1n vcm1 ib1 t1a t1b vdd 0 ota
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=47.4  $ int1's r_deg trim
 xdac dd db vrefp vrefn dap dan drvp drvn vdd 0 dac
 vmd1p dap v1p 0
 vmd1n dan v1n 0
@@ -74,8 +75,8 @@ vmd1n dan v1n 0
 * int2 network, ota2 opened at its gates
 xri2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xri2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
-xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv2p v2p 0 5f
@@ -84,7 +85,7 @@ cwo2p x2p 0 10f
 cwo2n x2n 0 10f
 lb2p v2p x2n 1e6
 lb2n v2n x2p 1e6
-xota2 v2p v2n x2p x2n vcm2 ib2 vdd 0 ota
+xota2 v2p v2n x2p x2n vcm2 ib2 t2a t2b vdd 0 ota
 * summer with the loop comparator, clock held low
 xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
 rclk 0 clk 1k

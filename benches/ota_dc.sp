@@ -17,14 +17,14 @@ iib vdd ibias 10u
 rib vdd ibias 10meg
 xbias ibias ib1 ib2 vdd 0 bias
 
-* code 12, dac data held, loop comparator clock low
+* code 14 (typical), dac data held, loop comparator clock low
 vhi hi 0 {vdd}
 rrst 0 rst 1k
 rrsth hi rsth 1k
 rhi2 hi d2 1k
 rhi3 hi d3 1k
 rlo0 0 d0 1k
-rlo1 0 d1 1k
+rhi1 hi d1 1k
 rlo4 0 d4 1k
 rdd hi dd 1k
 rdb 0 db 1k
@@ -33,15 +33,16 @@ rclk 0 clk 1k
 * input servo
 * the servo, the input drive and the output forcing are ideal bench elements outside the ip. the
 * servo nulls each forced-output current at balance in the operating point and is then frozen,
-* so the sweeps see fixed inputs
+* so the sweeps see fixed inputs. the drive is clamped to +-50 mV, many sigma of offset, because
+* the operating point could otherwise settle on a false root with volts across the input pair
 hs1 h1 0 vm1 -1e6
-vfix1 d1 h1 dc 0
-bp1 v1p 0 v = v(vcm) + 0.5*v(d1)
-bn1 v1n 0 v = v(vcm) - 0.5*v(d1)
+vfix1 sv1 h1 dc 0
+bp1 v1p 0 v = v(vcm) + 0.5*max(-0.05, min(0.05, v(sv1)))
+bn1 v1n 0 v = v(vcm) - 0.5*max(-0.05, min(0.05, v(sv1)))
 hs2 h2 0 vm2 -1e6
-vfix2 d2 h2 dc 0
-bp2 g2p 0 v = v(vcm) + 0.5*v(d2)
-bn2 g2n 0 v = v(vcm) - 0.5*v(d2)
+vfix2 sv2 h2 dc 0
+bp2 g2p 0 v = v(vcm) + 0.5*max(-0.05, min(0.05, v(sv2)))
+bn2 g2n 0 v = v(vcm) - 0.5*max(-0.05, min(0.05, v(sv2)))
 
 * differential outputs forced one ota at a time, common mode left to each cmfb
 vsw1 sw1 0 dc 0
@@ -57,7 +58,7 @@ xint1 vcm vcm x2n x2p v1p v1n x1p x1n vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
 xdac dd db vrefp vrefn v1p v1n drvp drvn vdd 0 dac
 
 * ota2 bare, because int2 has no port on its virtual grounds
-xo2 g2p g2n x2p x2n vcm ib2 vdd 0 ota
+xo2 g2p g2n x2p x2n vcm ib2 t2a t2b vdd 0 ota
 
 * ota1's r_2 into int2's virtual ground. this copy of int2 is held in reset with its outputs
 * forced to vcm, so its virtual ground sits at vcm behind the reset switch (about 1 % of r_2,
@@ -73,12 +74,14 @@ vl2n l2n vcm dc 0
 xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
 xcmp sump sumn clk q qb vdd 0 comparator
 
-* degeneration replica, both halves of xrd in series, to turn the source swing into pair current
+* degeneration replicas, the drawn xrd and int1's trim, to turn the source swing into pair current
 vr r 0 1
-xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=20.0
+xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=24
+vrt rt 0 1
+xrt rt 0 0 sky130_fd_pr__res_high_po w=0.35 l=47.4
 
 * start the operating point at the common mode, else it can settle with the outputs near ground
-.nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8 v(d1)=0 v(d2)=0
+.nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8 v(sv1)=0 v(sv2)=0
 
 .control
 * tighter than the default, because reltol 1e-3 of the several uA through the forcing source
@@ -87,11 +90,13 @@ option reltol=1e-5
 op
 setplot const
 let rd = 1/abs(op1.vr#branch)
-let sx1_mv = 1000*(op1.v(xint1.xota.sxm) - op1.v(x1p)/2 - op1.v(x1n)/2)
-let sx2_mv = 1000*(op1.v(xo2.sxm) - op1.v(x2p)/2 - op1.v(x2n)/2)
+let rd1 = 1/(abs(op1.vr#branch) + abs(op1.vrt#branch))
+let rd2 = rd
+let sx1_mv = 1000*(op1.v(xint1.sxa)/2 + op1.v(xint1.sxb)/2 - op1.v(x1p)/2 - op1.v(x1n)/2)
+let sx2_mv = 1000*(op1.v(t2a)/2 + op1.v(t2b)/2 - op1.v(x2p)/2 - op1.v(x2n)/2)
 print sx1_mv sx2_mv
-let vid1 = op1.d1
-let vid2 = op1.d2
+let vid1 = op1.sv1
+let vid2 = op1.sv2
 let vos1_mv = 1000*vid1
 let vos2_mv = 1000*vid2
 print vos1_mv vos2_mv
@@ -103,7 +108,7 @@ alter @vfix2[dc] = vid2
 * each ota up, down, and up with its input stepped by dvid, the other held at balance
 dc vsw1 -0.6 0.6 0.02
 let iu1 = i(vm1)
-let xu1 = (v(xint1.xota.sx1) - v(xint1.xota.sx2))/rd
+let xu1 = (v(xint1.sxa) - v(xint1.sxb))/rd1
 dc vsw1 0.6 -0.6 -0.02
 let id1 = i(vm1)
 alter @vfix1[dc] = vid1 + 0.2m
@@ -112,7 +117,7 @@ let ig1 = i(vm1)
 alter @vfix1[dc] = vid1
 dc vsw2 -0.6 0.6 0.02
 let iu2 = i(vm2)
-let xu2 = (v(xo2.sx1) - v(xo2.sx2))/rd
+let xu2 = (v(t2a) - v(t2b))/rd2
 dc vsw2 0.6 -0.6 -0.02
 let id2 = i(vm2)
 alter @vfix2[dc] = vid2 + 0.2m

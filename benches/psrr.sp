@@ -16,13 +16,13 @@ iib vdd ibias 10u
 rib vdd ibias 10meg
 xbias ibias ib1 ib2 vdd 0 bias
 
-* code 12, reset off, dac data held
+* code 14 (typical), reset off, dac data held
 vhi hi 0 {vdd}
 rrst 0 rst 1k
 rhi2 hi d2 1k
 rhi3 hi d3 1k
 rlo0 0 d0 1k
-rlo1 0 d1 1k
+rhi1 hi d1 1k
 rlo4 0 d4 1k
 rdd hi dd 1k
 rdb 0 db 1k

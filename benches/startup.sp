@@ -18,16 +18,16 @@ xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
-xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
-xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
+xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
+xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv1p v1p 0 5f
 cwv1n v1n 0 5f
 cwo1p x1p 0 10f
 cwo1n x1n 0 10f
-xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
-xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv2p v2p 0 5f
@@ -38,8 +38,9 @@ xr2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xr2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 vos1 g1p v1p dc {vos}
 vos2 g2p v2p dc {vos}
-xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota
-xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota
+xota1 g1p v1n x1p x1n vcm ib1 t1a t1b vdd 0 ota
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=47.4  $ int1's r_deg trim
+xota2 g2p v2n x2p x2n vcm ib2 t2a t2b vdd 0 ota
 xsum x1p x1n x2p x2n vcm vcm sump sumn 0 summer
 ccp sump 0 15f
 ccn sumn 0 15f
@@ -69,12 +70,13 @@ xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
-xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
-xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.2e-12
+xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
+xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos1 g1p v1p dc {vos}
-xota1 g1p v1n x1p x1n vcm ib1 vdd 0 ota
+xota1 g1p v1n x1p x1n vcm ib1 t1a t1b vdd 0 ota
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=47.4  $ int1's r_deg trim
 cwv1p v1p 0 5f
 cwv1n v1n 0 5f
 cwo1p x1p 0 10f
@@ -83,12 +85,12 @@ cwo1n x1n 0 10f
 * int2
 xr2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xr2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
-xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.4e-12
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos2 g2p v2p dc {vos}
-xota2 g2p v2n x2p x2n vcm ib2 vdd 0 ota
+xota2 g2p v2n x2p x2n vcm ib2 t2a t2b vdd 0 ota
 cwv2p v2p 0 5f
 cwv2n v2n 0 5f
 cwo2p x2p 0 10f
@@ -154,11 +156,11 @@ rclk clks clk 50
 rrh vdd rsth 1k
 rrl 0 rstl 1k
 
-* code 12
+* code 14 (typical)
 rhi2 vdd d2 1k
 rhi3 vdd d3 1k
 rlo0 0 d0 1k
-rlo1 0 d1 1k
+rhi1 vdd d1 1k
 rlo4 0 d4 1k
 
 xa vdd vcma ibae rsth d0 d1 d2 d3 d4 frc rail 0 startup_core vos={vos}

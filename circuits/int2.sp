@@ -12,7 +12,8 @@ xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank cnom=0.38e-12
 xswp vgp int_rst outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswn vgn int_rst outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-xota vgp vgn outp outn vcm ib vdd vss ota
+* the drawn r_deg suits int2, so its source ports are left open
+xota vgp vgn outp outn vcm ib sxa sxb vdd vss ota
 
 * wire loads
 cwvp vgp vss 5f

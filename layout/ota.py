@@ -74,27 +74,25 @@ def _units(names, devices, pattern, unit=2, part=(0, 1)):
 
 
 NMOS_ROWS = [
-    [spread("xmt", "xmct", "xmb", "xm19"), single("xmpl")],
-    [centroid("xm1", "xm2"), interleave("xm11", "xm12", unit=1), centroid("xm17", "xm18", unit=1)],
+    [spread("xmt", "xmct", "xmb"), single("xmpl"), single("xm16")],
+    [centroid("xm1", "xm2"), interleave("xm11", "xm12", unit=1)],
 ]
 
 PMOS_ROWS = [
-    [interleave("xm3", "xm4", unit=1), single("xmpd")],
-    [interleave("xm13", "xm14"), interleave("xm20", "xm21", unit=1)],
+    [interleave("xm3", "xm4", unit=1), single("xmpd"), interleave("xm13", "xm14")],
     [interleave("xm5", "xm6", part=(0, 2))],
     [interleave("xm5", "xm6", part=(1, 2))],
-    [interleave("xm7", "xm8", part=(0, 3))],
-    [interleave("xm7", "xm8", part=(1, 3))],
-    [interleave("xm7", "xm8", part=(2, 3))],
-    [centroid("xm9", "xm10")],
+    [interleave("xm7", "xm8", part=(0, 2))],
+    [interleave("xm7", "xm8", part=(1, 2))],
+    [centroid("xm9", "xm10"), single("xm15")],
 ]
 
 RESISTOR_ROWS = [
-    [("xrk1", "xrk3"), ("xrk2", "xrk4"), ("xrd1", "xrd2")],
-    [("xrc1", "xrc2"), ("xrs1",), ("xrs2",)],
+    [("xrk1", "xrk3"), ("xrk2", "xrk4")],
+    [("xrc1", "xrc2"), ("xrh",), ("xrd",)],
 ]
 
-CAPACITORS = ["xcc1", "xcc2", "xcx"]
+CAPACITORS = ["xcc1", "xcc2"]
 
 
 # netlist
@@ -272,7 +270,7 @@ def dummy(device, rail):
 
 
 def mos_row(wiring, groups, devices, y, rail):
-    """Draw one row of MOS groups with a dummy at each end. Returns the row's top and right edge."""
+    """Draw one row of MOS groups with a dummy at each end. Returns the row's top."""
     row = []
     for group in groups:
         names = group(devices)
@@ -346,6 +344,11 @@ def resistor_row(wiring, groups, devices, y, rail):
     columns.append((None, 0))
     lengths = {name: snap(devices[name].l / max(1, round(devices[name].l / SEGMENT))) for group in groups for name in group}
     span = max(lengths.values()) / 2 + HEAD + 0.08
+    terminals = {net for group in groups for name in group for net in devices[name].nets[:2]} | {rail}
+    low = y + 0.6 + (len(stacked(terminals, rail)) - 1) * TRACK_PITCH
+    centre = snap(low + 0.9 + span)
+    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(terminals, rail))}
+    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(terminals, rail))}
     slots = {name: index for group in groups for index, name in enumerate(group)}
     # a resistor that shares an end with the first of its group turns to have that end on the same side
     facing = {}
@@ -354,15 +357,6 @@ def resistor_row(wiring, groups, devices, y, rail):
         for name in group:
             nets = devices[name].nets[:2]
             facing[name] = nets[::-1] if nets[0] == first[1] or nets[1] == first[0] else nets
-    # the first segment's free end is at the bottom, the last one's at the bottom for an even count
-    bottom_nets, top_nets = {rail}, {rail}
-    for name, nets in facing.items():
-        bottom_nets.add(nets[0])
-        (bottom_nets if max(1, round(devices[name].l / SEGMENT)) % 2 == 0 else top_nets).add(nets[1])
-    low = y + 0.6 + (len(stacked(bottom_nets, rail)) - 1) * TRACK_PITCH
-    centre = snap(low + 0.9 + span)
-    below = {net: low - index * TRACK_PITCH for index, net in enumerate(stacked(bottom_nets, rail))}
-    above = {net: centre + span + 0.9 + index * TRACK_PITCH for index, net in enumerate(stacked(top_nets, rail))}
 
     previous = {}
     for column, (name, index) in enumerate(columns):

@@ -23,6 +23,18 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Start-up with INT_RST released failed in an open loop.** Without the DAC the released loop filter integrated the bench's 12 mV offset and OTA2 overloaded at the resonator's ring (1.5 to 1.9 us). The modulator never runs open, so the released cases now close the loop through the comparator, the retiming flip-flop and the DAC, and settle within 0.35 us.
 - **Start-up bench bias sources were shared.** Two bias blocks shared each 10 uA source, so each got about half its current. Every bias block has its own source now.
 
+- **Gain collapsed hot at low supply (DR16).** The landed OTA gave 30.4 dB at ff, 1.62 V, 85 C with passives high, because the cross pair's gate level came from a replica tied to VDD, which left the device on the high output no source-drain voltage. Three redesigns were recorded, each in signoff sim runs of ota_dc at the 46 crossings: a servo that holds the pair's source common mode at 1.83 VCM with one r_deg for both OTAs (7.2 um) latched OTA2 at 11 crossings with resistors low or hot; the same at 10 um gave no latch but 37.4 dB (ff, 1.62 V, 85 C, passives low) and 37.97 dB at ff_hot with 10 samples; per-integrator trims on that servo design reached 39.7 dB at the worst crossing without mismatch and latched OTA2 at ss_cold in one sample of 10. The servo design made G_neg track the resistor corner while OTA2's positive conductance is mostly device gds, so the ratio spread 0.65 to 1.0 over the crossings. The kept OTA is the landed core with its sources brought out as ports (below), which holds the locked corners with mismatch, and the crossings stay open in signoff/pending with their figures.
+- **One drawn cell could not take two degeneration values.** int1 and int2 passed rdl=15.5 and rdl=24 to the OTA, and a drawn, extracted cell has no parameters (ngspice stopped on 'Mismatch: 0 formal but 1 actual params'). The drawn r_deg is int2's (24 um), the pair's sources are the ports sx1 and sx2, and int1 adds a 47.4 um trim across them, which gives its 16.4 kohm.
+- **False root in the ota_dc operating point.** With the DC servo unbounded, one mismatch sample at ss_cold settled with 3.3 V across OTA1's input pair and a negative gm, and printed a gain of -100 dB. The servo drive is clamped to ±50 mV.
+- **Stale bench nets.** The servo nodes of ota_dc were named d1 and d2, the same nets as two bank code lines, so the bank code was set by the servo. The servo nodes are sv1 and sv2.
+
+## Layout
+
+- **Magic DRC on the first drawing.** LU.3 (p-diffusion more than 15 um from an n-tap), licon.9 with psdm.5a (gate contacts 0.19 um from p-diffusion) and met3.6 (one-via trunks) fired. Every row has its own tap strap, contacts are 0.235 um clear and trunks at least 0.8 um long.
+- **Cuts off the 5 nm grid.** ct.1_b, ct.2, via.1a_b and mcon.2 fired with a resistor length that put cut centres off grid. Cut and via centres are snapped.
+- **Per-finger extraction was too slow.** Magic writes a device for each finger, and one ota_dc run took 601 s against 96 s once the script joined parallel fingers into one device of summed width, as the schematic writes them. The kit's models scale threshold shift and mismatch with the instance's width, so joining also keeps the mismatch of the schematic.
+- **Unbalanced outputs.** The outputs had 46.6 fF between them and 132 against 143 fF to ground. Rail tracks now run on both sides of each pair's tracks with equal lengths.
+
 ## Benches
 
 - **Comparison in a .control line read as a redirect.** `>` in a `let` of the conversion and start-up decks made ngspice stop with an ambiguous output redirect. The decks use `gt` and `lt`.
