@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by working concrete failing cases through it. The table keeps each finding, its severity, what was done about it and the test or run that covers it. DR14 and DR15 come from a second reading of the plan and the specification, after the first cut was planned.
+The plan of the modulator was reviewed before design work by working concrete failing cases through it. The table keeps each finding, its severity, what was done about it and the test or run that covers it. DR14 and DR15 come from a second reading of the plan and the specification, after the first cut was planned. DR16 to DR21 come from reading the landed netlists and running them at crossings of the specified range.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +87,21 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - References that become valid just before RST_N leave VTH still rising at the first decision, and the search can end at code 16 with RC 16 % high and cal_done raised.
      - cal_sar waits 48 clocks after reset, more than eight ladder time constants at the slowest corner, before its first trial.
      - The calibration bench raises the references just before RST_N. With a one-clock wait (a copy of cal_sar run outside the project), VTH was still 7.7 mV low at the first decision at ss_cold, although the code still ended at 7. With the 48-clock wait it moves by 1.4 mV at most. The project row dr15_reference_settled holds that change within ±3 mV at every corner and sample, and an Icarus case checks that no trial starts before the wait ends.
+   * - DR16
+     - serious
+     - The OTA's gain collapsed hot at low supply (30.4 dB at ff, 1.62 V, 85 C with passives high), because the cross pair's gate level followed VDD through a replica while the outputs stayed at VCM. No locked corner reaches this case.
+     - Three redesigns moved the cross pair's bias onto the output common mode (a servo holding its sources at 1.83 VCM, with one or two degeneration values). Each held the hot, low-supply crossings better (39.7 dB worst without mismatch) but missed the locked corners with mismatch (37.97 dB at ff_hot, or a latch of OTA2 in one sample at ss_cold), so the landed core was kept and the case stays open.
+     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner. The net conductance row holds (2.37 uS worst); the gain row misses with 31.9 dB at ff_hot with 1.62 V and 85 C and is listed in signoff/pending. ota_dc ran at every crossing (Crossed corners).
+   * - DR17
+     - serious
+     - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
+     - ota_dc holds OTA1 inside its own int1, with R_g from OTA2 landing on its virtual grounds, the summer cell with the loop comparator and DAC drivers, and an int2 in reset for R_2. ota_ac and cmfb load the summer with the comparator cell. The OTA is one drawn cell for both integrators, with its sources as ports, and int1 trims the degeneration across them.
+     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.4 dB and 1.98 uS worst at the locked corners with 10 samples (``signoff sim`` of ota_dc while designing). The sign-off run's figures are in the README.
+   * - DR18
+     - serious
+     - The start-up presets at the rails were set while VDD was still 0 and collapsed, so no case started latched with the supply up and the start-up row could not fail.
+     - Ideal bench switches outside the IP force each OTA's outputs to the rails from 1.4 to 1.6 us, with the supply up, and settle_us runs from the release. The other cases (±3 sigma input offset, INT_RST held and released with the loop closed, references before and after VDD) stay.
+     - The startup row at every corner, and the planted fault ota_cross_pair (its current sources drawn ten times too wide), which holds the outputs near the supply so that startup fails. A degeneration or cross-device slip alone cannot fail startup, because every OTA sits in DC feedback (its reset switch or the modulator loop); ota_net_conductance catches those.
    * - DR19
      - serious
      - The loop delays were measured wrong and in part not at all. The summer gain was taken as 1/3 where it is 0.419, and the direct DAC leg, two 441 kohm halves with about 15 fF on their middle node, delivered only 0.92 of its step at the sampling edge at tt and 0.82 at ss_cold. With those responses the landed loop design gave 53.99 dB at ss_cold.
@@ -97,3 +112,8 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - Calibration at ff, 1.62 V, 85 C with passives high ended at code 5 with the RC product 40.4 to 40.9 % high before trim, one step above the lowest code that cal_sar accepted (4). The kit's RC spread is lopsided about code 12.
      - The banks are drawn at 0.95 of the loop's nominal capacitance (1.14 pF and 0.38 pF per side), so typical lands on code 13 or 14, and cal_sar accepts codes 1 to 30. A stuck comparator still ends at 0 or 31 and raises cal_fail.
      - Calibration with 10 samples at ss, 1.62 V, 85 C, passives high ended on codes 6 and 7 (RC 42.9 to 43.4 % high before trim) and at ff, 1.98 V, -40 C, passives low on codes 23 and 24 (27.7 to 28.0 % low), with the calibrated RC within -3.7 to +2.2 % (``signoff sim`` of the crossed configuration while designing). The project rows dr21_code_hot_passives_high, dr21_rc_hot_passives_high, dr21_code_cold_passives_low and dr21_rc_cold_passives_low hold codes 4 to 27 and ±8 % there, and Icarus cases check the stuck comparator and the new window.
+   * - DR20
+     - moderate
+     - The README claimed more than the files showed: no wire loads on the CMFB nodes, "no row" for loop_delay although dr14 uses it, a 1 mV step that was 1.26 mV, m copies still in bias.sp, and DR8's cap_bank figure with no recorded run.
+     - The OTA is extracted now, so its CMFB nodes carry their drawn capacitance. loop_delay applies a true 1 mV at the comparator input. bias.sp uses single multi-finger devices. cap_bank prints its worst unit R C.
+     - The README's results table names the run of each figure. The project row dr8_bank_switch_rc holds the worst unit R C under 0.02 T with 10 samples at every corner (283 ps worst over the crossings without mismatch, against 500 ps).
