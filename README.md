@@ -84,9 +84,15 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 
 Sizes and their reasons are given beside each device. The gm/ID tables that they cite come from `make tables`.
 
+## Layout
+
+The OTA with its CMFB is the drawn core, 99.9 by 222.9 um. `make gds` runs layout/ota.py, a gdstk script that reads each device's size from circuits/ota.sp by instance name and draws it from the kit's rules, and writes build/gds/ota.gds. The input pair and the cross-coupled pair are placed in common centroid (ABBA) with a dummy at each end, the PMOS loads and the CMFB pair are interdigitated, the degeneration, divider and sense resistors are interleaved in pairs, and the NMOS and PMOS groups sit in their own tap rings. Every net is labelled, so probes of inner nets work on the extraction. layout/extract.py then extracts it with Magic (capacitance only) into build/pex/ota.spice, with the fingers of each device joined into one instance as the schematic writes them, because the kit's models scale threshold and mismatch with the instance's width. signoff/ota.toml checks DRC (KLayout and Magic), LVS (netgen against circuits/ota.sp) and the extracted gain, and every row of signoff/ctdsm.toml simulates this extraction. No GDS is committed. doc/ota_layout.png is drawn from it by layout/render.py.
+
+![OTA layout](doc/ota_layout.png)
+
 ## Calibration
 
-After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-28 % to +46 % at code 14 over the crossings of the specified range) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
+After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-29 % to +46 % at code 14 over the crossings of the specified range) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
 
 ## Benches
 
