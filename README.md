@@ -129,12 +129,15 @@ The references and IBIAS must be valid before RST_N of cal_sar rises. cal_sar th
 
 ## Using it
 
-The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE code models, Verilator and Icarus Verilog, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints.
+The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE code models, Verilator and Icarus Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints.
 
 | Command | What it does |
 |---|---|
 | `make sim` | builds the calibration logic for d_cosim and runs the whole modulator at typical on a DC input of 0.25 of full scale, printing the mean code and its error |
-| `make test` | the unit tests, then `signoff run` on each configuration in signoff/ |
+| `make gds` | the OTA layout into build/gds/ota.gds and its extraction into build/pex/ota.spice, in a few seconds |
+| `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, each with its log in build/logs/ |
+| `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI (about an hour on 8 cores), with a table a bench in build/crossed/ |
+| `make mc` | ota_dc and cmfb with 100 fixed-seed samples and calibration with 30 at the three corners, outside CI, with the spread in build/mc/spread.md |
 | `make tables` | gm/ID tables of the four 1.8 V MOSFET flavours at tt, ss_cold and ff_hot into build/gmid/ |
 | `make loop` | the loop design: resistor and capacitor values and the quantization-limited SQNR at RC 1.012, 1.1 and 1.188 |
 | `signoff sim signoff/ctdsm.toml BENCH --corner tt` | one bench at one corner |
