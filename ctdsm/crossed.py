@@ -46,8 +46,23 @@ def crossings():
     return corners
 
 
+def without_rows(text):
+    """The configuration TEXT without its own [[spec]] and [[fault]] entries.
+
+    Project rows with `at` would set supply and temperature over a crossing's own, and faults have no
+    place in a crossing run, so only the locked rows come in, through the include.
+    """
+    kept, keep = [], True
+    for line in text.splitlines():
+        if line.startswith("["):
+            keep = line.strip() not in ("[[spec]]", "[[fault]]")
+        if keep:
+            kept.append(line)
+    return "\n".join(kept).rstrip() + "\n"
+
+
 def configuration(base):
-    lines = [f'include = "{base}"', ""]
+    lines = [without_rows(pathlib.Path(base).read_text()), ""]
     for name, process, vdd, temp, passive in crossings():
         lines += ["[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if passive:

@@ -1,6 +1,6 @@
 import pytest
 
-from ctdsm.crossed import configuration, crossings, parse, read_runs, table
+from ctdsm.crossed import configuration, crossings, parse, read_runs, table, without_rows
 
 
 def test_every_crossing_once():
@@ -13,7 +13,9 @@ def test_every_crossing_once():
 
 def test_configuration_sets_both_passives():
     text = configuration("signoff/ctdsm.toml")
-    assert text.startswith('include = "signoff/ctdsm.toml"')
+    assert text.startswith('include = "signoff/ctdsm.limits.toml"')
+    assert "[[spec]]" not in text and "[[fault]]" not in text
+    assert '[[bench]]\nname = "ota_dc"' in text
     block = text.split('name = "ss_hv_cold_pl"')[1].split("[[corner]]")[0]
     assert 'process = "ss"' in block and "vdd = 1.98" in block and "temp = -40" in block
     assert 'res = "low"' in block and 'cap = "low"' in block
@@ -38,3 +40,10 @@ def test_run_logs_give_every_figure_and_both_ends(tmp_path):
 def test_parse_garbled_figure_fails():
     with pytest.raises(ValueError):
         parse("ota_dc tt: gain_db=, gnet_us=2\n")
+
+
+def test_project_rows_and_faults_dropped():
+    text = 'include = "x.toml"\n\n[library]\ncells = ["a"]\n\n[[spec]]\nname = "r"\nat = {temp = 85}\n\n[[bench]]\nname = "b"\n\n[[fault]]\npatch = "p"\n'
+    kept = without_rows(text)
+    assert 'name = "r"' not in kept and "patch" not in kept and "at =" not in kept
+    assert 'cells = ["a"]' in kept and 'name = "b"' in kept
