@@ -92,7 +92,7 @@ The OTA with its CMFB is the drawn core, 99.9 by 222.9 um. `make gds` runs layou
 
 ## Calibration
 
-After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-29 % to +46 % at code 14 over the crossings of the specified range) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
+After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-28.5 % to +47.1 % at code 14 over the 46 crossings of the specified range, make crossed) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
 
 ## Benches
 
