@@ -55,6 +55,13 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Bank parameters lost in the netlist.** Parameters declared inside cap_bank became undefined once the cell was written out twice (listed, and inside cal_replica). The expressions are written into each device line.
 - **MIM side off by a factor of 10^6.** The capacitor's w is already in um. Fixed.
 
+- **Calibration one code from cal_fail at the hot end (DR21).** At ff, 1.62 V, 85 C with passives high the landed calibration ended at code 5 with the RC product 40.4 to 40.9 % high before trim, and cal_sar accepted codes 4 to 27 only. Over the 46 crossings the kit's spread before trim runs from -28.5 % to +47.1 % at code 14, which no placement of a 4 to 27 window holds with three codes to spare. The banks are drawn at 0.95 of the loop's nominal capacitance and cal_sar accepts codes 1 to 30, since a stuck comparator still ends at 0 or 31. Every crossing now ends on codes 6 to 25 (make crossed), and 10 samples at both ends stay on codes 6 and 7 and 23 and 24.
+
+## Crossed corners
+
+- **Project rows multiplied the crossings.** The first crossed configuration included signoff/ctdsm.toml whole, so rows with their own `at` supply and temperature ran at every crossing instead of the crossing itself, and with `--samples 0` the plain crossing did not run at all. The crossed configuration now carries the library, cells and benches with the locked rows alone.
+- **signoff's summary line stops after 30 figures.** The crossed tables read each run's log instead.
+
 ## Logic
 
 - **Unknown outputs in the reset test.** rst_n starting at 0 at time zero gives no falling edge, so the outputs stayed unknown until the first clock. The testbench now drives rst_n from x to 0.
