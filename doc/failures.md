@@ -37,6 +37,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 ## Benches
 
+- **ota_dc settled with the outputs near ground.** With the real next stages in the bench, the operating point found a solution with both outputs low. A .nodeset at the common mode starts it there.
+- **False hysteresis in ota_dc.** reltol 1e-3 on the several uA through the forcing source read as up to 1 nA of hysteresis between the up and down sweeps, which the bench prints as a negative G_net. The deck runs at reltol 1e-5.
 - **Comparison in a .control line read as a redirect.** `>` in a `let` of the conversion and start-up decks made ngspice stop with an ambiguous output redirect. The decks use `gt` and `lt`.
 
 ## Comparators
