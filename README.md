@@ -25,29 +25,43 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-Figures from `signoff run signoff/ctdsm.toml` on the schematic netlists (every block as transistors, with junction areas and estimated wire loads, cal_sar in d_cosim), at the locked corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran 10 fixed-seed mismatch samples at each corner. Nothing is extracted yet. The run is named under the table.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 4ae86ab (the whole script took 1741 s on 8 cores, the spec check of signoff/ctdsm.toml 1376 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran 10 fixed-seed mismatch samples at each corner. signoff/ctdsm.toml ended SIGNOFF OPEN with every failing item on the pending list, and signoff/ota.toml ended SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | +0.279 %FS (range -0.218 to +0.279) | tt, vin -0.5 | conversion | met |
-| Conversion error, every corner | ±1 %FS | +0.303 %FS (range -0.254 to +0.303) | ss_cold, vin -0.5 | conversion | met |
-| Supply current at typical | ≤ 1.5 mA | 0.318 mA | tt, vin 0 | conversion | met |
-| Calibrated RC error | ±8 % | -4.50 % (range -4.50 to +1.00) | tt sample 1 | calibration | met |
-| RC error before trim (code 12) | reported | -25.7 to +30.0 % | every corner | calibration | measured |
-| OTA DC gain, full load | ≥ 40 dB | 40.31 dB (range to 47.03) | ff_hot sample 1 | ota_dc | met |
-| OTA net output conductance | ≥ 0 uS | 1.76 uS | ff_hot sample 7 | ota_dc | met |
-| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 176.9 MHz | ff_hot | ota_ac | met |
-| Integrator loop phase margin | ≥ 45 deg | 86.8 deg | ss_cold | ota_ac | met |
-| CMFB phase margin | ≥ 45 deg | 49.2 deg | ff_hot | cmfb | met |
-| Start-up settling | ≤ 1 us | 0.31 us | ss_cold | startup | met |
-| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 49.7 dB | ss_cold sample 1 | psrr | met |
-| Peak SNDR, model | ≥ 58 dB | not built | | model | pending |
-| Model against transistors | ≤ 1 %FS | not built | | agreement | pending |
-| cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | logic, flow | pending |
+| Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.291 %FS (range -0.291 to +0.291) | 0.71 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
+| Conversion error, every corner | ±1 %FS | 0.315 %FS (range -0.291 to +0.315) | 0.69 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
+| Supply current at typical | ≤ 1.5 mA | 0.320 mA | 1.18 mA | tt, vin 0 | conversion | extracted OTA | met |
+| Calibrated RC error | ±8 % | -3.09 % (range -3.09 to +2.60) | 4.9 % | ss_cold sample 1 | calibration | extracted OTA | met |
+| RC error before trim (code 14) | reported | -22.5 to +35.6 % | | every corner | calibration | extracted OTA | measured |
+| OTA DC gain, full load | ≥ 40 dB | 40.42 dB (range to 46.92) | 0.42 dB | ff_hot sample 10 | ota_dc | extracted | met |
+| OTA DC gain, drawn OTA alone (signoff/ota.toml) | ≥ 40 dB | 42.65 dB (range to 44.58) | 2.65 dB | tt sample 4 | ota_dc | extracted | met |
+| OTA net output conductance | ≥ 0 uS | 1.98 uS | 1.98 uS | ff_hot sample 4 | ota_dc | extracted | met |
+| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 120.1 MHz | 70.1 MHz | ff_hot | ota_ac | extracted | met |
+| Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | extracted | met |
+| CMFB phase margin | ≥ 45 deg | 50.5 deg | 5.5 deg | ff_hot | cmfb | extracted | met |
+| Start-up settling | ≤ 1 us | 0.351 us | 0.65 us | ss_cold | startup | extracted | met |
+| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 3 | psrr | extracted OTA | met |
+| OTA DC gain, stretch | ≥ 50 dB | 40.42 dB | -9.6 dB | ff_hot sample 10 | ota_dc | extracted | missed (stretch) |
+| Peak SNDR, model | ≥ 58 dB | not built | | | model | | pending |
+| Model against transistors | ≤ 1 %FS | not built | | | agreement | | pending |
+| cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow | | pending |
 
-Run: `signoff run signoff/ctdsm.toml` in `.ci/run` on a clean clone of commit d6b5e3f, ending SIGNOFF OPEN (spec check 977 s on 8 cores). An earlier clean-clone run of commit 0e68a9d, with the same circuits, printed the same figures. The OTA gain stretch row (50 dB) is missed at 40.3 dB. Two project rows hold design-review cases: the loop comparator decides a 1 mV input within 1.46 ns at ss_cold (loop_delay, at most 10 ns), and VTH changes by at most 1.39 mV between the first and the last calibration decision (calibration, ±3 mV).
+The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² and 1,725 fF of extracted wiring capacitance, and both planted OTA faults are caught (ota_cross_pair by ota_net_conductance and by startup, layout_input_finger by LVS).
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The loop design (`make loop`) gives a quantization-limited peak SQNR of 59.8 to 60.6 dB at RC 1.012 and 1.1 and 58.9 to 59.5 dB at RC 1.188 over 12 amplitudes and two tone bins (ideal OTAs apart from a 0.8 ns pole, measured delays). It is a design estimate, not the SNDR row, which needs the model.
+Project rows for cases of the design review, from the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 1.64 ns | ss_cold | met |
+| dr15_reference_settled: VTH change over the calibration | ±3 mV | -1.34 mV | ss_cold sample 3 | met |
+| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 270 ps | ss_cold sample 6 | met |
+| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.61 % | ss_cold at 85 C | met |
+| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +2.32 % | ff_hot at -40 C | met |
+| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | missed, pending |
+| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | met |
+
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (crossed-corner runs, doc/crossed.md), and that case stays open. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
 
 ## Loop
 
