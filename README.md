@@ -61,7 +61,7 @@ Project rows for cases of the design review, from the same run:
 | dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | missed, pending |
 | dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | met |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (crossed-corner runs, doc/crossed.md), and that case stays open. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (the crossed-corner tables), and that case stays open. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
 
 ## Loop
 
@@ -76,8 +76,8 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | tau1, tau2 at the calibrated point (RC 1.1) | 2.64 T, 3.17 T (R_2 = 180 kohm) |
 | R_g | 1.84 Mohm in sixteen pieces, NTF zero at 0.58 of the band edge |
 | Summer legs (int1, int2, DAC) | 177.5 kohm, 150 kohm, and a tee of 100 kohm, 29.3 kohm across the pair, 100 kohm (the current of 882 kohm) |
-| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.71 ns, loop_delay in the sign-off run) |
-| Summer pole with the comparator input | 1.48 ns at tt, 1.82 ns at ss_cold (loop_delay in the sign-off run) |
+| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.70 ns), 13.7 ns at ss_cold (loop_delay in the CI run of 4ae86ab) |
+| Summer leg delay to half its step at the comparator input (DAC, int1, int2) | 0.53, 0.60, 0.55 ns at tt and 0.61, 0.74, 0.67 ns at ss_cold (loop_delay in the CI run of 4ae86ab) |
 
 ## Blocks
 
@@ -88,7 +88,7 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | cap_bank | circuits/cap_bank.sp | fixed half of C_nom plus five binary MIM units, nfet_01v8_lvt switches on the virtual-ground side sized at ss_cold |
 | int1, int2 | circuits/int1.sp, int2.sp | OTA, two banks, input resistors, reset switches, R_g and the degeneration trim on int1 |
 | summer | circuits/summer.sp | three res_high_po legs to the comparator inputs, the DAC leg as a tee |
-| comparator | circuits/comparator.sp | StrongARM, inverter pair, NAND SR latch, 6.1 fF input (loop_delay at tt in the sign-off run) |
+| comparator | circuits/comparator.sp | StrongARM, inverter pair, NAND SR latch, 6.1 fF input (loop_delay at tt in the CI run of 4ae86ab) |
 | cal_comparator | circuits/cal_comparator.sp | same topology with a large input pair |
 | dac | circuits/dac.sp | inverters on the reference rails, one for R_dac1 and one for the summer leg on each side |
 | ref_ladder | circuits/ref_ladder.sp | res_high_po ladder with VCM and VTH taps, MIM decoupling on VCM |
