@@ -16,12 +16,12 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - With ideal blocks the quantization-limited SQNR sat at 58 to 60 dB, so any other noise above -72 dBFS or a resonator zero at 0.50 of the band edge left the worst corner near 57 dB.
      - Loop coefficients fitted at the calibrated point with the measured delays, zero at 0.58 of the band edge, peak searched over 12 amplitudes and two tone bins at RC 1.012, 1.1 and 1.188.
-     - ``make loop`` (ctdsm/loop.py) prints the three peaks: 59.8 to 60.6 dB at RC 1.012 and 1.1, but 58.9 dB at RC 1.188, so the 60 dB design target is not reached at the slow end yet. The model row at every corner is not built yet.
+     - ``make loop`` (ctdsm/loop.py) prints the peaks at RC 1.012, 1.1 and 1.188 with the leg responses measured at tt and at ss_cold: 58.77 and 58.50 dB worst, so the 60 dB design target is missed by 1.5 dB (DR19). The model row at every corner is not built yet.
    * - DR2
      - serious
      - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.
      - OTA designed for a 200 MHz loaded UGF, small loop comparator, summer legs of 150 kohm and more, delays fed to the loop design.
-     - The loop_delay bench prints the comparator, DAC and summer delays at each corner. The summer pole is 1.48 ns at tt and 1.82 ns at ss_cold in the sign-off run, over its 1 ns budget, and is taken into the coefficient fit at its tt value instead.
+     - The loop_delay bench prints the comparator and DAC delays and each summer leg's step at the comparator input at each corner. In the CI run of 4ae86ab the legs reach half their step in 0.53 to 0.60 ns at tt and 0.61 to 0.74 ns at ss_cold, and their step responses are taken into the coefficient fit.
    * - DR3
      - serious
      - The resonator makes the loop's DC gain finite, which errs by about -0.25 % FS at ±0.5 FS.
@@ -51,7 +51,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - Bank switches sized at tt have 3.4 times their R C budget at ss_cold.
      - nfet_01v8_lvt switches sized at ss_cold.
-     - The cap_bank bench, which prints R C of each unit.
+     - The project row dr8_bank_switch_rc: the worst unit R C is 270 ps at ss_cold with 10 samples (CI run of 4ae86ab), against 500 ps.
    * - DR9
      - moderate
      - The 5-bit 50 to 200 % bank has a 5.5 % step at ss_cold, which left the calibration budget at 7.8 %.
@@ -61,7 +61,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
-     - One conversion run at tt (10.1 us of transient) took 6.4 CPU minutes alone with a 1 ns step limit, and 6.4 to 10 minutes each when nine ran together with the other benches on 8 cores in .ci/run, whose whole run took about 17 minutes (spec check 977 s) at commit d6b5e3f.
+     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s).
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.
@@ -96,7 +96,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
      - ota_dc holds OTA1 inside its own int1, with R_g from OTA2 landing on its virtual grounds, the summer cell with the loop comparator and DAC drivers, and an int2 in reset for R_2. ota_ac and cmfb load the summer with the comparator cell. The OTA is one drawn cell for both integrators, with its sources as ports, and int1 trims the degeneration across them.
-     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.4 dB and 1.98 uS worst at the locked corners with 10 samples (``signoff sim`` of ota_dc while designing). The sign-off run's figures are in the README.
+     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.42 dB and 1.98 uS worst at the locked corners with 10 samples in the CI run of 4ae86ab.
    * - DR18
      - serious
      - The start-up presets at the rails were set while VDD was still 0 and collapsed, so no case started latched with the supply up and the start-up row could not fail.
