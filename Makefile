@@ -44,12 +44,9 @@ crossed: cosim gds
 
 # long mismatch sweeps at the three locked corners, outside CI; the spread goes to build/mc/spread.md
 MC_CORNERS := tt,ss_cold,ff_hot
-# the cmfb row has no samples of its own, so a configuration in build/ adds one with samples
+# the sweep's configuration carries the locked rows alone and adds a sampled cmfb row
 mc: cosim gds
-	mkdir -p build/mc
-	printf '%s\n' 'include = "$(CONFIG)"' '' '[[spec]]' 'name = "cmfb_phase_margin_mismatch"' \
-	  'figure = "cmfb.pm_deg"' 'min = 45' 'unit = "deg"' 'samples = 100' \
-	  'corners = ["tt", "ss_cold", "ff_hot"]' > build/mc/mc.toml
+	$(PYTHON) -m ctdsm.sweep --out build/mc/mc.toml
 	signoff sim build/mc/mc.toml ota_dc cmfb --corner $(MC_CORNERS) --samples 100 --out build/mc/ota
 	signoff sim build/mc/mc.toml calibration --corner $(MC_CORNERS) --samples 30 --out build/mc/calibration
 	$(PYTHON) -m ctdsm.spread build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md

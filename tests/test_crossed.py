@@ -47,3 +47,11 @@ def test_project_rows_and_faults_dropped():
     kept = without_rows(text)
     assert 'name = "r"' not in kept and "patch" not in kept and "at =" not in kept
     assert 'cells = ["a"]' in kept and 'name = "b"' in kept
+
+
+def test_sweep_configuration_has_locked_rows_and_sampled_cmfb():
+    from ctdsm.sweep import configuration as sweep
+    text = sweep("signoff/ctdsm.toml")
+    assert text.startswith('include = "signoff/ctdsm.limits.toml"')
+    assert text.count("[[spec]]") == 1 and 'figure = "cmfb.pm_deg"' in text and "samples = 100" in text
+    assert "dr16_" not in text and "dr21_" not in text
