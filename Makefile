@@ -49,7 +49,7 @@ mc: cosim gds
 	$(PYTHON) -m ctdsm.sweep --out build/mc/mc.toml
 	signoff sim build/mc/mc.toml ota_dc cmfb --corner $(MC_CORNERS) --samples 100 --out build/mc/ota
 	signoff sim build/mc/mc.toml calibration --corner $(MC_CORNERS) --samples 30 --out build/mc/calibration
-	$(PYTHON) -m ctdsm.spread build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md
+	$(PYTHON) -m ctdsm.spread --by-corner build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md
 	cat build/mc/spread.md
 
 # both configurations run at once so that the short one fills the cores that the long one leaves idle;

@@ -7,8 +7,11 @@ import pathlib
 import sys
 
 
-def spread(rows):
-    """{row: (count, mean, sigma, least, greatest, unit)} from values.csv records."""
+def spread(rows, by_corner=False):
+    """{row: (count, mean, sigma, least, greatest, unit)} from values.csv records.
+
+    With by_corner the key is "row at corner", the corner being the first word of the record's place.
+    """
     figures = {}
     units = {}
     for record in rows:
@@ -16,8 +19,14 @@ def spread(rows):
             value = float(record["value"])
         except (KeyError, TypeError, ValueError):
             raise ValueError(f"unreadable record: {record}") from None
-        figures.setdefault(record["row"], []).append(value)
-        units[record["row"]] = record.get("unit") or ""
+        key = record["row"]
+        if by_corner:
+            where = (record.get("where") or "").split()
+            if not where:
+                raise ValueError(f"record without a corner: {record}")
+            key = f"{key} at {where[0]}"
+        figures.setdefault(key, []).append(value)
+        units[key] = record.get("unit") or ""
     result = {}
     for name, values in figures.items():
         count = len(values)
@@ -37,6 +46,7 @@ def table(result):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", nargs="+", help="values.csv files of signoff runs")
+    parser.add_argument("--by-corner", action="store_true", help="one line for each row and corner")
     args = parser.parse_args(argv)
     records = []
     for path in args.values:
@@ -47,7 +57,7 @@ def main(argv=None):
             records += list(reader)
     if not records:
         raise SystemExit("error: no figures read")
-    print(table(spread(records)))
+    print(table(spread(records, args.by_corner)))
     return 0
 
 

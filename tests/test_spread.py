@@ -37,3 +37,14 @@ def test_missing_columns_fail(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         main([str(tmp_path / "absent.csv")])
+
+
+def test_by_corner_keeps_corners_apart():
+    records = [{"row": "pm", "value": "50", "unit": "deg", "where": "ff_hot sample 1"},
+               {"row": "pm", "value": "70", "unit": "deg", "where": "tt sample 1"},
+               {"row": "pm", "value": "52", "unit": "deg", "where": "ff_hot sample 2"}]
+    result = spread(records, by_corner=True)
+    assert result["pm at ff_hot"][3:5] == (50.0, 52.0)
+    assert result["pm at tt"][0] == 1
+    with pytest.raises(ValueError):
+        spread([{"row": "pm", "value": "50", "unit": "deg", "where": ""}], by_corner=True)
