@@ -2,11 +2,11 @@
 
 The locked rows draw 10 fixed-seed mismatch samples at each corner in CI. Longer sweeps run outside CI, and this page records what they gave, failures too. Every figure is from the schematic netlists with the drawn OTA's extraction, at commit 28979a4, whose circuits, benches and layout are those of the CI run of 4ae86ab.
 
-`make mc` runs ota_dc and cmfb with 100 samples and calibration with 30 at tt, ss_cold and ff_hot, through a configuration that carries the locked rows alone and adds a sampled CMFB row (ctdsm/sweep.py). It was not run whole here, because its ota_dc part alone takes about 40 CPU minutes a corner. The parts run were the same sweep, one bench at a time (build/mc2/locked.toml is what ctdsm.sweep writes, without the CMFB row):
+`make mc` runs ota_dc and cmfb with 100 samples and calibration with 30 at tt, ss_cold and ff_hot, through a configuration that carries the locked rows alone and adds a sampled CMFB row (ctdsm/sweep.py). It was not run whole here, because its ota_dc part takes about an hour of CPU a corner. The parts run were the same sweeps, one bench at a time. build/mc2/mc.toml included signoff/ctdsm.toml whole with the sampled CMFB row (the first form of the target), which added the DR16 points without mismatch to the ota_dc run, and build/mc2/locked.toml is the locked rows alone, as ctdsm/sweep.py now writes them:
 
 ```
-signoff sim build/mc/mc.toml cmfb --corner tt,ss_cold,ff_hot --samples 100
-signoff sim build/mc/mc.toml ota_dc --corner ff_hot --samples 100
+signoff sim build/mc2/mc.toml cmfb --corner tt,ss_cold,ff_hot --samples 100
+signoff sim build/mc2/mc.toml ota_dc --corner ff_hot --samples 100
 signoff sim build/mc2/locked.toml calibration --corner tt,ss_cold,ff_hot --samples 30
 ```
 
