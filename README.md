@@ -61,7 +61,7 @@ Project rows for cases of the design review, from the same run:
 | dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | missed, pending |
 | dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | met |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (the crossed-corner tables), and that case stays open. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (the crossed-corner tables), and that case stays open. A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, the mismatch sweeps in doc/), so the gain margin there is too thin for yield, and it is listed as well. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
 
 ## Loop
 

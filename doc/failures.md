@@ -24,6 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Start-up bench bias sources were shared.** Two bias blocks shared each 10 uA source, so each got about half its current. Every bias block has its own source now.
 
 - **Gain collapsed hot at low supply (DR16).** The landed OTA gave 30.4 dB at ff, 1.62 V, 85 C with passives high, because the cross pair's gate level came from a replica tied to VDD, which left the device on the high output no source-drain voltage. Three redesigns were recorded, each in signoff sim runs of ota_dc at the 46 crossings: a servo that holds the pair's source common mode at 1.83 VCM with one r_deg for both OTAs (7.2 um) latched OTA2 at 11 crossings with resistors low or hot; the same at 10 um gave no latch but 37.4 dB (ff, 1.62 V, 85 C, passives low) and 37.97 dB at ff_hot with 10 samples; per-integrator trims on that servo design reached 39.7 dB at the worst crossing without mismatch and latched OTA2 at ss_cold in one sample of 10. The servo design made G_neg track the resistor corner while OTA2's positive conductance is mostly device gds, so the ratio spread 0.65 to 1.0 over the crossings. The kept OTA is the landed core with its sources brought out as ports (below), which holds the locked corners with mismatch, and the crossings stay open in signoff/pending with their figures.
+- **Gain margin at ff_hot too thin for a long sweep.** The CI's 10 samples hold 40.42 dB at ff_hot, but 100 samples there put 6 under 40 dB (39.56 dB worst, Mismatch sweeps). The cause is the same compression of G_neg at the swing ends that DR16 leaves open (G_net rises from about 3.3 uS at balance to 8.8 uS at ±0.3 V per side at ff_hot). It is listed in signoff/pending.
 - **One drawn cell could not take two degeneration values.** int1 and int2 passed rdl=15.5 and rdl=24 to the OTA, and a drawn, extracted cell has no parameters (ngspice stopped on 'Mismatch: 0 formal but 1 actual params'). The drawn r_deg is int2's (24 um), the pair's sources are the ports sx1 and sx2, and int1 adds a 47.4 um trim across them, which gives its 16.4 kohm.
 - **False root in the ota_dc operating point.** With the DC servo unbounded, one mismatch sample at ss_cold settled with 3.3 V across OTA1's input pair and a negative gm, and printed a gain of -100 dB. The servo drive is clamped to ±50 mV.
 - **Stale bench nets.** The servo nodes of ota_dc were named d1 and d2, the same nets as two bank code lines, so the bank code was set by the servo. The servo nodes are sv1 and sv2.
