@@ -106,7 +106,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The loop delays were measured wrong and in part not at all. The summer gain was taken as 1/3 where it is 0.419, and the direct DAC leg, two 441 kohm halves with about 15 fF on their middle node, delivered only 0.92 of its step at the sampling edge at tt and 0.82 at ss_cold. With those responses the landed loop design gave 53.99 dB at ss_cold.
      - Every long res_high_po leg is split into pieces as the distributed line it is (summer legs in four, R_g in sixteen). The direct DAC leg is a tee (100 kohm, a 29.3 kohm differential shunt, 100 kohm) with the same short-circuit current, which settles to 0.99997 of its step. loop_delay steps each leg at its real size and threshold, and the loop design takes a step response for each leg and the line delays of R_g and R_dac1.
-     - ``make loop`` (run on the merged design while designing) gives a worst quantization-limited peak of 58.67 dB before and 58.77 dB after with the tt delays, and 53.99 dB before and 58.50 dB after with the ss_cold delays, over RC 1.012, 1.1 and 1.188, two tone bins and 12 amplitudes. The 60 dB design target is missed by 1.5 dB at RC 1.188, and R_g's line lag costs about 1 dB of it. The SNDR row itself needs the model. loop_delay ran at 20 crossings (Crossed corners, loop_delay).
+     - ``make loop`` (run on the merged design while designing) gives a worst quantization-limited peak of 58.67 dB before and 58.77 dB after with the tt delays, and 53.99 dB before and 58.50 dB after with the ss_cold delays, over RC 1.012, 1.1 and 1.188, two tone bins and 12 amplitudes. The 60 dB design target is missed by 1.5 dB at RC 1.188, and R_g's line lag costs about 1 dB of it. The SNDR row itself needs the model. loop_delay ran at all 46 crossings (Crossed corners, loop_delay).
    * - DR21
      - serious
      - Calibration at ff, 1.62 V, 85 C with passives high ended at code 5 with the RC product 40.4 to 40.9 % high before trim, one step above the lowest code that cal_sar accepted (4). The kit's RC spread is lopsided about code 12.

@@ -2,7 +2,7 @@
 
 The locked corners (tt, ss_cold at ss, 1.62 V, -40 C with passives high, ff_hot at ff, 1.98 V, 85 C with passives low) are not the whole specified range. Every process corner of the kit (tt, ss, ff, sf, fs) was crossed with both ends of the supply (1.62 and 1.98 V) and temperature (-40 and 85 C) ranges and both passive corners, and tt transistors also with typical passives, 46 crossings in all. Each block's shortest bench ran once at each crossing without mismatch through `make crossed` (ctdsm/crossed.py), which writes a configuration of the crossings into build/ with the locked rows alone and runs `signoff sim` on it. Names read process, supply (lv 1.62 V, hv 1.98 V), temperature (cold -40 C, hot 85 C) and passives (pl low, ph high), so ff_lv_hot_ph is ff at 1.62 V and 85 C with passives high.
 
-Every figure is from the schematic netlists with the drawn OTA's extraction, at commits ddcc218 (ota_ac, cmfb, psrr) and f79a3d6 (ota_dc, calibration, startup), which have the same circuits, benches and layout. loop_delay, cap_bank and cal_offset ran earlier on the same circuits of the blocks that they hold. startup ran at 14 crossings and loop_delay at 20, because one run of either takes minutes; the crossings chosen are those of the review and the slow, cold and hot ends of each process.
+Every figure is from the schematic netlists with the drawn OTA's extraction, at commits ddcc218 (ota_ac, cmfb, psrr) and f79a3d6 (ota_dc, calibration, startup), which have the same circuits, benches and layout. loop_delay, cap_bank and cal_offset ran earlier on the same circuits of the blocks that they hold. startup ran at 14 crossings, because one run takes minutes; the crossings chosen are those of the review and the slow, cold and hot ends of each process. loop_delay ran at all 46, in two runs.
 
 ## Results
 
@@ -16,7 +16,7 @@ Every figure is from the schematic netlists with the drawn OTA's extraction, at 
 | cmfb | pm_deg | 50.2 deg | sf_hv_hot_pl | at least 45 deg | held, under the 55 deg aimed at |
 | startup | settle_us | 0.436 us | tt_ph | at most 1 us | held at the 14 crossings run |
 | psrr | psrr_db | 49.6 dB | sf_lv_cold_pl | at least 36 dB | held |
-| loop_delay | comp_delay_1mv_ns | 1.64 ns | ss_lv_cold_ph | at most 10 ns (DR14) | held at the 20 crossings run |
+| loop_delay | comp_delay_1mv_ns | 1.64 ns | ss_lv_cold_ph | at most 10 ns (DR14) | held |
 | loop_delay | dac_leg_edge_fraction | 0.99997 | ss_lv_cold_ph | | the direct leg settles within the clock |
 | cap_bank | rc_worst_ps | 283 ps | fs_lv_cold_ph | at most 500 ps (0.02 T) | held |
 | cal_offset | cal_offset_mv | -0.33 mV | ss_lv_cold_ph | | systematic part only, no mismatch |
@@ -283,6 +283,32 @@ The tables below were written by `make crossed` (ctdsm/crossed.py) from the run 
 | tt_hv_hot_pl | 0.6324 | 0.58461 | 0.99999 | 1 | 1 | 6.1125 |
 | tt_lv_cold_ph | 1.0584 | 0.95165 | 0.99997 | 1 | 1.0001 | 6.1143 |
 | tt_lv_hot_ph | 0.7391 | 0.88753 | 0.99999 | 1 | 1 | 6.1123 |
+| ff_hv_cold_ph | 0.5291 | 0.52129 | 1 | 1.0001 | 1.0001 | 6.2228 |
+| ff_hv_hot_ph | 0.4763 | 0.56395 | 0.99999 | 1 | 1 | 6.2134 |
+| ff_lv_cold_pl | 0.6985 | 0.80426 | 0.99997 | 1 | 1 | 6.2228 |
+| ff_lv_hot_pl | 0.5656 | 0.80272 | 0.99998 | 1 | 1 | 6.2122 |
+| fs_hv_cold_ph | 1.2596 | 0.55869 | 1 | 1 | 1.0001 | 6.0015 |
+| fs_hv_hot_ph | 0.8084 | 0.58975 | 1 | 1 | 1 | 6.0396 |
+| fs_lv_cold_pl | 1.539 | 0.90884 | 0.99997 | 1 | 1 | 6.0016 |
+| fs_lv_hot_pl | 0.9377 | 0.8979 | 0.99998 | 1 | 1 | 6.0388 |
+| sf_hv_cold_ph | 0.5775 | 0.59088 | 1 | 1.0001 | 1.0001 | 6.1956 |
+| sf_hv_hot_ph | 0.5093 | 0.58346 | 1 | 1 | 1 | 6.1724 |
+| sf_lv_cold_pl | 0.8249 | 1.0225 | 0.99997 | 1 | 1 | 6.1954 |
+| sf_lv_hot_pl | 0.623 | 0.88614 | 0.99998 | 1 | 1 | 6.1724 |
+| ss_hv_cold_ph | 1.2839 | 0.67228 | 1 | 1 | 1.0001 | 5.999 |
+| ss_hv_hot_ph | 0.8577 | 0.69861 | 1 | 1 | 1 | 6.0097 |
+| ss_lv_cold_pl | 1.5796 | 1.1912 | 0.99997 | 1 | 1 | 5.9992 |
+| ss_lv_hot_pl | 1.0016 | 1.1013 | 0.99998 | 1 | 1 | 6.0097 |
+| tt_hv_cold | 0.8116 | 0.57293 | 1 | 1 | 1.0001 | 6.1145 |
+| tt_hv_cold_ph | 0.8126 | 0.57374 | 1 | 1 | 1.0001 | 6.1144 |
+| tt_hv_hot | 0.6326 | 0.5855 | 1 | 1 | 1 | 6.1125 |
+| tt_hv_hot_ph | 0.6304 | 0.58631 | 1 | 1 | 1 | 6.1125 |
+| tt_lv_cold | 1.0545 | 0.95054 | 0.99997 | 1 | 1 | 6.1143 |
+| tt_lv_cold_pl | 1.0417 | 0.94937 | 0.99997 | 1 | 1 | 6.1144 |
+| tt_lv_hot | 0.7414 | 0.88643 | 0.99998 | 1 | 1 | 6.1123 |
+| tt_lv_hot_pl | 0.7413 | 0.8853 | 0.99998 | 1 | 1 | 6.1123 |
+| tt_ph | 0.7327 | 0.7014 | 0.99999 | 1 | 1 | 6.1129 |
+| tt_pl | 0.7321 | 0.69946 | 0.99999 | 1 | 1 | 6.1129 |
 
 ## cap_bank
 
