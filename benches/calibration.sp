@@ -63,7 +63,7 @@ rinn inn_in inn 100
 * int1 on the trimmed code
 xint1 inp inn vcm vcm vgp vgn outp outn vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
 
-* int1 on code 14, the untrimmed reference (typical lands there)
+* int1 on code 14, the untrimmed reference, where the bank alone gives 1.12 of nominal
 vhigh high_in 0 {vdd}
 rhigh high_in high 1k
 xbufu0 0 0 0 vdd vdd u0 sky130_fd_sc_hd__buf_2

@@ -14,7 +14,7 @@ iib vdd ibias 10u
 rib vdd ibias 10meg
 xbias ibias ib1 ib2 vdd 0 bias
 
-* code 14 (typical), reset off, dac data held
+* code 14, the bank's 1.12 of nominal, reset off, dac data held
 vhi hi 0 {vdd}
 rrst 0 rst 1k
 rhi2 hi d2 1k

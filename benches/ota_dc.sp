@@ -17,7 +17,7 @@ iib vdd ibias 10u
 rib vdd ibias 10meg
 xbias ibias ib1 ib2 vdd 0 bias
 
-* code 14 (typical), dac data held, loop comparator clock low
+* code 14, the bank's 1.12 of nominal, dac data held, loop comparator clock low
 vhi hi 0 {vdd}
 rrst 0 rst 1k
 rrsth hi rsth 1k

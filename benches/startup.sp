@@ -156,7 +156,7 @@ rclk clks clk 50
 rrh vdd rsth 1k
 rrl 0 rstl 1k
 
-* code 14 (typical)
+* code 14, the bank's 1.12 of nominal
 rhi2 vdd d2 1k
 rhi3 vdd d3 1k
 rlo0 0 d0 1k

@@ -40,7 +40,7 @@ xrgn15 rgn14 rgn15 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 xrgn16 rgn15 vgn vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 
 * integrating banks
-* cnom 0.95 of the loop's c1 puts typical at code 14, so the kit's rc spread lands on codes 6 to 25
+* cnom 0.95 of the loop's c1 puts 1.12 of nominal at code 14 (12 or 13 once trimmed at tt), so the kit's rc spread lands on codes 6 to 25
 xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank cnom=1.14e-12
 xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank cnom=1.14e-12
 

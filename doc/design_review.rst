@@ -110,7 +110,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
    * - DR21
      - serious
      - Calibration at ff, 1.62 V, 85 C with passives high ended at code 5 with the RC product 40.4 to 40.9 % high before trim, one step above the lowest code that cal_sar accepted (4). The kit's RC spread is lopsided about code 12.
-     - The banks are drawn at 0.95 of the loop's nominal capacitance (1.14 pF and 0.38 pF per side), so typical lands on code 13 or 14, and cal_sar accepts codes 1 to 30. A stuck comparator still ends at 0 or 31 and raises cal_fail.
+     - The banks are drawn at 0.95 of the loop's nominal capacitance (1.14 pF and 0.38 pF per side), so calibration ends on code 12 or 13 at tt (30 samples of the mismatch sweeps), and cal_sar accepts codes 1 to 30. A stuck comparator still ends at 0 or 31 and raises cal_fail.
      - Calibration with 10 samples at ss, 1.62 V, 85 C, passives high ended on codes 6 and 7 (RC 42.9 to 43.4 % high before trim) and at ff, 1.98 V, -40 C, passives low on codes 23 and 24 (27.7 to 28.0 % low), with the calibrated RC within -3.7 to +2.2 % (``signoff sim`` of the crossed configuration while designing). The project rows dr21_code_hot_passives_high, dr21_rc_hot_passives_high, dr21_code_cold_passives_low and dr21_rc_cold_passives_low hold codes 4 to 27 and ±8 % there, and Icarus cases check the stuck comparator and the new window.
    * - DR20
      - moderate

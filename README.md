@@ -72,7 +72,7 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | Full scale | ±0.8 V differential (VREFP - VREFN), common mode 0.8 V |
 | R_in1, R_dac1 | 50 kohm, 201/200 of R_in1 (cancels the resonator's DC gain loss) |
 | C1 nominal, C2 nominal | 1.2 pF, 0.4 pF per side (the loop's nominal) |
-| Banks | C_bank (0.5 + 1.5 code/31) with C_bank 1.14 pF and 0.38 pF, 0.95 of the nominal, so typical lands on code 13 or 14 |
+| Banks | C_bank (0.5 + 1.5 code/31) with C_bank 1.14 pF and 0.38 pF, 0.95 of the nominal, so the bank alone gives 1.12 of nominal at code 14 and calibration ends on code 12 or 13 at tt (parasitics included) |
 | tau1, tau2 at the calibrated point (RC 1.1) | 2.64 T, 3.17 T (R_2 = 180 kohm) |
 | R_g | 1.84 Mohm in sixteen pieces, NTF zero at 0.58 of the band edge |
 | Summer legs (int1, int2, DAC) | 177.5 kohm, 150 kohm, and a tee of 100 kohm, 29.3 kohm across the pair, 100 kohm (the current of 882 kohm) |
