@@ -2,7 +2,7 @@
 
 The locked corners (tt, ss_cold at ss, 1.62 V, -40 C with passives high, ff_hot at ff, 1.98 V, 85 C with passives low) are not the whole specified range. Every process corner of the kit (tt, ss, ff, sf, fs) was crossed with both ends of the supply (1.62 and 1.98 V) and temperature (-40 and 85 C) ranges and both passive corners, and tt transistors also with typical passives, 46 crossings in all. Each block's shortest bench ran once at each crossing without mismatch through `make crossed` (ctdsm/crossed.py), which writes a configuration of the crossings into build/ with the locked rows alone and runs `signoff sim` on it. Names read process, supply (lv 1.62 V, hv 1.98 V), temperature (cold -40 C, hot 85 C) and passives (pl low, ph high), so ff_lv_hot_ph is ff at 1.62 V and 85 C with passives high.
 
-Every figure is from the schematic netlists with the drawn OTA's extraction, at commits ddcc218 (ota_ac, cmfb, psrr) and f79a3d6 (ota_dc, calibration, startup), which have the same circuits, benches and layout. loop_delay, cap_bank and cal_offset ran earlier on the same circuits of the blocks that they hold. startup ran at 14 crossings, because one run takes minutes; the crossings chosen are those of the review and the slow, cold and hot ends of each process. loop_delay ran at all 46, in two runs.
+Every figure is from the schematic netlists with the drawn OTA's extraction, at commits ddcc218 (ota_ac, cmfb, psrr) and f79a3d6 (ota_dc, calibration, startup), which have the same circuits, benches and layout. loop_delay, cap_bank and cal_offset ran earlier on the same circuits of the blocks that they hold. startup, at several CPU minutes a run, first ran at 14 crossings (those of the review and the slow, cold and hot ends of each process) at f79a3d6, and at the other 32 at d2bc4ed with `python3 -m ctdsm.crossed --benches startup --corners ...` (same circuits, benches and layout). loop_delay ran at all 46, in two runs. Every bench has now run at all 46 crossings.
 
 ## Results
 
@@ -14,7 +14,7 @@ Every figure is from the schematic netlists with the drawn OTA's extraction, at 
 | ota_ac | ugf_mhz | 110.9 MHz | ss_lv_hot_pl | at least 50 MHz | held |
 | ota_ac | pm_deg | 89.8 deg | fs_lv_cold_ph | at least 45 deg | held |
 | cmfb | pm_deg | 50.2 deg | sf_hv_hot_pl | at least 45 deg | held, under the 55 deg aimed at |
-| startup | settle_us | 0.436 us | tt_ph | at most 1 us | held at the 14 crossings run |
+| startup | settle_us | 0.619 us | fs_hv_cold_ph | at most 1 us | held at every crossing |
 | psrr | psrr_db | 49.6 dB | sf_lv_cold_pl | at least 36 dB | held |
 | loop_delay | comp_delay_1mv_ns | 1.64 ns | ss_lv_cold_ph | at most 10 ns (DR14) | held |
 | loop_delay | dac_leg_edge_fraction | 0.99997 | ss_lv_cold_ph | | the direct leg settles within the clock |
@@ -191,22 +191,56 @@ The tables below were written by `make crossed` (ctdsm/crossed.py) from the run 
 
 ## startup
 
+The two startup runs named above are merged in this table.
+
 | corner | settle_us |
 |---|---|
-| ff_hv_cold_pl | 0.045762..0.25776 |
-| ff_lv_hot_ph | 0.021174..0.39305 |
-| ff_lv_hot_pl | 0.043949..0.25953 |
-| fs_hv_cold_pl | 0.047783..0.26124 |
-| fs_lv_cold_ph | 0.040441..0.35877 |
-| fs_lv_hot_ph | 0.025237..0.39908 |
-| sf_hv_cold_pl | 0.042608..0.2573 |
-| sf_lv_hot_ph | 0.020367..0.39491 |
-| ss_hv_cold_pl | 0.04498..0.26049 |
-| ss_lv_cold_pl | 0.035111..0.3602 |
-| ss_lv_hot_ph | 0.043753..0.36819 |
+| tt_lv_cold | 0.033329..0.29289 |
+| tt_lv_cold_pl | 0.032282..0.19842 |
+| tt_lv_cold_ph | 0.031976..0.3483 |
 | tt_lv_hot | 0.043377..0.30764 |
-| tt_ph | 0.042656..0.4357 |
+| tt_lv_hot_pl | 0.044203..0.22145 |
+| tt_lv_hot_ph | 0.040479..0.39952 |
+| tt_hv_cold | 0.04584..0.34606 |
+| tt_hv_cold_pl | 0.045818..0.2596 |
+| tt_hv_cold_ph | 0.045863..0.47102 |
+| tt_hv_hot | 0.052054..0.36769 |
+| tt_hv_hot_pl | 0.051943..0.28244 |
+| tt_hv_hot_ph | 0.055124..0.48633 |
+| ss_lv_cold_pl | 0.035111..0.3602 |
+| ss_lv_cold_ph | 0.036181..0.3513 |
+| ss_lv_hot_pl | 0.043754..0.22246 |
+| ss_lv_hot_ph | 0.043753..0.36819 |
+| ss_hv_cold_pl | 0.04498..0.26049 |
+| ss_hv_cold_ph | 0.046225..0.43697 |
+| ss_hv_hot_pl | 0.050052..0.52335 |
+| ss_hv_hot_ph | 0.055656..0.45542 |
+| ff_lv_cold_pl | 0.033228..0.231 |
+| ff_lv_cold_ph | 0.021828..0.3463 |
+| ff_lv_hot_pl | 0.043949..0.25953 |
+| ff_lv_hot_ph | 0.021174..0.39305 |
+| ff_hv_cold_pl | 0.045762..0.25776 |
+| ff_hv_cold_ph | 0.048027..0.4703 |
+| ff_hv_hot_pl | 0.05117..0.2781 |
+| ff_hv_hot_ph | 0.051035..0.48285 |
+| sf_lv_cold_pl | 0.023616..0.23212 |
+| sf_lv_cold_ph | 0.02854..0.35721 |
+| sf_lv_hot_pl | 0.03022..0.25929 |
+| sf_lv_hot_ph | 0.020367..0.39491 |
+| sf_hv_cold_pl | 0.042608..0.2573 |
+| sf_hv_cold_ph | 0.043807..0.46919 |
+| sf_hv_hot_pl | 0.048265..0.27438 |
+| sf_hv_hot_ph | 0.052777..0.44481 |
+| fs_lv_cold_pl | 0.041566..0.35712 |
+| fs_lv_cold_ph | 0.040441..0.35877 |
+| fs_lv_hot_pl | 0.04494..0.22132 |
+| fs_lv_hot_ph | 0.025237..0.39908 |
+| fs_hv_cold_pl | 0.047783..0.26124 |
+| fs_hv_cold_ph | 0.047671..0.61865 |
+| fs_hv_hot_pl | 0.052598..0.2839 |
+| fs_hv_hot_ph | 0.056939..0.45011 |
 | tt_pl | 0.038359..0.25709 |
+| tt_ph | 0.042656..0.4357 |
 
 ## psrr
 
