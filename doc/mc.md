@@ -10,16 +10,28 @@ signoff sim build/mc2/mc.toml ota_dc --corner ff_hot --samples 100
 signoff sim build/mc2/locked.toml calibration --corner tt,ss_cold,ff_hot --samples 30
 ```
 
-ota_dc ran at ff_hot only, the corner with the least gain margin in CI. Its 100 samples at tt and ss_cold were not run.
+ota_dc ran first at ff_hot, the corner with the least gain margin in CI. Its 100 samples at tt and ss_cold ran later, at d2bc4ed (same circuits, benches and layout), through the configuration that `make mc` writes:
+
+```
+python3 -m ctdsm.sweep --out build/mc3/mc.toml
+signoff sim build/mc3/mc.toml ota_dc --corner tt,ss_cold --samples 100 -j 4 --out build/mc3/ota_dc
+python3 -m ctdsm.spread --by-corner build/mc3/ota_dc/spec/values.csv
+```
+
+That run took 172 CPU minutes for its 200 runs. Every part of `make mc` has now run at every corner, in these pieces.
 
 ## Results
 
-Each ota_dc and cmfb line holds both OTAs of every sample. The table was written from the run logs by a script outside the project.
+Each ota_dc and cmfb line holds both OTAs of every sample. The ff_hot, cmfb and calibration lines were written from the run logs by a script outside the project, and the ota_dc lines at tt and ss_cold by ctdsm/spread.py from the run's values.csv.
 
 | Figure | Values | Mean | Sigma | Least | Greatest | Unit |
 |---|---|---|---|---|---|---|
 | ota_dc gain_db at ff_hot (100 samples, both OTAs) | 200 | 41.7 | 0.986 | 39.56 | 44.57 | dB |
 | ota_dc gnet_us at ff_hot (100 samples, both OTAs) | 200 | 2.804 | 0.544 | 1.601 | 4.196 | uS |
+| ota_dc gain_db at tt (100 samples, both OTAs) | 200 | 43.53 | 0.697 | 41.83 | 45.72 | dB |
+| ota_dc gnet_us at tt (100 samples, both OTAs) | 200 | 3.575 | 0.585 | 2.26 | 5.11 | uS |
+| ota_dc gain_db at ss_cold (100 samples, both OTAs) | 200 | 45.02 | 1.03 | 43.04 | 49.28 | dB |
+| ota_dc gnet_us at ss_cold (100 samples, both OTAs) | 200 | 4.373 | 0.729 | 2.451 | 6.37 | uS |
 | calibration rc_error_pct at tt (30 samples) | 30 | 0.0101 | 0.774 | -4.06 | 0.3028 | % |
 | calibration rc_untrimmed_pct at tt (30 samples) | 30 | 4.403 | 0.0858 | 4.266 | 4.64 | % |
 | calibration cal_code at tt (30 samples) | 30 | 12.97 | 0.183 | 12 | 13 |  |
@@ -38,6 +50,6 @@ Each ota_dc and cmfb line holds both OTAs of every sample. The table was written
 
 ## What failed
 
-The OTA gain misses 40 dB at ff_hot in 6 of 100 samples (39.56 dB worst, samples 14, 57, 66, 89, 91 and 96), although the 10 samples of the CI run hold with 40.42 dB. The mean is 41.7 dB with a sigma of 0.99 dB over both OTAs, so the design sits about 1.7 sigma above the limit at ff_hot. The net conductance stays positive in every sample (1.60 uS worst), so no sample latches. The gain at ff_hot is the case that DR16 leaves open, and it is listed in signoff/pending.
+The OTA gain misses 40 dB at ff_hot in 6 of 100 samples (39.56 dB worst, samples 14, 57, 66, 89, 91 and 96), although the 10 samples of the CI run hold with 40.42 dB. The mean is 41.7 dB with a sigma of 0.99 dB over both OTAs, so the design sits about 1.7 sigma above the limit at ff_hot. The net conductance stays positive in every sample (1.60 uS worst), so no sample latches. The gain at ff_hot is the case that DR16 leaves open, and it is listed in signoff/pending. At tt and ss_cold every sample holds, with 41.83 dB and 43.04 dB worst (2.5 and 2.9 sigma above the limit) and G_net of 2.26 uS and 2.45 uS worst.
 
 The CMFB phase margin holds 45 deg in every sample (48.0 deg worst at ff_hot), under the 55 deg aimed at. The calibration holds ±8 % in every sample (-4.06 to +2.87 %), on codes 12 to 13 at tt, 7 to 8 at ss_cold and 20 to 22 at ff_hot, and VTH moves by 1.47 mV at most.
