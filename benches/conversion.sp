@@ -46,6 +46,9 @@ set num_threads=1
 * any xspice device makes ngspice drop trtol from 7 to 1 for the whole circuit, which doubles the time points.
 * the analog truncation test keeps the usual 7, and the logic runs on its own event queue
 set xtrtol=7
+* gear, because with trapezoidal steps that long the comparator's latch rang step to step near mid-rail
+* and one decision came 10 ns late
+option method=gear
 save vdd clk dout cal_done cal_fail code0 code1 code2 code3 code4 i(vdd)
 * the step is set by the clock edges, and between them the integrators only ramp, so 5 ns is enough there
 tran 0.25n 10100n 0 5n
