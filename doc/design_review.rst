@@ -61,7 +61,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
-     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s).
+     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. ngspice cuts trtol to 1 when XSPICE devices are present, and the deck now sets it back to 7 and integrates with gear, which halved the time points (161 to 238 s a run for the nine points in one `signoff sim` on 8 cores, deck of 6432c1f, figures within 0.06 %FS). The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s).
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.

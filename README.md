@@ -147,10 +147,10 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the calibration logic for d_cosim and runs the whole modulator at typical on a DC input of 0.25 of full scale, printing the mean code and its error |
+| `make sim` | builds the calibration logic for d_cosim and runs the whole modulator at typical on a DC input of 0.25 of full scale, printing the mean code and its error (about 3 minutes of one core, and nothing is printed until the run ends) |
 | `make gds` | the OTA layout into build/gds/ota.gds and its extraction into build/pex/ota.spice, in a few seconds |
 | `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, each with its log in build/logs/ |
-| `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI, with a table a bench in build/crossed/ (startup, calibration and loop_delay take minutes a run, so the whole target is long) |
+| `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI, with a table a bench in build/crossed/ (startup takes about 4 CPU minutes a run and calibration and loop_delay a minute or more, so the whole target takes hours of CPU) |
 | `make mc` | ota_dc and cmfb with 100 fixed-seed samples and calibration with 30 at the three corners, outside CI, with the spread in build/mc/spread.md |
 | `make tables` | gm/ID tables of the four 1.8 V MOSFET flavours at tt, ss_cold and ff_hot into build/gmid/ |
 | `make loop` | the loop design: resistor and capacitor values and the quantization-limited SQNR at RC 1.012, 1.1 and 1.188 |
