@@ -21,7 +21,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.
      - OTA designed for a 200 MHz loaded UGF, small loop comparator, summer legs of 150 kohm and more, delays fed to the loop design.
-     - The loop_delay bench prints the comparator and DAC delays and each summer leg's step at the comparator input at each corner. In the CI run of 4ae86ab the legs reach half their step in 0.53 to 0.60 ns at tt and 0.61 to 0.74 ns at ss_cold, and their step responses are taken into the coefficient fit.
+     - The loop_delay bench prints the comparator and DAC delays and each summer leg's step at the comparator input at each corner. In the CI run of 83475c2 the legs reach half their step in 0.53 to 0.60 ns at tt and 0.61 to 0.74 ns at ss_cold, and their step responses are taken into the coefficient fit.
    * - DR3
      - serious
      - The resonator makes the loop's DC gain finite, which errs by about -0.25 % FS at ±0.5 FS.
@@ -51,7 +51,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - Bank switches sized at tt have 3.4 times their R C budget at ss_cold.
      - nfet_01v8_lvt switches sized at ss_cold.
-     - The project row dr8_bank_switch_rc: the worst unit R C is 270 ps at ss_cold with 10 samples (CI run of 4ae86ab), against 500 ps.
+     - The project row dr8_bank_switch_rc: the worst unit R C is 270 ps at ss_cold with 10 samples (CI run of 83475c2), against 500 ps.
    * - DR9
      - moderate
      - The 5-bit 50 to 200 % bank has a 5.5 % step at ss_cold, which left the calibration budget at 7.8 %.
@@ -61,7 +61,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model's AC block run of the loop filter waits for the model.
-     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. ngspice cuts trtol to 1 when XSPICE devices are present, and the deck now sets it back to 7 and integrates with gear, which halved the time points (161 to 238 s a run for the nine points in one `signoff sim` on 8 cores, deck of 6432c1f, figures within 0.06 %FS). The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s).
+     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. ngspice cuts trtol to 1 when XSPICE devices are present, and the deck now sets it back to 7 and integrates with gear, which halved the time points (161 to 238 s a run for the nine points in one `signoff sim` on 8 cores, deck of 6432c1f, figures within 0.07 %FS). The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s), and that of 83475c2, with the conversion deck on gear, 1550 s (spec check 1197 s).
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.
@@ -96,7 +96,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
      - ota_dc holds OTA1 inside its own int1, with R_g from OTA2 landing on its virtual grounds, the summer cell with the loop comparator and DAC drivers, and an int2 in reset for R_2. ota_ac and cmfb load the summer with the comparator cell. The OTA is one drawn cell for both integrators, with its sources as ports, and int1 trims the degeneration across them.
-     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.42 dB and 1.98 uS worst at the locked corners with 10 samples in the CI run of 4ae86ab.
+     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.42 dB and 1.98 uS worst at the locked corners with 10 samples in the CI run of 83475c2.
    * - DR18
      - serious
      - The start-up presets at the rails were set while VDD was still 0 and collapsed, so no case started latched with the supply up and the start-up row could not fail.

@@ -25,13 +25,13 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 4ae86ab (the whole script took 1741 s on 8 cores, the spec check of signoff/ctdsm.toml 1376 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran 10 fixed-seed mismatch samples at each corner. signoff/ctdsm.toml ended SIGNOFF OPEN with every failing item on the pending list, and signoff/ota.toml ended SIGNOFF PASS.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 83475c2 (the whole script took 1550 s on 8 cores, the spec check of signoff/ctdsm.toml 1197 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran 10 fixed-seed mismatch samples at each corner. signoff/ctdsm.toml ended SIGNOFF OPEN with every failing item on the pending list, and signoff/ota.toml ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.291 %FS (range -0.291 to +0.291) | 0.71 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
-| Conversion error, every corner | ±1 %FS | 0.315 %FS (range -0.291 to +0.315) | 0.69 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
-| Supply current at typical | ≤ 1.5 mA | 0.320 mA | 1.18 mA | tt, vin 0 | conversion | extracted OTA | met |
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.351 %FS (range -0.230 to +0.351) | 0.65 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
+| Conversion error, every corner | ±1 %FS | 0.363 %FS (range -0.267 to +0.363) | 0.64 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
+| Supply current at typical | ≤ 1.5 mA | 0.323 mA | 1.18 mA | tt, vin 0 | conversion | extracted OTA | met |
 | Calibrated RC error | ±8 % | -3.09 % (range -3.09 to +2.60) | 4.9 % | ss_cold sample 1 | calibration | extracted OTA | met |
 | RC error before trim (code 14) | reported | -22.5 to +35.6 % | | every corner | calibration | extracted OTA | measured |
 | OTA DC gain, full load | ≥ 40 dB | 40.42 dB (range to 46.92) | 0.42 dB | ff_hot sample 10 | ota_dc | extracted | met |
@@ -46,6 +46,8 @@ Figures from `signoff run` in `.ci/run` on a clean clone of commit 4ae86ab (the 
 | Peak SNDR, model | ≥ 58 dB | not built | | | model | | pending |
 | Model against transistors | ≤ 1 %FS | not built | | | agreement | | pending |
 | cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow | | pending |
+
+The conversion deck integrates with gear at the usual truncation tolerance, which halved its time points. Its figures moved by up to 0.07 %FS against the earlier trapezoidal runs, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either: the same deck gave 0.327 %FS at ss_cold, vin -0.5, in a `signoff sim` run and 0.363 %FS in the CI run, while the other eight points were equal, and the cause was not found.
 
 The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² and 1,725 fF of extracted wiring capacitance, and both planted OTA faults are caught (ota_cross_pair by ota_net_conductance and by startup, layout_input_finger by LVS).
 
@@ -76,8 +78,8 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | tau1, tau2 at the calibrated point (RC 1.1) | 2.64 T, 3.17 T (R_2 = 180 kohm) |
 | R_g | 1.84 Mohm in sixteen pieces, NTF zero at 0.58 of the band edge |
 | Summer legs (int1, int2, DAC) | 177.5 kohm, 150 kohm, and a tee of 100 kohm, 29.3 kohm across the pair, 100 kohm (the current of 882 kohm) |
-| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.70 ns), 13.7 ns at ss_cold (loop_delay in the CI run of 4ae86ab) |
-| Summer leg delay to half its step at the comparator input (DAC, int1, int2) | 0.53, 0.60, 0.55 ns at tt and 0.61, 0.74, 0.67 ns at ss_cold (loop_delay in the CI run of 4ae86ab) |
+| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.70 ns), 13.7 ns at ss_cold (loop_delay in the CI run of 83475c2) |
+| Summer leg delay to half its step at the comparator input (DAC, int1, int2) | 0.53, 0.60, 0.55 ns at tt and 0.61, 0.74, 0.67 ns at ss_cold (loop_delay in the CI run of 83475c2) |
 
 ## Blocks
 
@@ -88,7 +90,7 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | cap_bank | circuits/cap_bank.sp | fixed half of C_nom plus five binary MIM units, nfet_01v8_lvt switches on the virtual-ground side sized at ss_cold |
 | int1, int2 | circuits/int1.sp, int2.sp | OTA, two banks, input resistors, reset switches, R_g and the degeneration trim on int1 |
 | summer | circuits/summer.sp | three res_high_po legs to the comparator inputs, the DAC leg as a tee |
-| comparator | circuits/comparator.sp | StrongARM, inverter pair, NAND SR latch, 6.1 fF input (loop_delay at tt in the CI run of 4ae86ab) |
+| comparator | circuits/comparator.sp | StrongARM, inverter pair, NAND SR latch, 6.1 fF input (loop_delay at tt in the CI run of 83475c2) |
 | cal_comparator | circuits/cal_comparator.sp | same topology with a large input pair |
 | dac | circuits/dac.sp | inverters on the reference rails, one for R_dac1 and one for the summer leg on each side |
 | ref_ladder | circuits/ref_ladder.sp | res_high_po ladder with VCM and VTH taps, MIM decoupling on VCM |

@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 - **ota_dc settled with the outputs near ground.** With the real next stages in the bench, the operating point found a solution with both outputs low. A .nodeset at the common mode starts it there.
 - **False hysteresis in ota_dc.** reltol 1e-3 on the several uA through the forcing source read as up to 1 nA of hysteresis between the up and down sweeps, which the bench prints as a negative G_net. The deck runs at reltol 1e-5.
-- **Trapezoidal ringing in the comparator latch at the usual truncation tolerance.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which doubled the conversion run's time points. With trtol back at 7 (`set xtrtol=7`) the run took half the time, but in the clean-clone CI run of 52969fb the conversion at tt, vin 0 stopped with DOUT between the rails at a sampling instant. A rerun of that deck with the latch nodes saved showed outp and outn alternating step to step around mid-rail for 8 ns with 0.5 to 1 ns steps, the point-to-point ringing of the trapezoidal rule on a regenerative node, so one decision came 10 ns after the clock edge. The deck now integrates with gear at trtol 7. That gave 35 to 43 thousand time points against 55 to 70 thousand, DOUT at a rail at every sampling instant of the nine runs, and figures within 0.06 %FS of the trapezoidal run at trtol 1 (equal at vin 0).
+- **Trapezoidal ringing in the comparator latch at the usual truncation tolerance.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which doubled the conversion run's time points. With trtol back at 7 (`set xtrtol=7`) the run took half the time, but in the clean-clone CI run of 52969fb the conversion at tt, vin 0 stopped with DOUT between the rails at a sampling instant. A rerun of that deck with the latch nodes saved showed outp and outn alternating step to step around mid-rail for 8 ns with 0.5 to 1 ns steps, the point-to-point ringing of the trapezoidal rule on a regenerative node, so one decision came 10 ns after the clock edge. The deck now integrates with gear at trtol 7. That gave 35 to 43 thousand time points against 55 to 70 thousand, DOUT at a rail at every sampling instant of the nine runs, and figures within 0.07 %FS of the trapezoidal run at trtol 1 (equal at vin 0).
 - **Comparison in a .control line read as a redirect.** `>` in a `let` of the conversion and start-up decks made ngspice stop with an ambiguous output redirect. The decks use `gt` and `lt`.
 
 ## Comparators
