@@ -47,23 +47,23 @@ Figures from `signoff run` in `.ci/run` on a clean clone of commit 83475c2 (the 
 | Model against transistors | ≤ 1 %FS | not built | | | agreement | | pending |
 | cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow | | pending |
 
-The conversion deck integrates with gear at the usual truncation tolerance, which halved its time points. Its figures moved by up to 0.07 %FS against the earlier trapezoidal runs, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either: the same deck gave 0.327 %FS at ss_cold, vin -0.5, in a `signoff sim` run and 0.363 %FS in the CI run, while the other eight points were equal, and the cause was not found.
+The conversion deck integrates with gear at the usual truncation tolerance, which halved its time points. Its figures moved by up to 0.07 %FS against the earlier trapezoidal runs, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either: the same deck gave 0.327 %FS at ss_cold, vin -0.5, in a `signoff sim` run and 0.363 %FS in the CI run, while the other eight points were equal, and the cause was not found. A later `signoff sim` at the same settings (doc/crossed.md, whole modulator at the crossings) gave 0.327 %FS again.
 
-The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² and 1,725 fF of extracted wiring capacitance, and both planted OTA faults are caught (ota_cross_pair by ota_net_conductance and by startup, layout_input_finger by LVS).
+The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² (signoff/ota.toml in the same CI run) and 1,725 fF of extracted wiring capacitance (the 646 capacitors that `make gds` extracts), and both planted OTA faults are caught (ota_cross_pair by ota_net_conductance and by startup, layout_input_finger by LVS).
 
 Project rows for cases of the design review, from the same run:
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 1.64 ns | ss_cold | met |
-| dr15_reference_settled: VTH change over the calibration | ±3 mV | -1.34 mV | ss_cold sample 3 | met |
-| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 270 ps | ss_cold sample 6 | met |
-| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.61 % | ss_cold at 85 C | met |
-| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +2.32 % | ff_hot at -40 C | met |
-| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | missed, pending |
-| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | met |
+| Row | Limit | Worst | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 1.64 ns | ss_cold | loop_delay | schematic | met |
+| dr15_reference_settled: VTH change over the calibration | ±3 mV | -1.34 mV | ss_cold sample 3 | calibration | extracted OTA | met |
+| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 270 ps | ss_cold sample 6 | cap_bank | schematic | met |
+| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.61 % | ss_cold at 85 C | calibration | extracted OTA | met |
+| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +2.32 % | ff_hot at -40 C | calibration | extracted OTA | met |
+| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | missed, pending |
+| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted | met |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (the crossed-corner tables), and that case stays open. A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, the mismatch sweeps in doc/), so the gain margin there is too thin for yield, and it is listed as well. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
+Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open. A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md), so the gain margin there is too thin for yield, and it is listed as well. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
 
 ## Loop
 
@@ -78,8 +78,8 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | tau1, tau2 at the calibrated point (RC 1.1) | 2.64 T, 3.17 T (R_2 = 180 kohm) |
 | R_g | 1.84 Mohm in sixteen pieces, NTF zero at 0.58 of the band edge |
 | Summer legs (int1, int2, DAC) | 177.5 kohm, 150 kohm, and a tee of 100 kohm, 29.3 kohm across the pair, 100 kohm (the current of 882 kohm) |
-| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.70 ns), 13.7 ns at ss_cold (loop_delay in the CI run of 83475c2) |
-| Summer leg delay to half its step at the comparator input (DAC, int1, int2) | 0.53, 0.60, 0.55 ns at tt and 0.61, 0.74, 0.67 ns at ss_cold (loop_delay in the CI run of 83475c2) |
+| DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.70 ns), 13.7 ns at ss_cold (loop_delay on the schematic in the CI run of 83475c2) |
+| Summer leg delay to half its step at the comparator input (DAC, int1, int2) | 0.53, 0.60, 0.55 ns at tt and 0.61, 0.74, 0.67 ns at ss_cold (loop_delay on the schematic in the CI run of 83475c2) |
 
 ## Blocks
 
@@ -90,7 +90,7 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | cap_bank | circuits/cap_bank.sp | fixed half of C_nom plus five binary MIM units, nfet_01v8_lvt switches on the virtual-ground side sized at ss_cold |
 | int1, int2 | circuits/int1.sp, int2.sp | OTA, two banks, input resistors, reset switches, R_g and the degeneration trim on int1 |
 | summer | circuits/summer.sp | three res_high_po legs to the comparator inputs, the DAC leg as a tee |
-| comparator | circuits/comparator.sp | StrongARM, inverter pair, NAND SR latch, 6.1 fF input (loop_delay at tt in the CI run of 83475c2) |
+| comparator | circuits/comparator.sp | StrongARM, inverter pair, NAND SR latch, 6.1 fF input (loop_delay at tt on the schematic in the CI run of 83475c2) |
 | cal_comparator | circuits/cal_comparator.sp | same topology with a large input pair |
 | dac | circuits/dac.sp | inverters on the reference rails, one for R_dac1 and one for the summer leg on each side |
 | ref_ladder | circuits/ref_ladder.sp | res_high_po ladder with VCM and VTH taps, MIM decoupling on VCM |

@@ -24,6 +24,19 @@ Every figure is from the schematic netlists with the drawn OTA's extraction, at 
 | calibration | rc_error_pct | -3.2 % and +3.5 % | ss_hv_cold_ph, ss_lv_cold_pl | ±8 % | held |
 | calibration | rc_untrimmed_pct | -28.5 % and +47.1 % | ss_hv_cold_pl, ff_lv_hot_ph | reported | |
 
+## Whole modulator at the crossings
+
+After the conversion deck moved to gear at trtol 7 (CI time), the whole modulator converted at four crossings with that deck, at 7d81d75 without mismatch (`signoff sim build/crossed_conv/crossed.toml conversion --corner ff_lv_hot_ph,fs_lv_hot_ph,ss_hv_cold_pl,ss_lv_cold_ph --samples 0`, the configuration from `python3 -m ctdsm.crossed --write-only`). Every point held, with DOUT at a rail at every sampling instant.
+
+| Crossing | Code | Error at vin -0.5, 0, +0.5 | Supply current |
+|---|---|---|---|
+| ff_lv_hot_ph | 6 | +0.267, +0.061, -0.218 %FS | 0.319 to 0.328 mA |
+| fs_lv_hot_ph | 6 | +0.291, +0.048, -0.267 %FS | 0.316 to 0.323 mA |
+| ss_hv_cold_pl | 24 | +0.303, +0.024, -0.267 %FS | 0.304 to 0.311 mA |
+| ss_lv_cold_ph | 7 | +0.327, +0.133, -0.206 %FS | 0.290 to 0.296 mA |
+
+ss_lv_cold_ph has the settings of the locked ss_cold, and its vin -0.5 point gave 0.327 %FS here as in the earlier `signoff sim` run, against 0.363 %FS in the CI run of 83475c2.
+
 ## What failed and what was done
 
 The OTA's gain is the one figure that misses. At 1.62 V and 85 C the cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so the cross device on the high output runs out of source-drain voltage at the swing ends (DR16). Three redesigns that moved that level onto the output common mode held these crossings better (39.7 dB worst) but missed the locked corners with mismatch, and they are recorded among the design failures. The landed core was kept, the case stays open, and the project row dr16_ota_gain_supply_temperature carries it in signoff/pending with its best figure. The net conductance stays positive at every crossing, so no crossing latches.

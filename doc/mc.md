@@ -22,7 +22,7 @@ That run took 172 CPU minutes for its 200 runs. Every part of `make mc` has now 
 
 ## Results
 
-Each ota_dc and cmfb line holds both OTAs of every sample. The ff_hot, cmfb and calibration lines were written from the run logs by a script outside the project, and the ota_dc lines at tt and ss_cold by ctdsm/spread.py from the run's values.csv.
+Each ota_dc and cmfb line holds both OTAs of every sample. The ota_dc lines at tt and ss_cold were written by ctdsm/spread.py from the run's values.csv. The other lines were first written from the run logs by a script outside the project, and `python3 -m ctdsm.spread --by-corner` on the values.csv of build/mc2's ota_dc, cmfb and calibration runs gives the same figures for every ota_dc, cmfb and rc line. The cal_code and vth_settle_mv lines are not rows of those runs, so they come from the run logs alone.
 
 | Figure | Values | Mean | Sigma | Least | Greatest | Unit |
 |---|---|---|---|---|---|---|
