@@ -47,7 +47,7 @@ Figures from `signoff run` in `.ci/run` on a clean clone of commit 83475c2 (the 
 | Model against transistors | ≤ 1 %FS | not built | | | agreement | | pending |
 | cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow | | pending |
 
-The conversion deck integrates with gear at the usual truncation tolerance, which halved its time points. Its figures moved by up to 0.07 %FS against the earlier trapezoidal runs, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either: the same deck gave 0.327 %FS at ss_cold, vin -0.5, in a `signoff sim` run and 0.363 %FS in the CI run, while the other eight points were equal, and the cause was not found. A later `signoff sim` at the same settings (doc/crossed.md, whole modulator at the crossings) gave 0.327 %FS again.
+The conversion deck integrates with gear at the usual truncation tolerance, which halved its time points. Its figures moved by up to 0.07 %FS against the earlier trapezoidal runs, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either: the same deck gave 0.327 %FS at ss_cold, vin -0.5, in a `signoff sim` run and 0.363 %FS in the CI run, while the other eight points were equal, and the cause was not found. A later `signoff sim` at the same settings (doc/crossed.md, whole modulator at the crossings) gave 0.327 %FS again, and the clean-clone .ci/run of 2274891 gave 0.351 %FS there and 0.145 %FS at ss_cold, vin 0 (0.133 %FS here), with every other row's worst figure as in the table.
 
 The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² (signoff/ota.toml in the same CI run) and 1,725 fF of extracted wiring capacitance (the 646 capacitors that `make gds` extracts), and both planted OTA faults are caught (ota_cross_pair by ota_net_conductance and by startup, layout_input_finger by LVS).
 
