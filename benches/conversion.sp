@@ -2,6 +2,7 @@ conversion of a dc input by the whole modulator, calibrated by cal_sar in d_cosi
 
 .include ../circuits/int1.sp
 .include ../circuits/int2.sp
+.include ../circuits/loop_filter.sp
 .include ../circuits/ctdsm.sp
 
 .param vin=0

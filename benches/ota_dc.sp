@@ -63,7 +63,7 @@ xo2 g2p g2n x2p x2n vcm ib2 t2a t2b vdd 0 ota
 * ota1's r_2 into int2's virtual ground. this copy of int2 is held in reset with its outputs
 * forced to vcm, so its virtual ground sits at vcm behind the reset switch (about 1 % of r_2,
 * which reads the load slightly light). it has its own bias, so the otas under test keep theirs
-xint2l x1p x1n l2p l2n vcm lb2 rsth d0 d1 d2 d3 d4 vdd 0 int2
+xint2l x1p x1n l2vp l2vn l2p l2n vcm lb2 rsth d0 d1 d2 d3 d4 vdd 0 int2
 iibl vdd ibiasl 10u
 ribl vdd ibiasl 10meg
 xbiasl ibiasl lb1 lb2 vdd 0 bias

@@ -16,14 +16,8 @@ xbufrr rep_rst vss vss vdd vdd rrst sky130_fd_sc_hd__buf_2
 xbufrc rep_chg vss vss vdd vdd rchg sky130_fd_sc_hd__buf_2
 xgate clkb cal_en vss vss vdd vdd calclk sky130_fd_sc_hd__dlclkp_1
 
-* loop filter, resonator crossed back into int1
-xint1 inp inn x2n x2p vg1p vg1n x1p x1n vcm ib1 rst d0 d1 d2 d3 d4 vdd vss int1
-xint2 x1p x1n x2p x2n vcm ib2 rst d0 d1 d2 d3 d4 vdd vss int2
-cwx1p x1p vss 10f  $ wire load estimate
-cwx1n x1n vss 10f  $ wire load estimate
-cwx2p x2p vss 10f  $ wire load estimate
-cwx2n x2n vss 10f  $ wire load estimate
-xsum x1p x1n x2p x2n drvp drvn sump sumn vss summer
+* loop filter
+xlf inp inn vg1p vg1n x1p x1n vg2p vg2n x2p x2n drvp drvn sump sumn vcm ib1 ib2 rst d0 d1 d2 d3 d4 vdd vss loop_filter
 
 * quantizer
 xcmp sump sumn clkb q qb vdd vss comparator

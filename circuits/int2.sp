@@ -1,4 +1,4 @@
-.subckt int2 inp inn outp outn vcm ib int_rst d0 d1 d2 d3 d4 vdd vss
+.subckt int2 inp inn vgp vgn outp outn vcm ib int_rst d0 d1 d2 d3 d4 vdd vss
 
 * r_2, 180 k
 xr2p inp vgp vss sky130_fd_pr__res_high_po w=0.35 l=179.95

@@ -1,0 +1,396 @@
+"""The model's command benches: block runs at signoff's corner and sample, the fit of the model to them, then the
+model's peak SNDR (python3 -m ctdsm.model sndr) or its mean code against the transistors' (python3 -m ctdsm.model
+agreement)."""
+
+import argparse
+import dataclasses
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from ctdsm import blocks, measure, model
+from ctdsm.blocks import BlockRunError
+from ctdsm.model import OSR, T
+
+BENCHES = blocks.ROOT / "benches"
+BAND_HZ = 1 / (2 * OSR * T)
+
+# stated conditions, not block runs
+SUPPLY_RMS = 10e-3
+JITTER_RMS = 5e-12
+
+# the fit stops where one pole no longer stands for an ota or a summer leg
+FIT_TO_HZ = 100e6
+CHECK_TO_HZ = 40e6
+FIT_ERROR_LIMIT_PCT = 20.0
+
+SWING = 0.5
+RECORD = 2 ** 15
+AMPLITUDES_DB = np.linspace(-9.0, -0.5, 12)
+AGREEMENT_VIN = 0.3
+
+LOOP_FIELDS = ("k_u", "k_v", "k_g", "k_2", "leak1", "leak2", "tau1", "tau2", "zero1", "zero2", "tau_g", "w1", "w2",
+               "w0", "tau_s1", "tau_s2", "tau_s0")
+
+
+# loop filter fit
+
+def nearest(frequency, value):
+    return int(np.argmin(np.abs(np.log(frequency / value))))
+
+
+def initial_guess(frequency, h_input, h_dac):
+    """Starting values and signs from the shape of the ac runs: integrators at 3 MHz, summer weights from 300 kHz to
+    10 MHz, the resonator's sign from the phase of int1 well below its notch."""
+    in_o1, in_o2, in_y = h_input
+    dac_o1, dac_o2, dac_y = h_dac
+    a = nearest(frequency, 3e6)
+    omega = 2 * np.pi * frequency[a]
+    k_u = -np.imag(in_o1[a]) * omega
+    k_v = -np.imag(dac_o1[a]) * omega
+    k_2 = -np.imag(dac_o2[a] / dac_o1[a]) * omega
+
+    band = (frequency >= 3e5) & (frequency <= 1e7)
+    ratio = in_o2[band] / in_o1[band]
+    wanted = in_y[band] / in_o1[band]
+    system = np.concatenate([np.column_stack([np.ones(band.sum()), ratio.real]), np.column_stack([np.zeros(band.sum()), ratio.imag])])
+    (w1, w2), *_ = np.linalg.lstsq(system, np.concatenate([wanted.real, wanted.imag]), rcond=None)
+    b = nearest(frequency, 1e7)
+    direct = dac_y[b] - in_y[b] * dac_o1[b] / in_o1[b]
+    w0 = abs(direct) * np.sign(direct.real)
+
+    low = nearest(frequency, 3e4)
+    crossed = np.imag(in_o1[low] / k_u) > 0
+    below = frequency < 2e6
+    peak = frequency[below][np.argmax(np.abs(in_o1[below]))]
+    omega0 = 2 * np.pi * (peak if crossed else 0.58 * BAND_HZ)
+    k_g = omega0 ** 2 / abs(k_2) * (-np.sign(k_2) if crossed else np.sign(k_2))
+
+    return {"k_u": k_u, "k_v": k_v, "k_g": k_g, "k_2": k_2, "leak1": abs(k_u) / 200, "leak2": abs(k_2) / 200,
+            "tau1": 1e-9, "tau2": 1e-9, "zero1": 0.1e-9, "zero2": 0.1e-9, "tau_g": 24e-9, "w1": w1, "w2": w2, "w0": w0,
+            "tau_s1": 0.5e-9, "tau_s2": 0.5e-9, "tau_s0": 0.5e-9}
+
+
+def integrator_leak(frequency, response, low=3e3, high=1e5):
+    """leak of k / (s + leak) through a run well below the ota's pole."""
+    use = (frequency >= low) & (frequency <= high)
+    if use.sum() < 3:
+        raise BlockRunError("the integrator run has too few points below 100 kHz")
+    inverse = 1 / response[use]
+    omega = 2 * np.pi * frequency[use]
+    gain = 1 / np.median(inverse.imag / omega)
+    leak = float(np.median(inverse.real * gain))
+    if not leak > 0:
+        raise BlockRunError(f"int1 alone shows a leak of {leak:.3g} per second, so its ota has no positive net conductance")
+    return leak
+
+
+def with_logs(base, fields, logs, signs):
+    values = {name: sign * math.exp(value) for name, value, sign in zip(fields, logs, signs)}
+    return dataclasses.replace(base, **values)
+
+
+def misfit(params, frequency, measured):
+    """log(model / run) of every transfer function, an array [input, output, frequency]."""
+    return np.log(model.response(params, frequency) / measured)
+
+
+def levenberg_marquardt(residual, start, iterations=300):
+    x = np.array(start, dtype=float)
+    r = residual(x)
+    cost, damping = float(r @ r), 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((len(r), len(x)))
+        for k in range(len(x)):
+            nudge = np.zeros(len(x))
+            nudge[k] = 1e-6
+            jacobian[:, k] = (residual(x + nudge) - r) / 1e-6
+        gradient = jacobian.T @ r
+        normal = jacobian.T @ jacobian
+        improved = False
+        while damping < 1e12:
+            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            trial = x + step
+            try:
+                trial_r = residual(trial)
+                trial_cost = float(trial_r @ trial_r)
+            except (OverflowError, ZeroDivisionError, np.linalg.LinAlgError):
+                trial_cost = math.inf
+            if np.isfinite(trial_cost) and trial_cost < cost:
+                x, r, improved = trial, trial_r, True
+                done = cost - trial_cost < 1e-10 * cost
+                cost, damping = trial_cost, max(damping / 5, 1e-9)
+                break
+            damping *= 5
+        if not improved or done:
+            break
+    return x, cost
+
+
+def fit_loop(frequency, h_input, h_dac, leak1):
+    """Model parameters whose transfer functions from the input and the dac to o1, o2 and y follow the ac runs, with
+    int1's leak as int1 alone gives it."""
+    use = (frequency >= 3e3) & (frequency <= FIT_TO_HZ)
+    f = frequency[use]
+    measured = np.array([[h[use] for h in h_input], [h[use] for h in h_dac]])
+    guess = initial_guess(frequency, h_input, h_dac)
+    signs = {name: 1.0 if guess[name] >= 0 else -1.0 for name in LOOP_FIELDS}
+
+    # int1 takes the input and the dac at one node, so their ratio is read off the run, flat from 100 kHz to 10 MHz
+    flat = (frequency >= 1e5) & (frequency <= 1e7)
+    ratio = float(np.median((h_dac[0][flat] / h_input[0][flat]).real))
+
+    # the comparator input counts most, and the band below 1 MHz carries the dc balance
+    weight = np.ones(measured.shape)
+    weight[:, :2, :] = 0.3
+    weight[:, :, f <= 1e6] *= 3
+
+    def stage(base, values, fields):
+        start = np.array([math.log(abs(values[name])) for name in fields])
+        # each value stays within a factor of about 50 of its start, where the run's shape put it
+        lower, upper = start - 4, start + 4
+
+        def params_of(logs):
+            params = with_logs(base, fields, np.clip(logs, lower, upper), [signs[name] for name in fields])
+            return dataclasses.replace(params, k_v=params.k_u * ratio)
+
+        def residual(logs):
+            r = weight * misfit(params_of(logs), f, measured)
+            return np.concatenate([r.real.ravel(), r.imag.ravel()])
+
+        logs, _ = levenberg_marquardt(residual, start)
+        return params_of(logs)
+
+    # in the loop int1's leak trades against r_g's lag, which damps the resonator the other way, so the loop is
+    # fitted first with both free, then again with int1's own leak and the lag moved to keep the damping
+    free = tuple(name for name in LOOP_FIELDS if name != "k_v")
+    first = stage(model.Params(), guess, free)
+    omega0_squared = abs(first.k_g * first.k_2)
+    values = {name: getattr(first, name) for name in LOOP_FIELDS}
+    values["tau_g"] = max(first.tau_g + (leak1 - first.leak1) / omega0_squared, 1e-10)
+    fixed = tuple(name for name in free if name != "leak1")
+    return stage(dataclasses.replace(model.Params(), leak1=leak1), values, fixed)
+
+
+def fit_leak2(params, frequency, h_dac):
+    """leak2 of an ac run with the outputs swung, every other parameter held."""
+    use = (frequency >= 3e3) & (frequency <= FIT_TO_HZ)
+    f = frequency[use]
+    measured = np.array([h[use] for h in h_dac[:3]])
+
+    def residual(logs):
+        r = np.log(model.response(dataclasses.replace(params, leak2=math.exp(logs[0])), f)[1] / measured)
+        return np.concatenate([r.real.ravel(), r.imag.ravel()])
+
+    logs, _ = levenberg_marquardt(residual, [math.log(max(params.leak2, 1.0))])
+    return math.exp(logs[0])
+
+
+def fit_error_pct(params, frequency, h_input, h_dac, up_to=CHECK_TO_HZ):
+    """Largest relative difference between the model's transfer functions to int1 and the comparator input and the
+    runs' up to up_to. int2's own output is left out: above a few MHz it carries the dac's step back through the
+    summer, which the model does not hold and the comparator input shows in full."""
+    use = (frequency >= 3e3) & (frequency <= up_to)
+    measured = np.array([[h[use] for h in h_input], [h[use] for h in h_dac]])
+    ratio = model.response(params, frequency[use]) / measured
+    return 100 * float(np.max(np.abs(ratio[:, [0, 2], :] - 1)))
+
+
+def swing_terms(leak, high, low, swing=SWING):
+    """slope and curve of leak(o) = leak + slope o + curve o^2 through the leaks at o = +-swing."""
+    return (high - low) / (2 * swing), (high + low - 2 * leak) / (2 * swing ** 2)
+
+
+# comparator
+
+def crossings(time, signal, threshold):
+    """Times and directions (+1 rising, -1 falling) of every crossing of the threshold."""
+    above = signal > threshold
+    index = np.nonzero(above[:-1] != above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
+
+
+def comparator_terms(time, clock, q, y, dac, vdd):
+    """Offset (V), decision time against overdrive t = t0 + tau ln(1 V / overdrive), and the dac edge after the
+    sampling edge, from the comparator run. Raises when the run shows none of them."""
+    half = vdd / 2
+    edges, direction = crossings(time, clock, half)
+    edges = edges[direction > 0]
+    edges = edges[edges + 0.45 * T < time[-1]]
+    if len(edges) < 20:
+        raise BlockRunError(f"the comparator run holds {len(edges)} rising clock edges, not 20 or more")
+    inputs = np.interp(edges, time, y)
+    decisions = np.interp(edges + 0.45 * T, time, q) > half
+    q_times, q_direction = crossings(time, q, half)
+    dac_times, _ = crossings(time, dac, 0.0)
+
+    strong = np.abs(inputs) > 0.05
+    if not np.any(strong) or np.any(decisions[strong] != (inputs[strong] > 0)):
+        raise BlockRunError("the comparator does not give a one for an input 50 mV or more above zero, and only then")
+
+    ramp = np.nonzero(np.abs(inputs) < 0.0305)[0]
+    ramp = ramp[ramp >= 9]
+    flips = [k for k in ramp[1:] if decisions[k] and not decisions[k - 1] and inputs[k] > inputs[k - 1]]
+    if not flips:
+        raise BlockRunError("the comparator's offset lies outside the +-30 mV ramp")
+    offset = (inputs[flips[0]] + inputs[flips[0] - 1]) / 2
+
+    overdrive, delay, dac_edge = [], [], []
+    for k in range(1, len(edges)):
+        if decisions[k] == decisions[k - 1]:
+            continue
+        after = q_times[(q_times > edges[k]) & (q_times < edges[k] + 0.45 * T)]
+        later = dac_times[(dac_times > edges[k]) & (dac_times < edges[k] + 0.95 * T)]
+        if len(later):
+            dac_edge.append(later[0] - edges[k])
+        if len(after) and abs(inputs[k] - offset) > 3e-3:
+            overdrive.append(abs(inputs[k] - offset))
+            delay.append(after[0] - edges[k])
+    if len(set(np.round(np.log10(overdrive), 1))) < 2 or not dac_edge:
+        raise BlockRunError("the comparator run gives too few decision times or dac edges")
+    slope, intercept = np.polyfit(np.log(1 / np.array(overdrive)), np.array(delay), 1)
+    return {"offset": float(offset), "decision_t0": float(intercept), "decision_tau": float(max(slope, 0.0)),
+            "t_dac": float(np.median(dac_edge)), "retime_limit": T / 2}
+
+
+# noise
+
+def input_noise_rms(frequency, onoise, h_input_y, band=BAND_HZ):
+    """In-band rms of the output noise referred to the input, flat below the first frequency."""
+    density = np.asarray(onoise) / np.abs(h_input_y)
+    inside = frequency <= band
+    f, s = frequency[inside], density[inside] ** 2
+    if len(f) < 2 or f[-1] < 0.9 * band:
+        raise BlockRunError("the noise run does not reach the band edge")
+    power = s[0] * f[0] + np.sum((s[1:] + s[:-1]) / 2 * np.diff(f)) + s[-1] * (band - f[-1])
+    return math.sqrt(power)
+
+
+def dbfs(rms, full_scale=0.8):
+    return 20 * math.log10(rms / (full_scale / math.sqrt(2)))
+
+
+# block runs
+
+def code_params(code):
+    return {f"b{k}": (code >> k) & 1 for k in range(5)}
+
+
+def calibration(folder, header, netlist):
+    found = blocks.run(BENCHES / "calibration.sp", "calibration", folder, header, netlist)
+    code, done, fail, error = blocks.need(found, ["cal_code", "cal_done", "cal_fail", "rc_error_pct"], "the calibration run")
+    if fail or not done:
+        raise BlockRunError(f"calibration ended with cal_done {done:g} and cal_fail {fail:g} at code {code:g}")
+    return int(round(code)), error
+
+
+def block_params(folder, header, netlist, code, vdd, report):
+    """Model parameters from the loop filter, comparator and supply runs at the given bank code."""
+    folder = Path(folder)
+    found = blocks.run(BENCHES / "model_loop.sp", "loop", folder, header, netlist, code_params(code))
+    one, zero, vref = blocks.need(found, ["dac_level_one", "dac_level_zero", "vref_dc"], "the loop filter run")
+    frequency, h_input = blocks.read_table(folder / "model_input.txt", 4)
+    _, h_dac = blocks.read_table(folder / "model_dac.txt", 4)
+    _, h_high = blocks.read_table(folder / "model_dac_high.txt", 4)
+    _, h_low = blocks.read_table(folder / "model_dac_low.txt", 4)
+    noise_frequency, (onoise,) = blocks.read_table(folder / "model_noise.txt", 1)
+
+    leak1 = integrator_leak(frequency, h_dac[3])
+    params = fit_loop(frequency, h_input[:3], h_dac[:3], leak1)
+    error = fit_error_pct(params, frequency, h_input[:3], h_dac[:3])
+    report("fit_error_pct", error)
+    if error > FIT_ERROR_LIMIT_PCT:
+        raise BlockRunError(f"the model follows the loop filter's ac run only within {error:.1f} % up to {CHECK_TO_HZ / 1e6:g} MHz")
+    slope1, curve1 = swing_terms(leak1, integrator_leak(frequency, h_high[3]), integrator_leak(frequency, h_low[3]))
+    slope2, curve2 = swing_terms(params.leak2, fit_leak2(params, frequency, h_high), fit_leak2(params, frequency, h_low))
+
+    # the ac run's v is the reference difference with the data at one, so a zero drives the opposite level
+    mean = (zero - one) / 2
+    if mean <= 0:
+        raise BlockRunError(f"dac levels {one} and {zero} do not have the expected signs")
+    h_y = np.interp(noise_frequency, frequency, h_input[2].real) + 1j * np.interp(noise_frequency, frequency, h_input[2].imag)
+    noise_rms = input_noise_rms(noise_frequency, onoise, h_y)
+
+    found = blocks.run(BENCHES / "model_comparator.sp", "comparator", folder, header, netlist)
+    waves = measure.read_waveforms(folder / "model_comparator.txt", ["time", "v(clkb)", "v(q)", "v(inp)-v(inn)", "v(xdac.dacp)-v(xdac.dacn)"])
+    comparator = comparator_terms(waves["time"], waves["v(clkb)"], waves["v(q)"], waves["v(inp)-v(inn)"],
+                                  waves["v(xdac.dacp)-v(xdac.dacn)"], vdd)
+
+    found = blocks.run(BENCHES / "psrr.sp", "psrr", folder, header, netlist)
+    (psrr_db,) = blocks.need(found, ["psrr_db"], "the psrr run")
+
+    params = dataclasses.replace(params, slope1=slope1, curve1=curve1, slope2=slope2, curve2=curve2,
+                                 dac_one=vref * (-one / mean), dac_zero=-vref * (zero / mean),
+                                 noise_rms=noise_rms, psrr_db=psrr_db, supply_rms=SUPPLY_RMS, jitter_rms=JITTER_RMS,
+                                 **comparator)
+    for name in ("k_u", "k_v", "k_g", "k_2", "leak1", "leak2", "slope1", "curve1", "slope2", "curve2"):
+        report(f"{name}_per_us", getattr(params, name) * 1e-6)
+    for name in ("tau1", "tau2", "tau_g", "tau_s1", "tau_s2", "tau_s0", "t_dac", "decision_t0", "decision_tau"):
+        report(f"{name}_ns", getattr(params, name) * 1e9)
+    for name in ("w1", "w2", "w0", "dac_one", "dac_zero"):
+        report(name, getattr(params, name))
+    report("int1_dc_gain_db", 20 * math.log10(abs(params.k_u) / params.leak1))
+    report("int2_dc_gain_db", 20 * math.log10(abs(params.k_2) / params.leak2))
+    report("comparator_offset_mv", params.offset * 1e3)
+    report("noise_estimate_dbfs", dbfs(noise_rms))
+    report("psrr_db", psrr_db)
+    report("supply_dbfs", dbfs(SUPPLY_RMS / 10 ** (psrr_db / 20)))
+    return params
+
+
+# benches
+
+class Printer:
+    def __call__(self, name, value):
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def sndr(args, report):
+    header, netlist, folder = blocks.environment()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
+    code, rc_error = calibration(folder, header, netlist)
+    report("cal_code", code)
+    report("rc_error_pct", rc_error)
+    params = block_params(folder, header, netlist, code, vdd, report)
+    bins = [RECORD // (2 * OSR) // 8 | 1, RECORD // (2 * OSR) // 4 | 1]
+    found = model.peak_sndr(params, AMPLITUDES_DB, bins, args.record, seed=seed + 1)
+    for tone_bin, (value, level_db) in found.items():
+        report(f"sndr_bin{tone_bin}_db", value)
+        report(f"sndr_bin{tone_bin}_amplitude_dbfs", level_db)
+    report("sndr_peak_db", min(value for value, _ in found.values()))
+    return 0
+
+
+def agreement(args, report):
+    header, netlist, folder = blocks.environment()
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
+    found = blocks.run(BENCHES / "conversion.sp", "conversion", folder, header, netlist, {"vin": args.vin})
+    (code,) = blocks.need(found, ["cal_code"], "the conversion run")
+    transistors, _ = measure.conversion(folder, args.vin, vdd)
+    report("cal_code", code)
+    report("transistor_mean_code", transistors)
+    params = block_params(folder, header, netlist, int(round(code)), vdd, report)
+    predicted = model.dc_code(params, args.vin)
+    report("model_mean_code", predicted)
+    report("code_diff_pct", (predicted - transistors) * 100)
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ctdsm.model")
+    parser.add_argument("bench", choices=("sndr", "agreement"))
+    parser.add_argument("--record", type=int, default=RECORD)
+    parser.add_argument("--vin", type=float, default=AGREEMENT_VIN)
+    args = parser.parse_args(argv)
+    try:
+        status = (sndr if args.bench == "sndr" else agreement)(args, Printer())
+    except (BlockRunError, measure.MeasureError, OverflowError, ValueError, np.linalg.LinAlgError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    return status
