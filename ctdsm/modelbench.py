@@ -4,6 +4,7 @@ agreement)."""
 
 import argparse
 import dataclasses
+import json
 import math
 import os
 import sys
@@ -340,7 +341,13 @@ def block_params(folder, header, netlist, code, vdd, report):
     report("noise_estimate_dbfs", dbfs(noise_rms))
     report("psrr_db", psrr_db)
     report("supply_dbfs", dbfs(SUPPLY_RMS / 10 ** (psrr_db / 20)))
+    (folder / "model_params.json").write_text(json.dumps(dataclasses.asdict(params), indent=1) + "\n")
     return params
+
+
+def load_params(path):
+    """Parameters that a model run left in its folder."""
+    return model.Params(**json.loads(Path(path).read_text()))
 
 
 # benches
