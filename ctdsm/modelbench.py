@@ -385,7 +385,9 @@ def agreement(args, report):
     params = block_params(folder, header, netlist, int(round(code)), vdd, report)
     predicted = model.dc_code(params, args.vin)
     report("model_mean_code", predicted)
-    report("code_diff_pct", (predicted - transistors) * 100)
+    # the row bounds the size of the difference, so its sign is printed apart
+    report("code_diff_signed_pct", (predicted - transistors) * 100)
+    report("code_diff_pct", abs(predicted - transistors) * 100)
     return 0
 
 
