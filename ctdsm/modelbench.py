@@ -283,11 +283,12 @@ def code_params(code):
 
 
 def calibration(folder, header, netlist):
-    found = blocks.run(BENCHES / "calibration.sp", "calibration", folder, header, netlist)
-    code, done, fail, error = blocks.need(found, ["cal_code", "cal_done", "cal_fail", "rc_error_pct"], "the calibration run")
+    """The code that cal_sar sets through the replica. The rc that int1 then has is in the loop filter's ac run."""
+    found = blocks.run(BENCHES / "model_calibration.sp", "calibration", folder, header, netlist)
+    code, done, fail = blocks.need(found, ["cal_code", "cal_done", "cal_fail"], "the calibration run")
     if fail or not done:
         raise BlockRunError(f"calibration ended with cal_done {done:g} and cal_fail {fail:g} at code {code:g}")
-    return int(round(code)), error
+    return int(round(code))
 
 
 def block_params(folder, header, netlist, code, vdd, report):
@@ -361,9 +362,8 @@ def sndr(args, report):
     header, netlist, folder = blocks.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
-    code, rc_error = calibration(folder, header, netlist)
+    code = calibration(folder, header, netlist)
     report("cal_code", code)
-    report("rc_error_pct", rc_error)
     params = block_params(folder, header, netlist, code, vdd, report)
     bins = [RECORD // (2 * OSR) // 8 | 1, RECORD // (2 * OSR) // 4 | 1]
     found = model.peak_sndr(params, AMPLITUDES_DB, bins, args.record, seed=seed + 1)
