@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim gds sim crossed mc test clean
+.PHONY: all deps tables loop cosim gds sim model crossed mc test clean
 
 all: cosim
 
@@ -35,8 +35,17 @@ gds:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
 
-sim: cosim gds
+sim:
+	@echo "make sim: builds cal_sar for d_cosim and the extracted OTA, then converts a dc input of 0.25 of full scale"
+	@echo "with the whole modulator at typical (about SIM_MINUTES minutes on one core; figures print at the end)"
+	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
+
+# the model at typical with nominal devices: its block runs, then the peak SNDR
+model:
+	@echo "make model: the model's block runs and its SNDR sweep at typical (about MODEL_MINUTES minutes on one core)"
+	@$(MAKE) --no-print-directory cosim gds
+	signoff sim $(CONFIG) model --corner tt --samples 0
 
 # each block's shortest bench at every crossing of the specified range, outside CI
 crossed: cosim gds
