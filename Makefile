@@ -7,7 +7,7 @@ all: cosim
 
 # python packages that the tests import, installed once on a fresh machine
 deps:
-	$(PYTHON) -c "import numpy, pytest, gdstk" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -c "import numpy, pytest, gdstk, scipy" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
 
 tables:
 	$(PYTHON) -m ctdsm.gmid

@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from ctdsm import blocks, measure, model
 from ctdsm.blocks import BlockRunError
@@ -27,7 +28,7 @@ JITTER_RMS = 5e-12
 # the fit stops where one pole no longer stands for an ota or a summer leg
 FIT_TO_HZ = 100e6
 CHECK_TO_HZ = 40e6
-FIT_ERROR_LIMIT_PCT = 20.0
+FIT_ERROR_LIMIT_PCT = 10.0
 
 SWING = 0.5
 RECORD = 2 ** 15
@@ -100,36 +101,29 @@ def misfit(params, frequency, measured):
     return np.log(model.response(params, frequency) / measured)
 
 
-def levenberg_marquardt(residual, start, iterations=300):
-    x = np.array(start, dtype=float)
-    r = residual(x)
-    cost, damping = float(r @ r), 1e-3
-    for _ in range(iterations):
-        jacobian = np.empty((len(r), len(x)))
-        for k in range(len(x)):
-            nudge = np.zeros(len(x))
-            nudge[k] = 1e-6
-            jacobian[:, k] = (residual(x + nudge) - r) / 1e-6
-        gradient = jacobian.T @ r
-        normal = jacobian.T @ jacobian
-        improved = False
-        while damping < 1e12:
-            step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
-            trial = x + step
-            try:
-                trial_r = residual(trial)
-                trial_cost = float(trial_r @ trial_r)
-            except (OverflowError, ZeroDivisionError, np.linalg.LinAlgError):
-                trial_cost = math.inf
-            if np.isfinite(trial_cost) and trial_cost < cost:
-                x, r, improved = trial, trial_r, True
-                done = cost - trial_cost < 1e-10 * cost
-                cost, damping = trial_cost, max(damping / 5, 1e-9)
-                break
-            damping *= 5
-        if not improved or done:
-            break
-    return x, cost
+# each fitted value stays within physical bounds (seconds for time constants, factors of the start for gains)
+TIME_BOUNDS = {"tau1": (1e-11, 1e-8), "tau2": (1e-11, 1e-8), "zero1": (1e-12, 1e-8), "zero2": (1e-12, 1e-8),
+               "tau_g": (1e-10, 2e-7), "tau_s1": (1e-11, 1e-8), "tau_s2": (1e-11, 1e-8), "tau_s0": (1e-11, 1e-8),
+               "leak1": (1e2, 1e7), "leak2": (1e2, 1e7)}
+GAIN_RANGE = {"k_g": 10.0}
+
+
+def solve(residual, fields, values, signs):
+    """Least squares in the logarithms of the values' sizes, within their bounds."""
+    lower, upper = [], []
+    for name in fields:
+        if name in TIME_BOUNDS:
+            low, high = TIME_BOUNDS[name]
+        else:
+            spread = GAIN_RANGE.get(name, 3.0)
+            low, high = abs(values[name]) / spread, abs(values[name]) * spread
+        lower.append(math.log(low))
+        upper.append(math.log(high))
+    start = np.clip([math.log(abs(values[name])) for name in fields], np.array(lower) + 1e-9, np.array(upper) - 1e-9)
+    result = optimize.least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+    if not result.success:
+        raise BlockRunError(f"the loop fit did not converge: {result.message}")
+    return {name: sign * math.exp(value) for name, value, sign in zip(fields, result.x, signs)}
 
 
 def fit_loop(frequency, h_input, h_dac, leak1):
@@ -151,20 +145,17 @@ def fit_loop(frequency, h_input, h_dac, leak1):
     weight[:, :, f <= 1e6] *= 3
 
     def stage(base, values, fields):
-        start = np.array([math.log(abs(values[name])) for name in fields])
-        # each value stays within a factor of about 50 of its start, where the run's shape put it
-        lower, upper = start - 4, start + 4
-
         def params_of(logs):
-            params = with_logs(base, fields, np.clip(logs, lower, upper), [signs[name] for name in fields])
+            found = {name: signs[name] * math.exp(value) for name, value in zip(fields, logs)}
+            params = dataclasses.replace(base, **found)
             return dataclasses.replace(params, k_v=params.k_u * ratio)
 
         def residual(logs):
             r = weight * misfit(params_of(logs), f, measured)
             return np.concatenate([r.real.ravel(), r.imag.ravel()])
 
-        logs, _ = levenberg_marquardt(residual, start)
-        return params_of(logs)
+        found = solve(residual, fields, values, [signs[name] for name in fields])
+        return dataclasses.replace(params_of([math.log(abs(found[name])) for name in fields]))
 
     # in the loop int1's leak trades against r_g's lag, which damps the resonator the other way, so the loop is
     # fitted first with both free, then again with int1's own leak and the lag moved to keep the damping
@@ -172,7 +163,7 @@ def fit_loop(frequency, h_input, h_dac, leak1):
     first = stage(model.Params(), guess, free)
     omega0_squared = abs(first.k_g * first.k_2)
     values = {name: getattr(first, name) for name in LOOP_FIELDS}
-    values["tau_g"] = max(first.tau_g + (leak1 - first.leak1) / omega0_squared, 1e-10)
+    values["tau_g"] = min(max(first.tau_g + (leak1 - first.leak1) / omega0_squared, 2e-10), 1.9e-7)
     fixed = tuple(name for name in free if name != "leak1")
     return stage(dataclasses.replace(model.Params(), leak1=leak1), values, fixed)
 
@@ -187,8 +178,7 @@ def fit_leak2(params, frequency, h_dac):
         r = np.log(model.response(dataclasses.replace(params, leak2=math.exp(logs[0])), f)[1] / measured)
         return np.concatenate([r.real.ravel(), r.imag.ravel()])
 
-    logs, _ = levenberg_marquardt(residual, [math.log(max(params.leak2, 1.0))])
-    return math.exp(logs[0])
+    return solve(residual, ("leak2",), {"leak2": params.leak2}, [1.0])["leak2"]
 
 
 def fit_error_pct(params, frequency, h_input, h_dac, up_to=CHECK_TO_HZ):

@@ -70,7 +70,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 - **One pole for each OTA left the model 15 % off its block run.** The first fit of the state equations to the loop filter's ac run (tt, code 13) followed the comparator input within 2 % below 1 MHz but missed int1's output by 5 to 9 % from 1 to 20 MHz, and read int1's dc gain as 31 dB. A single-stage OTA driving a capacitor has a feedthrough zero beside its loaded pole, so each integrator output now carries a pole and a zero. The fit then follows int1's output and the comparator input within 6 % up to 40 MHz and within 0.3 % below 1 MHz.
 - **int1's leak and r_g's lag traded against each other.** With both free, the fit put int1's leak near zero and r_g's lag at 2.4 ns, because both set the resonator's damping and nothing else in the loop's response. int1 alone, with its resonator input at the common mode, is now in the same ac run and gives its leak (41.7 dB of dc gain at tt), and the loop is fitted twice: first with both free, then with int1's own leak and the lag moved to keep the damping (30.7 ns at tt).
-- **The fit wandered off from a poor start.** A single Levenberg-Marquardt fit from the shape-based start ended with a 18 ps OTA pole and a 5.5 ns zero, 84 % off the run. Each value is now held within a factor of about 50 of its start, and the two-stage fit above starts the second stage from the first.
+- **The fit wandered off from a poor start.** A hand-written Levenberg-Marquardt fit from the shape-based start ended with an 18 ps OTA pole and a 5.5 ns zero, 84 % off the run, and with a factor-of-50 bound on each value it still left some samples 16 % off (ff_hot sample 1, signoff sim of the model at ss_cold and ff_hot). The fit is now SciPy's bounded least squares in the logarithms of the values, with physical bounds on every time constant, and the two-stage fit above starts the second stage from the first. The same runs then fit within 1.4 to 2.3 %, and a fit worse than 10 % up to 40 MHz stops the bench.
 - **The input and the dac were fitted apart.** k_u and k_v came out 3 % apart, which would move the model's mean code by 0.9 %FS at 0.3 of full scale. Both reach int1 at one node, so their ratio is taken from the run (flat at 1.0037 from 100 kHz to 10 MHz at tt) and only k_u is fitted. The band below 1 MHz also weighs three times as much, since it carries the dc balance.
 - **The agreement printed a signed difference against a lone maximum.** The first agreement run printed -0.012 %FS for a row that bounds the difference by 1 %FS from above only, so a large negative difference would have passed. code_diff_pct is now the size of the difference, and its sign is printed as code_diff_signed_pct.
 - **The calibration bench was most of the model's time.** The model's first runs took the code from the calibration bench, whose two int1 step probes made it 73 s of a 90 s run. The model runs the calibration path alone (26 s), and takes int1's real rc at that code from the loop filter's ac run.
