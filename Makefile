@@ -37,7 +37,7 @@ gds:
 
 sim:
 	@echo "make sim: builds cal_sar for d_cosim and the extracted OTA, then converts a dc input of 0.25 of full scale"
-	@echo "with the whole modulator at typical (about SIM_MINUTES minutes on one core; figures print at the end)"
+	@echo "with the whole modulator at typical (about 6 minutes on one core; figures print at the end)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
 
