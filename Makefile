@@ -43,7 +43,7 @@ sim:
 
 # the model at typical with nominal devices: its block runs, then the peak SNDR
 model:
-	@echo "make model: the model's block runs and its SNDR sweep at typical (about MODEL_MINUTES minutes on one core)"
+	@echo "make model: the model's block runs and its SNDR sweep at typical (about 1.5 minutes on one core)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) model --corner tt --samples 0
 
