@@ -131,6 +131,9 @@ let gm1 = 2*(dc3.ig1 - dc1.iu1)/0.2m
 let gm2 = 2*(dc6.ig2 - dc4.iu2)/0.2m
 let a1 = gm1/gnet1
 let a2 = gm2/gnet2
+set wr_singlescale
+set wr_vecnames
+wrdata ota_dc.txt a1 a2 gnet1 gnet2
 
 * hysteresis between the sweeps, down reversed onto the up points
 let npt = length(dc1.iu1)
