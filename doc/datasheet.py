@@ -835,7 +835,7 @@ def supply_markdown(runs):
                 cells = [f"{points[vin][0]:.3f}" if vin in points else "not run" for vin in inputs]
                 out.append(f"| {corner} | {', '.join(map(str, codes))} | " + " | ".join(cells) + " |")
         return "\n".join(out) + "\n"
-    return "The conversion bench is not among " + " and ".join(run.label for run in runs) + ", so no supply current is given.\n"
+    raise DatasheetError("no conversion run at a locked corner in " + ", ".join(str(run.folder) for run in runs))
 
 
 # captions
@@ -844,11 +844,10 @@ def folder_of(run, folder):
     return f"spec/{folder.parent.name}/{folder.name} of {run.label}"
 
 
-def plots_markdown(worst, models, otas, spectrum):
+def model_plots_markdown(worst, models, spectrum):
     value, level, tone_bin, _ = spectrum
     frequency = tone_bin / (modelbench.RECORD * model.T) / 1e3
-    model_sources = "; ".join(f"{one.corner} from {folder_of(one.run, one.folder)}" for one in models.values())
-    ota_sources = "; ".join(f"{corner} from {folder_of(run, folder)}" for corner, (run, folder, _) in otas.items())
+    sources = "; ".join(f"{one.corner} from {folder_of(one.run, one.folder)}" for one in models.values())
     if worst.reproduced:
         rerun = f"doc/datasheet.py re-ran it from the folder's model_params.json and got {value:.2f} dB, as the run did."
     else:
@@ -861,14 +860,23 @@ def plots_markdown(worst, models, otas, spectrum):
         f"bin that set the run's SNDR). {rerun}", "",
         "![Model SNDR against input amplitude](model_sndr.png)", "",
         f"SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py "
-        f"from the model run with the lowest peak at each corner ({model_sources}).", "",
+        f"from the model run with the lowest peak at each corner ({sources}).",
+    ]) + "\n"
+
+
+def ota_plot_markdown(otas):
+    sources = "; ".join(f"{corner} from {folder_of(run, folder)}" for corner, (run, folder, _) in otas.items())
+    return "\n".join([
         "![OTA gain and net output conductance](ota_gain.png)", "",
         f"Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential "
-        f"output, made by doc/datasheet.py from the run with the lowest gain at each corner ({ota_sources}).",
+        f"output, made by doc/datasheet.py from the run with the lowest gain at each corner ({sources}).",
     ]) + "\n"
 
 
 # documents
+
+MARKERS = ("results", "supply", "budget", "model plots", "ota plot")
+
 
 def paste(text, name, block):
     """Puts block between the markers of name in text."""
@@ -878,6 +886,40 @@ def paste(text, name, block):
     before, rest = text.split(start)
     _, after = rest.split(end)
     return f"{before}{start}\n{block.rstrip()}\n{end}{after}"
+
+
+def supply_part(args, rows, runs):
+    return [("supply", supply_markdown(runs))]
+
+
+def model_part(args, rows, runs):
+    print("model runs", flush=True)
+    models = model_runs(runs)
+    for one in models.values():
+        find_seed(one)
+        state = "reproduced" if one.reproduced else "not reproduced, so its noise draws differ"
+        print(f"  {one.corner}: {one.run.name}, {one.where}, peak {one.peak:.2f} dB, seed {one.seed} {state}", flush=True)
+    worst = min(models.values(), key=lambda one: one.peak)
+    spectrum = spectrum_plot(args.doc / "model_spectrum.png", worst)
+    print(f"{args.doc / 'model_spectrum.png'}: {worst.corner}, {spectrum[1]:.2f} dBFS, bin {spectrum[2]}, "
+          f"SNDR {spectrum[0]:.2f} dB, {spectrum[3]} bytes", flush=True)
+    curves = sndr_curves(models)
+    limit = next(row.minimum for row in rows if row.name == "sndr_model")
+    size = sndr_plot(args.doc / "model_sndr.png", models, curves, limit)
+    print(f"{args.doc / 'model_sndr.png'}: {size} bytes", flush=True)
+    budgets = [budget(one) for one in models.values()]
+    for b in budgets:
+        print(f"  budget {b.corner}: noise {b.thermal:.1f}, supply {b.supply:.1f}, jitter {b.jitter:.1f} dBFS, "
+              f"SNDR {b.quantization_sndr:.2f} dB without them and {b.sndr:.2f} dB with them")
+    return [("budget", budget_markdown(models, budgets)), ("model plots", model_plots_markdown(worst, models, spectrum))]
+
+
+def ota_part(args, rows, runs):
+    otas = ota_runs(runs)
+    size = ota_plot(args.doc / "ota_gain.png", otas)
+    print(f"{args.doc / 'ota_gain.png'}: " + ", ".join(f"{corner} {folder.name} {lowest_gain(sweep):.2f} dB"
+                                                   for corner, (_, folder, sweep) in otas.items()) + f", {size} bytes")
+    return [("ota plot", ota_plot_markdown(otas))]
 
 
 def main(argv=None):
@@ -890,52 +932,37 @@ def main(argv=None):
     if len(args.run) != len(args.folders):
         parser.error(f"{len(args.folders)} folders but {len(args.run)} run names")
 
+    # a missing or garbled input stops everything
     try:
         rows = configuration(args.config)
         runs = [read_run(name, folder, rows) for name, folder in zip(args.run, args.folders)]
-        found = results(rows, runs)
-        table = results_markdown(found, runs)
-        (args.doc / "results.md").write_text(table)
-        print(f"{args.doc / 'results.md'}: {len(found)} rows, {sum(r.entry is None for r in found)} not run")
-
-        print("model runs", flush=True)
-        models = model_runs(runs)
-        for one in models.values():
-            find_seed(one)
-            state = "reproduced" if one.reproduced else "not reproduced, so its noise draws differ"
-            print(f"  {one.corner}: {one.run.name} {one.where}, peak {one.peak:.2f} dB, seed {one.seed} {state}", flush=True)
-        worst = min(models.values(), key=lambda one: one.peak)
-        spectrum = spectrum_plot(args.doc / "model_spectrum.png", worst)
-        print(f"{args.doc / 'model_spectrum.png'}: {worst.corner}, {spectrum[1]:.2f} dBFS, bin {spectrum[2]}, "
-              f"SNDR {spectrum[0]:.2f} dB, {spectrum[3]} bytes")
-        curves = sndr_curves(models)
-        limit = next(row.minimum for row in rows if row.name == "sndr_model")
-        size = sndr_plot(args.doc / "model_sndr.png", models, curves, limit)
-        print(f"{args.doc / 'model_sndr.png'}: {size} bytes")
-        otas = ota_runs(runs)
-        size = ota_plot(args.doc / "ota_gain.png", otas)
-        print(f"{args.doc / 'ota_gain.png'}: " + ", ".join(f"{c} {f.name} {lowest_gain(s):.2f} dB"
-                                                       for c, (_, f, s) in otas.items()) + f", {size} bytes")
-
-        budgets = [budget(one) for one in models.values()]
-        for b in budgets:
-            print(f"  budget {b.corner}: noise {b.thermal:.1f}, supply {b.supply:.1f}, jitter {b.jitter:.1f} dBFS, "
-                  f"SNDR {b.quantization_sndr:.2f} dB without them and {b.sndr:.2f} dB with them")
-
         sheet_path = args.doc / "datasheet.md"
         if not sheet_path.is_file():
             raise DatasheetError(f"{sheet_path}: missing")
         sheet = sheet_path.read_text()
+        for name in MARKERS:
+            paste(sheet, name, "")
+        found = results(rows, runs)
+        table = results_markdown(found, runs)
+        (args.doc / "results.md").write_text(table)
         sheet = paste(sheet, "results", table)
-        sheet = paste(sheet, "supply", supply_markdown(runs))
-        sheet = paste(sheet, "budget", budget_markdown(models, budgets))
-        sheet = paste(sheet, "plots", plots_markdown(worst, models, otas, spectrum))
-        sheet_path.write_text(sheet)
-        print(f"{sheet_path}: results, supply current, budget and plots written")
+        print(f"{args.doc / 'results.md'}: {len(found)} rows, {sum(r.entry is None for r in found)} not run", flush=True)
     except DatasheetError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    return 0
+
+    # a part whose runs are not among the folders keeps its block, which names the runs that made it
+    failed = []
+    for name, part in (("supply current", supply_part), ("model", model_part), ("ota plot", ota_part)):
+        try:
+            for marker, block in part(args, rows, runs):
+                sheet = paste(sheet, marker, block)
+        except DatasheetError as problem:
+            failed.append(name)
+            print(f"error: {name} not written, its block in {sheet_path} is left as it was: {problem}", file=sys.stderr)
+    sheet_path.write_text(sheet)
+    print(f"{sheet_path}: written" + (f", except {', '.join(failed)}" if failed else ""))
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

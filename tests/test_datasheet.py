@@ -231,3 +231,28 @@ def test_ota_runs_need_the_sweep(tmp_path):
     (tmp_path / "run" / "spec" / "ota_dc" / "tt_sample_1").mkdir(parents=True)
     with pytest.raises(DatasheetError, match="wrote ota_dc.txt"):
         datasheet.ota_runs([datasheet.Run("run", tmp_path / "run", {}, [])])
+
+
+def test_command_line_writes_results_and_names_the_parts_it_lacks(tmp_path, capsys):
+    sheet = tmp_path / "datasheet.md"
+    blocks = "".join(f"<!-- datasheet.py {name} -->\nold\n<!-- datasheet.py end {name} -->\n" for name in datasheet.MARKERS)
+    sheet.write_text("# ctdsm datasheet\n\n" + blocks)
+    status = datasheet.main([str(CASE / "run"), "--run", "case run", "--config", str(CASE / "config.toml"),
+                             "--doc", str(tmp_path)])
+    assert status == 1
+    error = capsys.readouterr().err
+    for part in ("supply current", "model", "ota plot"):
+        assert f"error: {part} not written" in error
+    text = sheet.read_text()
+    assert "<!-- datasheet.py results -->\nWritten by doc/datasheet.py from these runs:" in text
+    assert text.count("\nold\n") == 4
+    assert (tmp_path / "results.md").read_text().startswith("Written by doc/datasheet.py")
+
+
+def test_command_line_needs_every_marker(tmp_path, capsys):
+    (tmp_path / "datasheet.md").write_text("<!-- datasheet.py results -->\n<!-- datasheet.py end results -->\n")
+    status = datasheet.main([str(CASE / "run"), "--run", "case run", "--config", str(CASE / "config.toml"),
+                             "--doc", str(tmp_path)])
+    assert status == 1
+    assert "needs exactly one pair of markers '<!-- datasheet.py supply -->'" in capsys.readouterr().err
+    assert not (tmp_path / "results.md").exists()

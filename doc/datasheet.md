@@ -169,7 +169,7 @@ Written by doc/datasheet.py from the model run with the lowest peak at each corn
 
 ## Plots
 
-<!-- datasheet.py plots -->
+<!-- datasheet.py model plots -->
 ![Model output spectrum at the worst corner](model_spectrum.png)
 
 Output spectrum of the model at tt, the corner with the lowest peak, from spec/model/tt of the signoff sim of the model at tt without mismatch at f7b31a5 (/work/wt-doc/build/model_tt), at -2.82 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.76 dB, as the run did.
@@ -177,8 +177,10 @@ Output spectrum of the model at tt, the corner with the lowest peak, from spec/m
 ![Model SNDR against input amplitude](model_sndr.png)
 
 SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt of the signoff sim of the model at tt without mismatch at f7b31a5 (/work/wt-doc/build/model_tt); ss_cold from spec/model/ss_cold of the signoff sim of the model at ss_cold without mismatch at f7b31a5 (/work/wt-doc/build/model_ss); ff_hot from spec/model/ff_hot of the signoff sim of the model at ff_hot without mismatch at f7b31a5 (/work/wt-doc/build/model_ff)).
+<!-- datasheet.py end model plots -->
 
+<!-- datasheet.py ota plot -->
 ![OTA gain and net output conductance](ota_gain.png)
 
 Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt of the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc); ss_cold from spec/ota_dc/ss_cold of the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc); ff_hot from spec/ota_dc/ff_hot of the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc)).
-<!-- datasheet.py end plots -->
+<!-- datasheet.py end ota plot -->
