@@ -146,7 +146,7 @@ Written by doc/datasheet.py from the conversion runs in the CI run of 83475c2 (/
 
 The SNDR comes from a model of the loop that is exact between the clock edges and takes every parameter from block runs at the same corner and sample. An AC run of the loop filter is fitted to the model's state equations, int1 alone gives its leak, a transient run gives the comparator's offset and decision time against overdrive, and the psrr bench gives int1's supply rejection. The resistor and OTA noise is a .noise run of the loop filter at its operating point, referred to the input. ngspice has no periodic noise analysis, so this figure is an estimate, and the comparator's and DAC drivers' switching noise is not in it.
 
-Two inputs are stated, not simulated. The supply disturbance is assumed to be 10 mV rms within the band on the shared 1.8 V rail, and it reaches the input through int1's supply rejection. The DAC edges carry 5 ps rms of jitter. An integrator whose digital baseband puts more than 10 mV rms in band on the rail must recompute this budget.
+Two inputs are stated, not simulated. The supply disturbance is assumed to be 10 mV rms within the band on the shared 1.8 V rail, and it reaches the input through int1's supply rejection. The DAC edges are assumed to carry 5 ps rms of jitter, the figure that the specification gives. An integrator whose digital baseband puts more than 10 mV rms in band on the rail must recompute this budget.
 
 The SNDR of a run is the worst over two tone bins (79 and 157 kHz in a record of 2^15 clocks) of the peak over 12 amplitudes from -9 to -0.5 dBFS, with a Hann window, the tone in 5 bins, and the noise from bin 3 to the band edge scaled to the whole band. The table gives, at each corner's peak, the in-band level of each noise input referred to the input, and the model's SNDR there with and without them. The jitter term is the charge error that the model injects at each DAC edge, taken over the record's own edges. Any change of the inputs changes the whole bit pattern of the record, so the two SNDR lines differ by the record's spread as well as by the noise inputs.
 
