@@ -16,7 +16,7 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = {"lv": 1.62, "hv": 1.98}
 TEMPERATURES = {"cold": -40, "hot": 85}
 PASSIVES = {"pl": "low", "ph": "high"}
-BENCHES = ["ota_dc", "ota_ac", "cmfb", "startup", "psrr", "loop_delay", "cal_offset", "cap_bank", "calibration"]
+BENCHES = ["ota_dc", "ota_ac", "cmfb", "startup", "psrr", "loop_delay", "cal_offset", "cap_bank", "calibration", "model"]
 # the figures that the crossed tables show, where a bench prints more
 SHOWN = {
     "ota_dc": ["gain_db", "gnet_us", "gneg_ratio"],
@@ -29,6 +29,7 @@ SHOWN = {
     "cal_offset": ["cal_offset_mv"],
     "cap_bank": ["rc_worst_ps", "c_open_ff"],
     "calibration": ["cal_code", "cal_fail", "rc_error_pct", "rc_untrimmed_pct", "vth_settle_mv"],
+    "model": ["sndr_peak_db", "cal_code", "int1_dc_gain_db", "int2_dc_gain_db", "fit_error_pct", "noise_estimate_dbfs"],
 }
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -89,13 +90,14 @@ def parse(text):
 
 
 def read_runs(folder, bench):
-    """Figures of every run.log under FOLDER/spec/BENCH/CORNER/, as parse() gives them.
+    """Figures of every run.log (command.log for a command bench) under FOLDER/spec/BENCH/CORNER/, as parse() gives them.
 
     signoff's own summary line stops after 30 figures, so the run logs are read. A name printed more
     than once (one value for each OTA, say) is given as least..greatest.
     """
     figures = {}
-    for log in sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/run.log")):
+    logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/run.log")) or sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/command.log"))
+    for log in logs:
         values = {}
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE.match(line)
