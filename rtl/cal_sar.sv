@@ -3,7 +3,11 @@ module cal_sar #(
     parameter int RESET_CYCLES = 2,
     parameter int CHARGE_CYCLES = 8,
     parameter int CODE_MIN = 1,
-    parameter int CODE_MAX = 30
+    parameter int CODE_MAX = 30,
+    parameter int OVERLOAD_RUN = 16,
+    // the overload run at tt brings both integrators down to the reset switches' own drop within
+    // one clock, so 4 clocks leave a wide margin
+    parameter int RECOVER_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -25,17 +29,19 @@ module cal_sar #(
     localparam logic [2:0] FINISHED  = 3'd4;
 
     localparam int COUNT_BITS = $clog2(SETTLE_CYCLES + RESET_CYCLES + CHARGE_CYCLES + 1);
+    localparam int RUN_BITS = $clog2(OVERLOAD_RUN);
+    localparam int RECOVER_BITS = $clog2(RECOVER_CYCLES + 1);
 
-    logic [2:0]            state;
-    logic [COUNT_BITS-1:0] count;
-    logic [2:0]            bit_index;
-    logic                  crossed;
-    logic [4:0]            trial_bit;
-    logic [4:0]            kept_code;
-
-    // dout is reserved for the overload detector
-    logic unused_dout;
-    assign unused_dout = dout;
+    logic [2:0]              state;
+    logic [COUNT_BITS-1:0]   count;
+    logic [2:0]              bit_index;
+    logic                    crossed;
+    logic [4:0]              trial_bit;
+    logic [4:0]              kept_code;
+    logic                    dout_bit;
+    logic                    last_bit;
+    logic [RUN_BITS-1:0]     run_length;
+    logic [RECOVER_BITS-1:0] recover_count;
 
     assign trial_bit = 5'b00001 << bit_index;
     assign kept_code = crossed ? code : (code & ~trial_bit);
@@ -43,15 +49,18 @@ module cal_sar #(
     // sequence
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state     <= SETTLE;
-            count     <= '0;
-            bit_index <= 3'd4;
-            code      <= 5'b10000;
-            rep_rst   <= 1'b1;
-            rep_chg   <= 1'b0;
-            int_rst   <= 1'b1;
-            cal_done  <= 1'b0;
-            cal_fail  <= 1'b0;
+            state         <= SETTLE;
+            count         <= '0;
+            bit_index     <= 3'd4;
+            code          <= 5'b10000;
+            rep_rst       <= 1'b1;
+            rep_chg       <= 1'b0;
+            int_rst       <= 1'b1;
+            cal_done      <= 1'b0;
+            cal_fail      <= 1'b0;
+            last_bit      <= 1'b0;
+            run_length    <= '0;
+            recover_count <= '0;
         end else begin
             case (state)
                 SETTLE: begin
@@ -102,6 +111,29 @@ module cal_sar #(
                     end
                 end
 
+                // overload recovery, after cal_done only, since cal_fail keeps int_rst high
+                FINISHED: begin
+                    if (int_rst) begin
+                        if (cal_done) begin
+                            recover_count <= recover_count - 1'b1;
+                            if (recover_count == RECOVER_BITS'(1)) begin
+                                int_rst <= 1'b0;
+                            end
+                        end
+                    end else begin
+                        last_bit <= dout_bit;
+                        if (run_length == '0 || dout_bit != last_bit) begin
+                            run_length <= RUN_BITS'(1);
+                        end else if (run_length == RUN_BITS'(OVERLOAD_RUN - 1)) begin
+                            run_length    <= '0;
+                            int_rst       <= 1'b1;
+                            recover_count <= RECOVER_BITS'(RECOVER_CYCLES);
+                        end else begin
+                            run_length <= run_length + 1'b1;
+                        end
+                    end
+                end
+
                 default: begin
                     state <= FINISHED;
                 end
@@ -112,12 +144,16 @@ module cal_sar #(
     // decision edge and read-back
     // cal_en moves on the falling edge so that the clock gate's latch sees it half a period
     // away from either rising edge, and the comparator is read half a period after it fires.
+    // dout is read there too, 7.5 ns after it is valid and 12.5 ns before the next decision
+    // can move it, so the count never leans on the loop comparator's shortest delay.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            cal_en  <= 1'b0;
-            crossed <= 1'b0;
+            cal_en   <= 1'b0;
+            crossed  <= 1'b0;
+            dout_bit <= 1'b0;
         end else begin
-            cal_en <= (state == CHARGE) && (count == COUNT_BITS'(CHARGE_CYCLES - 1));
+            cal_en   <= (state == CHARGE) && (count == COUNT_BITS'(CHARGE_CYCLES - 1));
+            dout_bit <= dout;
             if (state == DECIDE) begin
                 crossed <= cal_cmp;
             end

@@ -1,26 +1,11 @@
-import re
-import subprocess
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "cal_sar.sv"
-BENCH = ROOT / "tests" / "cases" / "cal_sar_tb.sv"
+from ctdsm import logic
+from ctdsm.logic import LogicError, parse_figures
+
+RTL = logic.RTL
 THRESHOLD = 1.1 * (1.0 + 0.5 * 1.5 / 31.0 / 1.1)
-
-
-
-def parse_figures(text, names):
-    figures = {}
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (-?\d+)\s*", line)
-        if match:
-            figures[match.group(1)] = int(match.group(2))
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return figures
+SINGLE = ["cal_code", "cal_done", "cal_fail", "int_rst", "first_trial_cycle", "failures", "unknown_outputs"]
 
 
 def expected_code(scale, threshold=THRESHOLD):
@@ -29,19 +14,15 @@ def expected_code(scale, threshold=THRESHOLD):
 
 
 def build(tmp_path, rtl=RTL, settle=None):
-    image = tmp_path / "cal_sar_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image)]
-    if settle is not None:
-        command.append(f"-Pcal_sar_tb.SETTLE={settle}")
-    subprocess.run(command + [str(rtl), str(BENCH)], check=True, capture_output=True, text=True)
-    return image
+    return logic.build(tmp_path, rtl=rtl, settle=settle)
 
 
 def run(image, **options):
-    arguments = [f"+{key}={value}" for key, value in options.items()]
-    result = subprocess.run(["vvp", "-n", str(image)] + arguments, check=True, capture_output=True, text=True)
-    return parse_figures(result.stdout, ["cal_code", "cal_done", "cal_fail", "int_rst",
-                                         "first_trial_cycle", "failures", "unknown_outputs"])
+    return parse_figures(logic.run(image, **options), SINGLE)
+
+
+def run_case(image, case):
+    return parse_figures(logic.run(image, case=case), logic.TOTALS)
 
 
 @pytest.fixture(scope="module")
@@ -114,6 +95,52 @@ def test_swapped_polarity_is_caught(tmp_path):
     assert figures["failures"] > 0
 
 
+@pytest.mark.parametrize("case", logic.CASES)
+def test_every_case_passes(image, case):
+    assert run_case(image, case) == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_run_of_fifteen_is_caught(tmp_path):
+    # a detector that fires one bit early
+    text = RTL.read_text()
+    assert "RUN_BITS'(OVERLOAD_RUN - 1)" in text
+    early = tmp_path / "cal_sar.sv"
+    early.write_text(text.replace("RUN_BITS'(OVERLOAD_RUN - 1)", "RUN_BITS'(OVERLOAD_RUN - 2)"))
+    assert run_case(build(tmp_path, rtl=early), "overload")["failures"] > 0
+
+
+def test_pulse_after_cal_fail_is_caught(tmp_path):
+    text = RTL.read_text()
+    assert "                        if (cal_done) begin\n" in text
+    loose = tmp_path / "cal_sar.sv"
+    loose.write_text(text.replace("                        if (cal_done) begin\n", "                        if (1'b1) begin\n"))
+    assert run_case(build(tmp_path, rtl=loose), "stuck")["failures"] > 0
+
+
+def test_unreset_output_is_counted(tmp_path):
+    text = RTL.read_text()
+    assert "            cal_en   <= 1'b0;\n" in text
+    unreset = tmp_path / "cal_sar.sv"
+    unreset.write_text(text.replace("            cal_en   <= 1'b0;\n", ""))
+    assert run_case(build(tmp_path, rtl=unreset), "reset")["unknown_outputs"] > 0
+
+
+def test_command_prints_totals(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert logic.main([str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "failures = 0" in lines
+    assert "unknown_outputs = 0" in lines
+    assert all((tmp_path / f"logic_{case}.log").is_file() for case in logic.CASES)
+
+
+def test_broken_rtl_fails_the_command(tmp_path):
+    broken = tmp_path / "cal_sar.sv"
+    broken.write_text(RTL.read_text().replace("endmodule", ""))
+    with pytest.raises(LogicError):
+        logic.run_cases(tmp_path, rtl=broken)
+
+
 def test_missing_figure_is_an_error():
     with pytest.raises(ValueError):
         parse_figures("cal_code = 12\nfailures = 0\n", ["cal_code", "failures", "unknown_outputs"])
@@ -122,3 +149,13 @@ def test_missing_figure_is_an_error():
 def test_garbled_figure_is_an_error():
     with pytest.raises(ValueError):
         parse_figures("cal_code = 1x2\nfailures = 0\n", ["cal_code", "failures"])
+
+
+def test_repeated_figure_is_an_error():
+    with pytest.raises(LogicError):
+        parse_figures("failures = 0\nunknown_outputs = 0\nfailures = 3\n", logic.TOTALS)
+
+
+def test_figures_read_among_other_lines():
+    text = "random runs: 85 pulses\nFAIL 10 code=3\nfailures = 2\nunknown_outputs = 0\n"
+    assert parse_figures(text, logic.TOTALS) == {"failures": 2, "unknown_outputs": 0}
