@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim gds sim crossed mc test clean
+.PHONY: all deps tables loop cosim gds sim overload crossed mc test clean
 
 all: cosim
 
@@ -37,6 +37,12 @@ gds:
 
 sim: cosim gds
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
+
+# the input past full scale for 3 us after calibration and back to 0.3 of full scale, at typical,
+# outside CI (about 5 minutes of one core)
+overload: cosim gds
+	signoff sim $(CONFIG) overload --corner tt --out build/overload
+	@cat build/overload/spec/overload/tt/post.log
 
 # each block's shortest bench at every crossing of the specified range, outside CI
 crossed: cosim gds

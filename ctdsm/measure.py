@@ -77,6 +77,75 @@ def conversion(folder, vin, vdd):
     return mean, (mean - vin) * 100
 
 
+def run_lengths(bits):
+    """Lengths of the runs of equal values, in order."""
+    bits = np.asarray(bits)
+    if len(bits) == 0:
+        return np.array([], dtype=int)
+    starts = np.concatenate([[0], np.nonzero(np.diff(bits) != 0)[0] + 1, [len(bits)]])
+    return np.diff(starts)
+
+
+def overload(folder, vdd):
+    """Figures of a run whose input passes full scale after calibration and then returns inside it."""
+    names = ["time", "clk", "dout", "cal_done", "int_rst", "inp_in", "inn_in", "vrefp", "vrefn", "int1_out"]
+    waves = read_waveforms(Path(folder) / "overload.txt", names)
+    time, half = waves["time"], vdd / 2
+    done = rising_edges(time, waves["cal_done"], half)
+    if len(done) == 0:
+        raise MeasureError("cal_done never rose, so no conversion follows calibration")
+
+    # input in full scales, and the stretch past full scale
+    level = (waves["inp_in"] - waves["inn_in"]) / (waves["vrefp"] - waves["vrefn"])
+    over = np.nonzero((np.abs(level) > 1.0) & (time > done[0]))[0]
+    if len(over) == 0:
+        raise MeasureError("the input never passes full scale after calibration")
+    if over[-1] + 1 >= len(time):
+        raise MeasureError("the input is still past full scale when the run ends")
+    start, back = time[over[0]], time[over[-1] + 1]
+
+    # one bit a clock after calibration
+    edges = rising_edges(time, waves["clk"], half)
+    edges = edges[(edges > done[0]) & (edges + SAMPLE_AFTER_EDGE <= time[-1])]
+    levels = np.interp(edges + SAMPLE_AFTER_EDGE, time, waves["dout"])
+    if np.any(np.abs(levels - half) < 0.3 * vdd):
+        raise MeasureError("DOUT is between the rails at a sampling instant")
+    bits = np.where(levels > half, 1.0, -1.0)
+
+    # record after the return
+    first = int(np.searchsorted(edges, back)) + SETTLE_CYCLES
+    if first + RECORD_BITS > len(edges):
+        raise MeasureError(f"the run holds {len(edges) - first} clock edges after the return and settling, not {RECORD_BITS}")
+    record = slice(first, first + RECORD_BITS)
+    inputs = np.interp(edges[record], time, level)
+    if np.ptp(inputs) > 0.01:
+        raise MeasureError("the input moves during the record")
+    target = float(np.mean(inputs))
+    mean = triangular_mean(bits[record])
+
+    # int_rst pulses, and int1 a ns before each one ends
+    rises = rising_edges(time, waves["int_rst"], half)
+    falls = rising_edges(time, -waves["int_rst"], -half)
+    rises, falls = rises[rises > done[0]], falls[falls > done[0]]
+    release = np.interp(falls - 1e-9, time, waves["int1_out"])
+    during = (edges >= start) & (edges <= back)
+    returned = np.searchsorted(edges, back)
+    around = bits[max(returned - 32, 0):returned + 64]
+    last_after = rises[rises > back]
+    return {
+        "vin_after": target,
+        "mean_code": mean,
+        "error_pct_fs": (mean - target) * 100,
+        "int_rst_pulses_overload": int(np.sum((rises >= start) & (rises <= back))),
+        "int_rst_pulses_after": int(np.sum(rises > back)),
+        "last_pulse_after_return_clocks": round((last_after[-1] - back) / T, 1) if len(last_after) else None,
+        "int1_at_release_mv": float(np.max(np.abs(release)) * 1000) if len(release) else None,
+        "longest_run_overload": int(np.max(run_lengths(bits[during]))) if np.any(during) else 0,
+        "longest_run_record": int(np.max(run_lengths(bits[record]))),
+        "runs_around_return": [int(length) for length in run_lengths(around)],
+    }
+
+
 def environment_number(name):
     word = os.environ.get(name)
     if word is None:
@@ -92,17 +161,33 @@ def environment_number(name):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv != ["conversion"]:
-        print("usage: python3 -m ctdsm.measure conversion", file=sys.stderr)
+    if argv not in (["conversion"], ["overload"]):
+        print("usage: python3 -m ctdsm.measure conversion|overload", file=sys.stderr)
         return 2
+    folder = os.environ.get("SIGNOFF_DIR") or "."
     try:
-        folder = os.environ.get("SIGNOFF_DIR") or "."
-        mean, error = conversion(folder, environment_number("SIGNOFF_VIN"), environment_number("SIGNOFF_VDD"))
+        if argv == ["conversion"]:
+            mean, error = conversion(folder, environment_number("SIGNOFF_VIN"), environment_number("SIGNOFF_VDD"))
+        else:
+            figures = overload(folder, environment_number("SIGNOFF_VDD"))
     except MeasureError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
-    print(f"mean_code = {mean:.6f}")
-    print(f"error_pct_fs = {error:.4f}")
+    if argv == ["conversion"]:
+        print(f"mean_code = {mean:.6f}")
+        print(f"error_pct_fs = {error:.4f}")
+        return 0
+    for name in ["vin_after", "mean_code", "error_pct_fs"]:
+        print(f"{name} = {figures[name]:.4f}")
+    for name in ["int_rst_pulses_overload", "int_rst_pulses_after", "longest_run_overload", "longest_run_record"]:
+        print(f"{name} = {figures[name]}")
+    if figures["int1_at_release_mv"] is not None:
+        print(f"int1_at_release_mv = {figures['int1_at_release_mv']:.2f}")
+    if figures["last_pulse_after_return_clocks"] is None:
+        print("no int_rst pulse after the return")
+    else:
+        print(f"last_pulse_after_return_clocks = {figures['last_pulse_after_return_clocks']}")
+    print("dout runs from 32 clocks before the return to 64 after: " + " ".join(map(str, figures["runs_around_return"])))
     return 0
 
 

@@ -117,3 +117,102 @@ def test_main_needs_its_environment(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_VIN", "0.25")
     assert measure.main(["conversion"]) == 0
     assert "error_pct_fs = " in capsys.readouterr().out
+
+
+def write_overload(folder, before, during, after, level_before=0.3, level_during=1.3, level_after=0.3,
+                   pulses=(), release_mv=5.0, step=0.5e-9, columns=None):
+    """An overload run as wrdata writes it: bits before, during and after the input's stretch past
+    full scale, with int_rst high over the given clock ranges (counted from cal_done)."""
+    done_at = 10
+    bits = np.concatenate([before, during, after])
+    cycles = done_at + len(bits) + 20
+    time = np.arange(0, cycles * T, step)
+    phase = time % T
+    cycle = (time // T).astype(int)
+    clock = np.where(phase < T / 2, VDD, 0.0)
+    index = cycle - done_at - 1
+    known = (index >= 0) & (index < len(bits))
+    level = np.where(known, bits[np.clip(index, 0, len(bits) - 1)], -1.0)
+    dout = np.where((phase > 2e-9) & (phase < 20e-9), level, -level) * VDD / 2 + VDD / 2
+    done = np.where(time > done_at * T + 3e-9, VDD, 0.0)
+    start = (done_at + len(before) + 0.5) * T
+    back = (done_at + len(before) + len(during) + 0.5) * T
+    vin = np.where(time < start, level_before, np.where(time < back, level_during, level_after))
+    reset = np.zeros_like(time)
+    for first, last in pulses:
+        reset[(time > (done_at + first) * T + 1e-9) & (time < (done_at + last) * T + 1e-9)] = VDD
+    int1 = np.where(reset > 0, release_mv * 1e-3, 0.3)
+    table = np.column_stack([time, clock, dout, done, reset, 0.8 + 0.4 * vin, 0.8 - 0.4 * vin,
+                             np.full_like(time, 1.2), np.full_like(time, 0.4), int1])
+    names = columns or ["time", "clk", "dout", "cal_done", "int_rst", "inp_in", "inn_in", "vrefp", "vrefn", "int1_out"]
+    lines = [" ".join(names)] + [" ".join(f"{number:.9e}" for number in row) for row in table]
+    (folder / "overload.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_overload_reads_the_record_after_the_return(tmp_path):
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), modulate(0.3, 320), pulses=[(56, 60), (76, 80)])
+    figures = measure.overload(tmp_path, VDD)
+    assert figures["vin_after"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["mean_code"] == pytest.approx(0.3, abs=0.01)
+    assert abs(figures["error_pct_fs"]) < 1
+    assert figures["int_rst_pulses_overload"] == 2
+    assert figures["int_rst_pulses_after"] == 0
+    assert figures["longest_run_overload"] == 100
+    assert figures["int1_at_release_mv"] == pytest.approx(5.0, abs=0.5)
+    assert figures["last_pulse_after_return_clocks"] is None
+
+
+def test_overload_error_has_its_sign(tmp_path):
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), modulate(-0.3, 320))
+    assert measure.overload(tmp_path, VDD)["error_pct_fs"] == pytest.approx(-60, abs=1)
+
+
+def test_overload_counts_pulses_after_the_return(tmp_path):
+    after = np.concatenate([np.ones(20), modulate(-0.3, 320)])
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), after, level_after=-0.3, pulses=[(156, 160)])
+    figures = measure.overload(tmp_path, VDD)
+    assert figures["int_rst_pulses_after"] == 1
+    assert figures["last_pulse_after_return_clocks"] == pytest.approx(15.5, abs=1)
+    assert figures["vin_after"] == pytest.approx(-0.3, abs=1e-6)
+
+
+def test_overload_without_pulses_has_no_release_figure(tmp_path):
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), modulate(0.3, 320))
+    figures = measure.overload(tmp_path, VDD)
+    assert figures["int_rst_pulses_overload"] == figures["int_rst_pulses_after"] == 0
+    assert figures["int1_at_release_mv"] is None
+
+
+def test_overload_without_overload_fails(tmp_path):
+    write_overload(tmp_path, modulate(0.3, 40), modulate(0.3, 100), modulate(0.3, 320), level_during=0.9)
+    with pytest.raises(measure.MeasureError, match="never passes full scale"):
+        measure.overload(tmp_path, VDD)
+
+
+def test_overload_short_record_fails(tmp_path):
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), modulate(0.3, 200))
+    with pytest.raises(measure.MeasureError, match="clock edges"):
+        measure.overload(tmp_path, VDD)
+
+
+def test_overload_missing_column_fails(tmp_path):
+    columns = ["time", "clk", "dout", "cal_done", "rst", "inp_in", "inn_in", "vrefp", "vrefn", "int1_out"]
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), modulate(0.3, 320), columns=columns)
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.overload(tmp_path, VDD)
+
+
+def test_run_lengths():
+    assert list(measure.run_lengths([1, 1, -1, 1, 1, 1])) == [2, 1, 3]
+    assert list(measure.run_lengths([])) == []
+
+
+def test_overload_main_prints_its_figures(tmp_path, monkeypatch, capsys):
+    write_overload(tmp_path, modulate(0.3, 40), np.ones(100), modulate(0.3, 320), pulses=[(56, 60)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    assert measure.main(["overload"]) == 1
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["overload"]) == 0
+    out = capsys.readouterr().out
+    assert "error_pct_fs = " in out and "int_rst_pulses_overload = 1" in out
