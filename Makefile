@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim gds sim model crossed mc test clean
+.PHONY: all deps tables loop cosim gds sim model overload crossed mc test clean
 
 all: cosim
 
@@ -46,6 +46,13 @@ model:
 	@echo "make model: the model's block runs and its SNDR sweep at typical (about 1.5 minutes on one core)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) model --corner tt --samples 0
+
+# the input past full scale for 3 us after calibration and back to 0.3 of full scale, at typical, outside CI
+overload:
+	@echo "make overload: the whole modulator at typical driven to 1.3 of full scale and back (about 6 minutes on one core)"
+	@$(MAKE) --no-print-directory cosim gds
+	signoff sim $(CONFIG) overload --corner tt --out build/overload
+	@cat build/overload/spec/overload/tt/post.log
 
 # each block's shortest bench at every crossing of the specified range, outside CI
 crossed: cosim gds

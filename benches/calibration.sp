@@ -26,7 +26,8 @@ xclkbuf clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
 vrstn rstn_in 0 pwl(0 0 100n 0 100.2n {vdd})
 rrstn rstn_in rstn 1k
 
-* cal_sar in d_cosim
+* cal_sar in d_cosim. dout is tied low, so its overload reset raises INT_RST from about 3.05 us, after the
+* step probe ends
 .model to_logic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=10p fall_delay=10p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p input_load=1f
 .model cal_logic d_cosim simulation="$ROOT/build/cosim/cal_sar.so"

@@ -188,11 +188,15 @@ class Modulator:
             new_dac = dac if late else self.level(bit)
             self.late += late
 
-            # cal_sar's overload reset
-            run_length = run_length + 1 if bit == run_bit else 1
-            run_bit = bit
-            if run_length >= p.overload_run:
-                reset_left, run_length = p.overload_clocks, 0
+            # cal_sar's overload reset: the 16th equal bit raises INT_RST at the next edge for a few clocks,
+            # and the count starts afresh once it falls
+            if reset_left > 0:
+                run_bit, run_length = -1, 0
+            else:
+                run_length = run_length + 1 if bit == run_bit else 1
+                run_bit = bit
+                if run_length >= p.overload_run:
+                    reset_left, run_length = p.overload_clocks + 1, 0
 
             out1, out2 = self.o1 @ state, self.o2 @ state
             extra1 = -(p.slope1 * out1 + p.curve1 * out1 ** 2) * state[I1]
@@ -203,7 +207,8 @@ class Modulator:
             state = phi_b @ state + gamma_b @ np.array([u[1] if u.ndim else u, new_dac, extra1, extra2])
             dac = new_dac
             if reset_left > 0:
-                state[:S1] = 0.0
+                if reset_left <= p.overload_clocks:
+                    state[:S1] = 0.0
                 reset_left -= 1
             if not np.all(np.isfinite(state)):
                 raise OverflowError("loop states diverged")

@@ -77,5 +77,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 ## Logic
 
+- **Icarus case statements on strings.** A `case` on the testbench's case names stopped vvp with "%cmp/u operand width mismatch". The names are compared with if and else.
+- **One seed for every random run.** `$random(seed)` inside an automatic task did not write the seed back, so every random DOUT run had the same length (285 overload pulses where about 87 were expected). The seed lives at module scope and the lengths come from `$dist_uniform`.
+- **Unbounded wait under the planted fault.** The random-runs case waited for its bit queue to empty, which never happens after cal_fail, so the polarity fault's run took 91 s. It waits a counted number of clocks, and the watchdog stops the bench after 1,000,000 clocks.
+- **The behavioural loop of the stopped-clock case recovered by itself.** A clipped second-order loop with rails at realistic multiples of its swing came back within about 30 bits after a 10-clock stop, with runs of 8 to 15 equal bits, so the detector never fired. The bench's loop has wide rails (8 and 32 against swings of 1.5 and 3) so that it winds up, and at 0 FS, where the wind-up gives only 15 equal bits, the case is judged on conversion alone.
+
 - **Unknown outputs in the reset test.** rst_n starting at 0 at time zero gives no falling edge, so the outputs stayed unknown until the first clock. The testbench now drives rst_n from x to 0.
 - **vlnggen named the library after nothing.** Given only .sv sources, it wrote `.so`. The make rule links the wrapper in as `cal_sar.v`.
