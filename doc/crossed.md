@@ -37,6 +37,10 @@ After the conversion deck moved to gear at trtol 7 (CI time), the whole modulato
 
 ss_lv_cold_ph has the settings of the locked ss_cold, and its vin -0.5 point gave 0.327 %FS here as in the earlier `signoff sim` run, against 0.363 %FS in the CI run of 83475c2.
 
+## Model at the low-supply, hot crossings
+
+The model bench ran at the 11 crossings where 85 C meets 1.62 V, where the OTA's gain misses (DR16), at 0832b4f's parent design without mismatch (`python3 -m ctdsm.crossed --benches model --corners ... --cores 3 --out build/crossed_model`, model code of 04aef95 with the SciPy fit). Its loop filter, leaks over the swing and comparator come from block runs at each crossing. Every crossing holds the 58 dB row in the model: 58.90 dB worst at ff_lv_hot_ph, where int1's dc gain at balance is 38.7 dB, and 60.38 dB best at tt_lv_hot_pl. The fit followed the loop filter's ac run within 1.4 to 2.5 %, and the noise estimate lies at -79.4 to -80.3 dBFS. The low OTA gain there costs the model's SNDR little, because int1 carries mostly shaped quantization noise and the input is cancelled at its virtual ground in band. The table is in Tables, model.
+
 ## What failed and what was done
 
 The OTA's gain is the one figure that misses. At 1.62 V and 85 C the cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so the cross device on the high output runs out of source-drain voltage at the swing ends (DR16). Three redesigns that moved that level onto the output common mode held these crossings better (39.7 dB worst) but missed the locked corners with mismatch, and they are recorded among the design failures. The landed core was kept, the case stays open, and the project row dr16_ota_gain_supply_temperature carries it in signoff/pending with its best figure. The net conductance stays positive at every crossing, so no crossing latches.
@@ -510,3 +514,18 @@ The two startup runs named above are merged in this table.
 | tt_ph | 7 | 0 | 0.69406 | 40.788 | -1.4261 |
 | tt_pl | 23 | 0 | 1.5524 | -25.583 | -0.7258 |
 
+## model
+
+| corner | sndr_peak_db | cal_code | int1_dc_gain_db | int2_dc_gain_db | fit_error_pct | noise_estimate_dbfs |
+|---|---|---|---|---|---|---|
+| ff_lv_hot_ph | 58.898 | 6 | 38.686 | 45.03 | 1.3911 | -79.353 |
+| ff_lv_hot_pl | 59.008 | 21 | 40.306 | 46.575 | 2.1616 | -80.236 |
+| fs_lv_hot_ph | 59.097 | 6 | 39.374 | 45.712 | 1.4801 | -79.373 |
+| fs_lv_hot_pl | 59.78 | 21 | 40.971 | 47.231 | 2.3346 | -80.25 |
+| sf_lv_hot_ph | 59.948 | 6 | 40.099 | 46.127 | 1.443 | -79.376 |
+| sf_lv_hot_pl | 59.395 | 21 | 42.148 | 48.077 | 2.3045 | -80.251 |
+| ss_lv_hot_ph | 59.163 | 6 | 41.127 | 46.958 | 1.5503 | -79.394 |
+| ss_lv_hot_pl | 59.661 | 21 | 43.219 | 48.907 | 2.4813 | -80.262 |
+| tt_lv_hot | 59.518 | 12 | 40.756 | 46.772 | 1.7417 | -79.784 |
+| tt_lv_hot_ph | 59.693 | 6 | 39.907 | 45.971 | 1.467 | -79.374 |
+| tt_lv_hot_pl | 60.382 | 21 | 41.713 | 47.698 | 2.3231 | -80.249 |
