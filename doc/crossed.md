@@ -39,7 +39,7 @@ ss_lv_cold_ph has the settings of the locked ss_cold, and its vin -0.5 point gav
 
 ## Model at the low-supply, hot crossings
 
-The model bench ran at the 11 crossings where 85 C meets 1.62 V, where the OTA's gain misses (DR16), at 9c5bb62 without mismatch (`python3 -m ctdsm.crossed --benches model --corners ... --cores 3 --out build/crossed_model`), before cal_sar's overload reset was merged, which no model run at these points reaches below -0.5 dBFS. Its loop filter, leaks over the swing and comparator come from block runs at each crossing. Every crossing holds the 58 dB row in the model: 58.90 dB worst at ff_lv_hot_ph, where int1's dc gain at balance is 38.7 dB, and 60.38 dB best at tt_lv_hot_pl. The fit followed the loop filter's ac run within 1.4 to 2.5 %, and the noise estimate lies at -79.4 to -80.3 dBFS. The low OTA gain there costs the model's SNDR little, because int1 carries mostly shaped quantization noise and the input is cancelled at its virtual ground in band. The table is in Tables, model.
+The model bench ran at the 11 crossings where 85 C meets 1.62 V, where the OTA's gain misses (DR16), at 9c5bb62 without mismatch (`python3 -m ctdsm.crossed --benches model --corners ... --cores 3 --out build/crossed_model`). The model's overload reset then started one clock earlier than the merged cal_sar's; it acts only at the top amplitudes of the sweep, above the peaks found here. Its loop filter, leaks over the swing and comparator come from block runs at each crossing. Every crossing holds the 58 dB row in the model: 58.90 dB worst at ff_lv_hot_ph, where int1's dc gain at balance is 38.7 dB, and 60.38 dB best at tt_lv_hot_pl. The fit followed the loop filter's ac run within 1.4 to 2.5 %, and the noise estimate lies at -79.4 to -80.3 dBFS. The low OTA gain there costs the model's SNDR little, because int1 carries mostly shaped quantization noise and the input is cancelled at its virtual ground in band. The table is in Tables, model.
 
 ## What failed and what was done
 
