@@ -177,7 +177,7 @@ class Modulator:
         (phi_a, gamma_a), (phi_b, gamma_b) = self.before, self.after
         state = np.zeros(8)
         bits = np.empty(periods, dtype=np.int8)
-        self.late = 0
+        self.late = self.resets = 0
         dac = self.level(0)
         run_bit, run_length, reset_left = -1, 0, 0
         for n in range(periods):
@@ -197,6 +197,7 @@ class Modulator:
                 run_bit = bit
                 if run_length >= p.overload_run:
                     reset_left, run_length = p.overload_clocks + 1, 0
+                    self.resets += 1
 
             out1, out2 = self.o1 @ state, self.o2 @ state
             extra1 = -(p.slope1 * out1 + p.curve1 * out1 ** 2) * state[I1]
@@ -288,8 +289,9 @@ def dc_code(params, vin, settle=32, length=256):
     return weighted_mean(bits)
 
 
-def peak_sndr(params, amplitudes_db, tone_bins, cycles, seed=1):
-    """Per tone bin, (best SNDR, its amplitude); a run that diverges counts as 0 dB."""
+def peak_sndr(params, amplitudes_db, tone_bins, cycles, seed=1, resets=None):
+    """Per tone bin, (best SNDR, its amplitude); a run that diverges counts as 0 dB. resets, a dict, gets the count
+    of overload resets of each (tone bin, amplitude)."""
     found = {}
     for tone_bin in tone_bins:
         best = (-math.inf, None)
@@ -299,6 +301,8 @@ def peak_sndr(params, amplitudes_db, tone_bins, cycles, seed=1):
                 value = sndr_db(modulator.tone(10 ** (level_db / 20), cycles, tone_bin), tone_bin)
             except OverflowError:
                 value = 0.0
+            if resets is not None:
+                resets[(tone_bin, level_db)] = modulator.resets
             best = max(best, (value, level_db))
         found[tone_bin] = best
     return found

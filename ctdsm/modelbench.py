@@ -356,10 +356,14 @@ def sndr(args, report):
     report("cal_code", code)
     params = block_params(folder, header, netlist, code, vdd, report)
     bins = [RECORD // (2 * OSR) // 8 | 1, RECORD // (2 * OSR) // 4 | 1]
-    found = model.peak_sndr(params, AMPLITUDES_DB, bins, args.record, seed=seed + 1)
+    resets = {}
+    found = model.peak_sndr(params, AMPLITUDES_DB, bins, args.record, seed=seed + 1, resets=resets)
     for tone_bin, (value, level_db) in found.items():
         report(f"sndr_bin{tone_bin}_db", value)
         report(f"sndr_bin{tone_bin}_amplitude_dbfs", level_db)
+    # the highest amplitude of the sweep below which no tone met cal_sar's overload reset
+    clean = [level for level in AMPLITUDES_DB if all(resets[(b, up)] == 0 for b in bins for up in AMPLITUDES_DB if up <= level)]
+    report("overload_free_dbfs", max(clean) if clean else -math.inf)
     report("sndr_peak_db", min(value for value, _ in found.values()))
     return 0
 

@@ -113,9 +113,11 @@ def test_overload_reset_recovers():
     # clocks converts 0.3, without it the wound-up integrators still hold the output at one
     record = np.concatenate([np.full((300, 2), 2.0), np.full((600, 2), 0.3)])
     for run, recovered in ((16, True), (10 ** 9, False)):
-        bits = model.Modulator(dataclasses.replace(TEXTBOOK, overload_run=run, overload_clocks=4)).run(record)
+        modulator = model.Modulator(dataclasses.replace(TEXTBOOK, overload_run=run, overload_clocks=4))
+        bits = modulator.run(record)
         mean = model.weighted_mean(bits[332:588])
         assert (abs(mean - 0.3) < 0.01) == recovered
+        assert (modulator.resets > 0) == recovered
 
 
 def test_sndr_of_a_known_tone():

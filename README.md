@@ -81,6 +81,19 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 | DAC edge after the rising clock edge | 13.2 ns at tt (12.5 ns half period plus 0.70 ns), 13.7 ns at ss_cold (loop_delay on the schematic in the CI run of 83475c2) |
 | Summer leg delay to half its step at the comparator input (DAC, int1, int2) | 0.53, 0.60, 0.55 ns at tt and 0.61, 0.74, 0.67 ns at ss_cold (loop_delay on the schematic in the CI run of 83475c2) |
 
+## Model
+
+The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.model sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
+
+| Block run | Deck | Gives |
+|---|---|---|
+| calibration path | benches/model_calibration.sp | the code that cal_sar sets |
+| loop filter, ac | benches/model_loop.sp | the transfer functions from the input and from the DAC to int1's and int2's outputs and the comparator input, which the state equations are fitted to (integrator gains at the calibrated code, the resonator with its sign, the OTAs' poles and zeros, the summer weights and leg poles), int1 alone for its leak, both leaks again with the outputs at ±0.25 V per side, the DAC levels at both data values, and .noise at the comparator input |
+| comparator | benches/model_comparator.sp | offset, decision time against overdrive, the retimed DAC edge after the sampling edge |
+| psrr | benches/psrr.sp | int1's supply rejection |
+
+Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a supply disturbance of 10 mV rms in the band on the shared 1.8 V rail, which reaches the input divided by the supply rejection. The resistor and OTA noise is the .noise output referred to the input through the ac run and is an estimate, since ngspice has no periodic noise analysis. The bench prints sndr_peak_db, the lower of two tone bins' peaks (bins 65 and 129 of a 2^15 record, 79 and 157 kHz) over 12 amplitudes from -9 to -0.5 dBFS, each after 512 settling clocks, with a Hann window, the tone in 5 bins and the noise in bins 3 to 512 scaled to the whole band. The agreement bench (`python3 -m ctdsm.model agreement`) runs the whole modulator on transistors at +0.3 of full scale, an input that no conversion row and no model fit uses, then the model's block runs, and prints the difference of the two triangular-weighted means of 256 bits after calibration and 32 settling cycles.
+
 ## Blocks
 
 | Block | File | Contents |
