@@ -35,6 +35,11 @@ gds:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
 
+# the stock OpenROAD flow of cal_sar on one core, outside signoff, with its figures at the end (build/flow)
+.PHONY: flow
+flow:
+	bash flow/cal_sar/run.sh
+
 sim: cosim gds
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
 
