@@ -7,7 +7,7 @@ export VERILOG_FILES = $(abspath $(design)/../../rtl/cal_sar.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(design)/constraint.sdc
 
-# abc takes its target in ps, and the flow's guess from the SDC would read 25 ns as 25 ps
+# abc's target in ps, which the flow would otherwise copy from the SDC's period in ns
 export ABC_CLOCK_PERIOD_IN_PS = 25000
 
 # corners
