@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim gds sim model overload crossed mc test clean
+.PHONY: all deps tables loop cosim gds sim model overload flow crossed mc test clean
 
 all: cosim
 
@@ -34,6 +34,11 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 gds:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
+
+# the stock OpenROAD flow of cal_sar on one core, outside signoff, with its figures at the end (build/flow)
+flow:
+	@echo "make flow: cal_sar through the stock OpenROAD flow on sky130hd, timed at its slow and fast corners (about 2.5 minutes on one core)"
+	bash flow/cal_sar/run.sh
 
 sim:
 	@echo "make sim: builds cal_sar for d_cosim and the extracted OTA, then converts a dc input of 0.25 of full scale"
