@@ -84,3 +84,9 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 - **Unknown outputs in the reset test.** rst_n starting at 0 at time zero gives no falling edge, so the outputs stayed unknown until the first clock. The testbench now drives rst_n from x to 0.
 - **vlnggen named the library after nothing.** Given only .sv sources, it wrote `.so`. The make rule links the wrapper in as `cal_sar.v`.
+
+## Flow
+
+- **The router stuck on four spacing markers.** With the default 1 um core margin the power grid's last met4 stripe sat at the core's edge, and its via stack left four met3 spacing markers against the side pins int_rst and code[3] that no iteration cleared (each later iteration about 40 s, of a limit of 64; the run was stopped after 19). The pins are now on met2 at the top and bottom edges (below), and the router stops after 20 iterations, so a route that does not converge ends in counted violations.
+- **Minimum-area markers on side pins.** With a 4 um margin the route was clean, but the kit's KLayout deck found four m3.6 (met3 minimum area) markers on the router's met3 pads at the side pins. With every pin on met2 at the top and bottom edges and the default margin, both the router's report and the deck are clean.
+- **OpenSTA's report_units takes no redirect.** `report_units > file` stopped with STA-0564. The timing script writes its reports through sta::redirect_file_begin.
