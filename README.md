@@ -123,6 +123,14 @@ The OTA with its CMFB is the drawn core, 99.9 by 222.9 um. `make gds` runs layou
 
 After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-28.5 % to +47.1 % at code 14 over the 46 crossings of the specified range, make crossed) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
 
+Once cal_done is high, cal_sar reads DOUT on each falling clock edge, 7.5 ns after it is valid, and counts equal bits in a row. After 16 it raises INT_RST at the next rising edge for 4 clocks, which zeroes both integrators, and then counts afresh. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. In the overload run at tt (`make overload` at 4af77a1, input at 1.3 of full scale from 3.0 to 6.2 us and then 0.3), INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock, and the record after 32 settling clocks read -0.115 %FS. A sine triggers the reset only near full scale: in the model runs the highest swept amplitude that met no reset is printed as overload_free_dbfs.
+
+## Logic and flow
+
+cal_sar's self-checking Icarus bench (tests/cases/cal_sar_tb.sv, run by the logic command bench ctdsm/logic.py) wraps it in a model of the replica and its comparator. It sweeps the RC product over the bank's whole range in 0.1 % steps and checks that every search ends on the code nearest 1.1 times nominal (within the tie band that VTH's nominal half step leaves at other RC products), with cal_done, cal_fail and INT_RST right against the window of codes 1 to 30. It adds comparators stuck at 0 and 1, late by 0.1 ns to just under half a period, and toggling during the charge, the overload patterns (16 equal bits of either level, runs of 15, alternating bits, DOUT during calibration, random runs against a reference model), a stopped clock with a behavioural second-order loop, and resets at awkward moments. An unknown output at any time after the first reset counts in unknown_outputs. The planted fault cal_sar_polarity keeps each bit on the wrong comparator polarity.
+
+flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate on every delay, on one core. The routed block is then timed at each corner alone on its own OpenRCX extraction, and the router's DRC report, its antenna check and the kit's KLayout deck on the GDS are counted as violations. Inputs are taken as valid 5 ns after the rising edge, the outputs must reach the modulator's buffers and clock gate 5 ns before it, and minimum delays are zero for hold. rst_n is timed as if a register on CLK released it, which is an assumption of the constraints.
+
 ## Benches
 
 | Bench | Holds | Prints |
@@ -137,8 +145,13 @@ After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, th
 | loop_delay | summer, comparator, retiming flip-flop and dac | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance |
 | cap_bank | one bank | R C of each unit and the worst |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
+| model | command `python3 -m ctdsm.model sndr`: the calibration path, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
+| agreement | command `python3 -m ctdsm.model agreement`: ctdsm as in conversion at +0.3 of full scale, then the model's block runs and the model | code_diff_pct, both mean codes |
+| logic | command `python3 -m ctdsm.logic`: cal_sar in Icarus (Logic and flow) | failures, unknown_outputs |
+| flow | command `bash flow/cal_sar/run.sh`: the stock OpenROAD flow of cal_sar | setup_slack_ns, hold_slack_ns, violations |
+| overload | as conversion, with the input at 1.3 of full scale from 3.0 to 6.2 us and back to 0.3 | error_pct_fs after the return, INT_RST pulses, DOUT runs |
 
-loop_delay and cap_bank carry project rows for DR14 and DR8. cal_offset has no row and runs only by `signoff sim`.
+loop_delay and cap_bank carry project rows for DR14 and DR8, and the model at tt without mismatch carries dr10_sndr_model_typical, the row that the planted resonator fault aims at. cal_offset and overload have no row and run only by `signoff sim` or `make overload`. ota_dc also writes its gain and net conductance over the sweep into its run folder (ota_dc.txt) for the datasheet.
 
 ## Ports
 
@@ -158,11 +171,15 @@ The references and IBIAS must be valid before RST_N of cal_sar rises. cal_sar th
 
 ## Using it
 
-The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE code models, Verilator and Icarus Verilog, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, pytest and gdstk, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints.
+The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE code models, Verilator and Icarus Verilog, Magic, netgen and KLayout, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy, pytest and gdstk, and `signoff`, the project's sign-off command. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list (signoff/pending), which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the calibration logic for d_cosim and runs the whole modulator at typical on a DC input of 0.25 of full scale, printing the mean code and its error (about 3 minutes of one core, and nothing is printed until the run ends) |
+| `make sim` | builds the calibration logic for d_cosim and the extracted OTA, then runs the whole modulator at typical on a DC input of 0.25 of full scale and prints the mean code and its error (5 min 46 s on one core from a clean clone at 058dff3; the run's figures print when it ends) |
+| `make model` | the model's block runs and its SNDR sweep at typical without mismatch (1 min 26 s on one core from a clean clone at 141dd7c) |
+| `make overload` | the whole modulator at typical driven to 1.3 of full scale and back (about 6 minutes of one core) |
+| `make flow` | cal_sar through the stock OpenROAD flow into build/flow, printing slack, violations, cells and die area (about 2.5 minutes of one core) |
+| `python3 doc/datasheet.py FOLDER --run NAME` | doc/results.md, the datasheet's tables and its three plots from a `signoff run` or `signoff sim` folder (the plots need ImageMagick) |
 | `make gds` | the OTA layout into build/gds/ota.gds and its extraction into build/pex/ota.spice, in a few seconds |
 | `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, each with its log in build/logs/ |
 | `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI, with a table a bench in build/crossed/ (startup takes about 4 CPU minutes a run and calibration and loop_delay a minute or more, so the whole target takes hours of CPU) |
