@@ -86,6 +86,9 @@ xlnu2 outnu vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 
 .control
 set num_threads=1
+* xtrtol and gear as in the conversion deck: 46 s against 68 s a run at tt, figures within 0.1 mV and 0.0001 %
+set xtrtol=7
+option method=gear
 save vdd rstn rchg calclk rep vth vcm vrefp vrefn cmp_out d0 d1 d2 d3 d4 cal_done cal_fail rst
 + inp inn vgp vgn outp outn vgpu vgnu outpu outnu
 tran 50p 2900n 0 0.25n

@@ -50,6 +50,8 @@ set xtrtol=7
 * gear, because with trapezoidal steps that long the comparator's latch rang step to step near mid-rail
 * and one decision came 10 ns late
 option method=gear
+* klu, 232 s against 359 s with the default solver for the run at tt, vin 0, with the same bits
+option klu
 save vdd clk dout cal_done cal_fail code0 code1 code2 code3 code4 i(vdd)
 * the step is set by the clock edges, and between them the integrators only ramp, so 5 ns is enough there
 tran 0.25n 10100n 0 5n

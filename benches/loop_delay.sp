@@ -78,6 +78,8 @@ xcin cin vcm clkb cq cqb vdd 0 comparator
 
 .control
 set num_threads=1
+* klu, 115 s against 132 s with the default solver at tt, with the same figures
+option klu
 save vdd clkb q sp sn drvp drvn xdac.dacp xdac.dacn vcin_src#branch s0p s0n o0p o0n s1p s1n o1p o1n s2p s2n o2p o2n
 tran 5p 190n
 

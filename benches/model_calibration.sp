@@ -46,6 +46,9 @@ xbufcal cq 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* xtrtol and gear as in the conversion deck: 46 s against 68 s a run at tt, figures within 0.1 mV and 0.0001 %
+set xtrtol=7
+option method=gear
 save vdd d0 d1 d2 d3 d4 cal_done cal_fail
 tran 50p 2900n 0 0.25n
 

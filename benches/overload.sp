@@ -47,6 +47,7 @@ set num_threads=1
 * and trapezoidal steps this long made the comparator's latch ring and delay a decision
 set xtrtol=7
 option method=gear
+option klu
 save vdd clk dout cal_done cal_fail int_rst code0 code1 code2 code3 code4 inp_in inn_in vrefp vrefn
 + xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 tran 0.25n 13400n 0 5n

@@ -176,6 +176,8 @@ vfrc frc 0 pwl(0 0 1.4u 0 1.401u 1 1.6u 1 1.601u 0)
 vrail rail 0 {vdd}
 
 .control
+* klu, 135 s against 181 s with the default solver at tt, with the same settling times
+option klu
 save v(vdd) v(vcma) v(vcmb) v(xc.vcm) v(xd.vcm)
 + v(xa.x1p) v(xa.x1n) v(xa.x2p) v(xa.x2n) v(xb.x1p) v(xb.x1n) v(xb.x2p) v(xb.x2n)
 + v(xc.x1p) v(xc.x1n) v(xc.x2p) v(xc.x2n) v(xd.x1p) v(xd.x1n) v(xd.x2p) v(xd.x2n)
