@@ -25,7 +25,10 @@ from ctdsm import model, modelbench  # noqa: E402
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss_cold", "ff_hot")
-MODEL_BENCHES = {"model": "model", "agreement": "model and transistors"}
+# benches whose figures come from no netlist of the corner
+OWN_SOURCES = {"model": "model", "agreement": "model and transistors", "logic": "RTL in Icarus",
+               "flow": "routed sky130hd cells, slow and fast"}
+NO_CORNER = ("logic", "flow")
 EXTRACTED_MARK = "extracted by the project"
 PNG_LIMIT = 60_000
 # the model bench's tone bins, 65 and 129
@@ -233,8 +236,8 @@ def run_folder(run, bench, where):
 
 
 def netlist_kind(row, folder):
-    if row.bench in MODEL_BENCHES:
-        return MODEL_BENCHES[row.bench]
+    if row.bench in OWN_SOURCES:
+        return OWN_SOURCES[row.bench]
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{cells}: missing, so the netlist of {row.name} is unknown")
@@ -344,8 +347,8 @@ def result_line(result, with_run):
         # a row without a limit has no worst, only its range
         if result.margin is not None:
             worst_cell = f"{worst}{unit}"
-            margin_cell = f"{result.margin:.{decimals(worst)}f}{unit}"
-            where = where_text(entry.where)
+            margin_cell = f"{result.margin + 0.0:.{decimals(worst)}f}{unit}"
+            where = "no corner" if row.bench in NO_CORNER else where_text(entry.where)
         span = ""
         if entry.least != entry.greatest:
             span = f"{figure(entry.least, row.unit)} to {figure(entry.greatest, row.unit)}{unit}"

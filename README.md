@@ -25,45 +25,51 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 83475c2 (the whole script took 1550 s on 8 cores, the spec check of signoff/ctdsm.toml 1197 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran 10 fixed-seed mismatch samples at each corner. signoff/ctdsm.toml ended SIGNOFF OPEN with every failing item on the pending list, and signoff/ota.toml ended SIGNOFF PASS.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 0afa24f (the whole script took 1647 s on 8 cores, the spec check of signoff/ctdsm.toml 1340 s and its faults 242 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml ended SIGNOFF OPEN with only the DR16 project row failing, which is on the pending list, and signoff/ota.toml ended SIGNOFF PASS. doc/results.md has every row with its range, margin and run, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
 
 | Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.351 %FS (range -0.230 to +0.351) | 0.65 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
-| Conversion error, every corner | ±1 %FS | 0.363 %FS (range -0.267 to +0.363) | 0.64 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.303 %FS (range -0.230 to +0.303) | 0.70 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
+| Conversion error, every corner | ±1 %FS | 0.351 %FS (range -0.230 to +0.351) | 0.65 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
 | Supply current at typical | ≤ 1.5 mA | 0.323 mA | 1.18 mA | tt, vin 0 | conversion | extracted OTA | met |
 | Calibrated RC error | ±8 % | -3.09 % (range -3.09 to +2.60) | 4.9 % | ss_cold sample 1 | calibration | extracted OTA | met |
 | RC error before trim (code 14) | reported | -22.5 to +35.6 % | | every corner | calibration | extracted OTA | measured |
 | OTA DC gain, full load | ≥ 40 dB | 40.42 dB (range to 46.92) | 0.42 dB | ff_hot sample 10 | ota_dc | extracted | met |
-| OTA DC gain, drawn OTA alone (signoff/ota.toml) | ≥ 40 dB | 42.65 dB (range to 44.58) | 2.65 dB | tt sample 4 | ota_dc | extracted | met |
+| OTA DC gain, drawn OTA alone (signoff/ota.toml) | ≥ 40 dB | 42.65 dB | 2.65 dB | tt sample 4 | ota_dc | extracted | met |
 | OTA net output conductance | ≥ 0 uS | 1.98 uS | 1.98 uS | ff_hot sample 4 | ota_dc | extracted | met |
 | OTA unity-gain frequency, integrator load | ≥ 50 MHz | 120.1 MHz | 70.1 MHz | ff_hot | ota_ac | extracted | met |
 | Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | extracted | met |
 | CMFB phase margin | ≥ 45 deg | 50.5 deg | 5.5 deg | ff_hot | cmfb | extracted | met |
 | Start-up settling | ≤ 1 us | 0.351 us | 0.65 us | ss_cold | startup | extracted | met |
 | int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 3 | psrr | extracted OTA | met |
+| Peak SNDR over 625 kHz | ≥ 58 dB | 58.67 dB (range to 60.03) | 0.67 dB | ff_hot sample 2 | model | model | met |
+| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.048 %FS | 0.95 %FS | ff_hot | agreement | model, extracted OTA | met |
+| cal_sar bench, failed checks | 0 | 0 | | no corner | logic | RTL in Icarus | met |
+| cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | RTL in Icarus | met |
+| cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | routed sky130hd | met |
+| cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | routed sky130hd | met |
 | OTA DC gain, stretch | ≥ 50 dB | 40.42 dB | -9.6 dB | ff_hot sample 10 | ota_dc | extracted | missed (stretch) |
-| Peak SNDR, model | ≥ 58 dB | not built | | | model | | pending |
-| Model against transistors | ≤ 1 %FS | not built | | | agreement | | pending |
-| cal_sar bench and reset test, flow slack and violations | 0 failures, no slack below 0 | not built | | | logic, flow | | pending |
-
-The conversion deck integrates with gear at the usual truncation tolerance, which halved its time points. Its figures moved by up to 0.07 %FS against the earlier trapezoidal runs, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either: the same deck gave 0.327 %FS at ss_cold, vin -0.5, in a `signoff sim` run and 0.363 %FS in the CI run, while the other eight points were equal, and the cause was not found. A later `signoff sim` at the same settings (doc/crossed.md, whole modulator at the crossings) gave 0.327 %FS again, and the clean-clone .ci/run of 2274891 gave 0.351 %FS there and 0.145 %FS at ss_cold, vin 0 (0.133 %FS here), with every other row's worst figure as in the table.
-
-The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² (signoff/ota.toml in the same CI run) and 1,725 fF of extracted wiring capacitance (the 646 capacitors that `make gds` extracts), and both planted OTA faults are caught (ota_cross_pair by ota_net_conductance and by startup, layout_input_finger by LVS).
+| Peak SNDR, stretch | ≥ 64 dB | 58.67 dB | -5.3 dB | ff_hot sample 2 | model | model | missed (stretch) |
 
 Project rows for cases of the design review, from the same run:
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
 | dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 1.64 ns | ss_cold | loop_delay | schematic | met |
-| dr15_reference_settled: VTH change over the calibration | ±3 mV | -1.34 mV | ss_cold sample 3 | calibration | extracted OTA | met |
+| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.24 mV | ff_hot sample 9 | calibration | extracted OTA | met |
 | dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 270 ps | ss_cold sample 6 | cap_bank | schematic | met |
 | dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.61 % | ss_cold at 85 C | calibration | extracted OTA | met |
 | dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +2.32 % | ff_hot at -40 C | calibration | extracted OTA | met |
 | dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | missed, pending |
 | dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted | met |
+| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.34 dB | tt | model | model | met |
+| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.37 uS | ff_hot | ota_dc | extracted | met |
 
-Rows that are not met, and parts that are not built yet, are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open. A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md), so the gain margin there is too thin for yield, and it is listed as well. The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012, 1.1 and 1.188, 12 amplitudes and two tone bins, under its 60 dB design target. It is a design estimate, not the SNDR row, which needs the model.
+The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² (signoff/ota.toml in the same CI run) and 1,725 fF of extracted wiring capacitance (the 646 capacitors that `make gds` extracts). The four planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot and by startup, resonator_uncrossed by dr10_sndr_model_typical, cal_sar_polarity by logic_bench, and layout_input_finger by LVS in signoff/ota.toml.
+
+The conversion deck integrates with gear at the usual truncation tolerance and KLU, and its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It was not bit-exact from run to run either at ss_cold, vin -0.5, in earlier runs (0.327 and 0.363 %FS from the same deck), and the cause was not found.
+
+Rows that are not met are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open as the project row dr16_ota_gain_supply_temperature after three recorded redesigns (doc/failures.md, OTA). A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md) for the same reason. The model holds 58 dB at all 11 crossings of 1.62 V and 85 C (58.90 dB worst, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target.
 
 ## Loop
 

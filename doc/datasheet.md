@@ -21,57 +21,54 @@ The tables give every row of the specification and the project's rows for cases 
 <!-- datasheet.py results -->
 Written by doc/datasheet.py from these runs:
 
-- the CI run of 83475c2 (/tmp/ciroot/main/build/signoff/ctdsm)
-- the signoff sim of the model at tt with 4 samples (/work/main/build/model_tt)
-- the signoff sim of the model at tt without mismatch at f7b31a5 (/work/wt-doc/build/model_tt)
-- the signoff sim of the model at ss_cold without mismatch at f7b31a5 (/work/wt-doc/build/model_ss)
-- the signoff sim of the model at ff_hot without mismatch at f7b31a5 (/work/wt-doc/build/model_ff)
-- the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc)
+- the CI run of 0afa24f (/work/ci_0afa24f)
 
 Rows of the specification:
 
-| Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| conversion_typical | ±1 %FS | 0.3513 %FS | 0.6487 %FS | -0.2301 to 0.3513 %FS | 3 | tt, vin -0.5 FS | schematic, extracted OTA | met | the CI run of 83475c2 |
-| conversion | ±1 %FS | 0.3634 %FS | 0.6366 %FS | -0.2665 to 0.3634 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met | the CI run of 83475c2 |
-| supply_current | ≤ 1.5 mA | 0.3226 mA | 1.1774 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted OTA | met | the CI run of 83475c2 |
-| rc_calibrated | ±8 % | -3.091 % | 4.909 % | -3.091 to 2.603 % | 30 | ss_cold, sample 1 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| rc_untrimmed | none |  |  | -22.46 to 35.62 % | 30 |  | schematic, extracted OTA | reported | the CI run of 83475c2 |
-| ota_gain | ≥ 40 dB | 40.42 dB | 0.42 dB | 40.42 to 46.92 dB | 60 | ff_hot, sample 10 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| ota_gain_stretch | ≥ 50 dB | 40.42 dB | -9.58 dB | 40.42 to 46.92 dB | 60 | ff_hot, sample 10 | schematic, extracted OTA | missed (stretch) | the CI run of 83475c2 |
-| ota_net_conductance | ≥ 0 uS | 1.977 uS | 1.977 uS | 1.977 to 5.420 uS | 60 | ff_hot, sample 4 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| ota_ugf | ≥ 50 MHz | 120.1 MHz | 70.1 MHz | 120.1 to 188.4 MHz | 6 | ff_hot | schematic, extracted OTA | met | the CI run of 83475c2 |
-| integrator_phase_margin | ≥ 45 deg | 90.00 deg | 45.00 deg | 90.00 to 94.63 deg | 6 | ss_cold | schematic, extracted OTA | met | the CI run of 83475c2 |
-| cmfb_phase_margin | ≥ 45 deg | 50.45 deg | 5.45 deg | 50.45 to 68.53 deg | 6 | ff_hot | schematic, extracted OTA | met | the CI run of 83475c2 |
-| startup | ≤ 1 us | 0.3513 us | 0.6487 us | 0.03618 to 0.3513 us | 9 | ss_cold | schematic, extracted OTA | met | the CI run of 83475c2 |
-| int1_psrr | ≥ 36 dB | 50.42 dB | 14.42 dB | 50.42 to 57.55 dB | 30 | ss_cold, sample 3 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| sndr_model | ≥ 58 dB | 58.98 dB | 0.98 dB | 58.98 to 59.51 dB | 4 | tt, sample 3 | model | met | the signoff sim of the model at tt with 4 samples |
-| sndr_model_stretch | ≥ 64 dB | 58.98 dB | -5.02 dB | 58.98 to 59.51 dB | 4 | tt, sample 3 | model | missed (stretch) | the signoff sim of the model at tt with 4 samples |
-| model_agreement | ≤ 1 %FS | not run |  |  |  |  |  | not run |  |
-| logic_bench | ≤ 0 | not run |  |  |  |  |  | not run |  |
-| logic_reset | ≤ 0 | not run |  |  |  |  |  | not run |  |
-| flow_setup_slack | ≥ 0 ns | not run |  |  |  |  |  | not run |  |
-| flow_hold_slack | ≥ 0 ns | not run |  |  |  |  |  | not run |  |
-| flow_violations | ≤ 0 | not run |  |  |  |  |  | not run |  |
+| Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| conversion_typical | ±1 %FS | 0.3028 %FS | 0.6972 %FS | -0.2301 to 0.3028 %FS | 3 | tt, vin -0.5 FS | schematic, extracted OTA | met |
+| conversion | ±1 %FS | 0.3513 %FS | 0.6487 %FS | -0.2301 to 0.3513 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met |
+| supply_current | ≤ 1.5 mA | 0.3226 mA | 1.1774 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted OTA | met |
+| rc_calibrated | ±8 % | -3.090 % | 4.910 % | -3.090 to 2.602 % | 30 | ss_cold, sample 1 | schematic, extracted OTA | met |
+| rc_untrimmed | none |  |  | -22.46 to 35.62 % | 30 |  | schematic, extracted OTA | reported |
+| ota_gain | ≥ 40 dB | 40.42 dB | 0.42 dB | 40.42 to 46.92 dB | 60 | ff_hot, sample 10 | schematic, extracted OTA | met |
+| ota_gain_stretch | ≥ 50 dB | 40.42 dB | -9.58 dB | 40.42 to 46.92 dB | 60 | ff_hot, sample 10 | schematic, extracted OTA | missed (stretch) |
+| ota_net_conductance | ≥ 0 uS | 1.977 uS | 1.977 uS | 1.977 to 5.420 uS | 60 | ff_hot, sample 4 | schematic, extracted OTA | met |
+| ota_ugf | ≥ 50 MHz | 120.1 MHz | 70.1 MHz | 120.1 to 188.4 MHz | 6 | ff_hot | schematic, extracted OTA | met |
+| integrator_phase_margin | ≥ 45 deg | 90.00 deg | 45.00 deg | 90.00 to 94.63 deg | 6 | ss_cold | schematic, extracted OTA | met |
+| cmfb_phase_margin | ≥ 45 deg | 50.45 deg | 5.45 deg | 50.45 to 68.53 deg | 6 | ff_hot | schematic, extracted OTA | met |
+| startup | ≤ 1 us | 0.3513 us | 0.6487 us | 0.03618 to 0.3513 us | 9 | ss_cold | schematic, extracted OTA | met |
+| int1_psrr | ≥ 36 dB | 50.42 dB | 14.42 dB | 50.42 to 57.55 dB | 30 | ss_cold, sample 3 | schematic, extracted OTA | met |
+| sndr_model | ≥ 58 dB | 58.67 dB | 0.67 dB | 58.67 to 60.03 dB | 12 | ff_hot, sample 2 | model | met |
+| sndr_model_stretch | ≥ 64 dB | 58.67 dB | -5.33 dB | 58.67 to 60.03 dB | 12 | ff_hot, sample 2 | model | missed (stretch) |
+| model_agreement | ≤ 1 %FS | 0.04845 %FS | 0.95155 %FS | 0.000 to 0.04845 %FS | 3 | ff_hot | model and transistors | met |
+| logic_bench | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
+| logic_reset | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
+| flow_setup_slack | ≥ 0 ns | 5.757 ns | 5.757 ns |  | 1 | no corner | routed sky130hd cells, slow and fast | met |
+| flow_hold_slack | ≥ 0 ns | 0.1619 ns | 0.1619 ns |  | 1 | no corner | routed sky130hd cells, slow and fast | met |
+| flow_violations | ≤ 0 | 0 | 0 |  | 1 | no corner | routed sky130hd cells, slow and fast | met |
 
 Project rows for cases of the design review:
 
-| Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| dr14_decision_before_retiming | ≤ 10 ns | 1.644 ns | 8.356 ns | 0.4797 to 1.644 ns | 3 | ss_cold | schematic | met | the CI run of 83475c2 |
-| dr15_reference_settled | ±3 mV | -1.340 mV | 1.660 mV | -1.340 to 0.3272 mV | 30 | ss_cold, sample 3 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| dr8_bank_switch_rc | ≤ 500 ps | 270.3 ps | 229.7 ps | 49.20 to 270.3 ps | 30 | ss_cold, sample 6 | schematic | met | the CI run of 83475c2 |
-| dr21_code_hot_passives_high | 4 to 27 | 6 | 2 |  | 4 | ss_cold at 85 C, sample 1 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| dr21_rc_hot_passives_high | ±8 % | -2.606 % | 5.394 % | -2.606 to -2.440 % | 4 | ss_cold at 85 C, sample 2 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| dr21_code_cold_passives_low | 4 to 27 | 24 | 3 | 23 to 24 | 4 | ff_hot at -40 C, sample 3 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| dr21_rc_cold_passives_low | ±8 % | 2.322 % | 5.678 % | -0.8070 to 2.322 % | 4 | ff_hot at -40 C, sample 3 | schematic, extracted OTA | met | the CI run of 83475c2 |
-| dr16_ota_gain_supply_temperature | ≥ 40 dB | 31.89 dB | -8.11 dB | 31.89 to 46.91 dB | 24 | ff_hot at 85 C and 1.62 V | schematic, extracted OTA | missed | the CI run of 83475c2 |
-| dr16_ota_net_conductance_supply_temperature | ≥ 0 uS | 2.370 uS | 2.370 uS | 2.370 to 5.052 uS | 24 | ff_hot at 85 C and 1.98 V | schematic, extracted OTA | met | the CI run of 83475c2 |
+| Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
+|---|---|---|---|---|---|---|---|---|
+| dr14_decision_before_retiming | ≤ 10 ns | 1.644 ns | 8.356 ns | 0.4797 to 1.644 ns | 3 | ss_cold | schematic | met |
+| dr15_reference_settled | ±3 mV | 1.235 mV | 1.765 mV | -1.109 to 1.235 mV | 30 | ff_hot, sample 9 | schematic, extracted OTA | met |
+| dr8_bank_switch_rc | ≤ 500 ps | 270.3 ps | 229.7 ps | 49.20 to 270.3 ps | 30 | ss_cold, sample 6 | schematic | met |
+| dr21_code_hot_passives_high | 4 to 27 | 6 | 2 |  | 4 | ss_cold at 85 C, sample 1 | schematic, extracted OTA | met |
+| dr21_rc_hot_passives_high | ±8 % | -2.607 % | 5.393 % | -2.607 to -2.442 % | 4 | ss_cold at 85 C, sample 2 | schematic, extracted OTA | met |
+| dr21_code_cold_passives_low | 4 to 27 | 24 | 3 | 23 to 24 | 4 | ff_hot at -40 C, sample 3 | schematic, extracted OTA | met |
+| dr21_rc_cold_passives_low | ±8 % | 2.323 % | 5.677 % | -0.8054 to 2.323 % | 4 | ff_hot at -40 C, sample 3 | schematic, extracted OTA | met |
+| dr16_ota_gain_supply_temperature | ≥ 40 dB | 31.89 dB | -8.11 dB | 31.89 to 46.91 dB | 24 | ff_hot at 85 C and 1.62 V | schematic, extracted OTA | missed |
+| dr16_ota_net_conductance_supply_temperature | ≥ 0 uS | 2.370 uS | 2.370 uS | 2.370 to 5.052 uS | 24 | ff_hot at 85 C and 1.98 V | schematic, extracted OTA | met |
+| dr10_sndr_model_typical | ≥ 58 dB | 59.34 dB | 1.34 dB |  | 1 | tt | model | met |
+| dr17_net_conductance_ff_hot | ≥ 0 uS | 2.370 uS | 2.370 uS | 2.370 to 3.241 uS | 2 | ff_hot | schematic, extracted OTA | met |
 <!-- datasheet.py end results -->
 
 ### What is not met
 
-The OTA gain over the supply and temperature range (dr16_ota_gain_supply_temperature) is missed. The locked corners hold 40 dB with mismatch, but where 85 C meets 1.62 V the gain falls to 31.9 dB at ff_hot in the table above and to 30.2 dB at fs with passives high (ota_dc at the crossed corners, Crossed corners, Results). The cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so at low supply and high temperature the cross device on the high output runs out of drain-source voltage at the swing ends. Three redesigns that moved that level onto the output common mode held these points better (39.7 dB worst) but missed the locked corners with mismatch (Design failures, OTA). The net conductance stays positive there, so no point latches. The model was not run at these points, so the SNDR at 1.62 V and 85 C is not known.
+The OTA gain over the supply and temperature range (dr16_ota_gain_supply_temperature) is missed. The locked corners hold 40 dB with mismatch, but where 85 C meets 1.62 V the gain falls to 31.9 dB at ff_hot in the table above and to 30.2 dB at fs with passives high (ota_dc at the crossed corners, Crossed corners, Results). The cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so at low supply and high temperature the cross device on the high output runs out of drain-source voltage at the swing ends. Three redesigns that moved that level onto the output common mode held these points better (39.7 dB worst) but missed the locked corners with mismatch (Design failures, OTA). The net conductance stays positive there, so no point latches. The model, with its leaks over the swing taken at each point, holds 58 dB at all 11 crossings of 1.62 V and 85 C (58.90 dB worst at ff, 1.62 V, 85 C, passives high, without mismatch, Crossed corners, Model at the low-supply, hot crossings).
 
 The OTA gain margin at ff_hot is thin. A 100-sample sweep there put 6 of 100 samples under 40 dB (39.56 dB worst, Mismatch sweeps, Results), although the 10 samples of the CI run of 83475c2 hold (40.42 dB worst).
 
@@ -126,20 +123,26 @@ cal_sar accepts final codes 1 to 30. A code of 0 or 31, which a stuck comparator
 
 ## Overload recovery
 
-After cal_done, cal_sar samples DOUT on the falling edge after each decision and counts equal bits in a row. On the 16th equal bit it raises INT_RST at the next rising edge and holds it for 4 clocks (100 ns), which zeroes both integrators, and the count then starts again. The model applies the same rule. <!-- the 4 clocks are RECOVER_CYCLES of the overload work in cal_sar before it landed; check against the landed RTL --> The reset switches empty the banks within nanoseconds, and the rest of the pulse lets each OTA bring its outputs back to VCM. The bits around a pulse are not a valid conversion. A large input near full scale also gives long runs of equal bits, and the largest input that never triggers the pulse has not been run on transistors or in the model.
+After cal_done, cal_sar samples DOUT on the falling edge after each decision and counts equal bits in a row. On the 16th equal bit it raises INT_RST at the next rising edge and holds it for 4 clocks (100 ns, OVERLOAD_RUN and RECOVER_CYCLES of rtl/cal_sar.sv), which zeroes both integrators, and the count then starts again. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. The model applies the same rule. The reset switches empty the banks within a clock, and the bits around a pulse are not a valid conversion.
+
+In the overload run at tt (`make overload` at 4af77a1), the input was held at 1.3 of full scale from 3.0 to 6.2 us after calibration and then returned to 0.3. INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock of each pulse, and the record of 256 bits after 32 settling clocks read -0.115 %FS. A sine near full scale also gives runs of 16 equal bits. The model bench prints overload_free_dbfs, the highest amplitude of its sweep that met no reset at either tone bin: -2.05 dBFS in every one of its 13 runs in the CI run of 0afa24f, and no SNDR peak of those runs lies above it.
+
+## Calibration logic
+
+cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole range and checks each search against the code nearest 1.1 times nominal, with stuck, late and early comparators, the overload patterns, a stopped clock and resets at awkward moments, and counts any unknown output after the first reset. It ended with 0 failures and 0 unknown outputs in the CI run of 0afa24f. The kit's stock OpenROAD flow takes cal_sar to a routed block on sky130hd at 40 MHz with the slow and fast corners and a 5 % derate. In the CI run of 0afa24f it gave 198 cells on a die of 4,722 um², a worst setup slack of 5.757 ns (slow corner), a worst hold slack of 0.162 ns (fast corner) and no routing, antenna or DRC violation, in 209 s of one core. Inputs from the modulator are taken as valid 5 ns after the rising edge and outputs as needed 5 ns before it.
 
 ## Supply current
 
 The VDD current below is the mean over 3 to 10 us of a conversion run after calibration, with the given input. It holds the OTAs, the CMFB amplifiers, the bias, both comparators and the kit cells of the top level. The DAC drivers and the reference ladder run from VREFP and VREFN, and their current and the IBIAS current come from outside and are not measured by any bench. The specification bounds the supply current at typical (the supply_current row).
 
 <!-- datasheet.py supply -->
-Written by doc/datasheet.py from the conversion runs in the CI run of 83475c2 (/tmp/ciroot/main/build/signoff/ctdsm).
+Written by doc/datasheet.py from the conversion runs in the CI run of 0afa24f (/work/ci_0afa24f).
 
 | Corner | Code | VDD current at vin -0.5 FS (mA) | VDD current at vin 0 FS (mA) | VDD current at vin 0.5 FS (mA) |
 |---|---|---|---|---|
-| tt | 13 | 0.314 | 0.323 | 0.314 |
+| tt | 13 | 0.313 | 0.323 | 0.314 |
 | ss_cold | 7 | 0.290 | 0.296 | 0.290 |
-| ff_hot | 21 | 0.331 | 0.339 | 0.331 |
+| ff_hot | 21 | 0.331 | 0.340 | 0.331 |
 <!-- datasheet.py end supply -->
 
 ## Noise and SNDR budget
@@ -153,18 +156,18 @@ The SNDR of a run is the worst over two tone bins (79 and 157 kHz in a record of
 In the runs named in the table the three inputs together lie 15 to 17 dB under the model's in-band noise and distortion and under the -72 dBFS that the loop budget allowed them (ctdsm architecture, Loop). The SNDR is therefore set by the loop's quantization noise, and the 58 dB row rests on the loop design (see What is not met).
 
 <!-- datasheet.py budget -->
-Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt of the signoff sim of the model at tt without mismatch at f7b31a5 (/work/wt-doc/build/model_tt); ss_cold from spec/model/ss_cold of the signoff sim of the model at ss_cold without mismatch at f7b31a5 (/work/wt-doc/build/model_ss); ff_hot from spec/model/ff_hot of the signoff sim of the model at ff_hot without mismatch at f7b31a5 (/work/wt-doc/build/model_ff)).
+Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 0afa24f (/work/ci_0afa24f); ss_cold from spec/model/ss_cold_sample_3 of the CI run of 0afa24f (/work/ci_0afa24f); ff_hot from spec/model/ff_hot_sample_2 of the CI run of 0afa24f (/work/ci_0afa24f)).
 
 | At each corner's peak | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Amplitude (dBFS) and tone | -2.82 at 157 kHz | -3.59 at 157 kHz | -3.59 at 157 kHz |
-| Resistor and OTA noise, .noise estimate (dBFS) | -80.7 | -81.5 | -80.2 |
-| Supply disturbance, stated 10 mV rms, through int1's supply rejection (dBFS) | -91.1 (56.1 dB) | -87.7 (52.6 dB) | -91.8 (56.8 dB) |
-| DAC edge jitter, stated 5 ps rms, estimate from the record's edges (dBFS) | -82.9 | -82.6 | -82.6 |
-| These three together (dBFS) | -78.4 | -78.5 | -78.1 |
-| SNDR of the model without these inputs (dB) | 58.89 | 58.78 | 59.06 |
-| SNDR of the model with them (dB) | 58.76 | 58.96 | 59.42 |
-| In-band noise and distortion with them (dBFS) | -61.6 | -62.6 | -63.0 |
+| Amplitude (dBFS) and tone | -4.36 at 157 kHz | -5.14 at 157 kHz | -3.59 at 157 kHz |
+| Resistor and OTA noise, .noise estimate (dBFS) | -80.7 | -81.6 | -80.3 |
+| Supply disturbance, stated 10 mV rms, through int1's supply rejection (dBFS) | -91.0 (56.0 dB) | -85.5 (50.4 dB) | -91.2 (56.1 dB) |
+| DAC edge jitter, stated 5 ps rms, estimate from the record's edges (dBFS) | -82.4 | -82.2 | -82.7 |
+| These three together (dBFS) | -78.2 | -78.0 | -78.1 |
+| SNDR of the model without these inputs (dB) | 58.87 | 59.10 | 59.17 |
+| SNDR of the model with them (dB) | 59.11 | 59.40 | 58.67 |
+| In-band noise and distortion with them (dBFS) | -63.5 | -64.5 | -62.3 |
 <!-- datasheet.py end budget -->
 
 ## Plots
@@ -172,15 +175,15 @@ Written by doc/datasheet.py from the model run with the lowest peak at each corn
 <!-- datasheet.py model plots -->
 ![Model output spectrum at the worst corner](model_spectrum.png)
 
-Output spectrum of the model at tt, the corner with the lowest peak, from spec/model/tt of the signoff sim of the model at tt without mismatch at f7b31a5 (/work/wt-doc/build/model_tt), at -2.82 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.76 dB, as the run did.
+Output spectrum of the model at ff_hot, the corner with the lowest peak, from spec/model/ff_hot_sample_2 of the CI run of 0afa24f (/work/ci_0afa24f), at -3.59 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.67 dB, as the run did.
 
 ![Model SNDR against input amplitude](model_sndr.png)
 
-SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt of the signoff sim of the model at tt without mismatch at f7b31a5 (/work/wt-doc/build/model_tt); ss_cold from spec/model/ss_cold of the signoff sim of the model at ss_cold without mismatch at f7b31a5 (/work/wt-doc/build/model_ss); ff_hot from spec/model/ff_hot of the signoff sim of the model at ff_hot without mismatch at f7b31a5 (/work/wt-doc/build/model_ff)).
+SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 0afa24f (/work/ci_0afa24f); ss_cold from spec/model/ss_cold_sample_3 of the CI run of 0afa24f (/work/ci_0afa24f); ff_hot from spec/model/ff_hot_sample_2 of the CI run of 0afa24f (/work/ci_0afa24f)).
 <!-- datasheet.py end model plots -->
 
 <!-- datasheet.py ota plot -->
 ![OTA gain and net output conductance](ota_gain.png)
 
-Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt of the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc); ss_cold from spec/ota_dc/ss_cold of the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc); ff_hot from spec/ota_dc/ff_hot of the signoff sim of ota_dc without mismatch with the deck of a2ce17d (/work/wt-doc/build/ota_dc)).
+Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_4 of the CI run of 0afa24f (/work/ci_0afa24f); ss_cold from spec/ota_dc/ss_cold_sample_9 of the CI run of 0afa24f (/work/ci_0afa24f); ff_hot from spec/ota_dc/ff_hot_sample_10 of the CI run of 0afa24f (/work/ci_0afa24f)).
 <!-- datasheet.py end ota plot -->
