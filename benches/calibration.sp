@@ -2,11 +2,13 @@ calibration of the first integrator rc through the replica, with cal_sar in d_co
 
 .include ../circuits/int1.sp
 
-* supplies, references ramped to end just before rst_n rises
+* supplies, references ramped to end just before rst_n rises. ref_delay holds them back past rst_n,
+* for the case of references that are not valid in time (DR7)
+.param ref_delay=0
 vdd vdd 0 {vdd}
-vrefp_src vrefp_in 0 pwl(0 0 5n 0 95n 1.2)
+vrefp_src vrefp_in 0 pwl(0 0 {5n + ref_delay} 0 {95n + ref_delay} 1.2)
 rrefp vrefp_in vrefp 10
-vrefn_src vrefn_in 0 pwl(0 0 5n 0 95n 0.4)
+vrefn_src vrefn_in 0 pwl(0 0 {5n + ref_delay} 0 {95n + ref_delay} 0.4)
 rrefn vrefn_in vrefn 10
 
 * bias, one block for each int1
