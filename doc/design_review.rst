@@ -46,7 +46,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - With the references not valid, all five trials agree and the code ends at 0 or 31 with cal_done raised.
      - cal_sar raises cal_fail and holds INT_RST for a final code outside 4 to 27.
-     - The logic bench's cases with cal_cmp stuck at 0 and at 1, and its sweep of the RC product over the bank's range against cal_fail outside the window (0 failures in the CI run of 0afa24f). The calibration bench at ff_hot with its references held back by ref_delay (``signoff sim signoff/ctdsm.toml calibration --corner ff_hot --samples 0 --at ref_delay=0,1e-6,3e-6`` at 6328aa4's successor, which adds the parameter): on time and 1 us late, inside the 48-clock wait, the search ends on code 21 with cal_done; 3 us late, with no valid reference during the search, it ends on code 31 with cal_fail raised and INT_RST held.
+     - The logic bench's cases with cal_cmp stuck at 0 and at 1, and its sweep of the RC product over the bank's range against cal_fail outside the window (0 failures in the CI run of 0afa24f). The calibration bench at ff_hot with its references held back by ref_delay (``signoff sim signoff/ctdsm.toml calibration --corner ff_hot --samples 0 --at ref_delay=0,1e-6,3e-6`` at 351425c): on time and 1 us late, inside the 48-clock wait, the search ends on code 21 with cal_done; 3 us late, with no valid reference during the search, it ends on code 31 with cal_fail raised and INT_RST held.
    * - DR8
      - serious
      - Bank switches sized at tt have 3.4 times their R C budget at ss_cold.
