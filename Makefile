@@ -42,13 +42,13 @@ flow:
 
 sim:
 	@echo "make sim: builds cal_sar for d_cosim and the extracted OTA, then converts a dc input of 0.25 of full scale"
-	@echo "with the whole modulator at typical (about 6 minutes on one core; figures print at the end)"
+	@echo "with the whole modulator at typical (about 3 minutes on one core; figures print at the end)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) conversion --corner tt --at vin=0.25
 
 # the model at typical with nominal devices: its block runs, then the peak SNDR
 model:
-	@echo "make model: the model's block runs and its SNDR sweep at typical (about 1.5 minutes on one core)"
+	@echo "make model: the model's block runs and its SNDR sweep at typical (about 1 minute on one core)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) model --corner tt --samples 0
 

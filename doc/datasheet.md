@@ -70,11 +70,11 @@ Project rows for cases of the design review:
 
 The OTA gain over the supply and temperature range (dr16_ota_gain_supply_temperature) is missed. The locked corners hold 40 dB with mismatch, but where 85 C meets 1.62 V the gain falls to 31.9 dB at ff_hot in the table above and to 30.2 dB at fs with passives high (ota_dc at the crossed corners, Crossed corners, Results). The cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so at low supply and high temperature the cross device on the high output runs out of drain-source voltage at the swing ends. Three redesigns that moved that level onto the output common mode held these points better (39.7 dB worst) but missed the locked corners with mismatch (Design failures, OTA). The net conductance stays positive there, so no point latches. The model, with its leaks over the swing taken at each point, holds 58 dB at all 11 crossings of 1.62 V and 85 C (58.90 dB worst at ff, 1.62 V, 85 C, passives high, without mismatch, Crossed corners, Model at the low-supply, hot crossings).
 
-The OTA gain margin at ff_hot is thin. A 100-sample sweep there put 6 of 100 samples under 40 dB (39.56 dB worst, Mismatch sweeps, Results), although the 10 samples of the CI run of 83475c2 hold (40.42 dB worst).
+The OTA gain margin at ff_hot is thin. A 100-sample sweep there put 6 of 100 samples under 40 dB (39.56 dB worst, Mismatch sweeps, Results), although the 10 samples of the CI run of 0afa24f hold (40.42 dB worst).
 
 The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window, to leave room for the other noise sources. `make loop` gives 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012 to 1.188 (Design review, DR19). The target is missed by 1.5 dB after three recorded attempts, and about 1 dB of it is the line lag of R_g (Design failures, Loop). The 58 dB row is met in the model runs named above, with the margin that the results table gives.
 
-The CMFB phase margin holds the 45 deg row (50.5 deg worst in the CI run of 83475c2, 48.0 deg over 100 samples at ff_hot in Mismatch sweeps, Results) but not the 55 deg that was aimed at. The CMFB mirror was enlarged to carry 40 uA of each load to hold the gain at ff_hot, and that lowers its pole (Design failures, OTA).
+The CMFB phase margin holds the 45 deg row (50.5 deg worst in the CI run of 0afa24f, 48.0 deg over 100 samples at ff_hot in Mismatch sweeps, Results) but not the 55 deg that was aimed at. The CMFB mirror was enlarged to carry 40 uA of each load to hold the gain at ff_hot, and that lowers its pole (Design failures, OTA).
 
 Neither stretch row is reached. The OTA gives 40.4 dB against 50 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
 
@@ -153,7 +153,7 @@ Two inputs are stated, not simulated. The supply disturbance is assumed to be 10
 
 The SNDR of a run is the worst over two tone bins (79 and 157 kHz in a record of 2^15 clocks) of the peak over 12 amplitudes from -9 to -0.5 dBFS, with a Hann window, the tone in 5 bins, and the noise from bin 3 to the band edge scaled to the whole band. The table gives, at each corner's peak, the in-band level of each noise input referred to the input, and the model's SNDR there with and without them. The jitter term is the charge error that the model injects at each DAC edge, taken over the record's own edges. Any change of the inputs changes the whole bit pattern of the record, so the two SNDR lines differ by the record's spread as well as by the noise inputs.
 
-In the runs named in the table the three inputs together lie 15 to 17 dB under the model's in-band noise and distortion and under the -72 dBFS that the loop budget allowed them (ctdsm architecture, Loop). The SNDR is therefore set by the loop's quantization noise, and the 58 dB row rests on the loop design (see What is not met).
+In the runs named in the table the three inputs together lie 14 to 16 dB under the model's in-band noise and distortion and under the -72 dBFS that the loop budget allowed them (ctdsm architecture, Loop). The SNDR is therefore set by the loop's quantization noise, and the 58 dB row rests on the loop design (see What is not met).
 
 <!-- datasheet.py budget -->
 Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 0afa24f (/work/ci_0afa24f); ss_cold from spec/model/ss_cold_sample_3 of the CI run of 0afa24f (/work/ci_0afa24f); ff_hot from spec/model/ff_hot_sample_2 of the CI run of 0afa24f (/work/ci_0afa24f)).
