@@ -2,6 +2,7 @@ overload recovery of the whole modulator, the input driven past full scale after
 
 .include ../circuits/int1.sp
 .include ../circuits/int2.sp
+.include ../circuits/loop_filter.sp
 .include ../circuits/ctdsm.sp
 
 * supply and references, valid before rst_n rises
