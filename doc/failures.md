@@ -42,6 +42,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **False hysteresis in ota_dc.** reltol 1e-3 on the several uA through the forcing source read as up to 1 nA of hysteresis between the up and down sweeps, which the bench prints as a negative G_net. The deck runs at reltol 1e-5.
 - **Trapezoidal ringing in the comparator latch at the usual truncation tolerance.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which doubled the conversion run's time points. With trtol back at 7 (`set xtrtol=7`) the run took half the time, but in the clean-clone CI run of 52969fb the conversion at tt, vin 0 stopped with DOUT between the rails at a sampling instant. A rerun of that deck with the latch nodes saved showed outp and outn alternating step to step around mid-rail for 8 ns with 0.5 to 1 ns steps, the point-to-point ringing of the trapezoidal rule on a regenerative node, so one decision came 10 ns after the clock edge. The deck now integrates with gear at trtol 7. That gave 35 to 43 thousand time points against 55 to 70 thousand, DOUT at a rail at every sampling instant of the nine runs, and figures within 0.07 %FS of the trapezoidal run at trtol 1 (equal at vin 0).
 - **CI over 30 minutes once the model, its agreement, the logic and the flow were in.** The clean-clone .ci/run of 011cbb9 passed but took 2093 s on 8 cores (spec check of signoff/ctdsm.toml 1631 s, its faults 408 s), against 1550 s before. The model added 13 runs and the agreement three whole-modulator transients, and the faults ran the 12 runs of the net-conductance project row beside the start-up fault's three long runs. Each deck was then timed alone on one core from that run's folders: KLU took the conversion at tt, vin 0, from 359 to 232 s with the same bits, startup from 181 to 135 s and loop_delay from 132 to 115 s with the same figures, while ota_dc stopped with KLU (its .nodeset needs matrix elements that KLU cannot add), so it keeps the default solver. The calibration decks have XSPICE devices as the conversion deck has, and gear at trtol 7 took a run from 68 to 46 s with figures within 0.1 mV and 0.0001 %. A 1 ns step limit on top gave 36 s but moved vth_settle_mv by 0.2 mV, so the 0.25 ns limit stays. The cross-pair fault now aims at a one-run project row of the net conductance at ff_hot (DR17), where the fault reads -22 uS on OTA2.
+- **The overload deck lost the loop filter after the merge.** The overload deck was written against ctdsm before the loop filter became a level of its own (circuits/loop_filter.sp), so after both were merged `make overload` stopped with an unknown subcircuit. The deck includes the level now, and a test checks that every deck that includes a level includes the levels below it first.
 - **Comparison in a .control line read as a redirect.** `>` in a `let` of the conversion and start-up decks made ngspice stop with an ambiguous output redirect. The decks use `gt` and `lt`.
 
 ## Comparators
