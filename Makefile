@@ -54,7 +54,7 @@ model:
 
 # the input past full scale for 3 us after calibration and back to 0.3 of full scale, at typical, outside CI
 overload:
-	@echo "make overload: the whole modulator at typical driven to 1.3 of full scale and back (about 6 minutes on one core)"
+	@echo "make overload: the whole modulator at typical driven to 1.3 of full scale and back (about 4 minutes on one core)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) overload --corner tt --out build/overload
 	@cat build/overload/spec/overload/tt/post.log

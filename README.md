@@ -129,7 +129,7 @@ The OTA with its CMFB is the drawn core, 99.9 by 222.9 um. `make gds` runs layou
 
 After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-28.5 % to +47.1 % at code 14 over the 46 crossings of the specified range, make crossed) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
 
-Once cal_done is high, cal_sar reads DOUT on each falling clock edge, 7.5 ns after it is valid, and counts equal bits in a row. After 16 it raises INT_RST at the next rising edge for 4 clocks, which zeroes both integrators, and then counts afresh. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. In the overload run at tt (`make overload` at 4af77a1, input at 1.3 of full scale from 3.0 to 6.2 us and then 0.3), INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock, and the record after 32 settling clocks read -0.115 %FS. A sine triggers the reset only near full scale: in the model runs the highest swept amplitude that met no reset is printed as overload_free_dbfs.
+Once cal_done is high, cal_sar reads DOUT on each falling clock edge, 7.5 ns after it is valid, and counts equal bits in a row. After 16 it raises INT_RST at the next rising edge for 4 clocks, which zeroes both integrators, and then counts afresh. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. In the overload run at tt (`make overload` at 7cbb8b8, input at 1.3 of full scale from 3.0 to 6.2 us and then 0.3), INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock, and the record after 32 settling clocks read -0.115 %FS. A sine triggers the reset only near full scale: in the model runs the highest swept amplitude that met no reset is printed as overload_free_dbfs.
 
 ## Logic and flow
 
@@ -183,7 +183,7 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 |---|---|
 | `make sim` | builds the calibration logic for d_cosim and the extracted OTA, then runs the whole modulator at typical on a DC input of 0.25 of full scale and prints the mean code and its error (3 min 12 s on one core from a clean clone at 6328aa4; the run's figures print when it ends) |
 | `make model` | the model's block runs and its SNDR sweep at typical without mismatch (1 min 7 s on one core from a clean clone at d66ce0f) |
-| `make overload` | the whole modulator at typical driven to 1.3 of full scale and back (about 6 minutes of one core) |
+| `make overload` | the whole modulator at typical driven to 1.3 of full scale and back (3 min 53 s on one core at 7cbb8b8) |
 | `make flow` | cal_sar through the stock OpenROAD flow into build/flow, printing slack, violations, cells and die area (about 2.5 minutes of one core) |
 | `python3 doc/datasheet.py FOLDER --run NAME` | doc/results.md, the datasheet's tables and its three plots from a `signoff run` or `signoff sim` folder (the plots need ImageMagick) |
 | `make gds` | the OTA layout into build/gds/ota.gds and its extraction into build/pex/ota.spice, in a few seconds |

@@ -125,7 +125,7 @@ cal_sar accepts final codes 1 to 30. A code of 0 or 31, which a stuck comparator
 
 After cal_done, cal_sar samples DOUT on the falling edge after each decision and counts equal bits in a row. On the 16th equal bit it raises INT_RST at the next rising edge and holds it for 4 clocks (100 ns, OVERLOAD_RUN and RECOVER_CYCLES of rtl/cal_sar.sv), which zeroes both integrators, and the count then starts again. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. The model applies the same rule. The reset switches empty the banks within a clock, and the bits around a pulse are not a valid conversion.
 
-In the overload run at tt (`make overload` at 4af77a1), the input was held at 1.3 of full scale from 3.0 to 6.2 us after calibration and then returned to 0.3. INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock of each pulse, and the record of 256 bits after 32 settling clocks read -0.115 %FS. A sine near full scale also gives runs of 16 equal bits. The model bench prints overload_free_dbfs, the highest amplitude of its sweep that met no reset at either tone bin: -2.05 dBFS in every one of its 13 runs in the CI run of 0afa24f, and no SNDR peak of those runs lies above it.
+In the overload run at tt (`make overload` at 7cbb8b8), the input was held at 1.3 of full scale from 3.0 to 6.2 us after calibration and then returned to 0.3. INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock of each pulse, and the record of 256 bits after 32 settling clocks read -0.115 %FS. A sine near full scale also gives runs of 16 equal bits. The model bench prints overload_free_dbfs, the highest amplitude of its sweep that met no reset at either tone bin: -2.05 dBFS in every one of its 13 runs in the CI run of 0afa24f, and no SNDR peak of those runs lies above it.
 
 ## Calibration logic
 
