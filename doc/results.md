@@ -1,6 +1,6 @@
 Written by doc/datasheet.py from these runs:
 
-- the CI run of 0afa24f (/work/ci_0afa24f)
+- the CI run of 2ebc10d (/work/ci_2ebc10d)
 
 Rows of the specification:
 
@@ -21,7 +21,7 @@ Rows of the specification:
 | int1_psrr | ≥ 36 dB | 50.42 dB | 14.42 dB | 50.42 to 57.55 dB | 30 | ss_cold, sample 3 | schematic, extracted OTA | met |
 | sndr_model | ≥ 58 dB | 58.67 dB | 0.67 dB | 58.67 to 60.03 dB | 12 | ff_hot, sample 2 | model | met |
 | sndr_model_stretch | ≥ 64 dB | 58.67 dB | -5.33 dB | 58.67 to 60.03 dB | 12 | ff_hot, sample 2 | model | missed (stretch) |
-| model_agreement | ≤ 1 %FS | 0.04845 %FS | 0.95155 %FS | 0.000 to 0.04845 %FS | 3 | ff_hot | model and transistors | met |
+| model_agreement | ≤ 1 %FS | 0.04845 %FS | 0.95155 %FS | 0.01211 to 0.04845 %FS | 3 | ff_hot | model and transistors | met |
 | logic_bench | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
 | logic_reset | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 5.757 ns | 5.757 ns |  | 1 | no corner | routed sky130hd cells, slow and fast | met |
