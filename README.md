@@ -98,7 +98,7 @@ The model (ctdsm/model.py) runs the loop period by period in Python, exact betwe
 | comparator | benches/model_comparator.sp | offset, decision time against overdrive, the retimed DAC edge after the sampling edge |
 | psrr | benches/psrr.sp | int1's supply rejection |
 
-Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a supply disturbance of 10 mV rms in the band on the shared 1.8 V rail, which reaches the input divided by the supply rejection. The resistor and OTA noise is the .noise output referred to the input through the ac run and is an estimate, since ngspice has no periodic noise analysis. The bench prints sndr_peak_db, the lower of two tone bins' peaks (bins 65 and 129 of a 2^15 record, 79 and 157 kHz) over 12 amplitudes from -9 to -0.5 dBFS, each after 512 settling clocks, with a Hann window, the tone in 5 bins and the noise in bins 3 to 512 scaled to the whole band. The agreement bench (`python3 -m ctdsm.model agreement`) runs the whole modulator on transistors at +0.3 of full scale, an input that no conversion row and no model fit uses, then the model's block runs, and prints the difference of the two triangular-weighted means of 256 bits after calibration and 32 settling cycles.
+Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a supply disturbance of 10 mV rms in the band on the shared 1.8 V rail, which reaches the input divided by the supply rejection. The resistor and OTA noise is the .noise output referred to the input through the ac run and is an estimate, since ngspice has no periodic noise analysis. The bench prints sndr_peak_db, the lower of two tone bins' peaks (bins 65 and 129 of a 2^15 record, 79 and 157 kHz) over 12 amplitudes from -9 to -0.5 dBFS, each after 512 settling clocks, with a Hann window, the tone in 5 bins and the noise in bins 3 to 512 scaled to the whole band. The agreement bench (`python3 -m ctdsm.model agreement`) runs the whole modulator on transistors at +0.3 of full scale, an input that no conversion row and no model fit uses, then the model's block runs, and prints the difference of the two triangular-weighted means of 256 bits after calibration and 32 settling cycles. The model runs there without its noise, supply and jitter inputs, since the transistor run has none.
 
 ## Blocks
 
