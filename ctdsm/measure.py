@@ -56,24 +56,33 @@ def triangular_mean(bits):
     return float(np.sum(weights * bits) / np.sum(weights))
 
 
+def calibration_done(waves, vdd):
+    """The time at which cal_done first rises."""
+    done = rising_edges(waves["time"], waves["cal_done"], vdd / 2)
+    if len(done) == 0:
+        raise MeasureError("cal_done never rose, so no record follows calibration")
+    return done[0]
+
+
+def bits_at(waves, edges, vdd):
+    """DOUT as +1/-1 at SAMPLE_AFTER_EDGE after each clock edge, where it must sit at a rail."""
+    half = vdd / 2
+    levels = np.interp(edges + SAMPLE_AFTER_EDGE, waves["time"], waves["dout"])
+    if np.any(np.abs(levels - half) < 0.3 * vdd):
+        raise MeasureError("DOUT is between the rails at a sampling instant")
+    return np.where(levels > half, 1.0, -1.0)
+
+
 def conversion(folder, vin, vdd):
     """(mean code, error in % of full scale) of the record after calibration and settling."""
     waves = read_waveforms(Path(folder) / "conversion.txt", ["time", "clk", "dout", "cal_done"])
-    time, half = waves["time"], vdd / 2
-    done = rising_edges(time, waves["cal_done"], half)
-    if len(done) == 0:
-        raise MeasureError("cal_done never rose, so no record follows calibration")
-    edges = rising_edges(time, waves["clk"], half)
-    edges = edges[edges > done[0]][SETTLE_CYCLES:]
+    edges = rising_edges(waves["time"], waves["clk"], vdd / 2)
+    edges = edges[edges > calibration_done(waves, vdd)][SETTLE_CYCLES:]
     if len(edges) < RECORD_BITS:
         raise MeasureError(f"the run holds {len(edges)} clock edges after calibration and settling, not {RECORD_BITS}")
-    instants = edges[:RECORD_BITS] + SAMPLE_AFTER_EDGE
-    if instants[-1] > time[-1]:
+    if edges[RECORD_BITS - 1] + SAMPLE_AFTER_EDGE > waves["time"][-1]:
         raise MeasureError("the run ends before the last bit of the record is valid")
-    levels = np.interp(instants, time, waves["dout"])
-    if np.any(np.abs(levels - half) < 0.3 * vdd):
-        raise MeasureError("DOUT is between the rails at a sampling instant")
-    mean = triangular_mean(np.where(levels > half, 1.0, -1.0))
+    mean = triangular_mean(bits_at(waves, edges[:RECORD_BITS], vdd))
     return mean, (mean - vin) * 100
 
 
@@ -91,13 +100,11 @@ def overload(folder, vdd):
     names = ["time", "clk", "dout", "cal_done", "int_rst", "inp_in", "inn_in", "vrefp", "vrefn", "int1_out"]
     waves = read_waveforms(Path(folder) / "overload.txt", names)
     time, half = waves["time"], vdd / 2
-    done = rising_edges(time, waves["cal_done"], half)
-    if len(done) == 0:
-        raise MeasureError("cal_done never rose, so no conversion follows calibration")
+    done = calibration_done(waves, vdd)
 
     # input in full scales, and the stretch past full scale
     level = (waves["inp_in"] - waves["inn_in"]) / (waves["vrefp"] - waves["vrefn"])
-    over = np.nonzero((np.abs(level) > 1.0) & (time > done[0]))[0]
+    over = np.nonzero((np.abs(level) > 1.0) & (time > done))[0]
     if len(over) == 0:
         raise MeasureError("the input never passes full scale after calibration")
     if over[-1] + 1 >= len(time):
@@ -106,11 +113,8 @@ def overload(folder, vdd):
 
     # one bit a clock after calibration
     edges = rising_edges(time, waves["clk"], half)
-    edges = edges[(edges > done[0]) & (edges + SAMPLE_AFTER_EDGE <= time[-1])]
-    levels = np.interp(edges + SAMPLE_AFTER_EDGE, time, waves["dout"])
-    if np.any(np.abs(levels - half) < 0.3 * vdd):
-        raise MeasureError("DOUT is between the rails at a sampling instant")
-    bits = np.where(levels > half, 1.0, -1.0)
+    edges = edges[(edges > done) & (edges + SAMPLE_AFTER_EDGE <= time[-1])]
+    bits = bits_at(waves, edges, vdd)
 
     # record after the return
     first = int(np.searchsorted(edges, back)) + SETTLE_CYCLES
@@ -126,7 +130,7 @@ def overload(folder, vdd):
     # int_rst pulses, and int1 a ns before each one ends
     rises = rising_edges(time, waves["int_rst"], half)
     falls = rising_edges(time, -waves["int_rst"], -half)
-    rises, falls = rises[rises > done[0]], falls[falls > done[0]]
+    rises, falls = rises[rises > done], falls[falls > done]
     release = np.interp(falls - 1e-9, time, waves["int1_out"])
     during = (edges >= start) & (edges <= back)
     returned = np.searchsorted(edges, back)

@@ -26,19 +26,16 @@ for a few clocks after 16 equal bits in a row. The input carries the noise of th
 (an estimate from .noise) and the stated supply disturbance divided by the supply rejection.
 """
 
-import argparse
 import dataclasses
 import math
 import sys
 
 import numpy as np
 
+from ctdsm.loop import OSR, T, discretise, sqnr_db
 from ctdsm.measure import triangular_mean
 
-T = 25e-9
-OSR = 32
-STATES = ("i1", "p1", "i2", "p2", "g", "s1", "s2", "s0")
-INPUTS = ("u", "v", "e1", "e2")
+# states, in the order of the equations above; the inputs are u, v and the leaks' swing terms
 I1, P1, I2, P2, G, S1, S2, S0 = range(8)
 
 
@@ -124,30 +121,6 @@ def response(p, frequency):
     return np.einsum("ok,fki->iof", rows, solved)
 
 
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of a Taylor series."""
-    norm = np.max(np.sum(np.abs(matrix), axis=1))
-    squarings = max(0, int(math.ceil(math.log2(norm))) + 1) if norm > 0 else 0
-    scaled = matrix / 2 ** squarings
-    result = np.eye(len(matrix))
-    term = np.eye(len(matrix))
-    for k in range(1, 24):
-        term = term @ scaled / k
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
-
-
-def discretise(a, b, seconds):
-    """(Phi, Gamma) for inputs held over the given time."""
-    n, m = b.shape
-    block = np.zeros((n + m, n + m))
-    block[:n, :n], block[:n, n:] = a * seconds, b * seconds
-    whole = expm(block)
-    return whole[:n, :n], whole[:n, n:]
-
-
 class Modulator:
     """The loop of one set of parameters, run period by period."""
 
@@ -170,6 +143,8 @@ class Modulator:
         bits are dropped. Integrators start at zero, as after cal_done."""
         p = self.params
         inputs = np.asarray(inputs, dtype=float)
+        if inputs.ndim != 2 or inputs.shape[1] != 2:
+            raise ValueError(f"inputs of shape {inputs.shape} are not one value for each piece of each period")
         periods = len(inputs)
         noise_rms = math.hypot(p.noise_rms, p.supply_rms / 10 ** (p.psrr_db / 20)) * math.sqrt(OSR)
         noise = self.random.normal(0.0, noise_rms, periods) if noise_rms > 0 else np.zeros(periods)
@@ -203,9 +178,9 @@ class Modulator:
             extra1 = -(p.slope1 * out1 + p.curve1 * out1 ** 2) * state[I1]
             extra2 = -(p.slope2 * out2 + p.curve2 * out2 ** 2) * state[I2]
             u = inputs[n] + noise[n]
-            state = phi_a @ state + gamma_a @ np.array([u[0] if u.ndim else u, dac, extra1, extra2])
+            state = phi_a @ state + gamma_a @ np.array([u[0], dac, extra1, extra2])
             state = state + self.kick * (dac - new_dac) * jitter[n]
-            state = phi_b @ state + gamma_b @ np.array([u[1] if u.ndim else u, new_dac, extra1, extra2])
+            state = phi_b @ state + gamma_b @ np.array([u[1], new_dac, extra1, extra2])
             dac = new_dac
             if reset_left > 0:
                 if reset_left <= p.overload_clocks:
@@ -251,20 +226,8 @@ def pulse_response(params, length=8):
 
 
 def sndr_db(bits, tone_bin, osr=OSR):
-    """In-band signal to noise and distortion ratio of a coherent tone, Hann window, the tone in 5 bins."""
-    bits = np.asarray(bits, dtype=float)
-    if bits.ndim != 1 or len(bits) < 64 or not np.all(np.isfinite(bits)):
-        raise ValueError("sndr_db needs a finite one-dimensional record of 64 or more samples")
-    count = len(bits)
-    band = count // (2 * osr)
-    if not 3 < tone_bin < band - 3:
-        raise ValueError(f"tone bin {tone_bin} is not inside the band of {band} bins")
-    spectrum = np.abs(np.fft.rfft((2 * bits - 1) * np.hanning(count))) ** 2
-    signal_bins = list(range(tone_bin - 2, tone_bin + 3))
-    signal = spectrum[signal_bins].sum()
-    noise_bins = [k for k in range(3, band + 1) if k not in signal_bins]
-    noise = spectrum[noise_bins].sum() * band / len(noise_bins)
-    return 10 * math.log10(signal / noise)
+    """In-band signal to noise and distortion ratio of a coherent tone in 0/1 bits, as the loop design takes it."""
+    return sqnr_db(2 * np.asarray(bits, dtype=float) - 1, tone_bin, osr)
 
 
 def inband_power(bits, osr=OSR, skip=3):

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -91,11 +90,6 @@ def integrator_leak(frequency, response, low=3e3, high=1e5):
     return leak
 
 
-def with_logs(base, fields, logs, signs):
-    values = {name: sign * math.exp(value) for name, value, sign in zip(fields, logs, signs)}
-    return dataclasses.replace(base, **values)
-
-
 def misfit(params, frequency, measured):
     """log(model / run) of every transfer function, an array [input, output, frequency]."""
     return np.log(model.response(params, frequency) / measured)
@@ -155,7 +149,7 @@ def fit_loop(frequency, h_input, h_dac, leak1):
             return np.concatenate([r.real.ravel(), r.imag.ravel()])
 
         found = solve(residual, fields, values, [signs[name] for name in fields])
-        return dataclasses.replace(params_of([math.log(abs(found[name])) for name in fields]))
+        return params_of([math.log(abs(found[name])) for name in fields])
 
     # in the loop int1's leak trades against r_g's lag, which damps the resonator the other way, so the loop is
     # fitted first with both free, then again with int1's own leak and the lag moved to keep the damping
@@ -217,7 +211,7 @@ def comparator_terms(time, clock, q, y, dac, vdd):
         raise BlockRunError(f"the comparator run holds {len(edges)} rising clock edges, not 20 or more")
     inputs = np.interp(edges, time, y)
     decisions = np.interp(edges + 0.45 * T, time, q) > half
-    q_times, q_direction = crossings(time, q, half)
+    q_times, _ = crossings(time, q, half)
     dac_times, _ = crossings(time, dac, 0.0)
 
     strong = np.abs(inputs) > 0.05
@@ -273,12 +267,12 @@ def code_params(code):
 
 
 def calibration(folder, header, netlist):
-    """The code that cal_sar sets through the replica. The rc that int1 then has is in the loop filter's ac run."""
-    found = blocks.run(BENCHES / "model_calibration.sp", "calibration", folder, header, netlist)
-    code, done, fail = blocks.need(found, ["cal_code", "cal_done", "cal_fail"], "the calibration run")
+    """(code, rc error in %) of the calibration bench. The loop filter's ac run then takes int1 at that code."""
+    found = blocks.run(BENCHES / "calibration.sp", "calibration", folder, header, netlist)
+    code, done, fail, error = blocks.need(found, ["cal_code", "cal_done", "cal_fail", "rc_error_pct"], "the calibration run")
     if fail or not done:
         raise BlockRunError(f"calibration ended with cal_done {done:g} and cal_fail {fail:g} at code {code:g}")
-    return int(round(code))
+    return int(round(code)), error
 
 
 def block_params(folder, header, netlist, code, vdd, report):
@@ -351,11 +345,13 @@ class Printer:
 def sndr(args, report):
     header, netlist, folder = blocks.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
-    code = calibration(folder, header, netlist)
+    vdd = measure.environment_number("SIGNOFF_VDD")
+    code, rc_error = calibration(folder, header, netlist)
     report("cal_code", code)
+    report("rc_error_pct", rc_error)
     params = block_params(folder, header, netlist, code, vdd, report)
-    bins = [RECORD // (2 * OSR) // 8 | 1, RECORD // (2 * OSR) // 4 | 1]
+    band = args.record // (2 * OSR)
+    bins = [band // 8 | 1, band // 4 | 1]
     resets = {}
     found = model.peak_sndr(params, AMPLITUDES_DB, bins, args.record, seed=seed + 1, resets=resets)
     for tone_bin, (value, level_db) in found.items():
@@ -370,7 +366,7 @@ def sndr(args, report):
 
 def agreement(args, report):
     header, netlist, folder = blocks.environment()
-    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.8)
+    vdd = measure.environment_number("SIGNOFF_VDD")
     found = blocks.run(BENCHES / "conversion.sp", "conversion", folder, header, netlist, {"vin": args.vin})
     (code,) = blocks.need(found, ["cal_code"], "the conversion run")
     transistors, _ = measure.conversion(folder, args.vin, vdd)

@@ -100,29 +100,21 @@ def test_every_case_passes(image, case):
     assert run_case(image, case) == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_run_of_fifteen_is_caught(tmp_path):
-    # a detector that fires one bit early
+# planted mistakes in a copy of the rtl: (what it is, the line changed, its replacement, case, figure)
+MISTAKES = [
+    ("a detector that fires one bit early", "RUN_BITS'(OVERLOAD_RUN - 1)", "RUN_BITS'(OVERLOAD_RUN - 2)", "overload", "failures"),
+    ("a pulse after cal_fail", "                        if (cal_done) begin\n", "                        if (1'b1) begin\n", "stuck", "failures"),
+    ("an output left out of the reset", "            cal_en   <= 1'b0;\n", "", "reset", "unknown_outputs"),
+]
+
+
+@pytest.mark.parametrize("what, line, replacement, case, figure", MISTAKES, ids=[m[0] for m in MISTAKES])
+def test_planted_mistake_is_caught(tmp_path, what, line, replacement, case, figure):
     text = RTL.read_text()
-    assert "RUN_BITS'(OVERLOAD_RUN - 1)" in text
-    early = tmp_path / "cal_sar.sv"
-    early.write_text(text.replace("RUN_BITS'(OVERLOAD_RUN - 1)", "RUN_BITS'(OVERLOAD_RUN - 2)"))
-    assert run_case(build(tmp_path, rtl=early), "overload")["failures"] > 0
-
-
-def test_pulse_after_cal_fail_is_caught(tmp_path):
-    text = RTL.read_text()
-    assert "                        if (cal_done) begin\n" in text
-    loose = tmp_path / "cal_sar.sv"
-    loose.write_text(text.replace("                        if (cal_done) begin\n", "                        if (1'b1) begin\n"))
-    assert run_case(build(tmp_path, rtl=loose), "stuck")["failures"] > 0
-
-
-def test_unreset_output_is_counted(tmp_path):
-    text = RTL.read_text()
-    assert "            cal_en   <= 1'b0;\n" in text
-    unreset = tmp_path / "cal_sar.sv"
-    unreset.write_text(text.replace("            cal_en   <= 1'b0;\n", ""))
-    assert run_case(build(tmp_path, rtl=unreset), "reset")["unknown_outputs"] > 0
+    assert line in text
+    planted = tmp_path / "cal_sar.sv"
+    planted.write_text(text.replace(line, replacement))
+    assert run_case(build(tmp_path, rtl=planted), case)[figure] > 0
 
 
 def test_command_prints_totals(tmp_path, capsys, monkeypatch):

@@ -21,21 +21,27 @@ def modulate(value, count):
 
 def write_run(folder, bits, done_at=40, valid=(2e-9, 20e-9), step=0.25e-9, columns=None, calibrated=True):
     """Clock, DOUT and cal_done as ngspice's wrdata writes them. DOUT holds each bit only inside the valid window."""
-    cycles = done_at + len(bits) + 40
+    time, clock, dout, done = clocked(bits, done_at, done_at + len(bits) + 40, step, valid)
+    done = np.where(calibrated, done, 0.0)
+    write_table(folder / "conversion.txt", columns or ["time", "clk", "dout", "cal_done"], [time, clock, dout, done])
+
+
+def clocked(bits, done_at, cycles, step, valid=(2e-9, 20e-9)):
+    """time, clock, DOUT holding bit k in clock done_at + 1 + k only inside the valid window, and cal_done."""
     time = np.arange(0, cycles * T, step)
     phase = time % T
-    cycle = (time // T).astype(int)
-    clock = np.where(phase < T / 2, VDD, 0.0)
-    index = cycle - done_at - 1
+    index = (time // T).astype(int) - done_at - 1
     known = (index >= 0) & (index < len(bits))
     level = np.where(known, bits[np.clip(index, 0, len(bits) - 1)], -1.0)
     inside = (phase > valid[0]) & (phase < valid[1])
     dout = np.where(inside, level, -level) * VDD / 2 + VDD / 2
-    done = np.where((time > done_at * T + 3e-9) & calibrated, VDD, 0.0)
-    names = columns or ["time", "clk", "dout", "cal_done"]
-    table = np.column_stack([time, clock, dout, done])
-    lines = [" ".join(names)] + [" ".join(f"{number:.9e}" for number in row) for row in table]
-    (folder / "conversion.txt").write_text("\n".join(lines) + "\n")
+    return time, np.where(phase < T / 2, VDD, 0.0), dout, np.where(time > done_at * T + 3e-9, VDD, 0.0)
+
+
+def write_table(path, names, columns):
+    """Columns as ngspice's wrdata writes them with wr_singlescale and wr_vecnames."""
+    lines = [" ".join(names)] + [" ".join(f"{number:.9e}" for number in row) for row in np.column_stack(columns)]
+    path.write_text("\n".join(lines) + "\n")
 
 
 def test_triangular_mean_of_known_patterns():
@@ -125,16 +131,7 @@ def write_overload(folder, before, during, after, level_before=0.3, level_during
     full scale, with int_rst high over the given clock ranges (counted from cal_done)."""
     done_at = 10
     bits = np.concatenate([before, during, after])
-    cycles = done_at + len(bits) + 20
-    time = np.arange(0, cycles * T, step)
-    phase = time % T
-    cycle = (time // T).astype(int)
-    clock = np.where(phase < T / 2, VDD, 0.0)
-    index = cycle - done_at - 1
-    known = (index >= 0) & (index < len(bits))
-    level = np.where(known, bits[np.clip(index, 0, len(bits) - 1)], -1.0)
-    dout = np.where((phase > 2e-9) & (phase < 20e-9), level, -level) * VDD / 2 + VDD / 2
-    done = np.where(time > done_at * T + 3e-9, VDD, 0.0)
+    time, clock, dout, done = clocked(bits, done_at, done_at + len(bits) + 20, step)
     start = (done_at + len(before) + 0.5) * T
     back = (done_at + len(before) + len(during) + 0.5) * T
     vin = np.where(time < start, level_before, np.where(time < back, level_during, level_after))
@@ -142,11 +139,9 @@ def write_overload(folder, before, during, after, level_before=0.3, level_during
     for first, last in pulses:
         reset[(time > (done_at + first) * T + 1e-9) & (time < (done_at + last) * T + 1e-9)] = VDD
     int1 = np.where(reset > 0, release_mv * 1e-3, 0.3)
-    table = np.column_stack([time, clock, dout, done, reset, 0.8 + 0.4 * vin, 0.8 - 0.4 * vin,
-                             np.full_like(time, 1.2), np.full_like(time, 0.4), int1])
     names = columns or ["time", "clk", "dout", "cal_done", "int_rst", "inp_in", "inn_in", "vrefp", "vrefn", "int1_out"]
-    lines = [" ".join(names)] + [" ".join(f"{number:.9e}" for number in row) for row in table]
-    (folder / "overload.txt").write_text("\n".join(lines) + "\n")
+    write_table(folder / "overload.txt", names, [time, clock, dout, done, reset, 0.8 + 0.4 * vin, 0.8 - 0.4 * vin,
+                                                 np.full_like(time, 1.2), np.full_like(time, 0.4), int1])
 
 
 def test_overload_reads_the_record_after_the_return(tmp_path):
