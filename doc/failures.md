@@ -74,6 +74,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **int1's leak and r_g's lag traded against each other.** With both free, the fit put int1's leak near zero and r_g's lag at 2.4 ns, because both set the resonator's damping and nothing else in the loop's response. int1 alone, with its resonator input at the common mode, is now in the same ac run and gives its leak (41.7 dB of dc gain at tt), and the loop is fitted twice: first with both free, then with int1's own leak and the lag moved to keep the damping (30.7 ns at tt).
 - **The fit wandered off from a poor start.** A hand-written Levenberg-Marquardt fit from the shape-based start ended with an 18 ps OTA pole and a 5.5 ns zero, 84 % off the run, and with a factor-of-50 bound on each value it still left some samples 16 % off (ff_hot sample 1, signoff sim of the model at ss_cold and ff_hot). The fit is now SciPy's bounded least squares in the logarithms of the values, with physical bounds on every time constant, and the two-stage fit above starts the second stage from the first. The same runs then fit within 1.4 to 2.3 %, and a fit worse than 10 % up to 40 MHz stops the bench.
 - **The input and the dac were fitted apart.** k_u and k_v came out 3 % apart, which would move the model's mean code by 0.9 %FS at 0.3 of full scale. Both reach int1 at one node, so their ratio is taken from the run (flat at 1.0037 from 100 kHz to 10 MHz at tt) and only k_u is fitted. The band below 1 MHz also weighs three times as much, since it carries the dc balance.
+- **The loop filter deck lost its own figures.** Its first run printed no DAC levels, because a `let` vector belongs to the plot of the analysis before it and the second operating point made a new current plot, and it wrote no noise, because `setplot noise1` named a plot that ngspice had numbered after the ac runs. Each level is printed right after its own operating point, and the noise spectrum is taken with `setplot previous` from the integrated-noise plot that the analysis leaves current.
+- **A complex column read as two real ones.** wrdata writes a complex vector as a real and an imaginary column under the same name, so a file of one complex vector has the width of one with two real vectors, and a test of the table reader passed the wrong count unnoticed. The reader now takes a file as complex only where the names come in equal pairs.
 - **The agreement printed a signed difference against a lone maximum.** The first agreement run printed -0.012 %FS for a row that bounds the difference by 1 %FS from above only, so a large negative difference would have passed. code_diff_pct is now the size of the difference, and its sign is printed as code_diff_signed_pct.
 - **The calibration bench was most of the model's time.** The model's first runs took the code from the calibration bench, whose two int1 step probes made it 73 s of a 90 s run, and a copy of the bench without the probes (26 s) took its place. A review of the change found that copy a second deck of the same calibration path, and once the calibration bench integrated with gear at trtol 7 (46 s, Benches) the model went back to the bench itself. A model run at tt without mismatch then took 87 s against 67 s and gave the same 59.34 dB, and it prints the bench's RC error again.
 
