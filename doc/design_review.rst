@@ -16,7 +16,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - With ideal blocks the quantization-limited SQNR sat at 58 to 60 dB, so any other noise above -72 dBFS or a resonator zero at 0.50 of the band edge left the worst corner near 57 dB.
      - Loop coefficients fitted at the calibrated point with the measured delays, zero at 0.58 of the band edge, peak searched over 12 amplitudes and two tone bins at RC 1.012, 1.1 and 1.188.
-     - ``make loop`` (ctdsm/loop.py) prints the peaks at RC 1.012, 1.1 and 1.188 with the leg responses measured at tt and at ss_cold: 58.77 and 58.50 dB worst, so the 60 dB design target is missed by 1.5 dB (DR19). The model row sndr_model, with the loop filter, OTAs, comparator, noise estimate, supply and jitter from block runs, peak searched over 12 amplitudes and two tone bins: 58.67 dB (ff_hot sample 2) worst over the three corners with 4 samples each (the CI run of 2ebc10d), and 58.90 dB worst at the 11 crossings of 1.62 V and 85 C (Crossed corners, model). The noise estimate sits at -80.2 to -81.6 dBFS.
+     - ``make loop`` (ctdsm/loop.py) prints the peaks at RC 1.012, 1.1 and 1.188 with the leg responses measured at tt and at ss_cold: 58.77 and 58.50 dB worst, so the 60 dB design target is missed by 1.5 dB (DR19). The model row sndr_model, with the loop filter, OTAs, comparator, noise estimate, supply and jitter from block runs, peak searched over 12 amplitudes and two tone bins: 58.67 dB (ff_hot sample 2) worst over the three corners with 4 samples each (the CI run of 2ebc10d), and 58.65 dB worst over the 46 crossings without mismatch (Crossed corners, model). The noise estimate sits at -80.2 to -81.6 dBFS.
    * - DR2
      - serious
      - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.

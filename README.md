@@ -69,7 +69,7 @@ The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with 
 
 The conversion deck integrates with gear at the usual truncation tolerance and KLU, and its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs, and vin 0 gave 0.145 %FS in the CI run of 0afa24f and 0.133 %FS in that of 2ebc10d with the same deck, which moved the agreement at ss_cold from 0 to 0.012 %FS. The cause was not found.
 
-Rows that are not met are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open as the project row dr16_ota_gain_supply_temperature after three recorded redesigns (doc/failures.md, OTA). A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md) for the same reason. The model holds 58 dB at all 11 crossings of 1.62 V and 85 C (58.90 dB worst, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target.
+Rows that are not met are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open as the project row dr16_ota_gain_supply_temperature after three recorded redesigns (doc/failures.md, OTA). A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md) for the same reason. The model holds 58 dB at all 46 crossings of the specified range (58.65 dB worst at ff, 1.98 V, 85 C, passives high, and 58.90 dB worst where 85 C meets 1.62 V, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target.
 
 ## Loop
 

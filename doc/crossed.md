@@ -23,6 +23,7 @@ Every figure is from the schematic netlists with the drawn OTA's extraction, at 
 | calibration | cal_code | 6 and 25 | ff and fs hot with passives high, ss_lv_cold_pl | 4 to 27 (three codes inside 1 to 30) | held |
 | calibration | rc_error_pct | -3.2 % and +3.5 % | ss_hv_cold_ph, ss_lv_cold_pl | ±8 % | held |
 | calibration | rc_untrimmed_pct | -28.5 % and +47.1 % | ss_hv_cold_pl, ff_lv_hot_ph | reported | |
+| model | sndr_peak_db | 58.65 dB | ff_hv_hot_ph | at least 58 dB | held at every crossing, 58.90 dB worst where 85 C meets 1.62 V |
 
 ## Whole modulator at the crossings
 
@@ -35,11 +36,13 @@ After the conversion deck moved to gear at trtol 7 (CI time), the whole modulato
 | ss_hv_cold_pl | 24 | +0.303, +0.024, -0.267 %FS | 0.304 to 0.311 mA |
 | ss_lv_cold_ph | 7 | +0.327, +0.133, -0.206 %FS | 0.290 to 0.296 mA |
 
+The same four crossings ran again at 6423e2f, with cal_sar's overload reset and the deck on KLU (`signoff sim build/crossed_conv2/crossed.toml conversion --corner ... --samples 0 -j 3`): the same codes, errors of +0.267, +0.061, -0.218 %FS (ff_lv_hot_ph), +0.291, +0.048, -0.267 (fs_lv_hot_ph), +0.303, +0.048, -0.267 (ss_hv_cold_pl) and +0.327, +0.133, -0.206 (ss_lv_cold_ph), and supply currents of 0.290 to 0.328 mA.
+
 ss_lv_cold_ph has the settings of the locked ss_cold, and its vin -0.5 point gave 0.327 %FS here as in the earlier `signoff sim` run, against 0.363 %FS in the CI run of 83475c2.
 
-## Model at the low-supply, hot crossings
+## Model at the crossings
 
-The model bench ran at the 11 crossings where 85 C meets 1.62 V, where the OTA's gain misses (DR16), at 9c5bb62 without mismatch (`python3 -m ctdsm.crossed --benches model --corners ... --cores 3 --out build/crossed_model`). The model's overload reset then started one clock earlier than the merged cal_sar's; it acts only at the top amplitudes of the sweep, above the peaks found here. Its loop filter, leaks over the swing and comparator come from block runs at each crossing. Every crossing holds the 58 dB row in the model: 58.90 dB worst at ff_lv_hot_ph, where int1's dc gain at balance is 38.7 dB, and 60.38 dB best at tt_lv_hot_pl. The fit followed the loop filter's ac run within 1.4 to 2.5 %, and the noise estimate lies at -79.4 to -80.3 dBFS. The low OTA gain there costs the model's SNDR little, because int1 carries mostly shaped quantization noise and the input is cancelled at its virtual ground in band. The table is in Tables, model.
+The model bench ran at every one of the 46 crossings without mismatch, in two runs of `python3 -m ctdsm.crossed --benches model --corners ...`: the 11 crossings where 85 C meets 1.62 V, where the OTA's gain misses (DR16), at 9c5bb62 (`--out build/crossed_model`), and the other 35 at 6423e2f (`--out build/crossed_model2`). Between the two, the model's overload reset moved one clock later to match the merged cal_sar, which acts only at the top amplitudes of the sweep, above every peak found, and the model came to take its code from the calibration bench itself, which gave the same code (13) at tt. Its loop filter, leaks over the swing and comparator come from block runs at each crossing. Every crossing holds the 58 dB row in the model: 58.65 dB worst at ff_hv_hot_ph and 58.90 dB worst of the hot, low-supply crossings (ff_lv_hot_ph, where int1's dc gain at balance is 38.7 dB). The fit followed the loop filter's ac run within 1.2 to 2.6 %, and the noise estimate lies at -79.4 to -82.3 dBFS. The low OTA gain at 1.62 V and 85 C costs the model's SNDR little, because int1 carries mostly shaped quantization noise and the input is cancelled at its virtual ground in band. The table is in Tables, model.
 
 ## What failed and what was done
 
@@ -518,14 +521,49 @@ The two startup runs named above are merged in this table.
 
 | corner | sndr_peak_db | cal_code | int1_dc_gain_db | int2_dc_gain_db | fit_error_pct | noise_estimate_dbfs |
 |---|---|---|---|---|---|---|
+| ff_hv_cold_ph | 58.744 | 7 | 41.344 | 46.572 | 1.2111 | -81.503 |
+| ff_hv_cold_pl | 59.275 | 23 | 44.517 | 49.273 | 2.1153 | -82.316 |
+| ff_hv_hot_ph | 58.648 | 6 | 41.108 | 46.944 | 1.4356 | -79.356 |
+| ff_hv_hot_pl | 59.047 | 21 | 43.702 | 49.49 | 2.2633 | -80.242 |
+| ff_lv_cold_ph | 58.979 | 7 | 39.614 | 45.032 | 1.1704 | -81.495 |
+| ff_lv_cold_pl | 58.862 | 24 | 41.606 | 46.721 | 2.0725 | -82.293 |
 | ff_lv_hot_ph | 58.898 | 6 | 38.686 | 45.03 | 1.3911 | -79.353 |
 | ff_lv_hot_pl | 59.008 | 21 | 40.306 | 46.575 | 2.1616 | -80.236 |
+| fs_hv_cold_ph | 58.777 | 7 | 42.302 | 47.325 | 1.3597 | -81.52 |
+| fs_hv_cold_pl | 59.758 | 23 | 45.772 | 50.196 | 2.2941 | -82.323 |
+| fs_hv_hot_ph | 59.294 | 6 | 42.287 | 47.938 | 1.5493 | -79.375 |
+| fs_hv_hot_pl | 60.076 | 21 | 45.085 | 50.643 | 2.4549 | -80.254 |
+| fs_lv_cold_ph | 59.438 | 7 | 40.333 | 45.597 | 1.3051 | -81.513 |
+| fs_lv_cold_pl | 59.312 | 24 | 42.359 | 47.286 | 2.2302 | -82.302 |
 | fs_lv_hot_ph | 59.097 | 6 | 39.374 | 45.712 | 1.4801 | -79.373 |
 | fs_lv_hot_pl | 59.78 | 21 | 40.971 | 47.231 | 2.3346 | -80.25 |
+| sf_hv_cold_ph | 59.24 | 7 | 42.054 | 47.212 | 1.2926 | -81.53 |
+| sf_hv_cold_pl | 59.419 | 24 | 45.714 | 50.244 | 2.2389 | -82.326 |
+| sf_hv_hot_ph | 59.113 | 6 | 42.115 | 47.86 | 1.4857 | -79.38 |
+| sf_hv_hot_pl | 59.355 | 21 | 45.306 | 50.934 | 2.3947 | -80.258 |
+| sf_lv_cold_ph | 58.913 | 8 | 40.785 | 46.505 | 1.3213 | -81.503 |
+| sf_lv_cold_pl | 59.501 | 24 | 44.201 | 49.553 | 2.2206 | -82.308 |
 | sf_lv_hot_ph | 59.948 | 6 | 40.099 | 46.127 | 1.443 | -79.376 |
 | sf_lv_hot_pl | 59.395 | 21 | 42.148 | 48.077 | 2.3045 | -80.251 |
+| ss_hv_cold_ph | 59.434 | 7 | 43.166 | 48.038 | 1.4401 | -81.545 |
+| ss_hv_cold_pl | 59.863 | 24 | 47.338 | 51.317 | 2.4215 | -82.329 |
+| ss_hv_hot_ph | 59.604 | 6 | 43.568 | 49.025 | 1.6151 | -79.397 |
+| ss_hv_hot_pl | 59.892 | 21 | 47.226 | 52.415 | 2.5887 | -80.267 |
+| ss_lv_cold_ph | 59.216 | 8 | 41.529 | 46.786 | 1.4595 | -81.52 |
+| ss_lv_cold_pl | 59.933 | 25 | 44.649 | 49.214 | 2.4067 | -82.307 |
 | ss_lv_hot_ph | 59.163 | 6 | 41.127 | 46.958 | 1.5503 | -79.394 |
 | ss_lv_hot_pl | 59.661 | 21 | 43.219 | 48.907 | 2.4813 | -80.262 |
+| tt_hv_cold | 59.818 | 13 | 43.704 | 48.532 | 1.6892 | -81.916 |
+| tt_hv_cold_ph | 59.348 | 7 | 42.233 | 47.296 | 1.3284 | -81.524 |
+| tt_hv_cold_pl | 59.849 | 23 | 45.87 | 50.28 | 2.2526 | -82.326 |
+| tt_hv_hot | 59.706 | 12 | 43.614 | 49.211 | 1.821 | -79.789 |
+| tt_hv_hot_ph | 58.779 | 6 | 42.293 | 47.955 | 1.5213 | -79.377 |
+| tt_hv_hot_pl | 59.235 | 21 | 45.355 | 50.888 | 2.4297 | -80.254 |
+| tt_lv_cold | 59.315 | 14 | 41.453 | 46.586 | 1.6845 | -81.894 |
+| tt_lv_cold_ph | 58.777 | 8 | 40.45 | 45.746 | 1.3433 | -81.498 |
+| tt_lv_cold_pl | 59.684 | 24 | 42.762 | 47.634 | 2.2105 | -82.305 |
 | tt_lv_hot | 59.518 | 12 | 40.756 | 46.772 | 1.7417 | -79.784 |
 | tt_lv_hot_ph | 59.693 | 6 | 39.907 | 45.971 | 1.467 | -79.374 |
 | tt_lv_hot_pl | 60.382 | 21 | 41.713 | 47.698 | 2.3231 | -80.249 |
+| tt_ph | 58.749 | 7 | 41.353 | 46.87 | 1.4746 | -80.285 |
+| tt_pl | 59.05 | 23 | 43.826 | 49.075 | 2.3806 | -81.136 |

@@ -68,7 +68,7 @@ Project rows for cases of the design review:
 
 ### What is not met
 
-The OTA gain over the supply and temperature range (dr16_ota_gain_supply_temperature) is missed. The locked corners hold 40 dB with mismatch, but where 85 C meets 1.62 V the gain falls to 31.9 dB at ff_hot in the table above and to 30.2 dB at fs with passives high (ota_dc at the crossed corners, Crossed corners, Results). The cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so at low supply and high temperature the cross device on the high output runs out of drain-source voltage at the swing ends. Three redesigns that moved that level onto the output common mode held these points better (39.7 dB worst) but missed the locked corners with mismatch (Design failures, OTA). The net conductance stays positive there, so no point latches. The model, with its leaks over the swing taken at each point, holds 58 dB at all 11 crossings of 1.62 V and 85 C (58.90 dB worst at ff, 1.62 V, 85 C, passives high, without mismatch, Crossed corners, Model at the low-supply, hot crossings).
+The OTA gain over the supply and temperature range (dr16_ota_gain_supply_temperature) is missed. The locked corners hold 40 dB with mismatch, but where 85 C meets 1.62 V the gain falls to 31.9 dB at ff_hot in the table above and to 30.2 dB at fs with passives high (ota_dc at the crossed corners, Crossed corners, Results). The cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so at low supply and high temperature the cross device on the high output runs out of drain-source voltage at the swing ends. Three redesigns that moved that level onto the output common mode held these points better (39.7 dB worst) but missed the locked corners with mismatch (Design failures, OTA). The net conductance stays positive there, so no point latches. The model, with its leaks over the swing taken at each point, holds 58 dB at all 46 crossings of the specified range without mismatch, 58.90 dB worst where 85 C meets 1.62 V (ff, passives high) and 58.65 dB worst over all (ff, 1.98 V, 85 C, passives high) (Crossed corners, Model at the crossings).
 
 The OTA gain margin at ff_hot is thin. A 100-sample sweep there put 6 of 100 samples under 40 dB (39.56 dB worst, Mismatch sweeps, Results), although the 10 samples of the CI run of 2ebc10d hold (40.42 dB worst).
 
