@@ -267,12 +267,13 @@ def code_params(code):
 
 
 def calibration(folder, header, netlist):
-    """(code, rc error in %) of the calibration bench. The loop filter's ac run then takes int1 at that code."""
-    found = blocks.run(BENCHES / "calibration.sp", "calibration", folder, header, netlist)
-    code, done, fail, error = blocks.need(found, ["cal_code", "cal_done", "cal_fail", "rc_error_pct"], "the calibration run")
+    """The code that cal_sar sets through the calibration path. The loop filter's ac run then takes int1 at that
+    code, with its real rc."""
+    found = blocks.run(BENCHES / "model_calibration.sp", "calibration", folder, header, netlist)
+    code, done, fail = blocks.need(found, ["cal_code", "cal_done", "cal_fail"], "the calibration run")
     if fail or not done:
         raise BlockRunError(f"calibration ended with cal_done {done:g} and cal_fail {fail:g} at code {code:g}")
-    return int(round(code)), error
+    return int(round(code))
 
 
 def block_params(folder, header, netlist, code, vdd, report):
@@ -346,9 +347,8 @@ def sndr(args, report):
     header, netlist, folder = blocks.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     vdd = measure.environment_number("SIGNOFF_VDD")
-    code, rc_error = calibration(folder, header, netlist)
+    code = calibration(folder, header, netlist)
     report("cal_code", code)
-    report("rc_error_pct", rc_error)
     params = block_params(folder, header, netlist, code, vdd, report)
     band = args.record // (2 * OSR)
     bins = [band // 8 | 1, band // 4 | 1]

@@ -93,7 +93,7 @@ The model (ctdsm/model.py) runs the loop period by period in Python, exact betwe
 
 | Block run | Deck | Gives |
 |---|---|---|
-| calibration | benches/calibration.sp | the code that cal_sar sets, and int1's calibrated RC error (printed, while the model takes int1 at that code from the ac run) |
+| calibration path | benches/model_calibration.sp | the code that cal_sar sets (the calibration bench's path without its int1 step probes, which the ac run below replaces) |
 | loop filter, ac | benches/model_loop.sp | the transfer functions from the input and from the DAC to int1's and int2's outputs and the comparator input, which the state equations are fitted to (integrator gains at the calibrated code, the resonator with its sign, the OTAs' poles and zeros, the summer weights and leg poles), int1 alone for its leak, both leaks again with the outputs at ±0.25 V per side, the DAC levels at both data values, and .noise at the comparator input |
 | comparator | benches/model_comparator.sp | offset, decision time against overdrive, the retimed DAC edge after the sampling edge |
 | psrr | benches/psrr.sp | int1's supply rejection |
@@ -151,7 +151,7 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | loop_delay | summer, comparator, retiming flip-flop and dac | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance |
 | cap_bank | one bank | R C of each unit and the worst |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
-| model | command `python3 -m ctdsm.model sndr`: the calibration bench, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
+| model | command `python3 -m ctdsm.model sndr`: the calibration path, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
 | agreement | command `python3 -m ctdsm.model agreement`: ctdsm as in conversion at +0.3 of full scale, then the model's block runs and the model | code_diff_pct, both mean codes |
 | logic | command `python3 -m ctdsm.logic`: cal_sar in Icarus (Logic and flow) | failures, unknown_outputs |
 | flow | command `bash flow/cal_sar/run.sh`: the stock OpenROAD flow of cal_sar | setup_slack_ns, hold_slack_ns, violations |

@@ -77,7 +77,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **The loop filter deck lost its own figures.** Its first run printed no DAC levels, because a `let` vector belongs to the plot of the analysis before it and the second operating point made a new current plot, and it wrote no noise, because `setplot noise1` named a plot that ngspice had numbered after the ac runs. Each level is printed right after its own operating point, and the noise spectrum is taken with `setplot previous` from the integrated-noise plot that the analysis leaves current.
 - **A complex column read as two real ones.** wrdata writes a complex vector as a real and an imaginary column under the same name, so a file of one complex vector has the width of one with two real vectors, and a test of the table reader passed the wrong count unnoticed. The reader now takes a file as complex only where the names come in equal pairs.
 - **The agreement printed a signed difference against a lone maximum.** The first agreement run printed -0.012 %FS for a row that bounds the difference by 1 %FS from above only, so a large negative difference would have passed. code_diff_pct is now the size of the difference, and its sign is printed as code_diff_signed_pct.
-- **The calibration bench was most of the model's time.** The model's first runs took the code from the calibration bench, whose two int1 step probes made it 73 s of a 90 s run, and a copy of the bench without the probes (26 s) took its place. A review of the change found that copy a second deck of the same calibration path, and once the calibration bench integrated with gear at trtol 7 (46 s, Benches) the model went back to the bench itself. A model run at tt without mismatch then took 87 s against 67 s and gave the same 59.34 dB, and it prints the bench's RC error again.
+- **The calibration bench was most of the model's time.** The model's first runs took the code from the calibration bench, whose two int1 step probes made it 73 s of a 90 s run, so the model runs the calibration path alone (benches/model_calibration.sp, 22 s with gear against 46 s for the bench) and takes int1's real rc at that code from the loop filter's ac run. A review of the change put the model back on the bench itself to drop the second deck, and the clean-clone .ci/run of 285fbe1 then took 1892 s, over the 30 minutes (the same work had taken 1606 s at 2ebc10d, and most of the difference was the machine, with every bench slower). The separate path deck was kept for the 13 model runs' 24 s each, and both decks share the circuit files.
 
 ## Logic
 
