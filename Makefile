@@ -48,7 +48,7 @@ sim:
 
 # the model at typical with nominal devices: its block runs, then the peak SNDR
 model:
-	@echo "make model: the model's block runs and its SNDR sweep at typical (about 2 minutes on one core)"
+	@echo "make model: the model's block runs and its SNDR sweep at typical (about 1 minute on one core)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) model --corner tt --samples 0
 

@@ -182,7 +182,7 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 | Command | What it does |
 |---|---|
 | `make sim` | builds the calibration logic for d_cosim and the extracted OTA, then runs the whole modulator at typical on a DC input of 0.25 of full scale and prints the mean code and its error (3 min 12 s on one core from a clean clone at 6328aa4; the run's figures print when it ends) |
-| `make model` | the model's block runs and its SNDR sweep at typical without mismatch (2 min 5 s on one core from a clean clone at b111f9f) |
+| `make model` | the model's block runs and its SNDR sweep at typical without mismatch (1 min 7 s on one core from a clean clone at d66ce0f, whose model runs the same decks) |
 | `make overload` | the whole modulator at typical driven to 1.3 of full scale and back (3 min 53 s on one core at 7cbb8b8) |
 | `make flow` | cal_sar through the stock OpenROAD flow into build/flow, printing slack, violations, cells and die area (about 2.5 minutes of one core) |
 | `python3 doc/datasheet.py FOLDER --run NAME` | doc/results.md, the datasheet's tables and its three plots from a `signoff run` or `signoff sim` folder (the plots need ImageMagick) |
