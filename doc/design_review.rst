@@ -16,7 +16,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - With ideal blocks the quantization-limited SQNR sat at 58 to 60 dB, so any other noise above -72 dBFS or a resonator zero at 0.50 of the band edge left the worst corner near 57 dB.
      - Loop coefficients fitted at the calibrated point with the measured delays, zero at 0.58 of the band edge, peak searched over 12 amplitudes and two tone bins at RC 1.012, 1.1 and 1.188.
-     - ``make loop`` (ctdsm/loop.py) prints the peaks at RC 1.012, 1.1 and 1.188 with the leg responses measured at tt and at ss_cold: 58.77 and 58.50 dB worst, so the 60 dB design target is missed by 1.5 dB (DR19). The model row sndr_model, with the loop filter, OTAs, comparator, noise estimate, supply and jitter from block runs, peak searched over 12 amplitudes and two tone bins: 58.67 dB (ff_hot sample 2) worst over the three corners with 4 samples each (the CI run of 2ebc10d), and 58.65 dB worst over the 46 crossings without mismatch (Crossed corners, model). The noise estimate sits at -80.2 to -81.6 dBFS.
+     - ``make loop`` (ctdsm/loop.py) prints the peaks at RC 1.012, 1.1 and 1.188 with the leg responses measured at tt and at ss_cold: 58.77 and 58.50 dB worst, so the 60 dB design target is missed by 1.5 dB (DR19). The model row sndr_model, with the loop filter, OTAs, comparator, noise estimate, supply and jitter from block runs, peak searched over 12 amplitudes and two tone bins: 58.67 dB (ff_hot sample 2) worst over the three corners with 4 samples each (the CI run of a2bcd09), and 58.65 dB worst over the 46 crossings without mismatch (Crossed corners, model). The noise estimate sits at -80.2 to -81.6 dBFS.
    * - DR2
      - serious
      - An OTA with a 50 MHz loaded UGF and a slow summer add 0.2 T of delay that the coefficients did not hold.
@@ -26,7 +26,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The resonator makes the loop's DC gain finite, which errs by about -0.25 % FS at ±0.5 FS.
      - R_dac1 is 201/200 of R_in1. The loop design prints the residual DC gain.
-     - The conversion rows at -0.5, 0 and +0.5 FS, and the agreement row at +0.3 FS, where the model, with the resonator's dc path from the loop filter's ac run, meets the transistors within 0.05 %FS at every corner (the CI run of 2ebc10d). A test of the model (tests/test_model.py) checks its dc code against the input.
+     - The conversion rows at -0.5, 0 and +0.5 FS, and the agreement row at +0.3 FS, where the model, with the resonator's dc path from the loop filter's ac run, meets the transistors within 0.05 %FS at every corner (the CI run of a2bcd09). A test of the model (tests/test_model.py) checks its dc code against the input.
    * - DR4
      - serious
      - A symmetric start-up bench can never show the cross-coupled pair latching.
@@ -46,7 +46,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - With the references not valid, all five trials agree and the code ends at 0 or 31 with cal_done raised.
      - cal_sar raises cal_fail and holds INT_RST for a final code outside 4 to 27.
-     - The logic bench's cases with cal_cmp stuck at 0 and at 1, and its sweep of the RC product over the bank's range against cal_fail outside the window (0 failures in the CI run of 2ebc10d). The calibration bench at ff_hot with its references held back by ref_delay (``signoff sim signoff/ctdsm.toml calibration --corner ff_hot --samples 0 --at ref_delay=0,1e-6,3e-6`` at 351425c): on time and 1 us late, inside the 48-clock wait, the search ends on code 21 with cal_done; 3 us late, with no valid reference during the search, it ends on code 31 with cal_fail raised and INT_RST held.
+     - The logic bench's cases with cal_cmp stuck at 0 and at 1, and its sweep of the RC product over the bank's range against cal_fail outside the window (0 failures in the CI run of a2bcd09). The calibration bench at ff_hot with its references held back by ref_delay (``signoff sim signoff/ctdsm.toml calibration --corner ff_hot --samples 0 --at ref_delay=0,1e-6,3e-6`` at 351425c): on time and 1 us late, inside the 48-clock wait, the search ends on code 21 with cal_done; 3 us late, with no valid reference during the search, it ends on code 31 with cal_fail raised and INT_RST held.
    * - DR8
      - serious
      - Bank switches sized at tt have 3.4 times their R C budget at ss_cold.
@@ -61,12 +61,12 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The CI estimate left out the planted faults' re-runs, and the model could not see the resonator.
      - One conversion run timed before its length was fixed. The model takes the loop filter from an ac block run of int1, int2, the summer and the dac, fitted to its state equations, so a resistor or resonator slip moves it.
-     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. ngspice cuts trtol to 1 when XSPICE devices are present, and the deck now sets it back to 7 and integrates with gear, which halved the time points (161 to 238 s a run for the nine points in one `signoff sim` on 8 cores, deck of 6432c1f, figures within 0.07 %FS). The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s), and that of 83475c2, with the conversion deck on gear, 1550 s (spec check 1197 s). With the model, the agreement, the logic, the flow and the two last faults, that of 011cbb9 took 2093 s, over the 30 minutes, and with KLU on the longest transients and gear on the calibration decks that of 0afa24f took 1647 s (spec check 1340 s, faults 242 s) and that of 2ebc10d 1606 s (spec check 1296 s, faults 251 s) (Design failures, Benches). The planted resonator fault (tests/faults/resonator_uncrossed.patch) aims at the project row dr10_sndr_model_typical: in a scratch copy it turned the fitted resonator's sign and gave 50.98 dB against 59.34 dB at tt, with the fit within 1.5 %, and CI catches it.
+     - One conversion run at tt took 368 CPU seconds with a 1 ns step limit and about 320 with 5 ns, with the same figures, and about 460 with the extracted OTA. ngspice cuts trtol to 1 when XSPICE devices are present, and the deck now sets it back to 7 and integrates with gear, which halved the time points (161 to 238 s a run for the nine points in one `signoff sim` on 8 cores, deck of 6432c1f, figures within 0.07 %FS). The clean-clone .ci/run of 4ae86ab, with the extracted OTA, both configurations at once and the three planted OTA faults, took 1741 s on 8 cores (spec check 1376 s), and that of 83475c2, with the conversion deck on gear, 1550 s (spec check 1197 s). With the model, the agreement, the logic, the flow and the two last faults, that of 011cbb9 took 2093 s, over the 30 minutes, and with KLU on the longest transients and gear on the calibration decks that of 0afa24f took 1647 s and that of 2ebc10d 1606 s. With the model's calibration briefly on the calibration bench, that of 285fbe1 took 1892 s, and that of a2bcd09, back on the calibration path deck, 1444 s (spec check 1262 s, faults 123 s) (Design failures, Benches). The planted resonator fault (tests/faults/resonator_uncrossed.patch) aims at the project row dr10_sndr_model_typical: in a scratch copy it turned the fitted resonator's sign and gave 50.98 dB against 59.34 dB at tt, with the fit within 1.5 %, and CI catches it.
    * - DR11
      - moderate
      - A free-running calibration comparator fires again at the read-back edge, on a replica charged one more clock.
      - REP_CHG falls at the decision edge, the clock gate passes that edge alone, cal_sar reads CAL_CMP on the following falling edge.
-     - The logic bench (the logic command bench, tests/cases/cal_sar_tb.sv) delays cal_cmp from 0.1 ns to just under T/2 and toggles it during the charge, with 0 failures in the CI run of 2ebc10d.
+     - The logic bench (the logic command bench, tests/cases/cal_sar_tb.sv) delays cal_cmp from 0.1 ns to just under T/2 and toggles it during the charge, with 0 failures in the CI run of a2bcd09.
    * - DR12
      - moderate
      - At a ratio of 0.68 and ff_hot the 40 dB row leaves 7 uS for every other conductance.
@@ -96,7 +96,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
      - ota_dc holds OTA1 inside its own int1, with R_g from OTA2 landing on its virtual grounds, the summer cell with the loop comparator and DAC drivers, and an int2 in reset for R_2. ota_ac and cmfb load the summer with the comparator cell. The OTA is one drawn cell for both integrators, with its sources as ports, and int1 trims the degeneration across them.
-     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.42 dB and 1.98 uS worst at the locked corners with 10 samples (the CI run of 2ebc10d). The project row dr17_net_conductance_ff_hot runs ota_dc once at ff_hot, where the net conductance is lowest, and the planted cross-pair fault aims at it (-22 uS on OTA2 in the fault's run of 011cbb9).
+     - With the real loads the landed OTA read 44.2 dB and 2.0 uS at tt and 42.1 dB and 1.15 uS at ff_hot (ota_dc without mismatch). The kept OTA, extracted, gives 40.42 dB and 1.98 uS worst at the locked corners with 10 samples (the CI run of a2bcd09). The project row dr17_net_conductance_ff_hot runs ota_dc once at ff_hot, where the net conductance is lowest, and the planted cross-pair fault aims at it (-22 uS on OTA2 in the fault's run of 011cbb9).
    * - DR18
      - serious
      - The start-up presets at the rails were set while VDD was still 0 and collapsed, so no case started latched with the supply up and the start-up row could not fail.

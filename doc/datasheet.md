@@ -21,14 +21,14 @@ The tables give every row of the specification and the project's rows for cases 
 <!-- datasheet.py results -->
 Written by doc/datasheet.py from these runs:
 
-- the CI run of 2ebc10d (/work/ci_2ebc10d)
+- the CI run of a2bcd09 (/work/ci_a2bcd09)
 
 Rows of the specification:
 
 | Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | conversion_typical | ±1 %FS | 0.3028 %FS | 0.6972 %FS | -0.2301 to 0.3028 %FS | 3 | tt, vin -0.5 FS | schematic, extracted OTA | met |
-| conversion | ±1 %FS | 0.3513 %FS | 0.6487 %FS | -0.2301 to 0.3513 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met |
+| conversion | ±1 %FS | 0.3270 %FS | 0.6730 %FS | -0.2301 to 0.3270 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met |
 | supply_current | ≤ 1.5 mA | 0.3226 mA | 1.1774 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted OTA | met |
 | rc_calibrated | ±8 % | -3.090 % | 4.910 % | -3.090 to 2.602 % | 30 | ss_cold, sample 1 | schematic, extracted OTA | met |
 | rc_untrimmed | none |  |  | -22.46 to 35.62 % | 30 |  | schematic, extracted OTA | reported |
@@ -70,13 +70,13 @@ Project rows for cases of the design review:
 
 The OTA gain over the supply and temperature range (dr16_ota_gain_supply_temperature) is missed. The locked corners hold 40 dB with mismatch, but where 85 C meets 1.62 V the gain falls to 31.9 dB at ff_hot in the table above and to 30.2 dB at fs with passives high (ota_dc at the crossed corners, Crossed corners, Results). The cross pair's gate level follows VDD through its replica while the outputs stay at VCM, so at low supply and high temperature the cross device on the high output runs out of drain-source voltage at the swing ends. Three redesigns that moved that level onto the output common mode held these points better (39.7 dB worst) but missed the locked corners with mismatch (Design failures, OTA). The net conductance stays positive there, so no point latches. The model, with its leaks over the swing taken at each point, holds 58 dB at all 46 crossings of the specified range without mismatch, 58.90 dB worst where 85 C meets 1.62 V (ff, passives high) and 58.65 dB worst over all (ff, 1.98 V, 85 C, passives high) (Crossed corners, Model at the crossings).
 
-The OTA gain margin at ff_hot is thin. A 100-sample sweep there put 6 of 100 samples under 40 dB (39.56 dB worst, Mismatch sweeps, Results), although the 10 samples of the CI run of 2ebc10d hold (40.42 dB worst).
+The OTA gain margin at ff_hot is thin. A 100-sample sweep there put 6 of 100 samples under 40 dB (39.56 dB worst, Mismatch sweeps, Results), although the 10 samples of the CI run of a2bcd09 hold (40.42 dB worst).
 
 The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window, to leave room for the other noise sources. `make loop` gives 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012 to 1.188 (Design review, DR19). The target is missed by 1.5 dB after three recorded attempts, and about 1 dB of it is the line lag of R_g (Design failures, Loop). The 58 dB row is met in the model runs named above, with the margin that the results table gives.
 
-The CMFB phase margin holds the 45 deg row (50.5 deg worst in the CI run of 2ebc10d, 48.0 deg over 100 samples at ff_hot in Mismatch sweeps, Results) but not the 55 deg that was aimed at. The CMFB mirror was enlarged to carry 40 uA of each load to hold the gain at ff_hot, and that lowers its pole (Design failures, OTA).
+The CMFB phase margin holds the 45 deg row (50.5 deg worst in the CI run of a2bcd09, 48.0 deg over 100 samples at ff_hot in Mismatch sweeps, Results) but not the 55 deg that was aimed at. The CMFB mirror was enlarged to carry 40 uA of each load to hold the gain at ff_hot, and that lowers its pole (Design failures, OTA).
 
-Neither stretch row is reached. The OTA gives 40.4 dB against 50 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
+Neither stretch row is reached. In the CI run of a2bcd09 the OTA gives 40.4 dB against 50 dB and the model 58.67 dB against 64 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
 
 ## Ports
 
@@ -125,18 +125,18 @@ cal_sar accepts final codes 1 to 30. A code of 0 or 31, which a stuck comparator
 
 After cal_done, cal_sar samples DOUT on the falling edge after each decision and counts equal bits in a row. On the 16th equal bit it raises INT_RST at the next rising edge and holds it for 4 clocks (100 ns, OVERLOAD_RUN and RECOVER_CYCLES of rtl/cal_sar.sv), which zeroes both integrators, and the count then starts again. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. The model applies the same rule. The reset switches empty the banks within a clock, and the bits around a pulse are not a valid conversion.
 
-In the overload run at tt (`make overload` at 7cbb8b8), the input was held at 1.3 of full scale from 3.0 to 6.2 us after calibration and then returned to 0.3. INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock of each pulse, and the record of 256 bits after 32 settling clocks read -0.115 %FS. A sine near full scale also gives runs of 16 equal bits. The model bench prints overload_free_dbfs, the highest amplitude of its sweep that met no reset at either tone bin: -2.05 dBFS in every one of its 13 runs in the CI run of 2ebc10d, and no SNDR peak of those runs lies above it.
+In the overload run at tt (`make overload` at 7cbb8b8), the input was held at 1.3 of full scale from 3.0 to 6.2 us after calibration and then returned to 0.3. INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock of each pulse, and the record of 256 bits after 32 settling clocks read -0.115 %FS. A sine near full scale also gives runs of 16 equal bits. The model bench prints overload_free_dbfs, the highest amplitude of its sweep that met no reset at either tone bin: -2.05 dBFS in every one of its 13 runs in the CI run of a2bcd09, and no SNDR peak of those runs lies above it.
 
 ## Calibration logic
 
-cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole range and checks each search against the code nearest 1.1 times nominal, with stuck, late and early comparators, the overload patterns, a stopped clock and resets at awkward moments, and counts any unknown output after the first reset. It ended with 0 failures and 0 unknown outputs in the CI run of 2ebc10d. The kit's stock OpenROAD flow takes cal_sar to a routed block on sky130hd at 40 MHz with the slow and fast corners and a 5 % derate. In the CI run of 2ebc10d it gave 198 cells on a die of 4,722 um², a worst setup slack of 5.757 ns (slow corner), a worst hold slack of 0.162 ns (fast corner) and no routing, antenna or DRC violation, in 209 s of one core. Inputs from the modulator are taken as valid 5 ns after the rising edge and outputs as needed 5 ns before it.
+cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole range and checks each search against the code nearest 1.1 times nominal, with stuck, late and early comparators, the overload patterns, a stopped clock and resets at awkward moments, and counts any unknown output after the first reset. It ended with 0 failures and 0 unknown outputs in the CI run of a2bcd09. The kit's stock OpenROAD flow takes cal_sar to a routed block on sky130hd at 40 MHz with the slow and fast corners and a 5 % derate. In the CI run of a2bcd09 it gave 198 cells on a die of 4,722 um², a worst setup slack of 5.757 ns (slow corner), a worst hold slack of 0.162 ns (fast corner) and no routing, antenna or DRC violation, in 159 s of one core. Inputs from the modulator are taken as valid 5 ns after the rising edge and outputs as needed 5 ns before it.
 
 ## Supply current
 
 The VDD current below is the mean over 3 to 10 us of a conversion run after calibration, with the given input. It holds the OTAs, the CMFB amplifiers, the bias, both comparators and the kit cells of the top level. The DAC drivers and the reference ladder run from VREFP and VREFN, and their current and the IBIAS current come from outside and are not measured by any bench. The specification bounds the supply current at typical (the supply_current row).
 
 <!-- datasheet.py supply -->
-Written by doc/datasheet.py from the conversion runs in the CI run of 2ebc10d (/work/ci_2ebc10d).
+Written by doc/datasheet.py from the conversion runs in the CI run of a2bcd09 (/work/ci_a2bcd09).
 
 | Corner | Code | VDD current at vin -0.5 FS (mA) | VDD current at vin 0 FS (mA) | VDD current at vin 0.5 FS (mA) |
 |---|---|---|---|---|
@@ -156,7 +156,7 @@ The SNDR of a run is the worst over two tone bins (79 and 157 kHz in a record of
 In the runs named in the table the three inputs together lie 14 to 16 dB under the model's in-band noise and distortion and under the -72 dBFS that the loop budget allowed them (ctdsm architecture, Loop). The SNDR is therefore set by the loop's quantization noise, and the 58 dB row rests on the loop design (see What is not met).
 
 <!-- datasheet.py budget -->
-Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 2ebc10d (/work/ci_2ebc10d); ss_cold from spec/model/ss_cold_sample_3 of the CI run of 2ebc10d (/work/ci_2ebc10d); ff_hot from spec/model/ff_hot_sample_2 of the CI run of 2ebc10d (/work/ci_2ebc10d)).
+Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of a2bcd09 (/work/ci_a2bcd09); ss_cold from spec/model/ss_cold_sample_3 of the CI run of a2bcd09 (/work/ci_a2bcd09); ff_hot from spec/model/ff_hot_sample_2 of the CI run of a2bcd09 (/work/ci_a2bcd09)).
 
 | At each corner's peak | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -175,15 +175,15 @@ Written by doc/datasheet.py from the model run with the lowest peak at each corn
 <!-- datasheet.py model plots -->
 ![Model output spectrum at the worst corner](model_spectrum.png)
 
-Output spectrum of the model at ff_hot, the corner with the lowest peak, from spec/model/ff_hot_sample_2 of the CI run of 2ebc10d (/work/ci_2ebc10d), at -3.59 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.67 dB, as the run did.
+Output spectrum of the model at ff_hot, the corner with the lowest peak, from spec/model/ff_hot_sample_2 of the CI run of a2bcd09 (/work/ci_a2bcd09), at -3.59 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.67 dB, as the run did.
 
 ![Model SNDR against input amplitude](model_sndr.png)
 
-SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 2ebc10d (/work/ci_2ebc10d); ss_cold from spec/model/ss_cold_sample_3 of the CI run of 2ebc10d (/work/ci_2ebc10d); ff_hot from spec/model/ff_hot_sample_2 of the CI run of 2ebc10d (/work/ci_2ebc10d)).
+SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of a2bcd09 (/work/ci_a2bcd09); ss_cold from spec/model/ss_cold_sample_3 of the CI run of a2bcd09 (/work/ci_a2bcd09); ff_hot from spec/model/ff_hot_sample_2 of the CI run of a2bcd09 (/work/ci_a2bcd09)).
 <!-- datasheet.py end model plots -->
 
 <!-- datasheet.py ota plot -->
 ![OTA gain and net output conductance](ota_gain.png)
 
-Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_4 of the CI run of 2ebc10d (/work/ci_2ebc10d); ss_cold from spec/ota_dc/ss_cold_sample_9 of the CI run of 2ebc10d (/work/ci_2ebc10d); ff_hot from spec/ota_dc/ff_hot_sample_10 of the CI run of 2ebc10d (/work/ci_2ebc10d)).
+Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_4 of the CI run of a2bcd09 (/work/ci_a2bcd09); ss_cold from spec/ota_dc/ss_cold_sample_9 of the CI run of a2bcd09 (/work/ci_a2bcd09); ff_hot from spec/ota_dc/ff_hot_sample_10 of the CI run of a2bcd09 (/work/ci_a2bcd09)).
 <!-- datasheet.py end ota plot -->

@@ -1,13 +1,13 @@
 Written by doc/datasheet.py from these runs:
 
-- the CI run of 2ebc10d (/work/ci_2ebc10d)
+- the CI run of a2bcd09 (/work/ci_a2bcd09)
 
 Rows of the specification:
 
 | Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | conversion_typical | ±1 %FS | 0.3028 %FS | 0.6972 %FS | -0.2301 to 0.3028 %FS | 3 | tt, vin -0.5 FS | schematic, extracted OTA | met |
-| conversion | ±1 %FS | 0.3513 %FS | 0.6487 %FS | -0.2301 to 0.3513 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met |
+| conversion | ±1 %FS | 0.3270 %FS | 0.6730 %FS | -0.2301 to 0.3270 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met |
 | supply_current | ≤ 1.5 mA | 0.3226 mA | 1.1774 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted OTA | met |
 | rc_calibrated | ±8 % | -3.090 % | 4.910 % | -3.090 to 2.602 % | 30 | ss_cold, sample 1 | schematic, extracted OTA | met |
 | rc_untrimmed | none |  |  | -22.46 to 35.62 % | 30 |  | schematic, extracted OTA | reported |
