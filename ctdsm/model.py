@@ -28,7 +28,6 @@ for a few clocks after 16 equal bits in a row. The input carries the noise of th
 
 import dataclasses
 import math
-import sys
 
 import numpy as np
 
@@ -276,12 +275,3 @@ def worst(found):
     if not found:
         raise ValueError("no tone bin was simulated")
     return min(value for value, _ in found.values())
-
-
-def main(argv=None):
-    from ctdsm import modelbench
-    return modelbench.main(argv)
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -1,5 +1,5 @@
 """The model's command benches: block runs at signoff's corner and sample, the fit of the model to them, then the
-model's peak SNDR (python3 -m ctdsm.model sndr) or its mean code against the transistors' (python3 -m ctdsm.model
+model's peak SNDR (python3 -m ctdsm.modelbench sndr) or its mean code against the transistors' (python3 -m ctdsm.modelbench
 agreement)."""
 
 import argparse
@@ -382,7 +382,7 @@ def agreement(args, report):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ctdsm.model")
+    parser = argparse.ArgumentParser(prog="python3 -m ctdsm.modelbench")
     parser.add_argument("bench", choices=("sndr", "agreement"))
     parser.add_argument("--record", type=int, default=RECORD)
     parser.add_argument("--vin", type=float, default=AGREEMENT_VIN)
@@ -393,3 +393,7 @@ def main(argv=None):
         print(f"error: {problem}", file=sys.stderr)
         return 1
     return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -263,3 +263,13 @@ def test_environment_must_be_set(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(BlockRunError):
         blocks.environment()
+
+
+def test_model_imports_no_bench():
+    import ast
+    import inspect
+    tree = ast.parse(inspect.getsource(model))
+    names = {alias.name for node in ast.walk(tree) if isinstance(node, (ast.Import, ast.ImportFrom))
+             for alias in node.names} | {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
+    assert not {name for name in names if name and "modelbench" in name}
+    assert not hasattr(model, "main")

@@ -89,7 +89,7 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 
 ## Model
 
-The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.model sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
+The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.modelbench sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
 
 | Block run | Deck | Gives |
 |---|---|---|
@@ -98,7 +98,7 @@ The model (ctdsm/model.py) runs the loop period by period in Python, exact betwe
 | comparator | benches/model_comparator.sp | offset, decision time against overdrive, the retimed DAC edge after the sampling edge |
 | psrr | benches/psrr.sp | int1's supply rejection |
 
-Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a supply disturbance of 10 mV rms in the band on the shared 1.8 V rail, which reaches the input divided by the supply rejection. The resistor and OTA noise is the .noise output referred to the input through the ac run and is an estimate, since ngspice has no periodic noise analysis. The bench prints sndr_peak_db, the lower of two tone bins' peaks (bins 65 and 129 of a 2^15 record, 79 and 157 kHz) over 12 amplitudes from -9 to -0.5 dBFS, each after 512 settling clocks, with a Hann window, the tone in 5 bins and the noise in bins 3 to 512 scaled to the whole band. The agreement bench (`python3 -m ctdsm.model agreement`) runs the whole modulator on transistors at +0.3 of full scale, an input that no conversion row and no model fit uses, then the model's block runs, and prints the difference of the two triangular-weighted means of 256 bits after calibration and 32 settling cycles. The model runs there without its noise, supply and jitter inputs, since the transistor run has none.
+Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a supply disturbance of 10 mV rms in the band on the shared 1.8 V rail, which reaches the input divided by the supply rejection. The resistor and OTA noise is the .noise output referred to the input through the ac run and is an estimate, since ngspice has no periodic noise analysis. The bench prints sndr_peak_db, the lower of two tone bins' peaks (bins 65 and 129 of a 2^15 record, 79 and 157 kHz) over 12 amplitudes from -9 to -0.5 dBFS, each after 512 settling clocks, with a Hann window, the tone in 5 bins and the noise in bins 3 to 512 scaled to the whole band. The agreement bench (`python3 -m ctdsm.modelbench agreement`) runs the whole modulator on transistors at +0.3 of full scale, an input that no conversion row and no model fit uses, then the model's block runs, and prints the difference of the two triangular-weighted means of 256 bits after calibration and 32 settling cycles. The model runs there without its noise, supply and jitter inputs, since the transistor run has none.
 
 ## Blocks
 
@@ -151,8 +151,8 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | loop_delay | summer, comparator, retiming flip-flop and dac | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance |
 | cap_bank | one bank | R C of each unit and the worst |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
-| model | command `python3 -m ctdsm.model sndr`: the calibration path, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
-| agreement | command `python3 -m ctdsm.model agreement`: ctdsm as in conversion at +0.3 of full scale, then the model's block runs and the model | code_diff_pct, both mean codes |
+| model | command `python3 -m ctdsm.modelbench sndr`: the calibration path, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
+| agreement | command `python3 -m ctdsm.modelbench agreement`: ctdsm as in conversion at +0.3 of full scale, then the model's block runs and the model | code_diff_pct, both mean codes |
 | logic | command `python3 -m ctdsm.logic`: cal_sar in Icarus (Logic and flow) | failures, unknown_outputs |
 | flow | command `bash flow/cal_sar/run.sh`: the stock OpenROAD flow of cal_sar | setup_slack_ns, hold_slack_ns, violations |
 | overload | as conversion, with the input at 1.3 of full scale from 3.0 to 6.2 us and back to 0.3 | error_pct_fs after the return, INT_RST pulses, DOUT runs |
