@@ -201,7 +201,8 @@ class Run:
 
     @property
     def label(self):
-        return f"{self.name} ({self.folder.resolve()})"
+        # a run is named by its commit and configuration, never by the folder it was read from
+        return self.name
 
 
 def read_run(name, folder, rows):

@@ -48,7 +48,8 @@ def test_known_results():
     assert found["sndr_model"].status == "not run"
 
     table = datasheet.results_markdown(list(found.values()), [run])
-    assert table.startswith("Written by doc/datasheet.py from these runs:\n\n- case run (")
+    assert table.startswith("Written by doc/datasheet.py from these runs:\n\n- case run\n")
+    assert str(CASE) not in table
     assert "| ota_gain | ≥ 40 dB | 41.50 dB | 1.50 dB | 41.50 to 44.00 dB | 2 | tt, sample 2 | schematic, extracted OTA | met |" in table
     assert "| ota_gain_stretch | ≥ 50 dB | 41.50 dB | -8.50 dB |" in table
     assert "| sndr_model | ≥ 58 dB | not run |  |  |  |  |  | not run |" in table
