@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 
-.PHONY: all deps tables loop cosim gds sim model overload flow crossed mc test clean
+.PHONY: all deps tables loop cosim gds sim model overload flow crossed mc budget test clean
 
 all: cosim
 
@@ -62,6 +62,14 @@ overload:
 # each block's shortest bench at every crossing of the specified range, outside CI
 crossed: cosim gds
 	$(PYTHON) -m ctdsm.crossed
+
+# the ota's headroom and conductance budget at the four hardest crossings and the locked corners, outside CI
+BUDGET_CORNERS := ff_lv_hot_ph,fs_lv_hot_ph,ss_lv_cold_ph,ff_hv_hot_pl,tt,ss_cold,ff_hot
+budget: cosim gds
+	$(PYTHON) -m ctdsm.crossed --write-only --out build/crossed
+	signoff sim build/crossed/crossed.toml ota_budget --corner $(BUDGET_CORNERS) --samples 0 --out build/budget
+	$(PYTHON) -m ctdsm.budget --collect build/budget/spec/ota_budget > build/budget/budget.md
+	cat build/budget/budget.md
 
 # long mismatch sweeps at the three locked corners, outside CI; the spread goes to build/mc/spread.md
 MC_CORNERS := tt,ss_cold,ff_hot

@@ -177,11 +177,36 @@ def report(points, found, mapped):
     return "\n".join(lines)
 
 
+CROSSINGS = {"ff_lv_hot_ph": "ff, 1.62 V, 85 C, passives high", "fs_lv_hot_ph": "fs, 1.62 V, 85 C, passives high",
+             "ss_lv_cold_ph": "ss, 1.62 V, -40 C, passives high", "ff_hv_hot_pl": "ff, 1.98 V, 85 C, passives low"}
+
+
+def collect(folder):
+    """The budget tables of every corner under FOLDER (signoff's spec/ota_budget), the hard crossings first."""
+    found = {path.parent.name: path for path in sorted(Path(folder).glob("*/budget.md"))}
+    if not found:
+        raise BlockRunError(f"{folder} holds no budget.md")
+    order = [name for name in CROSSINGS if name in found] + [name for name in found if name not in CROSSINGS]
+    parts = []
+    for name in order:
+        title = f"{name} ({CROSSINGS[name]})" if name in CROSSINGS else name
+        parts += [f"## {title}", "", found[name].read_text().replace("### ", "#### ").rstrip(), ""]
+    return "\n".join(parts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ctdsm.budget", description=__doc__.splitlines()[0])
     parser.add_argument("--schematic", default=str(blocks.ROOT / "circuits" / "ota.sp"))
     parser.add_argument("--bench", default=str(blocks.ROOT / "benches" / "ota_dc.sp"))
+    parser.add_argument("--collect", metavar="FOLDER", help="print the tables of a finished run folder's corners")
     args = parser.parse_args(argv)
+    if args.collect:
+        try:
+            print(collect(args.collect))
+        except BlockRunError as problem:
+            print(f"error: {problem}", file=sys.stderr)
+            return 1
+        return 0
     try:
         header, netlist, folder = blocks.environment()
         mapped = name_map(devices(Path(args.schematic).read_text()), devices(netlist.read_text()))

@@ -98,3 +98,17 @@ def test_deck_keeps_the_circuit_and_replaces_the_control(tmp_path):
     bench.write_text("title\nvdd vdd 0 1.8\n.end\n")
     with pytest.raises(BlockRunError):
         budget.deck(bench, mapped)
+
+
+def test_collect_orders_the_hard_crossings_first(tmp_path):
+    for name in ("tt", "ss_lv_cold_ph", "ff_lv_hot_ph"):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "budget.md").write_text(f"### ota1\n\n{name} table\n")
+    text = budget.collect(tmp_path)
+    assert text.index("## ff_lv_hot_ph (ff, 1.62 V, 85 C") < text.index("## ss_lv_cold_ph") < text.index("## tt")
+    assert "#### ota1" in text and "### ota1" not in text.replace("#### ota1", "")
+
+
+def test_collect_of_an_empty_folder_fails(tmp_path):
+    with pytest.raises(BlockRunError):
+        budget.collect(tmp_path)
