@@ -842,6 +842,35 @@ def supply_markdown(runs):
     raise DatasheetError("no conversion run at a locked corner in " + ", ".join(str(run.folder) for run in runs))
 
 
+# full scale is +-0.8 V differential, so one percent of it is 8 mV at the input
+MV_PER_PCT_FS = 8.0
+
+
+def offset_markdown(runs):
+    """Mean and sigma of the conversion error at a zero input over the offset row's samples, input-referred."""
+    for run in runs:
+        values = [value.value for value in run.values if value.row == "dr22_offset"]
+        if not values:
+            continue
+        if len(values) < 2:
+            raise DatasheetError(f"{run.label}: the offset row has {len(values)} sample, too few for a sigma")
+        mean = float(np.mean(values))
+        sigma = float(np.std(values, ddof=1))
+        return "\n".join([
+            f"Written by doc/datasheet.py from the {len(values)} samples of the dr22_offset row in {run.label}.", "",
+            "| | %FS | mV at the input |", "|---|---|---|",
+            f"| mean | {mean:+.3f} | {mean * MV_PER_PCT_FS:+.2f} |",
+            f"| sigma | {sigma:.3f} | {sigma * MV_PER_PCT_FS:.2f} |",
+            f"| range | {min(values):+.3f} to {max(values):+.3f} | {min(values) * MV_PER_PCT_FS:+.2f} to "
+            f"{max(values) * MV_PER_PCT_FS:+.2f} |",
+        ]) + "\n"
+    raise DatasheetError("no run holds the dr22_offset row")
+
+
+def offset_part(args, rows, runs):
+    return [("offset", offset_markdown(runs))]
+
+
 # captions
 
 def folder_of(run, folder):
@@ -879,7 +908,7 @@ def ota_plot_markdown(otas):
 
 # documents
 
-MARKERS = ("results", "supply", "budget", "model plots", "ota plot")
+MARKERS = ("results", "supply", "offset", "budget", "model plots", "ota plot")
 
 
 def paste(text, name, block):
@@ -957,7 +986,8 @@ def main(argv=None):
 
     # a part whose runs are not among the folders keeps its block, which names the runs that made it
     failed = []
-    for name, part in (("supply current", supply_part), ("model", model_part), ("ota plot", ota_part)):
+    for name, part in (("supply current", supply_part), ("offset", offset_part), ("model", model_part),
+                       ("ota plot", ota_part)):
         try:
             for marker, block in part(args, rows, runs):
                 sheet = paste(sheet, marker, block)

@@ -242,11 +242,11 @@ def test_command_line_writes_results_and_names_the_parts_it_lacks(tmp_path, caps
                              "--doc", str(tmp_path)])
     assert status == 1
     error = capsys.readouterr().err
-    for part in ("supply current", "model", "ota plot"):
+    for part in ("supply current", "offset", "model", "ota plot"):
         assert f"error: {part} not written" in error
     text = sheet.read_text()
     assert "<!-- datasheet.py results -->\nWritten by doc/datasheet.py from these runs:" in text
-    assert text.count("\nold\n") == 4
+    assert text.count("\nold\n") == 5
     assert (tmp_path / "results.md").read_text().startswith("Written by doc/datasheet.py")
 
 
@@ -257,3 +257,25 @@ def test_command_line_needs_every_marker(tmp_path, capsys):
     assert status == 1
     assert "needs exactly one pair of markers '<!-- datasheet.py supply -->'" in capsys.readouterr().err
     assert not (tmp_path / "results.md").exists()
+
+
+def offset_run(values):
+    found = [datasheet.Value("dr22_offset", f"tt vin=0 sample {k + 1}", v, "%FS") for k, v in enumerate(values)]
+    found.append(datasheet.Value("ota_gain", "tt sample 1", 44.0, "dB"))
+    return datasheet.Run("the case run", Path("."), {}, found)
+
+
+def test_offset_mean_and_sigma_referred_to_the_input():
+    text = datasheet.offset_markdown([offset_run([0.1, -0.3, 0.2, 0.0])])
+    # mean 0, sample sigma 0.2160 %FS, 8 mV a percent
+    assert "| mean | +0.000 | +0.00 |" in text
+    assert "| sigma | 0.216 | 1.73 |" in text
+    assert "| range | -0.300 to +0.200 | -2.40 to +1.60 |" in text
+    assert "4 samples of the dr22_offset row in the case run" in text
+
+
+def test_offset_needs_its_row_and_two_samples():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_markdown([offset_run([])])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_markdown([offset_run([0.1])])

@@ -145,6 +145,14 @@ Written by doc/datasheet.py from the conversion runs in the CI run of a2bcd09 (/
 | ff_hot | 21 | 0.331 | 0.340 | 0.331 |
 <!-- datasheet.py end supply -->
 
+## Offset
+
+The OTA1 offset reaches the output through 1 + R_in1/R_dac1 + R_in1/R_g, about 2.03, and sets the modulator's input-referred offset. It is measured as the conversion error at a zero input with mismatch samples at typical (the dr22_offset row, reported without a limit). DC lies outside the channel of a low-IF receiver, so no trim is provided.
+
+<!-- datasheet.py offset -->
+not run yet
+<!-- datasheet.py end offset -->
+
 ## Noise and SNDR budget
 
 The SNDR comes from a model of the loop that is exact between the clock edges and takes every parameter from block runs at the same corner and sample. An AC run of the loop filter is fitted to the model's state equations, int1 alone gives its leak, a transient run gives the comparator's offset and decision time against overdrive, and the psrr bench gives int1's supply rejection. The resistor and OTA noise is a .noise run of the loop filter at its operating point, referred to the input. ngspice has no periodic noise analysis, so this figure is an estimate, and the comparator's and DAC drivers' switching noise is not in it.
