@@ -7,7 +7,7 @@ xm2 pd ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.5
 * pmos outputs
 xm3 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 0.5 uA/um, vsg 1.23 V at ss_cold against 1.0 V across the outputs, l=2 for gm/gds 750
 xm4 ib1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 10 uA for ota1
-xm5 ib2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32  $ 6 uA for ota2
+xm5 ib2 pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ 10 uA for ota2 as well, so both otas set the same source level for their cross pairs
 
 * wire loads
 cw1 pd vss 5f

@@ -15,34 +15,35 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ matched to xm1
 
 * fixed part of the loads
-xm3 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16  $ 6 uA fixed, 0.5 uA/um, kept small so the cmfb carries most of the load
-xm4 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm3 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.9  $ 70 uA, the cross pair's 30 uA and 40 of the input's 80, 0.5 uA/um, vsd 0.5 V left at 1.62 V and +0.3 V per side
+xm4 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.9
 
 * cmfb part of the loads
 xm5 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18  $ 40 uA, 4 times the cmfb diode for cm accuracy, mirror pole still above the cm ugf
 xm6 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
-* cross-coupled pair, degenerated
-xm7 sx1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28  $ 30 uA, 0.5 uA/um, gm/ID 15 at ss_cold, holds with 0.2 V, the higher current keeps g_neg from compressing at the swing ends
-xm8 sx2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28
-xm9 outp gx1 sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um, gm/ID 13.1 tt, vsg 0.69 V ss_cold, 0.27 V ff_hot, gm/gds 18 at l=0.5
-xm10 outn gx2 sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
+* cross-coupled pair, degenerated, on the nmos side
+* its headroom is taken from vss, so the device on the low output keeps 0.5 V less its source at every supply
+xm7 sx1 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ 3 ib, 1.25 uA/um as the tail, saturated near 0.1 V
+xm8 sx2 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ 1 uA/um, gm/ID 20 tt, 17.6 ff_hot, gm r_deg about 7 so g_neg follows the resistors
+xm10 outn gx2 sx2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ matched to xm9
 * one cell for both integrators. r_deg inside suits int2, whose load is the lighter, and the sources
 * come out as ports so that int1 adds a trim across them for its heavier load
-xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 2 r_deg, gm r_deg about 3, g_neg near 0.8 of g_pos for int2
+xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 2 r_deg
 
 * gate dividers to a replica level
-* the cross gates see 0.3 of the output swing, centred where the pair's sources sit 0.3 V under vdd,
-* so the device on the low output stays saturated at ff_hot and the other stays on at ss_cold
 xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=557.7  $ 557 k and 243 k, 0.3 of the swing
 xrk2 gx1 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 xrk3 outp gx2 vss sky130_fd_pr__res_high_po w=0.35 l=557.7
 xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 
-* gate level replica
-xrh vdd hr vss sky130_fd_pr__res_high_po w=0.35 l=100  $ 100 k, 0.3 V at 3 uA
-xm15 vx vx hr vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ xm9 at 0.6 uA/um, its source 0.3 V under vdd
-xm16 vx ib vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38  $ 3 uA
+* gate level replica, referred to vss
+* a replica of xm9 stands on a resistor to vss, so the pair's sources sit at i r above vss whatever
+* the supply and the threshold
+xm16 vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 0.3 ib from the pmos bias
+xm15 vx vx hr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ xm9 at 1 uA/um
+xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=66.1  $ 67 k, 0.2 V at 3 uA
 
 * cm sense
 xrc1 outp avg vss sky130_fd_pr__res_high_po w=0.35 l=498  $ 500 k
