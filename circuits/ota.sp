@@ -26,11 +26,11 @@ xm6 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd
 * its headroom is taken from vss, so the device on the low output keeps 0.5 V less its source at every supply
 xm7 sx1 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ 3 ib, 1.25 uA/um as the tail, saturated near 0.1 V
 xm8 sx2 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ 1 uA/um, gm/ID 20 tt, 17.6 ff_hot, gm r_deg about 7 so g_neg follows the resistors
-xm10 outn gx2 sx2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32  $ matched to xm9
+xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um for a low vdsat on the low output, gm r_deg about 8 so g_neg follows the resistors
+xm10 outn gx2 sx2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
 * one cell for both integrators. r_deg inside suits int2, whose load is the lighter, and the sources
 * come out as ports so that int1 adds a trim across them for its heavier load
-xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=24  $ 2 r_deg
+xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=24.6  $ 2 r_deg
 
 * gate dividers to a replica level
 xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=557.7  $ 557 k and 243 k, 0.3 of the swing
@@ -42,8 +42,8 @@ xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 * a replica of xm9 stands on a resistor to vss, so the pair's sources sit at i r above vss whatever
 * the supply and the threshold
 xm16 vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 0.3 ib from the pmos bias
-xm15 vx vx hr vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ xm9 at 1 uA/um
-xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=66.1  $ 67 k, 0.2 V at 3 uA
+xm15 vx vx hr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ xm9 at 0.5 uA/um
+xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=59.4  $ 60 k, 0.18 V at 3 uA
 
 * cm sense
 xrc1 outp avg vss sky130_fd_pr__res_high_po w=0.35 l=498  $ 500 k
