@@ -67,7 +67,7 @@ cwo1n x1n 0 10f
 lb1p v1p x1n 1e6
 lb1n v1n x1p 1e6
 xota1 v1p v1n x1p x1n vcm1 ib1 t1a t1b vdd 0 ota
-xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=77.1  $ int1's r_deg trim
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=79.7  $ int1's r_deg trim
 xdac dd db vrefp vrefn dap dan drvp drvn vdd 0 dac
 vmd1p dap v1p 0
 vmd1n dan v1n 0

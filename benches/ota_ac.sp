@@ -70,7 +70,7 @@ vmx1n j1n k1n 0
 vz1n g1n k1n dc 0 ac 0.5 180
 iz1n 0 j1n dc 0 ac 0.5 180
 xota1 g1p g1n x1p x1n vcm ib1 t1a t1b vdd 0 ota
-xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=77.1  $ int1's r_deg trim
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=79.7  $ int1's r_deg trim
 xdac dd db vrefp vrefn dap dan drvp drvn vdd 0 dac
 vmd1p dap v1p 0
 vmd1n dan v1n 0

@@ -76,9 +76,9 @@ xcmp sump sumn clk q qb vdd 0 comparator
 
 * degeneration replicas, the drawn xrd and int1's trim, to turn the source swing into pair current
 vr r 0 1
-xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=24.6
+xr r 0 0 sky130_fd_pr__res_high_po w=0.35 l=25.5
 vrt rt 0 1
-xrt rt 0 0 sky130_fd_pr__res_high_po w=0.35 l=77.1
+xrt rt 0 0 sky130_fd_pr__res_high_po w=0.35 l=79.7
 
 * start the operating point at the common mode, else it can settle with the outputs near ground
 .nodeset v(x1p)=0.8 v(x1n)=0.8 v(x2p)=0.8 v(x2n)=0.8 v(sv1)=0 v(sv2)=0

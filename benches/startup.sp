@@ -39,7 +39,7 @@ xr2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 vos1 g1p v1p dc {vos}
 vos2 g2p v2p dc {vos}
 xota1 g1p v1n x1p x1n vcm ib1 t1a t1b vdd 0 ota
-xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=77.1  $ int1's r_deg trim
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=79.7  $ int1's r_deg trim
 xota2 g2p v2n x2p x2n vcm ib2 t2a t2b vdd 0 ota
 xsum x1p x1n x2p x2n vcm vcm sump sumn 0 summer
 ccp sump 0 15f
@@ -76,7 +76,7 @@ xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 p
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos1 g1p v1p dc {vos}
 xota1 g1p v1n x1p x1n vcm ib1 t1a t1b vdd 0 ota
-xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=77.1  $ int1's r_deg trim
+xrdt1 t1a t1b 0 sky130_fd_pr__res_high_po w=0.35 l=79.7  $ int1's r_deg trim
 cwv1p v1p 0 5f
 cwv1n v1n 0 5f
 cwo1p x1p 0 10f

@@ -50,7 +50,7 @@ xswp vgp int_rst outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=
 xswn vgn int_rst outp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 xota vgp vgn outp outn vcm ib sxa sxb vdd vss ota
-xrdt sxa sxb vss sky130_fd_pr__res_high_po w=0.35 l=77.1  $ 78 k, with the drawn 24.8 k gives int1's 18.8 k
+xrdt sxa sxb vss sky130_fd_pr__res_high_po w=0.35 l=79.7  $ 80 k, with the drawn 26.3 k gives int1's 19.8 k
 
 * wire loads
 cwvp vgp vss 5f

@@ -30,7 +30,7 @@ xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.1
 xm10 outn gx2 sx2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
 * one cell for both integrators. r_deg inside suits int2, whose load is the lighter, and the sources
 * come out as ports so that int1 adds a trim across them for its heavier load
-xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=24.6  $ 2 r_deg
+xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=25.5  $ 2 r_deg
 
 * gate dividers to a replica level
 xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=557.7  $ 557 k and 243 k, 0.3 of the swing
@@ -43,7 +43,7 @@ xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 * the supply and the threshold
 xm16 vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 0.3 ib from the pmos bias
 xm15 vx vx hr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ xm9 at 0.5 uA/um
-xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=59.4  $ 60 k, 0.18 V at 3 uA
+xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3  $ 50 k, 0.15 V at 3 uA
 
 * cm sense
 xrc1 outp avg vss sky130_fd_pr__res_high_po w=0.35 l=498  $ 500 k
