@@ -43,7 +43,7 @@ xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 * the supply and the threshold
 xm16 vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 0.3 ib from the pmos bias
 xm15 vx vx hr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ xm9 at 0.5 uA/um
-xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=49.3  $ 50 k, 0.15 V at 3 uA
+xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=62.7  $ 63 k, 0.19 V at 3 uA
 
 * cm sense
 xrc1 outp avg vss sky130_fd_pr__res_high_po w=0.35 l=498  $ 500 k
