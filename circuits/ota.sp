@@ -15,7 +15,9 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ matched to xm1
 
 * fixed part of the loads
-xm3 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.9  $ 70 uA, the cross pair's 30 uA and 40 of the input's 80, 0.5 uA/um, vsd 0.5 V left at 1.62 V and +0.3 V per side
+* 2 um fingers as in xmpd. with 4 um fingers the mirror gave 16 % less at ff hot and the cmfb,
+* short of transconductance, left the output common mode 40 mV low
+xm3 outn pb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.9  $ 70 uA, the cross pair's 30 and 40 of the input's 80, 0.5 uA/um, vsd 0.5 V left at 1.62 V and +0.3 V per side
 xm4 outp pb vdd vdd sky130_fd_pr__pfet_01v8 w=140 l=1 nf=70 ad=20.3 as=20.88 pd=160.3 ps=164.9
 
 * cmfb part of the loads
@@ -23,14 +25,15 @@ xm5 outn cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd
 xm6 outp cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18
 
 * cross-coupled pair, degenerated, on the nmos side
-* its headroom is taken from vss, so the device on the low output keeps 0.5 V less its source at every supply
+* the pair's headroom is referred to vss and vcm rather than vdd, so the device on the low output
+* keeps 0.5 V less its source at any supply
 xm7 sx1 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32  $ 3 ib, 1.25 uA/um as the tail, saturated near 0.1 V
 xm8 sx2 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um for a low vdsat on the low output, gm r_deg about 8 so g_neg follows the resistors
+xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um, vdsat 0.05 V cold and 0.08 V hot, gm r_deg about 8 so g_neg follows the resistors
 xm10 outn gx2 sx2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
 * one cell for both integrators. r_deg inside suits int2, whose load is the lighter, and the sources
 * come out as ports so that int1 adds a trim across them for its heavier load
-xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=25.5  $ 2 r_deg
+xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=25.5  $ 2 r_deg, 26.3 k
 
 * gate dividers to a replica level
 xrk1 outn gx1 vss sky130_fd_pr__res_high_po w=0.35 l=557.7  $ 557 k and 243 k, 0.3 of the swing
@@ -40,10 +43,10 @@ xrk4 gx2 vx vss sky130_fd_pr__res_high_po w=0.35 l=243.3
 
 * gate level replica, referred to vss
 * a replica of xm9 stands on a resistor to vss, so the pair's sources sit at i r above vss whatever
-* the supply and the threshold
+* the supply and the threshold. both otas take 10 uA from the bias block because the level follows ib
 xm16 vx pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 0.3 ib from the pmos bias
 xm15 vx vx hr vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ xm9 at 0.5 uA/um
-xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=62.7  $ 63 k, 0.19 V at 3 uA
+xrh hr vss vss sky130_fd_pr__res_high_po w=0.35 l=62.7  $ 63 k, 0.19 V at 3 uA, low for the pair on the low output hot, high enough for the sinks cold with resistors low
 
 * cm sense
 xrc1 outp avg vss sky130_fd_pr__res_high_po w=0.35 l=498  $ 500 k
