@@ -29,11 +29,11 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **False root in the ota_dc operating point.** With the DC servo unbounded, one mismatch sample at ss_cold settled with 3.3 V across OTA1's input pair and a negative gm, and printed a gain of -100 dB. The servo drive is clamped to ±50 mV.
 - **Stale bench nets.** The servo nodes of ota_dc were named d1 and d2, the same nets as two bank code lines, so the bank code was set by the servo. The servo nodes are sv1 and sv2.
 
-- **NMOS cross pair with its source level at 0.3 V.** The first cut of the cross pair on the NMOS side (sinks to VSS, sources set by a replica of the cross device standing on 100 kohm at 0.3 ib, OTA2 still at 6 uA) gave 33.7 dB at ff_lv_hot_ph, 39.6 dB at fs_lv_hot_ph, 51.2 dB at ss_lv_cold_ph and a latch at ff_hv_hot_pl (G_net -1.26 uS), in signoff sim runs of ota_dc on build/crossed/crossed.toml with the schematic and no mismatch. The level is I R, so it rose to 0.36 V with resistors high and hot and left the cross device on the low output 0.11 V of drain-source voltage (gds 72 uS). It also scaled with each OTA's own ib, which put OTA2's sources 0.6 times as high. OTA2 now takes 10 uA from the bias block like OTA1, and the level was tried at 0.24 to 0.15 V in steps.
-- **Output common mode pulled off by the fixed load's mirror.** With the cross current carried by the PMOS loads, the fixed part (70 uA) was drawn with 4 um fingers against the 2 um fingers of its diode and gave 59 uA at ff hot. The CMFB could not make up the difference at its low transconductance, and the output common mode sat 27 to 43 mV under VCM. At 0.2 V of source level the four crossings gave 37.8, 42.9, 50.8 dB and a latch at ff_hv_hot_pl (-1.54 uS), same runs. The fixed loads now have 2 um fingers, which put ff_lv_hot_ph at 41.6 dB.
+- **NMOS cross pair with its source level at 0.3 V.** The first cut of the cross pair on the NMOS side (sinks to VSS, sources set by a replica of the cross device standing on 100 kohm at 0.3 ib, OTA2 still at 6 uA) gave 33.7 dB at ff_lv_hot_ph, 39.6 dB at fs_lv_hot_ph, 51.2 dB at ss_lv_cold_ph and a latch at ff_hv_hot_pl (G_net -1.26 uS), in signoff sim runs of ota_dc on build/crossed/crossed.toml with the schematic and no mismatch. The level is I R, so it rose to 0.34 V with resistors high and hot and left the cross device on the low output 0.08 V of drain-source voltage at +0.3 V per side (gds 168 uS). It also scaled with each OTA's own ib, which put OTA2's sources 0.6 times as high. OTA2 now takes 10 uA from the bias block like OTA1, and the level was tried at 0.24 to 0.15 V in steps.
+- **Output common mode pulled off by the fixed load's mirror.** With the cross current carried by the PMOS loads, the fixed part (70 uA) was drawn with 4 um fingers against the 2 um fingers of its diode and gave 56 uA at ff_lv_hot_ph. The CMFB could not make up the difference at its low transconductance, and the output common mode sat 54 mV under 0.8 V there. At 0.2 V of source level the four crossings gave 37.8, 42.9, 50.8 dB and a latch at ff_hv_hot_pl (-1.54 uS), same runs. The fixed loads now have 2 um fingers, which put ff_lv_hot_ph at 41.6 dB.
 - **Input pair at l = 2.** An input pair of w = 80, l = 2 at the same current lowered G_pos by about 2 uS at every crossing, but the spread of G_net over the crossings stayed 3.6 uS and the rise at the swing ends stayed 4.2 uS at ff_lv_hot_ph (gm/gds at the low output, about 0.25 V of drain-source voltage at ff hot, is near 32 at both lengths). Without a new trim it latched at ff_hv_hot_pl (-0.64 uS) and ss_hv_hot_pl (-1.71 uS), so the pair stays at l = 1.
 - **NMOS cross pair latched with mismatch at ss_hv_hot_pl.** With the sources at 0.18 V and the drawn r_deg at 24.6 um, the 46 crossings held without mismatch (41.6 dB worst at ff_lv_hot_ph, 0.25 uS at ss_hv_hot_pl), but 10 samples at ss_hv_hot_pl latched 4 (G_net -0.20 uS). The ratio G_neg/G_pos still spreads 0.74 to 0.99 over the crossings, because G_neg follows the resistors and about half of G_pos is device gds. r_deg and int1's trim were raised 3.5 %, which moves every crossing up by about 0.45 uS.
-- **Cross-pair sinks out of headroom cold with resistors low.** At a source level of 0.15 V (with r_deg 25.5 um and int1's trim 79.7 um) the 46 crossings held without mismatch (41.7 dB worst at ff_lv_hot_ph, 0.72 uS worst), but 10 samples at ss_lv_cold_pl latched 5 (G_net -2.02 uS, ota_dc on build/crossed/crossed.toml, schematic). The level falls to 0.13 V there, and at +0.3 V per side the sink under the high output has 0.10 V left, so its gds rises to 42 uS and G_neg grows at that end of the swing. At 0.17 V two of 20 values still failed (-0.70 uS). At 0.19 V the same 10 samples hold (0.46 uS worst) and ff_lv_hot_ph gives 41.06 dB without mismatch, so the level is 0.19 V.
+- **Cross-pair sinks out of headroom cold with resistors low.** At a source level of 0.15 V (with r_deg 25.5 um and int1's trim 79.7 um) the 46 crossings held without mismatch (41.7 dB worst at ff_lv_hot_ph, 0.72 uS worst), but 10 samples at ss_lv_cold_pl latched 5 (G_net -2.02 uS, ota_dc on build/crossed/crossed.toml, schematic). The level falls to 0.12 V there, and at +0.3 V per side the sink under the high output has 0.09 V left, so its gds rises to 54 uS and G_neg grows at that end of the swing. At 0.17 V two of 20 values still failed (-0.70 uS). At 0.19 V the same 10 samples hold (0.46 uS worst) and ff_lv_hot_ph gives 41.06 dB without mismatch, so the level is 0.19 V.
 
 ## Layout
 
