@@ -31,6 +31,7 @@ xm7 sx1 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=
 xm8 sx2 ib vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 xm9 outp gx1 sx1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ 0.5 uA/um, vdsat 0.05 V cold and 0.08 V hot, gm r_deg about 8 so g_neg follows the resistors
 xm10 outn gx2 sx2 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06  $ matched to xm9
+xm17 sx1 vss sx2 vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 nf=6 ad=4.35 as=4.35 pd=31.74 ps=31.74  $ gates held off between the pair's units, so that the pair runs on one diffusion
 * one cell for both integrators. r_deg inside suits int2, whose load is the lighter, and the sources
 * come out as ports so that int1 adds a trim across them for its heavier load
 xrd sx1 sx2 vss sky130_fd_pr__res_high_po w=0.35 l=25.5  $ 2 r_deg, 26.3 k
@@ -59,5 +60,14 @@ xm11 cmx avg ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.1
 xm12 cmfb vcm ctail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm13 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xm14 cmfb cmfb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48  $ diode on the vcm side sets the loop sign
+
+* dummies at the ends of each matched row, on its diffusion at its pitch, gate on the rail and
+* drain and source on the net of the contact that each one shares
+xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmd9 sx1 vss sx1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd11 cmx vss cmx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd12 cmfb vss cmfb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3 outn vdd outn vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd4 outp vdd outp vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends ota

@@ -52,6 +52,21 @@ def interleave(a, b, unit=2, part=(0, 1)):
     return lambda devices: _units([a, b], devices, abba if unit == 1 else lambda count: "AB" * count, unit, part)
 
 
+def separated(group, separator):
+    """The group's fingers with a finger of SEPARATOR, a device held off by its gate, wherever two
+    neighbouring fingers share no contact, so that the whole group runs on one diffusion."""
+    def fingers(devices):
+        names, found = group(devices), []
+        for name in names:
+            if found and found[-1] != name:
+                left, right = devices[found[-1]].nets, devices[name].nets
+                if not {left[0], left[2]} & {right[0], right[2]}:
+                    found.append(separator)
+            found.append(name)
+        return found
+    return fingers
+
+
 def spread(outer, *inner):
     """Half of outer, then the inner devices, then the other half of outer."""
     def fingers(devices):
@@ -74,17 +89,18 @@ def _units(names, devices, pattern, unit=2, part=(0, 1)):
 
 
 NMOS_ROWS = [
-    [spread("xmt", "xmct", "xmb"), single("xmpl"), single("xm16")],
+    [spread("xmt", "xmct", "xmb"), single("xmpl")],
+    [interleave("xm7", "xm8")],
     [centroid("xm1", "xm2"), interleave("xm11", "xm12", unit=1)],
+    [separated(centroid("xm9", "xm10"), "xm17")],
 ]
 
 PMOS_ROWS = [
-    [interleave("xm3", "xm4", unit=1), single("xmpd"), interleave("xm13", "xm14")],
+    [interleave("xm3", "xm4", unit=1, part=(0, 2))],
+    [interleave("xm3", "xm4", unit=1, part=(1, 2))],
+    [single("xmpd"), interleave("xm13", "xm14")],
     [interleave("xm5", "xm6", part=(0, 2))],
     [interleave("xm5", "xm6", part=(1, 2))],
-    [interleave("xm7", "xm8", part=(0, 2))],
-    [interleave("xm7", "xm8", part=(1, 2))],
-    [centroid("xm9", "xm10"), single("xm15")],
 ]
 
 RESISTOR_ROWS = [
@@ -93,6 +109,25 @@ RESISTOR_ROWS = [
 ]
 
 CAPACITORS = ["xcc1", "xcc2"]
+
+
+def loose_rows(devices, pmos, per_row=4):
+    """Rows of lone devices that the floorplan does not name, one flavour a row, so that a bias device can be
+    added or changed without a new floorplan. Dummies are placed by the rows they end."""
+    try:
+        named = {name for row in (PMOS_ROWS if pmos else NMOS_ROWS) for group in row for name in group(devices)}
+    except KeyError as missing:
+        raise SystemExit(f"error: the floorplan places {missing}, which the netlist lacks") from None
+    loose = {}
+    for device in devices.values():
+        if device.kind != "mos" or device.pmos != pmos or device.name in named or device.nets[0] == device.nets[2]:
+            continue
+        loose.setdefault(device.model, []).append(device.name)
+    rows = []
+    for model in sorted(loose):
+        names = loose[model]
+        rows += [[single(name) for name in names[k:k + per_row]] for k in range(0, len(names), per_row)]
+    return rows
 
 
 # netlist
@@ -265,21 +300,53 @@ def islands(fingers, devices):
     return found
 
 
-def dummy(device, rail):
-    return {"shape": (device.model, device.finger, device.l), "fingers": [None], "nets": [rail, rail], "gate": rail}
+def dummy(shape, rail):
+    return {"shape": shape, "fingers": [None], "nets": [rail, rail]}
+
+
+def end_dummy(devices, shape, net, rail):
+    """The schematic's dummy for an end on NET: a device of the array's shape with its drain and source on
+    NET and its gate on the rail. An end on the rail needs none, since a dummy there is all rail."""
+    if net == rail:
+        return None
+    for device in (device for device in devices.values() if device.kind == "mos"):
+        drain, gate, source = device.nets[:3]
+        if drain == source == net and gate == rail and (device.model, device.finger, device.l) == shape:
+            return device.name
+    return False
+
+
+def with_dummies(part, devices, rail):
+    """The group's diffusion with a dummy finger at each end at the array's own pitch, or, for a lone device
+    whose end is not the rail and that has no dummy in the schematic, dummies on islands of their own."""
+    ends = [end_dummy(devices, part["shape"], net, rail) for net in (part["nets"][0], part["nets"][-1])]
+    if False in ends:
+        if len(set(part["fingers"])) > 1:
+            raise SystemExit(f"error: the group of {part['fingers'][0]} ends on {part['nets'][0]} and "
+                             f"{part['nets'][-1]} and needs a dummy device there in the schematic")
+        return [dummy(part["shape"], rail), part, dummy(part["shape"], rail)]
+    return [{"shape": part["shape"], "fingers": [ends[0], *part["fingers"], ends[1]],
+             "nets": [part["nets"][0], *part["nets"], part["nets"][-1]]}]
+
+
+def row_parts(groups, devices, rail):
+    """The diffusions of one row of MOS groups, each group on one diffusion with a dummy at each end."""
+    row = []
+    for group in groups:
+        parts = islands(group(devices), devices)
+        if len(parts) != 1:
+            raise SystemExit(f"error: {parts[0]['fingers'][0]} and its group break into {len(parts)} diffusions")
+        row += with_dummies(parts[0], devices, rail)
+    return row
 
 
 def mos_row(wiring, groups, devices, y, rail):
-    """Draw one row of MOS groups with a dummy at each end. Returns the row's top."""
-    row = []
-    for group in groups:
-        names = group(devices)
-        parts = islands(names, devices)
-        row += [dummy(devices[names[0]], rail), *parts, dummy(devices[names[-1]], rail)]
+    """Draw one row of MOS groups. Returns the row's top."""
+    row = row_parts(groups, devices, rail)
     model = {part["shape"][0] for part in row}
     height = max(part["shape"][1] for part in row)
     sd_nets = stacked({net for part in row for net in part["nets"]}, rail)
-    gate_nets = stacked({part.get("gate") or devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail}, rail)
+    gate_nets = stacked({devices[name].nets[1] for part in row for name in part["fingers"] if name} | {rail}, rail)
     low = y + 0.6 + (len(sd_nets) - 1) * TRACK_PITCH
     wiring.straps.append(low + 0.5)
     centre = snap(low + 0.5 + 0.41 + 0.6 + height / 2)
@@ -304,7 +371,7 @@ def mos_row(wiring, groups, devices, y, rail):
         for index, name in enumerate(part["fingers"]):
             gx = x + SD + index * (length + SD)
             wiring.box(POLY, gx, bottom - GATE_END, gx + length, top + BAR[0])
-            net = part.get("gate") or devices[name].nets[1]
+            net = devices[name].nets[1] if name else rail
             if gates and gates[-1][0] == net:
                 gates[-1][2] = gx + length
             else:
@@ -457,7 +524,9 @@ def draw(netlist, top):
     unknown = sorted(({name for row in RESISTOR_ROWS for group in row for name in group} | set(CAPACITORS)) - set(devices))
     if unknown:
         raise SystemExit(f"error: the floorplan places {unknown}, which the netlist lacks")
-    fingers = [name for row in NMOS_ROWS + PMOS_ROWS for group in row for name in group(devices)]
+    nmos_rows, pmos_rows = NMOS_ROWS + loose_rows(devices, False), PMOS_ROWS + loose_rows(devices, True)
+    fingers = [name for rows, rail in ((nmos_rows, vss), (pmos_rows, vdd)) for row in rows
+               for part in row_parts(row, devices, rail) for name in part["fingers"] if name]
     placed = {name: fingers.count(name) for name in set(fingers)}
     placed |= {name: 1 for row in RESISTOR_ROWS for group in row for name in group} | {name: 1 for name in CAPACITORS}
     wrong = sorted(name for name, device in devices.items() if placed.get(name) != (device.nf if device.kind == "mos" else 1))
@@ -473,7 +542,7 @@ def draw(netlist, top):
     margin, y, width = 1.2, 0.0, 0.0
 
     # resistors, nmos and pmos regions, each in its own ring
-    regions = [(RESISTOR_ROWS, resistor_row, vss, False), (NMOS_ROWS, mos_row, vss, False), (PMOS_ROWS, mos_row, vdd, True)]
+    regions = [(RESISTOR_ROWS, resistor_row, vss, False), (nmos_rows, mos_row, vss, False), (pmos_rows, mos_row, vdd, True)]
     for rows, drawer, rail, pmos in regions:
         bottom = y
         for row in rows:
