@@ -81,16 +81,20 @@ mc: cosim gds
 	$(PYTHON) -m ctdsm.spread --by-corner build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md
 	cat build/mc/spread.md
 
-# both configurations run at once so that the short one fills the cores that the long one leaves idle;
-# their logs are printed whole, one after the other, and either failing fails the target
+# both configurations run at once, the drawn ota's on one core and the modulator's on the rest. Each
+# signoff run takes every core unless told, and sixteen runs on eight cores cost half as much cpu
+# again as eight (doc/failures.md, Benches). Their logs are printed whole, one after the other, and
+# either failing fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
 test: deps cosim gds
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  echo "signoff run $$config (log in build/logs/signoff-$$name.log)"; \
-	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  jobs=1; [ "$$name" = ctdsm ] && jobs=$$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )); \
+	  echo "signoff run -j $$jobs $$config (log in build/logs/signoff-$$name.log)"; \
+	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
