@@ -67,7 +67,7 @@ Project rows for cases of the design review, from the same run:
 
 The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² (signoff/ota.toml in the same CI run) and 1,725 fF of extracted wiring capacitance (the 646 capacitors that `make gds` extracts). The four planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot and by startup, resonator_uncrossed by dr10_sndr_model_typical, cal_sar_polarity by logic_bench, and layout_input_finger by LVS in signoff/ota.toml.
 
-The conversion deck integrates with gear at the usual truncation tolerance and KLU, and its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs, vin 0 gave 0.145 %FS in the CI run of 0afa24f and 0.133 %FS in that of 2ebc10d with the same deck, which moved the agreement at ss_cold from 0 to 0.012 %FS, and vin -0.5 gave 0.351 %FS in the CI run of 2ebc10d and 0.327 %FS in that of a2bcd09. The cause was not found.
+The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs, vin 0 gave 0.145 %FS in the CI run of 0afa24f and 0.133 %FS in that of 2ebc10d with the same deck, which moved the agreement at ss_cold from 0 to 0.012 %FS, and vin -0.5 gave 0.351 %FS in the CI run of 2ebc10d and 0.327 %FS in that of a2bcd09. The cause was not found.
 
 Rows that are not met are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open as the project row dr16_ota_gain_supply_temperature after three recorded redesigns (doc/failures.md, OTA). A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md) for the same reason. The model holds 58 dB at all 46 crossings of the specified range (58.65 dB worst at ff, 1.98 V, 85 C, passives high, and 58.90 dB worst where 85 C meets 1.62 V, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target.
 
