@@ -46,7 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Comparison in a .control line read as a redirect.** `>` in a `let` of the conversion and start-up decks made ngspice stop with an ambiguous output redirect. The decks use `gt` and `lt`.
 - **CI at 65 minutes and 422 CPU minutes (DR28).** The clean-clone .ci/run of ce7cb48 took 65.4 minutes on 8 cores with 25,330 s of user time, and each of its nine conversion runs took 690 to 1,210 s. The conversion deck of ce7cb48 was profiled at tt, vin 0, from its `signoff sim` folder run again by hand with `rusage all` and its time points written out. Alone on the machine it took 181 s (183.5 s of user time) with the landed figures (code 13, 0.0242 %FS), and three such runs at once, with two or three runs of other worktrees beside them, took 238 to 311 s. The run has 42,077 time points, of which 8,712 (21 %) failed the truncation test, and 191,677 Newton iterations (4.6 a point). Matrix loads take 120 s of the 181, KLU's factor 26 s, the solve 7 s and the truncation test 7 s. The record holds 81 accepted points a clock period: 26 within 1.2 ns of the rising edge (the clock source's breakpoints, then 30 to 50 ps steps through the StrongARM's regeneration and the SR latch), 45 between the falling edge and 14.5 ns (the comparator's reset, then 15 to 25 ps steps from 13.1 to 13.45 ns through the retiming flip-flop, the buf_8 drivers and the DAC inverters), and about ten elsewhere, where the step grows to 4 ns. The calibration, up to cal_done at 2.66 us (106 clocks), holds 28 % of the points at 87 a clock. cal_sar in d_cosim saw 827 clock and 440 DOUT events and changed its outputs about 40 times, so neither the logic nor the bridges' 100 ps edges sets the step, and the deck saves 12 vectors. The steps are set by the kit's logic cells and the comparators at the usual tolerances, and none of the settings below shortened the run without moving the figures.
 - **Device bypass moved the comparators' decisions.** ngspice 45 leaves device bypass off. `option bypass=1` in the conversion deck cut the load time by a quarter at the same iteration count (215 against 260 s at tt, vin 0, three runs at once, and 157 to 252 s for the nine runs), but the bits moved. The nine runs with bypass (`signoff sim signoff/ctdsm.toml conversion --samples 0 -j 3`) gave 0.2907, 0.0363 and -0.1817 %FS at tt (vin -0.5, 0, +0.5) against the landed 0.3028, 0.0242 and -0.2301, 0.2665, 0.1090 and -0.1575 at ss_cold against 0.3513, 0.1332 and -0.2059, and 0.2180, 0.0121 and -0.2180 at ff_hot against 0.2544, 0.0363 and -0.2180, with the same codes (13, 7, 21), and the agreement at tt read 0.085 %FS. The ss_cold and ff_hot references are the landed deck run by hand from the same folders, and at ss_cold they repeat the CI run of 2ebc10d (0.351 and 0.133 %FS) rather than that of a2bcd09 (0.327 at vin -0.5). In the calibration deck at tt, sample 1, the fifth decision went the wrong way at a 3.5 mV margin, so the search ended on code 12 (-2.84 %) instead of 13 (+0.17 %). Bypass reuses a device's last evaluation while its terminal voltages move by less than the tolerances, which a latch resolving a few mV cannot afford, so it stays off in every deck.
-- **Other solver settings of the conversion deck.** Each was run at tt, vin 0, three runs at once, against the unchanged deck (260 s). itl4 = 30 gave the same time points, so every rejected point is a truncation rejection and none a failed Newton solve. abstol 1e-10 and `option newtrunc` saved nothing, and the first moved the error to 0.0363 %FS. reltol 2e-3 cut the points by a quarter (225 s) but moved the error from 0.0242 to 0.0969 %FS. A clock with raised-cosine edges in a B source, with the pulse's slope at mid-edge and no breakpoints, left DOUT between the rails at a sampling instant and ended on code 12.
+- **Other solver settings of the conversion deck.** Each was run at tt, vin 0, three runs at once, against the unchanged deck (260 s). itl4 = 30 gave the same time points and iterations, so no point reached the limit of ten and the rejections come from the truncation test. abstol 1e-10 and `option newtrunc` saved nothing, and the first moved the error to 0.0363 %FS. reltol 2e-3 cut the points by a quarter (225 s) but moved the error from 0.0242 to 0.0969 %FS. A clock with raised-cosine edges in a B source, with the pulse's slope at mid-edge and no breakpoints, left DOUT between the rails at a sampling instant and ended on code 12.
 - **KLU gave the calibration deck no steady gain.** With `option klu` the calibration deck kept every row figure at tt, ss_cold and ff_hot (samples 1 and 2, decision margins within 0.0001 mV), but beside the unchanged deck it took 41.0 against 47.3 s at tt, sample 1, and 45.5 against 42.9 s at ff_hot, sample 1, while the model's calibration path deck took 15.5 against 11.8 s. Both keep the default solver.
 - **A longer step limit in loop_delay moved its delays.** The deck's `tran 5p 190n` gives no step limit, so ngspice holds every step at 5 ps. Beside the unchanged deck at tt (73 s), a 20 ps limit took 21 s and a 50 ps limit 10 s, but the 20 ps limit moved the comparator delay at 1 mV from 0.7343 to 0.7347 ns, the DAC delay from 0.7005 to 0.7040 ns, the leg delays by up to 1.4 ps and the comparator input capacitance from 6.113 to 6.064 fF, and the 50 ps limit moved the DAC delay by 29 ps. The three runs are 2 % of the estimate below, and the deck keeps its 5 ps steps for the loop design's delays.
 - **Where CI's time goes.** One run of each bench on this machine, three at once with other worktrees' runs beside them, took: conversion 238 to 311 s at tt, 226 to 266 s at ss_cold and 236 to 269 s at ff_hot, agreement a conversion run and 18 s of block runs, startup 124 s, loop_delay 73 to 105 s, calibration 36 to 47 s at tt and 58 to 67 s at ss_cold and ff_hot, model 39 s (its calibration path 10 s, comparator 11 s, the model in Python about 14 s), ota_dc 25 to 38 s, psrr, cap_bank, ota_ac and cmfb 2 s or less, logic 9 s, and DRC with LVS of the OTA 12 s, with pytest at 41 s (wall times of the run folders, which equal the CPU time of one-thread runs). With CI's counts (9 conversion, 3 agreement, 38 calibration, 54 ota_dc with signoff/ota.toml and the fault, 6 startup with the fault, 14 model with the fault, 3 loop_delay, 66 short ac runs, the flow at about 150 s) this is about 9,000 CPU seconds, a third of the user time of the CI run of ce7cb48. The machine's own contention does not make up the rest: calibration copies at tt took 31 s alone and 36 to 39 s three at once with 7 of 8 cores busy. The nine conversions and three agreements are 34 % of the estimate, the calibrations 24 % and ota_dc 19 %, so even a conversion deck that cost nothing would not halve it.
