@@ -29,6 +29,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **False root in the ota_dc operating point.** With the DC servo unbounded, one mismatch sample at ss_cold settled with 3.3 V across OTA1's input pair and a negative gm, and printed a gain of -100 dB. The servo drive is clamped to ±50 mV.
 - **Stale bench nets.** The servo nodes of ota_dc were named d1 and d2, the same nets as two bank code lines, so the bank code was set by the servo. The servo nodes are sv1 and sv2.
 
+- **PMOS pair with its source level referred to VCM (DR16), the candidate that was not kept.** The cross pair's sources are held at about 1.72 VCM by a servo (a divider on the source common mode against VCM, driving the gate dividers' level), inside the window that 1.62 V leaves: 1.62 V less the high output (1.11 V) is 0.51 V, shared by the cross device on the high output, xm7 or xm8 on the rising source and twice the source swing (0.06 V). The tail went to 24 ib to raise gm. Sources straight to VDD through the degeneration were rejected by hand, because the pair's current then sets gm r_deg to at most gm/ID times VDD less the source level, about 3 at 1.62 V, and moves G_neg with the supply. The cuts below were ota_dc runs on the schematic without mismatch at ff_lv_hot_ph, fs_lv_hot_ph, ss_lv_cold_ph and ff_hv_hot_pl. The first (xm7 and xm8 at 0.25 uA/um and l=1, cross devices 60 um wide) gave 33.6, 36.1, 40.5 and 35.2 dB, because the fixed loads left the CMFB diode 70 % of its tail and the output common mode sat 76 mV low. With the loads rebalanced, the cross devices at 120 um and r_deg at 16 um it gave 38.9, 40.3, 43.9 and 41.0 dB. Doubling the cross current put the CMFB off centre again (output common mode 0.75 V) and gave 37.4, 40.0, 45.4 and 39.9 dB. A 0.2 divider with r_deg at 11 um, meant to cut the source swing and G_neg's share of the resistor corner, gave 39.6, 41.0, 44.0 and 41.6 dB, with OTA2's G_net down to 0.75 uS at ff_hv_hot_pl, because G_neg's spread from passives high to low was no smaller. The kept cut (xm7, xm8 and the fixed loads at l=2, cross devices 240 um wide, r_deg 22 um, 0.3 divider) gives 40.30, 41.83, 44.54 and 42.57 dB.
+- **PMOS pair at ff, 1.62 V, 85 C.** That cut gives 40.30 dB at ff_lv_hot_ph against the 43 dB aim. At +0.3 V per side the cross device on the high output has 0.19 V across it (vdsat 0.12 V, gds 61 uS against 11 uS at balance), xm8 on the rising source 0.20 V (vdsat 0.12 V), and the input device on the low output 0.28 V, which nearly doubles its gds (15.5 to 27.4 uS in OTA1). OTA1's G_net rises from 5.7 uS at balance to 14.2 uS at the swing end (ota_dc on the schematic, with operating points at the end of the sweep).
+- **PMOS pair start-up too slow at ss_cold with the bias late.** Its first cut settled in 1.245 us at ss_cold (startup on the schematic, references and IBIAS after VDD, INT_RST held), against 1 us, and in 0.35 to 0.91 us at tt, ff_hot, ff_lv_hot_ph and fs_lv_hot_ph. The PMOS bias node pb carries about 12 pF of mirror gates (xm3, xm4, xm7 and xm8 at l=2) and was pulled down by ib/2 alone, so it took about 1 us to settle once IBIAS arrived, and the source level servo rang against the moving current sources meanwhile. A larger servo capacitor (7.2 pF), a smaller one (0.2 pF) and a sense divider ten times lower gave 1.12 to 1.29 us. The diode now takes 4 ib at the same density and finger width, which leaves the operating point as it was (40.21 dB at ff_lv_hot_ph against 40.30 dB).
+- **Choice between the two structures (DR16, DR27).** Both candidates were taken to ota_dc at the four hardest crossings, the locked corners with 10 samples of CI's draw and of seed 7, and the 46 crossings, on the schematic. The PMOS pair with its level servoed to VCM reached 40.21 dB at ff_lv_hot_ph and 42.10 dB worst at the locked corners with mismatch, with a servo loop, a 1.8 pF hold capacitor and about 0.5 mA for the modulator. The NMOS-side pair reached 41.06 dB at ff_lv_hot_ph and 44.22 dB worst at the locked corners with mismatch, with no loop and about 0.43 mA, so it was kept. Neither reached the 43 dB aimed at for the worst crossing, because in both the input device on the low output has about 0.25 to 0.3 V left at ff hot and its gds roughly doubles at the swing end, and G_neg follows the resistors while half of G_pos is device gds.
 - **NMOS cross pair with its source level at 0.3 V.** The first cut of the cross pair on the NMOS side (sinks to VSS, sources set by a replica of the cross device standing on 100 kohm at 0.3 ib, OTA2 still at 6 uA) gave 33.7 dB at ff_lv_hot_ph, 39.6 dB at fs_lv_hot_ph, 51.2 dB at ss_lv_cold_ph and a latch at ff_hv_hot_pl (G_net -1.26 uS), in signoff sim runs of ota_dc on build/crossed/crossed.toml with the schematic and no mismatch. The level is I R, so it rose to 0.34 V with resistors high and hot and left the cross device on the low output 0.08 V of drain-source voltage at +0.3 V per side (gds 168 uS). It also scaled with each OTA's own ib, which put OTA2's sources 0.6 times as high. OTA2 now takes 10 uA from the bias block like OTA1, and the level was tried at 0.24 to 0.15 V in steps.
 - **Output common mode pulled off by the fixed load's mirror.** With the cross current carried by the PMOS loads, the fixed part (70 uA) was drawn with 4 um fingers against the 2 um fingers of its diode and gave 56 uA at ff_lv_hot_ph. The CMFB could not make up the difference at its low transconductance, and the output common mode sat 54 mV under 0.8 V there. At 0.2 V of source level the four crossings gave 37.8, 42.9, 50.8 dB and a latch at ff_hv_hot_pl (-1.54 uS), same runs. The fixed loads now have 2 um fingers, which put ff_lv_hot_ph at 41.6 dB.
 - **Input pair at l = 2.** An input pair of w = 80, l = 2 at the same current lowered G_pos by about 2 uS at every crossing, but the spread of G_net over the crossings stayed 3.6 uS and the rise at the swing ends stayed 4.2 uS at ff_lv_hot_ph (gm/gds at the low output, about 0.25 V of drain-source voltage at ff hot, is near 32 at both lengths). Without a new trim it latched at ff_hv_hot_pl (-0.64 uS) and ss_hv_hot_pl (-1.71 uS), so the pair stays at l = 1.
@@ -56,6 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **KLU gave the calibration deck no steady gain.** With `option klu` the calibration deck kept every row figure at tt, ss_cold and ff_hot (samples 1 and 2, decision margins within 0.0001 mV), but beside the unchanged deck it took 41.0 against 47.3 s at tt, sample 1, and 45.5 against 42.9 s at ff_hot, sample 1, while the model's calibration path deck took 15.5 against 11.8 s. Both keep the default solver.
 - **A longer step limit in loop_delay moved its delays.** The deck's `tran 5p 190n` gives no step limit, so ngspice holds every step at 5 ps. Beside the unchanged deck at tt (73 s), a 20 ps limit took 21 s and a 50 ps limit 10 s, but the 20 ps limit moved the comparator delay at 1 mV from 0.7343 to 0.7347 ns, the DAC delay from 0.7005 to 0.7040 ns, the leg delays by up to 1.4 ps and the comparator input capacitance from 6.113 to 6.064 fF, and the 50 ps limit moved the DAC delay by 29 ps. The three runs are 2 % of the estimate below, and the deck keeps its 5 ps steps for the loop design's delays.
 - **Where CI's time goes.** One run of each bench on this machine, three at once with other worktrees' runs beside them, took: conversion 238 to 311 s at tt, 226 to 266 s at ss_cold and 236 to 269 s at ff_hot, agreement a conversion run and 18 s of block runs, startup 124 s, loop_delay 73 to 105 s, calibration 36 to 47 s at tt and 58 to 67 s at ss_cold and ff_hot, model 39 s (its calibration path 10 s, comparator 11 s, the model in Python about 14 s), ota_dc 25 to 38 s, psrr, cap_bank, ota_ac and cmfb 2 s or less, logic 9 s, and DRC with LVS of the OTA 12 s, with pytest at 41 s (wall times of the run folders, which equal the CPU time of one-thread runs). With CI's counts (9 conversion, 3 agreement, 38 calibration, 54 ota_dc with signoff/ota.toml and the fault, 6 startup with the fault, 14 model with the fault, 3 loop_delay, 66 short ac runs, the flow at about 150 s) this is about 9,000 CPU seconds, a third of the user time of the CI run of ce7cb48. The machine's own contention does not make up the rest: calibration copies at tt took 31 s alone and 36 to 39 s three at once with 7 of 8 cores busy. The nine conversions and three agreements are 34 % of the estimate, the calibrations 24 % and ota_dc 19 %, so even a conversion deck that cost nothing would not halve it.
+- **Both signoff runs on every core.** `make test` started signoff/ctdsm.toml and signoff/ota.toml at once, each at its default of one simulation a core, so up to 16 simulations shared 8 cores. Eight copies of the conversion deck of ce7cb48 cut to its first 3 us (run by hand from one `signoff sim` folder) took 51 s alone, 75 to 82 s each eight at once, and 118 to 123 s of CPU each (238 to 243 s of wall) sixteen at once, so sixteen at once cost half as much CPU again as eight and took longer in all. The 690 to 1,210 s of CI's conversion runs fit that. The modulator's run now takes one core less than the machine has and the drawn OTA's run one core.
 
 ## Comparators
 
