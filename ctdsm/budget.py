@@ -55,7 +55,8 @@ def devices(text, cell="ota"):
 
 
 def name_map(schematic, netlist):
-    """Schematic device name -> (netlist instance name, flavour), matching flavour, size, gate and channel nets.
+    """Schematic device name -> (netlist instance name, flavour, drain, source), matching flavour, size, gate and
+    channel nets, for every device that is not held off.
 
     The extraction names its devices anew and may swap drain and source, so each schematic device is found by
     what it is and where it sits.
@@ -67,8 +68,14 @@ def name_map(schematic, netlist):
         if len(hits) != 1:
             raise BlockRunError(f"{name} ({flavour} w={w} l={l}, gate {gate}) matches {len(hits)} devices of the netlist")
         taken.add(hits[0][0])
-        mapped[name] = (hits[0][0], flavour, drain, source)
+        if not held_off(flavour, drain, gate, source):
+            mapped[name] = (hits[0][0], flavour, drain, source)
     return mapped
+
+
+def held_off(flavour, drain, gate, source):
+    """Dummies (drain on source) and devices whose gate sits on their own rail carry no signal."""
+    return drain == source or gate == ("vdd" if "pfet" in flavour else "vss")
 
 
 def control(mapped):

@@ -8,6 +8,8 @@ SCHEMATIC = """\
 xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74  $ pair
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1.0 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 xm9 outp gx1 sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12
+xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2
+xm17 sx1 vdd sx2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6
 .ends ota
 .subckt other a b
 xm1 a b a a sky130_fd_pr__nfet_01v8 w=1 l=1
@@ -20,13 +22,15 @@ EXTRACTED = """\
 XM7 sx1 gx1 outp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12
 XM0 tail inp outn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4
 XM3 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4
+XM4 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=2
+XM5 sx2 vdd sx1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 nf=6
 .ends
 """
 
 
 def test_devices_of_the_ota_only():
     found = budget.devices(SCHEMATIC)
-    assert [d[0] for d in found] == ["xm1", "xm2", "xm9"]
+    assert [d[0] for d in found] == ["xm1", "xm2", "xm9", "xmd1", "xm17"]
     assert found[0][1:5] == ("outn", "inp", "tail", "sky130_fd_pr__nfet_01v8_lvt")
     assert found[2][5:] == (60.0, 0.5)
 
@@ -36,6 +40,8 @@ def test_extraction_mapped_by_what_each_device_is():
     assert mapped["xm1"][0] == "xm0"
     assert mapped["xm2"][0] == "xm3"
     assert mapped["xm9"][0] == "xm7"
+    # the dummy and the off gates carry no signal, so the budget leaves them out
+    assert set(mapped) == {"xm1", "xm2", "xm9"}
 
 
 def test_missing_device_fails():
