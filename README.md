@@ -121,7 +121,7 @@ Sizes and their reasons are given beside each device. The gm/ID tables that they
 
 ## Layout
 
-The OTA with its CMFB is the drawn core, 99.9 by 222.9 um. `make gds` runs layout/ota.py, a gdstk script that reads each device's size from circuits/ota.sp by instance name and draws it from the kit's rules, and writes build/gds/ota.gds. The input pair and the cross-coupled pair are placed in common centroid (ABBA) with a dummy at each end, the PMOS loads and the CMFB pair are interdigitated, the degeneration, divider and sense resistors are interleaved in pairs, and the NMOS and PMOS groups sit in their own tap rings. Every net is labelled, so probes of inner nets work on the extraction. layout/extract.py then extracts it with Magic (capacitance only) into build/pex/ota.spice, with the fingers of each device joined into one instance as the schematic writes them, because the kit's models scale threshold and mismatch with the instance's width. signoff/ota.toml checks DRC (KLayout and Magic), LVS (netgen against circuits/ota.sp) and the extracted gain, and every row of signoff/ctdsm.toml simulates this extraction. No GDS is committed. doc/ota_layout.png is drawn from it by layout/render.py.
+The OTA with its CMFB is the drawn core, 126.4 by 229.4 um. `make gds` runs layout/ota.py, a gdstk script that reads each device's size from circuits/ota.sp by instance name and draws it from the kit's rules, and writes build/gds/ota.gds. Each matched group runs on one diffusion. The input pair and the cross-coupled pair are placed in common centroid (ABBA), the loads, the cross pair's sinks and the CMFB pair are interdigitated, and every group ends in a dummy finger at its own pitch on the same diffusion, with its gate on the rail and both its contacts on the net that it shares, so that no end finger of a matched pair sees another edge than the rest. The cross pair's units share no net, so gates held off on VSS (xm17) join them into one diffusion. The dummies and the separating gates are devices of circuits/ota.sp, so LVS and the extraction see what is drawn. A device that the floorplan does not name, such as a bias device, is placed on a row of its own flavour. The degeneration, divider and sense resistors are interleaved in pairs, and the NMOS and PMOS groups sit in their own tap rings. Every net is labelled, so probes of inner nets work on the extraction. layout/extract.py then extracts it with Magic (capacitance only) into build/pex/ota.spice, with the fingers of each device joined into one instance as the schematic writes them, because the kit's models scale threshold and mismatch with the instance's width. signoff/ota.toml checks DRC (KLayout and Magic), LVS (netgen against circuits/ota.sp) and the extracted gain, and every row of signoff/ctdsm.toml simulates this extraction. No GDS is committed. doc/ota_layout.png is drawn from it by layout/render.py.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -148,6 +148,7 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | cmfb | each integrator with the CMFB loop broken, the summer and loop comparator as load | pm_deg |
 | startup | both OTAs from a 1 us supply ramp, ±3 sigma offset, outputs forced to the rails by bench switches from 1.4 to 1.6 us with the supply up, INT_RST held and released (loop closed), references before and after VDD | settle_us from the release, for each case |
 | psrr | int1 with the dac | psrr_db |
+| ota_budget | command `python3 -m ctdsm.budget`: ota_dc's circuit with each OTA forced to -0.3, 0 and +0.3 V per side | each device's drain-source voltage and margin over saturation, G_net, G_neg and G_pos split into devices and the rest (doc/ota.md) |
 | loop_delay | summer, comparator, retiming flip-flop and dac | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance |
 | cap_bank | one bank | R C of each unit and the worst |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
@@ -190,6 +191,7 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 | `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, each with its log in build/logs/ |
 | `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI, with a table a bench in build/crossed/ (startup takes about 4 CPU minutes a run and calibration and loop_delay a minute or more, so the whole target takes hours of CPU) |
 | `make mc` | ota_dc and cmfb with 100 fixed-seed samples and calibration with 30 at the three corners, outside CI, with the spread in build/mc/spread.md |
+| `make budget` | the OTA's headroom and conductance budget at the four hardest crossings and the locked corners into build/budget/budget.md, in under a minute (doc/ota.md) |
 | `make tables` | gm/ID tables of the four 1.8 V MOSFET flavours at tt, ss_cold and ff_hot into build/gmid/ |
 | `make loop` | the loop design: resistor and capacitor values and the quantization-limited SQNR at RC 1.012, 1.1 and 1.188 |
 | `signoff sim signoff/ctdsm.toml BENCH --corner tt` | one bench at one corner |
