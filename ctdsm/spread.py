@@ -10,6 +10,8 @@ import sys
 def spread(rows, by_corner=False):
     """{row: (count, mean, sigma, least, greatest, unit)} from values.csv records.
 
+    least_where() gives where each row's least value was found.
+
     With by_corner the key is "row at corner", the corner being the first word of the record's place.
     """
     figures = {}
@@ -36,10 +38,26 @@ def spread(rows, by_corner=False):
     return result
 
 
-def table(result):
-    lines = ["| Row | Values | Mean | Sigma | Least | Greatest | Unit |", "|---|---|---|---|---|---|---|"]
+def least_where(rows, by_corner=False):
+    """{row: place of its least value} over the same records and keys as spread(); the first place on a tie."""
+    found = {}
+    for record in rows:
+        value = float(record["value"])
+        key = record["row"]
+        if by_corner:
+            key = f"{key} at {(record.get('where') or '').split()[0]}"
+        if key not in found or value < found[key][0]:
+            found[key] = (value, record.get("where") or "")
+    return {key: where for key, (_, where) in found.items()}
+
+
+def table(result, places=None):
+    places = places or {}
+    lines = ["| Row | Values | Mean | Sigma | Mean less 3 sigma | Least | Least at | Greatest | Unit |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for name, (count, mean, sigma, least, greatest, unit) in result.items():
-        lines.append(f"| {name} | {count} | {mean:.4g} | {sigma:.3g} | {least:.4g} | {greatest:.4g} | {unit} |")
+        lines.append(f"| {name} | {count} | {mean:.4g} | {sigma:.3g} | {mean - 3 * sigma:.4g} | {least:.4g} | "
+                     f"{places.get(name, '')} | {greatest:.4g} | {unit} |")
     return "\n".join(lines)
 
 
@@ -57,7 +75,7 @@ def main(argv=None):
             records += list(reader)
     if not records:
         raise SystemExit("error: no figures read")
-    print(table(spread(records, args.by_corner)))
+    print(table(spread(records, args.by_corner), least_where(records, args.by_corner)))
     return 0
 
 

@@ -1,6 +1,6 @@
 import pytest
 
-from ctdsm.spread import main, spread
+from ctdsm.spread import least_where, main, spread, table
 
 
 def records(row, values, unit="dB"):
@@ -48,3 +48,14 @@ def test_by_corner_keeps_corners_apart():
     assert result["pm at tt"][0] == 1
     with pytest.raises(ValueError):
         spread([{"row": "pm", "value": "50", "unit": "deg", "where": ""}], by_corner=True)
+
+
+def test_least_place_and_three_sigma_in_both_orders():
+    rows = [{"row": "gain", "where": "ff_hot sample 7", "value": "40.5", "unit": "dB"},
+            {"row": "gain", "where": "ff_hot sample 3", "value": "43.5", "unit": "dB"},
+            {"row": "gain", "where": "ff_hot sample 9", "value": "42.0", "unit": "dB"}]
+    for order in (rows, rows[::-1]):
+        assert least_where(order, by_corner=True) == {"gain at ff_hot": "ff_hot sample 7"}
+    text = table(spread(rows, by_corner=True), least_where(rows, by_corner=True))
+    # mean 42, sigma 1.5, so the mean less three sigma is 37.5
+    assert "| gain at ff_hot | 3 | 42 | 1.5 | 37.5 | 40.5 | ff_hot sample 7 | 43.5 | dB |" in text
