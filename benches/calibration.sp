@@ -64,7 +64,7 @@ rinp inp_in inp 100
 rinn inn_in inn 100
 
 * int1 on the trimmed code
-xint1 inp inn vcm vcm vgp vgn outp outn vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
+xint1 inp inn lcm lcm vgp vgn outp outn vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
 
 * int1 on code 14, the untrimmed reference, where the bank alone gives 1.12 of nominal
 vhigh high_in 0 {vdd}
@@ -74,17 +74,20 @@ xbufu1 high 0 0 vdd vdd u1 sky130_fd_sc_hd__buf_2
 xbufu2 high 0 0 vdd vdd u2 sky130_fd_sc_hd__buf_2
 xbufu3 high 0 0 vdd vdd u3 sky130_fd_sc_hd__buf_2
 xbufu4 0 0 0 vdd vdd u4 sky130_fd_sc_hd__buf_2
-xint1u inp inn vcm vcm vgpu vgnu outpu outnu vcm ib2 rst u0 u1 u2 u3 u4 vdd 0 int1
+xint1u inp inn lcm lcm vgpu vgnu outpu outnu vcm ib2 rst u0 u1 u2 u3 u4 vdd 0 int1
 
-* next-stage loads, int2 input and summer leg on every output
-xlp1 outp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xlp2 outp vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xln1 outn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xln2 outn vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xlpu1 outpu vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xlpu2 outpu vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xlnu1 outnu vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xlnu2 outnu vcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+* next-stage loads, int2 input and summer leg on every output, and r_g's far end
+* in the modulator these end on int2's virtual grounds, the summer and int2's outputs, never on the
+* ladder's vcm tap, so an output common-mode error of the ota must not load the ladder here either
+vlcm lcm 0 0.8
+xlp1 outp lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xlp2 outp lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xln1 outn lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xln2 outn lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xlpu1 outpu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xlpu2 outpu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xlnu1 outnu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xlnu2 outnu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 
 .control
 set num_threads=1

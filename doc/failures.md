@@ -48,6 +48,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 
 ## Benches
 
+- **The calibration bench loaded the ladder with the OTA's output common mode.** With the NMOS-side OTA, `make mc`'s calibration sweep (30 samples at each locked corner, at 63c0ea5) missed the ±8 % row in 9 of 90 samples (-9.65 % worst at ff_hot, sample 21), with every calibrated RC 3 to 10 % low, although the conversion run at tt, whose path is the modulator's own, still calibrated to code 13. At tt, nominal, VTH read 904.3 mV at the first decision against 893.2 mV with the OTA before the redesign, and the search ended on code 12. The bench's eight 180 kohm next-stage loads and int1's R_g inputs ended on the ladder's vcm tap, so the new OTA's output common mode, about 25 mV over VCM, drove about 1 uA into the ladder and lifted VTH with it. In the modulator those loads end on int2's virtual grounds, the summer and int2's outputs, and no output current reaches the ladder. They now end on a bench source at 0.8 V, and the bench gives codes 13, 7 and 21 at tt, ss_cold and ff_hot (-0.28, -2.92 and +0.26 %), with VTH at 894.3 mV at tt.
 - **ota_dc settled with the outputs near ground.** With the real next stages in the bench, the operating point found a solution with both outputs low. A .nodeset at the common mode starts it there.
 - **False hysteresis in ota_dc.** reltol 1e-3 on the several uA through the forcing source read as up to 1 nA of hysteresis between the up and down sweeps, which the bench prints as a negative G_net. The deck runs at reltol 1e-5.
 - **Trapezoidal ringing in the comparator latch at the usual truncation tolerance.** ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE devices are present, which doubled the conversion run's time points. With trtol back at 7 (`set xtrtol=7`) the run took half the time, but in the clean-clone CI run of 52969fb the conversion at tt, vin 0 stopped with DOUT between the rails at a sampling instant. A rerun of that deck with the latch nodes saved showed outp and outn alternating step to step around mid-rail for 8 ns with 0.5 to 1 ns steps, the point-to-point ringing of the trapezoidal rule on a regenerative node, so one decision came 10 ns after the clock edge. The deck now integrates with gear at trtol 7. That gave 35 to 43 thousand time points against 55 to 70 thousand, DOUT at a rail at every sampling instant of the nine runs, and figures within 0.07 %FS of the trapezoidal run at trtol 1 (equal at vin 0).
