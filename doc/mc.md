@@ -1,55 +1,40 @@
 # Mismatch sweeps
 
-The locked rows draw 10 fixed-seed mismatch samples at each corner in CI. Longer sweeps run outside CI, and this page records what they gave, failures too. Every figure is from the schematic netlists with the drawn OTA's extraction, at commit 28979a4, whose circuits, benches and layout are those of the CI run of 4ae86ab.
+The locked rows draw 10 fixed-seed mismatch samples at each corner in CI. Longer sweeps run outside CI, and this page records what they gave. Every figure is from the schematic netlists with the drawn OTA's extraction.
 
-`make mc` runs ota_dc and cmfb with 100 samples and calibration with 30 at tt, ss_cold and ff_hot, through a configuration that carries the locked rows alone and adds a sampled CMFB row (ctdsm/sweep.py). It was not run whole here, because its ota_dc part takes about an hour of CPU a corner. The parts run were the same sweeps, one bench at a time. build/mc2/mc.toml included signoff/ctdsm.toml whole with the sampled CMFB row (the first form of the target), which added the DR16 points without mismatch to the ota_dc run, and build/mc2/locked.toml is the locked rows alone, as ctdsm/sweep.py now writes them:
-
-```
-signoff sim build/mc2/mc.toml cmfb --corner tt,ss_cold,ff_hot --samples 100
-signoff sim build/mc2/mc.toml ota_dc --corner ff_hot --samples 100
-signoff sim build/mc2/locked.toml calibration --corner tt,ss_cold,ff_hot --samples 30
-```
-
-ota_dc ran first at ff_hot, the corner with the least gain margin in CI. Its 100 samples at tt and ss_cold ran later, at d2bc4ed (same circuits, benches and layout), through the configuration that `make mc` writes:
+`make mc` runs ota_dc and cmfb with 100 samples and calibration with 30 at tt, ss_cold and ff_hot, through a configuration that carries the locked rows alone and adds a sampled CMFB row (ctdsm/sweep.py), and writes the spread with ctdsm/spread.py. Its ota_dc and cmfb part ran whole at 63c0ea5, whose circuits, layout and ota_dc and cmfb decks are those of the final commit, in 17 minutes on 8 cores. Its calibration part at 63c0ea5 missed the ±8 % row in 9 of 90 samples because the calibration bench loaded the reference ladder with the OTA's output common mode (Design failures, Benches). The bench was mended at f537559 and the calibration part ran again there:
 
 ```
-python3 -m ctdsm.sweep --out build/mc3/mc.toml
-signoff sim build/mc3/mc.toml ota_dc --corner tt,ss_cold --samples 100 -j 4 --out build/mc3/ota_dc
-python3 -m ctdsm.spread --by-corner build/mc3/ota_dc/spec/values.csv
+make mc
+signoff sim build/mc/mc.toml calibration --corner tt,ss_cold,ff_hot --samples 30 --out build/mc/calibration
+python3 -m ctdsm.spread --by-corner build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv
 ```
-
-That run took 172 CPU minutes for its 200 runs. Every part of `make mc` has now run at every corner, in these pieces.
 
 ## Results
 
-Each ota_dc and cmfb line holds both OTAs of every sample. The ota_dc lines at tt and ss_cold were written by ctdsm/spread.py from the run's values.csv. The other lines were first written from the run logs by a script outside the project, and `python3 -m ctdsm.spread --by-corner` on the values.csv of build/mc2's ota_dc, cmfb and calibration runs gives the same figures for every ota_dc, cmfb and rc line. The cal_code and vth_settle_mv lines are not rows of those runs, so they come from the run logs alone.
+Written by ctdsm/spread.py from the two runs' values.csv. Each ota_dc and cmfb line holds both OTAs of every sample, so it has 200 values. Sample k draws the same mismatch at every corner, and samples 1 to 10 are the ones that CI uses.
 
-| Figure | Values | Mean | Sigma | Least | Greatest | Unit |
-|---|---|---|---|---|---|---|
-| ota_dc gain_db at ff_hot (100 samples, both OTAs) | 200 | 41.7 | 0.986 | 39.56 | 44.57 | dB |
-| ota_dc gnet_us at ff_hot (100 samples, both OTAs) | 200 | 2.804 | 0.544 | 1.601 | 4.196 | uS |
-| ota_dc gain_db at tt (100 samples, both OTAs) | 200 | 43.53 | 0.697 | 41.83 | 45.72 | dB |
-| ota_dc gnet_us at tt (100 samples, both OTAs) | 200 | 3.575 | 0.585 | 2.26 | 5.11 | uS |
-| ota_dc gain_db at ss_cold (100 samples, both OTAs) | 200 | 45.02 | 1.03 | 43.04 | 49.28 | dB |
-| ota_dc gnet_us at ss_cold (100 samples, both OTAs) | 200 | 4.373 | 0.729 | 2.451 | 6.37 | uS |
-| calibration rc_error_pct at tt (30 samples) | 30 | 0.0101 | 0.774 | -4.06 | 0.3028 | % |
-| calibration rc_untrimmed_pct at tt (30 samples) | 30 | 4.403 | 0.0858 | 4.266 | 4.64 | % |
-| calibration cal_code at tt (30 samples) | 30 | 12.97 | 0.183 | 12 | 13 |  |
-| calibration vth_settle_mv at tt (30 samples) | 30 | -0.929 | 0.213 | -1.285 | -0.4984 | mV |
-| calibration rc_error_pct at ss_cold (30 samples) | 30 | 1.513 | 2.1 | -3.317 | 2.603 | % |
-| calibration rc_untrimmed_pct at ss_cold (30 samples) | 30 | 35.55 | 0.114 | 35.37 | 35.86 | % |
-| calibration cal_code at ss_cold (30 samples) | 30 | 7.833 | 0.379 | 7 | 8 |  |
-| calibration vth_settle_mv at ss_cold (30 samples) | 30 | -1.184 | 0.186 | -1.472 | -0.805 | mV |
-| calibration rc_error_pct at ff_hot (30 samples) | 30 | -0.3723 | 1.18 | -3.596 | 2.867 | % |
-| calibration rc_untrimmed_pct at ff_hot (30 samples) | 30 | -22.36 | 0.066 | -22.46 | -22.18 | % |
-| calibration cal_code at ff_hot (30 samples) | 30 | 21 | 0.371 | 20 | 22 |  |
-| calibration vth_settle_mv at ff_hot (30 samples) | 30 | -0.1976 | 0.453 | -1.351 | 0.6012 | mV |
-| cmfb pm_deg at tt (100 samples, both OTAs) | 200 | 59.67 | 5.97 | 51.41 | 68.37 | deg |
-| cmfb pm_deg at ss_cold (100 samples, both OTAs) | 200 | 63.74 | 5.21 | 55.92 | 73.62 | deg |
-| cmfb pm_deg at ff_hot (100 samples, both OTAs) | 200 | 56.61 | 6.4 | 48.04 | 64.86 | deg |
+| Row | Values | Mean | Sigma | Mean less 3 sigma | Least | Least at | Greatest | Unit |
+|---|---|---|---|---|---|---|---|---|
+| ota_gain at tt | 200 | 46.95 | 0.539 | 45.34 | 45.9 | tt sample 26 | 49.12 | dB |
+| ota_gain at ss_cold | 200 | 47.11 | 0.844 | 44.58 | 45.47 | ss_cold sample 68 | 49.96 | dB |
+| ota_gain at ff_hot | 200 | 45.99 | 0.763 | 43.7 | 43.82 | ff_hot sample 25 | 48.09 | dB |
+| ota_net_conductance at tt | 200 | 3.149 | 0.354 | 2.086 | 2.11 | tt sample 86 | 4.075 | uS |
+| ota_net_conductance at ss_cold | 200 | 4.496 | 0.509 | 2.97 | 3.04 | ss_cold sample 86 | 5.84 | uS |
+| ota_net_conductance at ff_hot | 200 | 2.143 | 0.267 | 1.342 | 1.409 | ff_hot sample 17 | 2.798 | uS |
+| cmfb_phase_margin_mismatch at tt | 200 | 69.71 | 3.57 | 59 | 62.55 | tt sample 67 | 75.43 | deg |
+| cmfb_phase_margin_mismatch at ss_cold | 200 | 73.13 | 3.23 | 63.44 | 65.87 | ss_cold sample 35 | 79.37 | deg |
+| cmfb_phase_margin_mismatch at ff_hot | 200 | 66.15 | 3.69 | 55.08 | 59.01 | ff_hot sample 67 | 71.77 | deg |
 
-## What failed
+| Row | Values | Mean | Sigma | Mean less 3 sigma | Least | Least at | Greatest | Unit |
+|---|---|---|---|---|---|---|---|---|
+| rc_calibrated at tt | 30 | -0.1678 | 1.29 | -4.041 | -4.073 | tt sample 22 | 0.445 | % |
+| rc_calibrated at ss_cold | 30 | -2.928 | 0.0996 | -3.227 | -3.166 | ss_cold sample 26 | -2.72 | % |
+| rc_calibrated at ff_hot | 30 | -0.2786 | 0.087 | -0.5396 | -0.4605 | ff_hot sample 10 | -0.1143 | % |
+| rc_untrimmed at tt | 30 | 4.507 | 0.11 | 4.177 | 4.345 | tt sample 22 | 4.825 | % |
+| rc_untrimmed at ss_cold | 30 | 35.74 | 0.143 | 35.31 | 35.52 | ss_cold sample 14 | 36.16 | % |
+| rc_untrimmed at ff_hot | 30 | -22.3 | 0.082 | -22.55 | -22.43 | ff_hot sample 22 | -22.08 | % |
 
-The OTA gain misses 40 dB at ff_hot in 6 of 100 samples (39.56 dB worst, samples 14, 57, 66, 89, 91 and 96), although the 10 samples of the CI run hold with 40.42 dB. The mean is 41.7 dB with a sigma of 0.99 dB over both OTAs, so the design sits about 1.7 sigma above the limit at ff_hot. The net conductance stays positive in every sample (1.60 uS worst), so no sample latches. The gain at ff_hot is the case that DR16 leaves open, and it is listed in signoff/pending. At tt and ss_cold every sample holds, with 41.83 dB and 43.04 dB worst (2.5 and 2.9 sigma above the limit) and G_net of 2.26 uS and 2.45 uS worst.
+Every sample holds every limit. The OTA gain's mean less three sigma is 43.7 dB at ff_hot, 44.6 dB at ss_cold and 45.3 dB at tt, and its least value is 43.82 dB (ff_hot, sample 25). The net conductance stays positive in every sample (1.41 uS least, ff_hot sample 17). The CMFB phase margin is 59.0 deg at least (ff_hot, sample 67), above the 55 deg aimed at. The calibration holds ±8 % in every sample (-4.07 to +0.45 %).
 
-The CMFB phase margin holds 45 deg in every sample (48.0 deg worst at ff_hot), under the 55 deg aimed at. The calibration holds ±8 % in every sample (-4.06 to +2.87 %), on codes 12 to 13 at tt, 7 to 8 at ss_cold and 20 to 22 at ff_hot, and VTH moves by 1.47 mV at most.
+Before the redesign, 100 samples at ff_hot put 6 under 40 dB (39.56 dB least, mean 41.7 dB, sigma 0.99 dB) and the CMFB margin reached 48.0 deg there (the sweeps at 28979a4 and d2bc4ed).
