@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the modulator was reviewed before design work by working concrete failing cases through it. The table keeps each finding, its severity, what was done about it and the test or run that covers it. DR14 and DR15 come from a second reading of the plan and the specification, after the first cut was planned. DR16 to DR21 come from reading the landed netlists and running them at crossings of the specified range.
+The plan of the modulator was reviewed before design work by working concrete failing cases through it. The table keeps each finding, its severity, what was done about it and the test or run that covers it. DR14 and DR15 come from a second reading of the plan and the specification, after the first cut was planned. DR16 to DR21 come from reading the landed netlists and running them at crossings of the specified range, and DR22 to DR29 from reading the netlists, benches, model and layout script again, a clean-clone CI run and runs on mismatch draws that CI does not use.
 
 .. list-table::
    :header-rows: 1
@@ -90,8 +90,8 @@ The plan of the modulator was reviewed before design work by working concrete fa
    * - DR16
      - serious
      - The OTA's gain collapsed hot at low supply (30.4 dB at ff, 1.62 V, 85 C with passives high), because the cross pair's gate level followed VDD through a replica while the outputs stayed at VCM. No locked corner reaches this case.
-     - Three redesigns moved the cross pair's bias onto the output common mode (a servo holding its sources at 1.83 VCM, with one or two degeneration values). Each held the hot, low-supply crossings better (39.7 dB worst without mismatch) but missed the locked corners with mismatch (37.97 dB at ff_hot, or a latch of OTA2 in one sample at ss_cold), so the landed core was kept and the case stays open.
-     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner. The net conductance row holds (2.37 uS worst); the gain row misses with 31.9 dB at ff_hot with 1.62 V and 85 C and is listed in signoff/pending. ota_dc ran at every crossing (Crossed corners).
+     - Three redesigns that moved the PMOS pair's source level onto the output common mode each missed the locked corners with mismatch. A written headroom and conductance budget at the hardest crossings (doc/ota.md) then showed that the window above the high output was shared out by the threshold, not by need. The cross pair moved to the NMOS side on its own sinks, its source level set by a replica on a resistor to VSS, so its headroom and the input pair's are referred to VSS and VCM and not to VDD. A PMOS pair with a servo to VCM was tried beside it and not kept (Design failures, OTA).
+     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner ({DR16}), and dr16_ota_gain_ff_hot_low_supply once at ff_hot with 1.62 V and 85 C, the row that the planted fault ota_supply_bias (the level referred back to VDD) fails (34.0 dB in a scratch copy at 63c0ea5). ota_dc at all 46 crossings holds 41.09 dB worst (ff_lv_hot_ph) and 0.91 uS (Crossed corners), under the 43 dB aimed at at 8 crossings.
    * - DR17
      - serious
      - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
@@ -117,3 +117,43 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - The README claimed more than the files showed: no wire loads on the CMFB nodes, "no row" for loop_delay although dr14 uses it, a 1 mV step that was 1.26 mV, m copies still in bias.sp, and DR8's cap_bank figure with no recorded run.
      - The OTA is extracted now, so its CMFB nodes carry their drawn capacitance. loop_delay applies a true 1 mV at the comparator input. bias.sp uses single multi-finger devices. cap_bank prints its worst unit R C.
      - The README's results table names the run of each figure. The project row dr8_bank_switch_rc holds the worst unit R C under 0.02 T with 10 samples at every corner (283 ps worst over the crossings without mismatch, against 500 ps).
+   * - DR22
+     - moderate
+     - The OTA1 offset reaches the output through 1 + R_in1/R_dac1 + R_in1/R_g, about 2.03, and the conversion rows run without mismatch, so no figure stated the modulator's offset (conversion at tt, vin 0, with three samples of another draw gave -0.46 to +0.085 %FS).
+     - The datasheet states the input-referred offset with its sigma from conversion at vin 0 with mismatch samples. DC lies outside a low-IF receiver's channel, so no trim is added.
+     - The reported project row dr22_offset runs conversion at tt, vin 0, with 5 samples, and doc/datasheet.py writes the mean, sigma and range into the datasheet's Offset section ({OFFSET}, {CI}).
+   * - DR23
+     - moderate
+     - The calibration holds only at the temperature where it ran: res_high_po's coefficient moves the RC product at a fixed code by about 6.6 % from -40 to 85 C.
+     - The datasheet is to state the drift at a fixed code and the model's SNDR at the drifted RC products, with a rule for recalibration.
+     - Not built yet. It belongs with drawing the banks, and stands in signoff/pending as dr23_temperature_drift.
+   * - DR24
+     - serious
+     - int2's bank unit does not track int1's and the replica's over the MIM perimeter corners, so int2's calibrated RC can reach about ±9 %, and no row sees int2. The units are written as m copies that share one mismatch draw.
+     - Every bank and the replica are to be built from one unit capacitor, and the calibration bench is to probe int2 too.
+     - Not built yet. It belongs with drawing the banks, and stands in signoff/pending as dr24_int2_bank_unit.
+   * - DR25
+     - serious
+     - R_dac1 and R_2 are single kit resistors whose capacitance the kit lumps at the ends, so no run carries their line delay, and the model's fit cannot put a delay on the DAC path alone.
+     - Both resistors are to be drawn in pieces as lines, measured by loop_delay, and the model's fit is to carry a delay on the DAC path.
+     - Not built yet. It belongs with drawing the DAC, and stands in signoff/pending as dr25_resistor_lines.
+   * - DR26
+     - moderate
+     - The layout's dummies were islands of their own, 0.6 um from the array, and ABBA with two-finger units put both ends of the input array on xm1 and of the cross array on xm9, so edge stress and poly density fell on one device of each pair.
+     - layout/ota.py runs each matched group on one diffusion and ends it with a dummy finger at the array's own pitch, its gate on the rail and both contacts on the net it shares. The cross pair's units share no net, so gates held off (xm17) join them. The dummies and the separating gates are devices of circuits/ota.sp, so that LVS compares what is drawn.
+     - signoff/ota.toml checks DRC in KLayout and Magic and LVS in netgen on the redrawn OTA ({OTA_RUN}), the planted fault layout_input_finger still fails LVS, and doc/ota_layout.png is drawn again from it.
+   * - DR27
+     - serious
+     - The OTA gain row held by 0.42 dB on CI's 10 samples, 6 of 100 samples at ff_hot fell under 40 dB, and 24 samples of another draw put one under, because G_neg compressed and the input device on the low output lost its drain-source voltage at the swing ends.
+     - The OTA was redesigned from a written headroom and ratio budget at the extreme crossings (doc/ota.md). The cross pair moved to the NMOS side on its own sinks, with its source level referred to VSS by a replica on a resistor, so every device keeps at least 55 mV beyond saturation at ±0.3 V per side at the four hardest crossings.
+     - ota_gain with CI's 10 samples ({OTA_GAIN}, {CI}). ``make mc`` with 100 samples at each locked corner ({MC}, doc/mc.md). The same 10 samples of seed 7 gave 44.22 dB worst on the schematic while designing.
+   * - DR28
+     - serious
+     - The clean-clone .ci/run took 65.4 minutes on 8 cores and 422 CPU minutes, against 1,444 s reported, because both signoff runs took every core at once and sixteen simulations shared eight cores.
+     - The conversion run was profiled (doc/failures.md, Benches) and no solver setting cut it without moving its figures. ``make test`` now runs the drawn OTA's configuration on one core and the modulator's on the rest, which takes the per-run CPU of a conversion from 2.35 to 1.5 times its time alone in a test of 16 and 8 copies.
+     - .ci/run under /usr/bin/time on clean clones: {CI_COST}.
+   * - DR29
+     - moderate
+     - The datasheet's list of runs named a folder of the machine, and ctdsm/model.py and ctdsm/modelbench.py imported each other.
+     - doc/datasheet.py names each run by the name it is given (commit and configuration) and never by its folder. The model's command has one entry point, ``python3 -m ctdsm.modelbench``, and the model imports no bench.
+     - tests/test_datasheet.py checks that the results table names no folder, and tests/test_model.py that ctdsm/model.py imports no bench and has no entry point.
