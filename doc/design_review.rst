@@ -91,7 +91,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The OTA's gain collapsed hot at low supply (30.4 dB at ff, 1.62 V, 85 C with passives high), because the cross pair's gate level followed VDD through a replica while the outputs stayed at VCM. No locked corner reaches this case.
      - Three redesigns that moved the PMOS pair's source level onto the output common mode each missed the locked corners with mismatch. A written headroom and conductance budget at the hardest crossings (doc/ota.md) then showed that the window above the high output was shared out by the threshold, not by need. The cross pair moved to the NMOS side on its own sinks, its source level set by a replica on a resistor to VSS, so its headroom and the input pair's are referred to VSS and VCM and not to VDD. A PMOS pair with a servo to VCM was tried beside it and not kept (Design failures, OTA).
-     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner ({DR16}), and dr16_ota_gain_ff_hot_low_supply once at ff_hot with 1.62 V and 85 C, the row that the planted fault ota_supply_bias (the level referred back to VDD) fails (34.0 dB in a scratch copy at 63c0ea5). ota_dc at all 46 crossings holds 41.09 dB worst (ff_lv_hot_ph) and 0.91 uS (Crossed corners), under the 43 dB aimed at at 8 crossings.
+     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner ({DR16}), and dr16_ota_gain_ff_hot_low_supply once at ff_hot with 1.62 V and 85 C, the row that the planted fault ota_supply_bias (the level referred back to VDD) fails (34.0 dB in a scratch copy at 63c0ea5). ota_dc at all 46 crossings holds 41.09 dB worst (ff_lv_hot_ph) and 0.91 uS (Crossed corners), under the 43 dB aimed at at three crossings of 1.62 V and 85 C with passives high.
    * - DR17
      - serious
      - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
