@@ -25,51 +25,54 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit a2bcd09 (`d=$(mktemp -d) && git clone -q . $d && cd $d && bash .ci/run`, with no shared folder beside it, so the lock was not compared; the whole script took 1444 s on 8 cores, the spec check of signoff/ctdsm.toml 1262 s and its faults 123 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml ended SIGNOFF OPEN with only the DR16 project row failing, which is on the pending list, and signoff/ota.toml ended SIGNOFF PASS. doc/results.md has every row with its range, margin and run, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 1e1b4ea, with shared/ beside it and HOME empty (`bash .ci/run` under /usr/bin/time: 1,881 s of wall time on 8 cores, 10,651 s of user and 60 s of system time; the spec check of signoff/ctdsm.toml took 1,490 s and its faults 315 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml and signoff/ota.toml both ended SIGNOFF PASS. doc/results.md has every row with its range, margin and run, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
 
 | Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.303 %FS (range -0.230 to +0.303) | 0.70 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
-| Conversion error, every corner | ±1 %FS | 0.327 %FS (range -0.230 to +0.327) | 0.67 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
-| Supply current at typical | ≤ 1.5 mA | 0.323 mA | 1.18 mA | tt, vin 0 | conversion | extracted OTA | met |
-| Calibrated RC error | ±8 % | -3.09 % (range -3.09 to +2.60) | 4.9 % | ss_cold sample 1 | calibration | extracted OTA | met |
-| RC error before trim (code 14) | reported | -22.5 to +35.6 % | | every corner | calibration | extracted OTA | measured |
-| OTA DC gain, full load | ≥ 40 dB | 40.42 dB (range to 46.92) | 0.42 dB | ff_hot sample 10 | ota_dc | extracted | met |
-| OTA DC gain, drawn OTA alone (signoff/ota.toml) | ≥ 40 dB | 42.65 dB | 2.65 dB | tt sample 4 | ota_dc | extracted | met |
-| OTA net output conductance | ≥ 0 uS | 1.98 uS | 1.98 uS | ff_hot sample 4 | ota_dc | extracted | met |
-| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 120.1 MHz | 70.1 MHz | ff_hot | ota_ac | extracted | met |
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.303 %FS (range -0.267 to +0.303) | 0.70 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
+| Conversion error, every corner | ±1 %FS | 0.388 %FS (range -0.291 to +0.388) | 0.61 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
+| Supply current at typical | ≤ 1.5 mA | 0.505 mA | 0.99 mA | tt, vin 0 | conversion | extracted OTA | met |
+| Calibrated RC error | ±8 % | -3.08 % (range -3.08 to +0.44) | 4.9 % | ss_cold sample 10 | calibration | extracted OTA | met |
+| RC error before trim (code 14) | reported | -22.4 to +36.2 % | | every corner | calibration | extracted OTA | measured |
+| OTA DC gain, full load | ≥ 40 dB | 44.65 dB (range to 49.60) | 4.65 dB | ff_hot sample 5 | ota_dc | extracted | met |
+| OTA net output conductance | ≥ 0 uS | 1.74 uS | 1.74 uS | ff_hot sample 9 | ota_dc | extracted | met |
+| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 125.2 MHz | 75.2 MHz | ff_hot | ota_ac | extracted | met |
 | Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | extracted | met |
-| CMFB phase margin | ≥ 45 deg | 50.5 deg | 5.5 deg | ff_hot | cmfb | extracted | met |
-| Start-up settling | ≤ 1 us | 0.351 us | 0.65 us | ss_cold | startup | extracted | met |
-| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 3 | psrr | extracted OTA | met |
-| Peak SNDR over 625 kHz | ≥ 58 dB | 58.67 dB (range to 60.03) | 0.67 dB | ff_hot sample 2 | model | model | met |
-| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.048 %FS | 0.95 %FS | ff_hot | agreement | model, extracted OTA | met |
+| CMFB phase margin | ≥ 45 deg | 62.8 deg | 17.8 deg | ff_hot | cmfb | extracted | met |
+| Start-up settling | ≤ 1 us | 0.364 us | 0.64 us | ss_cold | startup | extracted | met |
+| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 51.6 dB | 15.6 dB | ss_cold sample 8 | psrr | extracted OTA | met |
+| Peak SNDR over 625 kHz | ≥ 58 dB | 58.69 dB (range to 59.75) | 0.69 dB | tt sample 4 | model | model | met |
+| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.061 %FS | 0.94 %FS | tt | agreement | model, extracted OTA | met |
 | cal_sar bench, failed checks | 0 | 0 | | no corner | logic | RTL in Icarus | met |
 | cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | RTL in Icarus | met |
 | cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | routed sky130hd | met |
 | cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | routed sky130hd | met |
-| OTA DC gain, stretch | ≥ 50 dB | 40.42 dB | -9.6 dB | ff_hot sample 10 | ota_dc | extracted | missed (stretch) |
-| Peak SNDR, stretch | ≥ 64 dB | 58.67 dB | -5.3 dB | ff_hot sample 2 | model | model | missed (stretch) |
+| OTA DC gain, stretch | ≥ 50 dB | 44.65 dB | -5.4 dB | ff_hot sample 5 | ota_dc | extracted | missed (stretch) |
+| Peak SNDR, stretch | ≥ 64 dB | 58.69 dB | -5.3 dB | tt sample 4 | model | model | missed (stretch) |
+
+signoff/ota.toml's own row, the drawn OTA's gain with 10 samples at tt, passed in the same run, as did its DRC and LVS.
 
 Project rows for cases of the design review, from the same run:
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
 | dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 1.64 ns | ss_cold | loop_delay | schematic | met |
-| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.24 mV | ff_hot sample 9 | calibration | extracted OTA | met |
+| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.32 mV | ff_hot sample 8 | calibration | extracted OTA | met |
 | dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 270 ps | ss_cold sample 6 | cap_bank | schematic | met |
-| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.61 % | ss_cold at 85 C | calibration | extracted OTA | met |
-| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +2.32 % | ff_hot at -40 C | calibration | extracted OTA | met |
-| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 31.9 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | missed, pending |
-| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.37 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted | met |
-| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.34 dB | tt | model | model | met |
-| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.37 uS | ff_hot | ota_dc | extracted | met |
+| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.50 % | ss_cold at 85 C | calibration | extracted OTA | met |
+| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 23, -0.67 % | ff_hot at -40 C | calibration | extracted OTA | met |
+| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 43.41 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | met |
+| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.08 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted | met |
+| dr16_ota_gain_ff_hot_low_supply: ota_dc at ff_hot, 1.62 V, 85 C, nominal | ≥ 40 dB | 43.41 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | met |
+| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.31 dB | tt | model | model | met |
+| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.08 uS | ff_hot | ota_dc | extracted | met |
+| dr22_offset: conversion at vin 0, 5 samples at tt | reported | -1.31 to +0.33 %FS (mean -0.25, sigma 0.65) | tt | conversion | extracted OTA | reported |
 
-The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 22,279 um² (signoff/ota.toml in the same CI run) and 1,725 fF of extracted wiring capacitance (the 646 capacitors that `make gds` extracts). The four planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot and by startup, resonator_uncrossed by dr10_sndr_model_typical, cal_sar_polarity by logic_bench, and layout_input_finger by LVS in signoff/ota.toml.
+The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 31,172 um² (signoff/ota.toml in the same CI run) and 2,045 fF of extracted wiring capacitance (the 620 capacitors that `make gds` extracts). The five planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (34.01 dB), resonator_uncrossed by dr10_sndr_model_typical (51.28 dB), cal_sar_polarity by logic_bench, and layout_input_finger by LVS in signoff/ota.toml.
 
-The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs, vin 0 gave 0.145 %FS in the CI run of 0afa24f and 0.133 %FS in that of 2ebc10d with the same deck, which moved the agreement at ss_cold from 0 to 0.012 %FS, and vin -0.5 gave 0.351 %FS in the CI run of 2ebc10d and 0.327 %FS in that of a2bcd09. The cause was not found.
+The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs with the OTA before the redesign, and 0.351 and 0.327 %FS in the CI runs of 2ebc10d and a2bcd09. The cause was not found.
 
-Rows that are not met are listed in signoff/pending with their reasons. The OTA holds the locked corners with mismatch, but its gain falls to 30.2 dB where 85 C meets 1.62 V (ota_dc on the extracted OTA at fs, 1.62 V, 85 C, passives high, in the crossed-corner tables of doc/crossed.md), and that case stays open as the project row dr16_ota_gain_supply_temperature after three recorded redesigns (doc/failures.md, OTA). A 100-sample sweep at ff_hot puts 6 of 100 samples under 40 dB (39.56 dB worst, ota_dc on the extracted OTA, doc/mc.md) for the same reason. The model holds 58 dB at all 46 crossings of the specified range (58.65 dB worst at ff, 1.98 V, 85 C, passives high, and 58.90 dB worst where 85 C meets 1.62 V, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target.
+The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot, doc/mc.md), with G_net positive everywhere, but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The model holds 58 dB at all 46 crossings (58.30 dB worst at ff, 1.62 V, -40 C, passives high, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR23 to DR25, DR30, DR31).
 
 ## Loop
 
@@ -104,7 +107,7 @@ Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a sup
 
 | Block | File | Contents |
 |---|---|---|
-| ota | circuits/ota.sp, layout/ota.py | NMOS lvt input pair, PMOS loads partly under CMFB, cross-coupled NMOS lvt pair on current sinks to VSS, degenerated by res_high_po, whose gates see 0.3 of the output swing around a replica level that puts the pair's sources 0.19 V above VSS, resistive-average CMFB with its own amplifier. One drawn cell serves both integrators. Its degeneration (25.5 um) suits int2, the pair's sources are the ports sx1 and sx2, and int1 adds a 79.7 um trim across them for its heavier load |
+| ota | circuits/ota.sp, layout/ota.py | NMOS lvt input pair, PMOS loads partly under CMFB, cross-coupled NMOS lvt pair on current sinks to VSS, degenerated by res_high_po, whose gates see 0.3 of the output swing around a replica level that puts the pair's sources 0.19 V above VSS, resistive-average CMFB with its own amplifier. One drawn cell serves both integrators. Its degeneration (25.5 um) suits int2, the pair's sources are the ports sx1 and sx2, and int1 adds a 79.7 um trim across them for its heavier load. Its headroom and conductance budget is in doc/ota.md |
 | bias | circuits/bias.sp | IBIAS diode and mirrors, 10 uA to each OTA |
 | cap_bank | circuits/cap_bank.sp | fixed half of C_nom plus five binary MIM units, nfet_01v8_lvt switches on the virtual-ground side sized at ss_cold |
 | int1, int2 | circuits/int1.sp, int2.sp | OTA, two banks, input resistors, reset switches, R_g and the degeneration trim on int1 |
@@ -121,7 +124,7 @@ Sizes and their reasons are given beside each device. The gm/ID tables that they
 
 ## Layout
 
-The OTA with its CMFB is the drawn core, 126.4 by 229.4 um. `make gds` runs layout/ota.py, a gdstk script that reads each device's size from circuits/ota.sp by instance name and draws it from the kit's rules, and writes build/gds/ota.gds. Each matched group runs on one diffusion. The input pair and the cross-coupled pair are placed in common centroid (ABBA), the loads, the cross pair's sinks and the CMFB pair are interdigitated, and every group ends in a dummy finger at its own pitch on the same diffusion, with its gate on the rail and both its contacts on the net that it shares, so that no end finger of a matched pair sees another edge than the rest. The cross pair's units share no net, so gates held off on VSS (xm17) join them into one diffusion. The dummies and the separating gates are devices of circuits/ota.sp, so LVS and the extraction see what is drawn. A device that the floorplan does not name, such as a bias device, is placed on a row of its own flavour. The degeneration, divider and sense resistors are interleaved in pairs, and the NMOS and PMOS groups sit in their own tap rings. Every net is labelled, so probes of inner nets work on the extraction. layout/extract.py then extracts it with Magic (capacitance only) into build/pex/ota.spice, with the fingers of each device joined into one instance as the schematic writes them, because the kit's models scale threshold and mismatch with the instance's width. signoff/ota.toml checks DRC (KLayout and Magic), LVS (netgen against circuits/ota.sp) and the extracted gain, and every row of signoff/ctdsm.toml simulates this extraction. No GDS is committed. doc/ota_layout.png is drawn from it by layout/render.py.
+The OTA with its CMFB is the drawn core, 126.4 by 246.7 um. `make gds` runs layout/ota.py, a gdstk script that reads each device's size from circuits/ota.sp by instance name and draws it from the kit's rules, and writes build/gds/ota.gds. Each matched group runs on one diffusion. The input pair and the cross-coupled pair are placed in common centroid (ABBA), the loads, the cross pair's sinks and the CMFB pair are interdigitated, and every group ends in a dummy finger at its own pitch on the same diffusion, with its gate on the rail and both its contacts on the net that it shares, so that no end finger of a matched pair sees another edge than the rest. The cross pair's units share no net, so gates held off on VSS (xm17) join them into one diffusion. The dummies and the separating gates are devices of circuits/ota.sp, so LVS and the extraction see what is drawn. A device that the floorplan does not name, such as a bias device, is placed on a row of its own flavour. The degeneration, divider and sense resistors are interleaved in pairs, and the NMOS and PMOS groups sit in their own tap rings. Every net is labelled, so probes of inner nets work on the extraction. layout/extract.py then extracts it with Magic (capacitance only) into build/pex/ota.spice, with the fingers of each device joined into one instance as the schematic writes them, because the kit's models scale threshold and mismatch with the instance's width. signoff/ota.toml checks DRC (KLayout and Magic), LVS (netgen against circuits/ota.sp) and the extracted gain, and every row of signoff/ctdsm.toml simulates this extraction. No GDS is committed. doc/ota_layout.png is drawn from it by layout/render.py.
 
 ![OTA layout](doc/ota_layout.png)
 
@@ -188,9 +191,9 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 | `make flow` | cal_sar through the stock OpenROAD flow into build/flow, printing slack, violations, cells and die area (about 2.5 minutes of one core) |
 | `python3 doc/datasheet.py FOLDER --run NAME` | doc/results.md, the datasheet's tables and its three plots from a `signoff run` or `signoff sim` folder (the plots need ImageMagick) |
 | `make gds` | the OTA layout into build/gds/ota.gds and its extraction into build/pex/ota.spice, in a few seconds |
-| `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, each with its log in build/logs/ |
+| `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, the modulator's on one core less than the machine has (CORES, from nproc) and the drawn OTA's on one, each with its log in build/logs/ (31 minutes on 8 cores from a clean clone at 1e1b4ea) |
 | `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI, with a table a bench in build/crossed/ (startup takes about 4 CPU minutes a run and calibration and loop_delay a minute or more, so the whole target takes hours of CPU) |
-| `make mc` | ota_dc and cmfb with 100 fixed-seed samples and calibration with 30 at the three corners, outside CI, with the spread in build/mc/spread.md |
+| `make mc` | ota_dc and cmfb with 100 fixed-seed samples and calibration with 30 at the three corners, outside CI, with the spread in build/mc/spread.md (about 27 minutes on 8 cores, doc/mc.md) |
 | `make budget` | the OTA's headroom and conductance budget at the four hardest crossings and the locked corners into build/budget/budget.md, in under a minute (doc/ota.md) |
 | `make tables` | gm/ID tables of the four 1.8 V MOSFET flavours at tt, ss_cold and ff_hot into build/gmid/ |
 | `make loop` | the loop design: resistor and capacitor values and the quantization-limited SQNR at RC 1.012, 1.1 and 1.188 |
