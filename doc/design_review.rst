@@ -91,7 +91,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The OTA's gain collapsed hot at low supply (30.4 dB at ff, 1.62 V, 85 C with passives high), because the cross pair's gate level followed VDD through a replica while the outputs stayed at VCM. No locked corner reaches this case.
      - Three redesigns that moved the PMOS pair's source level onto the output common mode each missed the locked corners with mismatch. A written headroom and conductance budget at the hardest crossings (doc/ota.md) then showed that the window above the high output was shared out by the threshold, not by need. The cross pair moved to the NMOS side on its own sinks, its source level set by a replica on a resistor to VSS, so its headroom and the input pair's are referred to VSS and VCM and not to VDD. A PMOS pair with a servo to VCM was tried beside it and not kept (Design failures, OTA).
-     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner ({DR16}), and dr16_ota_gain_ff_hot_low_supply once at ff_hot with 1.62 V and 85 C, the row that the planted fault ota_supply_bias (the level referred back to VDD) fails (34.0 dB in a scratch copy at 63c0ea5). ota_dc at all 46 crossings holds 41.09 dB worst (ff_lv_hot_ph) and 0.91 uS (Crossed corners), under the 43 dB aimed at at three crossings of 1.62 V and 85 C with passives high.
+     - The project rows dr16_ota_gain_supply_temperature and dr16_ota_net_conductance_supply_temperature run ota_dc at 1.62 and 1.98 V and -40 and 85 C at each locked corner (43.41 dB and 2.08 uS worst, at ff_hot with 1.62 V and 85 C and with 1.98 V and 85 C, in the CI run of 1e1b4ea, against 31.9 dB before), and dr16_ota_gain_ff_hot_low_supply once at ff_hot with 1.62 V and 85 C, the row that the planted fault ota_supply_bias (the level referred back to VDD) fails (34.0 dB in a scratch copy at 63c0ea5). ota_dc at all 46 crossings holds 41.09 dB worst (ff_lv_hot_ph) and 0.91 uS (Crossed corners), under the 43 dB aimed at at three crossings of 1.62 V and 85 C with passives high.
    * - DR17
      - serious
      - ota_dc loaded each OTA more heavily than the circuit (the summer node tied through 60 kohm against a real 128 to 148 kohm), which read G_net about 1 uS per side high at ff_hot, on the side that hides a latch.
@@ -121,7 +121,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The OTA1 offset reaches the output through 1 + R_in1/R_dac1 + R_in1/R_g, about 2.03, and the conversion rows run without mismatch, so no figure stated the modulator's offset (conversion at tt, vin 0, with three samples of another draw gave -0.46 to +0.085 %FS).
      - The datasheet states the input-referred offset with its sigma from conversion at vin 0 with mismatch samples. DC lies outside a low-IF receiver's channel, so no trim is added.
-     - The reported project row dr22_offset runs conversion at tt, vin 0, with 5 samples, and doc/datasheet.py writes the mean, sigma and range into the datasheet's Offset section ({OFFSET}, {CI}).
+     - The reported project row dr22_offset runs conversion at tt, vin 0, with 5 samples, and doc/datasheet.py writes the mean, sigma and range into the datasheet's Offset section (mean -0.25 %FS, sigma 0.65 %FS, range -1.31 to +0.33 %FS, that is -2.0 mV, 5.2 mV and -10.5 to +2.6 mV at the input, the CI run of 1e1b4ea).
    * - DR23
      - moderate
      - The calibration holds only at the temperature where it ran: res_high_po's coefficient moves the RC product at a fixed code by about 6.6 % from -40 to 85 C.
@@ -141,12 +141,12 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - moderate
      - The layout's dummies were islands of their own, 0.6 um from the array, and ABBA with two-finger units put both ends of the input array on xm1 and of the cross array on xm9, so edge stress and poly density fell on one device of each pair.
      - layout/ota.py runs each matched group on one diffusion and ends it with a dummy finger at the array's own pitch, its gate on the rail and both contacts on the net it shares. The cross pair's units share no net, so gates held off (xm17) join them. The dummies and the separating gates are devices of circuits/ota.sp, so that LVS compares what is drawn.
-     - signoff/ota.toml checks DRC in KLayout and Magic and LVS in netgen on the redrawn OTA ({OTA_RUN}), the planted fault layout_input_finger still fails LVS, and doc/ota_layout.png is drawn again from it.
+     - signoff/ota.toml checks DRC in KLayout and Magic and LVS in netgen on the redrawn OTA (SIGNOFF PASS in the CI run of 1e1b4ea, 31,172 um²), the planted fault layout_input_finger still fails LVS, and doc/ota_layout.png is drawn again from it.
    * - DR27
      - serious
      - The OTA gain row held by 0.42 dB on CI's 10 samples, 6 of 100 samples at ff_hot fell under 40 dB, and 24 samples of another draw put one under, because G_neg compressed and the input device on the low output lost its drain-source voltage at the swing ends.
      - The OTA was redesigned from a written headroom and ratio budget at the extreme crossings (doc/ota.md). The cross pair moved to the NMOS side on its own sinks, with its source level referred to VSS by a replica on a resistor, so every device keeps at least 55 mV beyond saturation at ±0.3 V per side at the four hardest crossings.
-     - ota_gain with CI's 10 samples ({OTA_GAIN}, {CI}). ``make mc`` with 100 samples at each locked corner ({MC}, doc/mc.md). The same 10 samples of seed 7 gave 44.22 dB worst on the schematic while designing.
+     - ota_gain with CI's 10 samples (44.65 dB worst at ff_hot, sample 5, against 40.42 dB before, the CI run of 1e1b4ea). ``make mc`` with 100 samples at each locked corner (43.82 dB least at ff_hot, sample 25, and the mean less three sigma 43.7 dB or more at each corner, with G_net 1.41 uS least, doc/mc.md). The same 10 samples of seed 7 gave 44.22 dB worst on the schematic while designing.
    * - DR28
      - serious
      - The clean-clone .ci/run took 65.4 minutes on 8 cores and 422 CPU minutes, against 1,444 s reported, because both signoff runs took every core at once and sixteen simulations shared eight cores.
