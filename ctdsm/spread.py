@@ -7,26 +7,28 @@ import pathlib
 import sys
 
 
+def key_of(record, by_corner):
+    """(key, value) of one values.csv record; with by_corner the key is "row at corner", the corner being
+    the first word of the record's place."""
+    try:
+        value = float(record["value"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"unreadable record: {record}") from None
+    key = record["row"]
+    if by_corner:
+        where = (record.get("where") or "").split()
+        if not where:
+            raise ValueError(f"record without a corner: {record}")
+        key = f"{key} at {where[0]}"
+    return key, value
+
+
 def spread(rows, by_corner=False):
-    """{row: (count, mean, sigma, least, greatest, unit)} from values.csv records.
-
-    least_where() gives where each row's least value was found.
-
-    With by_corner the key is "row at corner", the corner being the first word of the record's place.
-    """
+    """{row: (count, mean, sigma, least, greatest, unit)} from values.csv records."""
     figures = {}
     units = {}
     for record in rows:
-        try:
-            value = float(record["value"])
-        except (KeyError, TypeError, ValueError):
-            raise ValueError(f"unreadable record: {record}") from None
-        key = record["row"]
-        if by_corner:
-            where = (record.get("where") or "").split()
-            if not where:
-                raise ValueError(f"record without a corner: {record}")
-            key = f"{key} at {where[0]}"
+        key, value = key_of(record, by_corner)
         figures.setdefault(key, []).append(value)
         units[key] = record.get("unit") or ""
     result = {}
@@ -39,13 +41,10 @@ def spread(rows, by_corner=False):
 
 
 def least_where(rows, by_corner=False):
-    """{row: place of its least value} over the same records and keys as spread(); the first place on a tie."""
+    """{row: place of its least value} over the same keys as spread(); the first place on a tie."""
     found = {}
     for record in rows:
-        value = float(record["value"])
-        key = record["row"]
-        if by_corner:
-            key = f"{key} at {(record.get('where') or '').split()[0]}"
+        key, value = key_of(record, by_corner)
         if key not in found or value < found[key][0]:
             found[key] = (value, record.get("where") or "")
     return {key: where for key, (_, where) in found.items()}
