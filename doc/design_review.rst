@@ -151,7 +151,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - The clean-clone .ci/run took 65.4 minutes on 8 cores and 422 CPU minutes on one machine, against 1,444 s reported from another. Both signoff runs took every core at once, so sixteen simulations shared eight cores.
      - The conversion run was profiled (doc/failures.md, Benches) and no solver setting cut it without moving its figures. ``make test`` now runs the drawn OTA's configuration on one core and the modulator's on the rest, which takes the per-run CPU of a conversion from 2.35 to 1.5 times its time alone in a test of 16 and 8 copies.
-     - .ci/run under /usr/bin/time on clean clones with shared/ beside them and HOME empty, one after the other on the same 8-core machine: ce7cb48 took 1,979 s of wall time and 13,274 s of user and 72 s of system time (its nine conversions 396 to 613 s each), and 1e1b4ea 1,881 s, 10,651 s and 60 s (fourteen conversions, five of them the new offset row, 247 to 382 s each). That is 178.5 CPU minutes, under the 200 that the fix names, but 0.80 of ce7cb48 on the same machine, not the half that was aimed at. The 65.4 minutes and 25,330 s reported for ce7cb48 were not reproduced on this machine. The ratio stands open in signoff/pending as ci_cost_half.
+     - .ci/run timed by GNU time on clean clones with shared/ beside them and HOME empty, one after the other on the same 8-core machine: ce7cb48 took 1,979 s of wall time and 13,274 s of user and 72 s of system time (its nine conversions 396 to 613 s each), and 1e1b4ea 1,881 s, 10,651 s and 60 s (fourteen conversions, five of them the new offset row, 247 to 382 s each). That is 178.5 CPU minutes, under the 200 that the fix names, but 0.80 of ce7cb48 on the same machine, not the half that was aimed at. The 65.4 minutes and 25,330 s reported for ce7cb48 were not reproduced on this machine. The ratio stands open in signoff/pending as ci_cost_half.
    * - DR29
      - moderate
      - The datasheet's list of runs named a folder of the machine, and ctdsm/model.py and ctdsm/modelbench.py imported each other.

@@ -72,11 +72,11 @@ Project rows for cases of the design review:
 
 Every row of the specification and every project row holds in the CI run of 1e1b4ea (signoff/ctdsm.toml and signoff/ota.toml both ended SIGNOFF PASS), and neither stretch row is reached.
 
-The OTA holds 40 dB at all 46 crossings of the specified range without mismatch (41.09 dB worst at ff, 1.62 V, 85 C with passives high, Crossed corners) and in 100 samples at each locked corner (43.82 dB worst at ff_hot, Mismatch sweeps), but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high (ff, sf and tt). There the input device on the low output has least drain-source voltage and its gds rises at the swing end, and G_neg, which follows the resistors, is smallest against G_pos (doc/ota.md).
+The OTA holds 40 dB at all 46 crossings of the specified range without mismatch (41.09 dB worst at ff, 1.62 V, 85 C with passives high, ota_dc on the extracted OTA at 63c0ea5, Crossed corners) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, Mismatch sweeps), but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high (ff, sf and tt). There the input device on the low output has least drain-source voltage and its gds rises at the swing end, and G_neg, which follows the resistors, is smallest against G_pos (doc/ota.md).
 
 The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window, to leave room for the other noise sources. `make loop` gives 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012 to 1.188 (Design review, DR19). The target is missed by 1.5 dB after three recorded attempts, and about 1 dB of it is the line lag of R_g (Design failures, Loop). The 58 dB row is met in the model runs named above, with the margin that the results table gives.
 
-The CMFB phase margin reaches the 55 deg aimed at: 62.77 deg worst in the CI run of 1e1b4ea, 59.0 deg over 100 samples at ff_hot and 61.9 deg over the crossings.
+The CMFB phase margin reaches the 55 deg aimed at: 62.77 deg worst in the CI run of 1e1b4ea (cmfb, ff_hot, extracted OTA), 59.0 deg over 100 samples at ff_hot (`make mc` at 63c0ea5) and 61.9 deg over the crossings without mismatch (cmfb at f537559).
 
 Neither stretch row is reached. In the CI run of 1e1b4ea the OTA gives 44.65 dB against 50 dB and the model 58.69 dB against 64 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
 

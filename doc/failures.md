@@ -46,8 +46,12 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Per-finger extraction was too slow.** Magic writes a device for each finger, and one ota_dc run took 601 s against 96 s once the script joined parallel fingers into one device of summed width, as the schematic writes them. The kit's models scale threshold shift and mismatch with the instance's width, so joining also keeps the mismatch of the schematic.
 - **Unbalanced outputs.** The outputs had 46.6 fF between them and 132 against 143 fF to ground. Rail tracks now run on both sides of each pair's tracks with equal lengths.
 
+- **Dummies on shared diffusion failed LVS until the schematic held them.** Dummy fingers with both contacts on the net that they share and the gate on the rail, drawn at the ends of the input, CMFB, load and cross-pair arrays, gave LVS counts of 14 NMOS lvt against 9 (signoff run of signoff/ota.toml with --only drc,lvs on a scratch copy), because a device whose drain and source are one net is still a device when that net is not the rail. The landed dummies had every terminal on the rail and dropped out. The dummies and the off gates between the cross pair's units are now devices of circuits/ota.sp, and layout/ota.py takes each end's dummy from the schematic by net and shape.
+- **Planted faults stopped applying after the redraw.** tests/faults/layout_input_finger.patch and tests/faults/ota_cross_pair.patch no longer applied (`git apply --check`) once layout/ota.py and circuits/ota.sp changed, and an unapplied fault cannot be caught. Both were made again from the new files, the layout fault on the first real finger of xm1 after its dummy, and each was built in a scratch copy (LVS failed with the layout fault, make gds passed with the cross-pair fault) before the CI run.
+
 ## Benches
 
+- **The budget bench first read G_pos wrong.** Its first tables counted the cross devices' gds in the devices' part of G_pos, although the current through the degeneration that G_neg is measured from already holds it, and took one output only when the outputs are apart, so the resistors' part came out negative (-24 uS at +0.3 V per side at tt). The cross devices are now left out of that part and the two outputs averaged, and the resistors' part reads 12.4 uS at every point of OTA1 at tt, as a fixed resistive load should.
 - **The calibration bench loaded the ladder with the OTA's output common mode.** With the NMOS-side OTA, `make mc`'s calibration sweep (30 samples at each locked corner, at 63c0ea5) missed the ±8 % row in 9 of 90 samples (-9.65 % worst at ff_hot, sample 21), with every calibrated RC 3 to 10 % low, although the conversion run at tt, whose path is the modulator's own, still calibrated to code 13. At tt, nominal, VTH read 904.3 mV at the first decision against 893.2 mV with the OTA before the redesign, and the search ended on code 12. The bench's eight 180 kohm next-stage loads and int1's R_g inputs ended on the ladder's vcm tap, so the new OTA's output common mode, about 25 mV over VCM, drove about 1 uA into the ladder and lifted VTH with it. In the modulator those loads end on int2's virtual grounds, the summer and int2's outputs, and no output current reaches the ladder. They now end on a bench source at 0.8 V, and the bench gives codes 13, 7 and 21 at tt, ss_cold and ff_hot (-0.28, -2.92 and +0.26 %), with VTH at 894.3 mV at tt.
 - **ota_dc settled with the outputs near ground.** With the real next stages in the bench, the operating point found a solution with both outputs low. A .nodeset at the common mode starts it there.
 - **False hysteresis in ota_dc.** reltol 1e-3 on the several uA through the forcing source read as up to 1 nA of hysteresis between the up and down sweeps, which the bench prints as a negative G_net. The deck runs at reltol 1e-5.

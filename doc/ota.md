@@ -12,7 +12,7 @@ The replica's drop was set between two limits (Design failures, OTA). A higher l
 
 `make budget` (ctdsm/budget.py) runs ota_dc's circuit with the real next stages, forces each OTA's output to -0.3, 0 and +0.3 V per side in turn, and prints every device's drain-source voltage and its margin over the saturation voltage, then G_net, G_neg and G_pos from a 10 mV step. G_pos is split into the output conductance of the devices on the outputs (the cross devices, whose own gds is inside the measured G_neg, left out) and the rest, which is the resistors inside the OTA and the next stages. The figures below are from `make budget` at d8df031 on the extracted OTA, nominal devices.
 
-| Crossing | Least margin, OTA1 and OTA2 (mV) | Device | G_net at balance and at ±0.3 V, OTA1 (uS) | G_neg/G_pos at balance, OTA1 and OTA2 | ota_dc gain (dB) |
+| Crossing | Least margin, OTA1 and OTA2 (mV) | Device | G_net at balance and at ±0.3 V, OTA1 (uS) | G_neg/G_pos at balance, OTA1 and OTA2 | ota_dc gain at 63c0ea5, Crossed corners (dB) |
 |---|---|---|---|---|---|
 | ff, 1.62 V, 85 C, passives high | 97, 96 | cross device on the high output | 4.53, 8.40 and 8.69 | 0.800, 0.740 | 41.09 |
 | fs, 1.62 V, 85 C, passives high | 71, 70 | CMFB tail, cross-pair sink | 3.56, 6.02 and 6.18 | 0.839, 0.784 | 43.78 |
