@@ -72,7 +72,7 @@ The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with 
 
 The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs with the OTA before the redesign, and 0.351 and 0.327 %FS in the CI runs of 2ebc10d and a2bcd09. The cause was not found.
 
-The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, doc/mc.md), with G_net positive everywhere, but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The model holds 58 dB at all 46 crossings (58.30 dB worst at ff, 1.62 V, -40 C, passives high, the model bench without mismatch at f537559, doc/crossed.md). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR23 to DR25, DR30, DR31) and CI's cost, which the change of cores in `make test` took to 0.80 of ce7cb48's on the same machine (10,711 against 13,346 s of user and system time, 1,881 against 1,979 s of wall time), not to the half aimed at.
+The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, doc/mc.md), with G_net positive everywhere, but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The model holds 58 dB at all 46 crossings (58.30 dB worst at ff, 1.62 V, -40 C, passives high, the model bench without mismatch at f537559, doc/crossed.md). On a mismatch draw that CI does not use (`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ff_hot --samples 4 --seed 7` at bad1b3b), the peak SNDR row, whose margin is the smallest, gave 58.96 dB worst (ff_hot, model). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR23 to DR25, DR30, DR31) and CI's cost, which the change of cores in `make test` took to 0.80 of ce7cb48's on the same machine (10,711 against 13,346 s of user and system time, 1,881 against 1,979 s of wall time), not to the half aimed at.
 
 ## Loop
 

@@ -2,7 +2,7 @@
 
 The locked corners (tt, ss_cold at ss, 1.62 V, -40 C with passives high, ff_hot at ff, 1.98 V, 85 C with passives low) are not the whole specified range. Every process corner of the kit (tt, ss, ff, sf, fs) was crossed with both ends of the supply (1.62 and 1.98 V) and temperature (-40 and 85 C) ranges and both passive corners, and tt transistors also with typical passives, 46 crossings in all. Each block's shortest bench ran once at each crossing without mismatch through `make crossed` (ctdsm/crossed.py), which writes a configuration of the crossings into build/ with the locked rows alone and runs `signoff sim` on it. Names read process, supply (lv 1.62 V, hv 1.98 V), temperature (cold -40 C, hot 85 C) and passives (pl low, ph high), so ff_lv_hot_ph is ff at 1.62 V and 85 C with passives high.
 
-Every figure is from the schematic netlists with the drawn OTA's extraction. The benches that hold the OTA ran on the NMOS-side OTA: ota_dc at 63c0ea5 (`python3 -m ctdsm.crossed --benches ota_dc --cores 7`) and ota_ac, cmfb, psrr, model and startup at f537559 (`python3 -m ctdsm.crossed --benches ota_ac,cmfb,psrr,model,startup --cores 8`), which have the same circuits, layout and decks of those benches. loop_delay, cap_bank and cal_offset hold no OTA, and their tables are from earlier runs on the same circuits of the blocks that they hold. calibration and the whole modulator did not run at the crossings on the new OTA. Their tables below are from the OTA before the redesign and the calibration bench before its loads were moved off the ladder (Design failures, Benches). calibration's codes come from the replica path, which holds no OTA, and its calibrated RC is the figure that the new OTA and the bench change can move.
+Every figure is from the schematic netlists with the drawn OTA's extraction. The benches that hold the OTA ran on the NMOS-side OTA: ota_dc at 63c0ea5 (`python3 -m ctdsm.crossed --benches ota_dc --cores 7`), ota_ac, cmfb, psrr, model and startup at f537559 (`python3 -m ctdsm.crossed --benches ota_ac,cmfb,psrr,model,startup --cores 8`), and calibration, with its loads moved off the ladder (Design failures, Benches), at bad1b3b (`python3 -m ctdsm.crossed --benches calibration --cores 5`), which have the same circuits, layout and decks of those benches. loop_delay, cap_bank and cal_offset hold no OTA, and their tables are from earlier runs on the same circuits of the blocks that they hold. The whole modulator did not run at the crossings on the new OTA.
 
 ## Results
 
@@ -21,9 +21,10 @@ Every figure is from the schematic netlists with the drawn OTA's extraction. The
 | loop_delay | dac_leg_edge_fraction | 0.99997 | ss_lv_cold_ph | | the direct leg settles within the clock |
 | cap_bank | rc_worst_ps | 283 ps | fs_lv_cold_ph | at most 500 ps (0.02 T) | held |
 | cal_offset | cal_offset_mv | -0.33 mV | ss_lv_cold_ph | | systematic part only, no mismatch |
-| calibration | cal_code | 6 and 25 | ff and fs hot with passives high, ss_lv_cold_pl | 4 to 27 (three codes inside 1 to 30) | held |
-| calibration | rc_error_pct | -3.2 % and +3.5 % | ss_hv_cold_ph, ss_lv_cold_pl | ±8 % | held |
-| calibration | rc_untrimmed_pct | -28.5 % and +47.1 % | ss_hv_cold_pl, ff_lv_hot_ph | reported | |
+| calibration | cal_code | 6 and 24 | ff_hv_hot_ph, tt_lv_cold_pl | 4 to 27 (three codes inside 1 to 30) | held, cal_fail 0 at every crossing |
+| calibration | rc_error_pct | -3.01 % and +1.61 % | ss_hv_cold_ph, sf_lv_cold_pl | ±8 % | held |
+| calibration | rc_untrimmed_pct | -28.4 % and +47.3 % | ss_hv_cold_pl, ff_lv_hot_ph | reported | |
+| calibration | vth_settle_mv | -1.88 and +1.77 mV | ff_lv_cold_ph, sf_hv_hot_ph | ±3 mV (DR15) | held |
 
 ## Model at the crossings
 
@@ -453,52 +454,52 @@ The tables below were written by `make crossed` (ctdsm/crossed.py) from the run 
 
 | corner | cal_code | cal_fail | rc_error_pct | rc_untrimmed_pct | vth_settle_mv |
 |---|---|---|---|---|---|
-| ff_hv_cold_ph | 7 | 0 | -1.5356 | 37.675 | -1.6284 |
-| ff_hv_cold_pl | 23 | 0 | -0.72301 | -27.256 | -0.8927 |
-| ff_hv_hot_ph | 6 | 0 | -0.94784 | 46.82 | -1.0004 |
-| ff_hv_hot_pl | 21 | 0 | -0.38411 | -22.378 | -0.5202 |
-| ff_lv_cold_ph | 7 | 0 | -1.3816 | 37.868 | -1.1946 |
-| ff_lv_cold_pl | 24 | 0 | 2.4061 | -27.111 | -0.5611 |
-| ff_lv_hot_ph | 6 | 0 | -0.68305 | 47.136 | -0.8256 |
-| ff_lv_hot_pl | 21 | 0 | -0.12324 | -22.136 | -0.2968 |
-| fs_hv_cold_ph | 7 | 0 | -2.3628 | 36.533 | -1.7446 |
-| fs_hv_cold_pl | 23 | 0 | -1.549 | -27.869 | -1.0412 |
-| fs_hv_hot_ph | 6 | 0 | -1.7975 | 45.585 | -1.191 |
-| fs_hv_hot_pl | 21 | 0 | -1.2266 | -23.047 | -0.6326 |
-| fs_lv_cold_ph | 7 | 0 | -2.2107 | 36.718 | -1.6158 |
-| fs_lv_cold_pl | 24 | 0 | 1.5523 | -27.723 | -0.9935 |
-| fs_lv_hot_ph | 6 | 0 | -1.5139 | 45.915 | -0.9608 |
-| fs_lv_hot_pl | 22 | 0 | 2.1707 | -22.785 | -0.4029 |
-| sf_hv_cold_ph | 7 | 0 | -2.3793 | 36.51 | 0.5708 |
-| sf_hv_cold_pl | 24 | 0 | 1.3488 | -27.887 | 0.969 |
-| sf_hv_hot_ph | 6 | 0 | -1.8194 | 45.551 | 0.0625 |
-| sf_hv_hot_pl | 21 | 0 | -1.2641 | -23.072 | 0.2305 |
-| sf_lv_cold_ph | 8 | 0 | 3.3029 | 36.668 | -1.0165 |
-| sf_lv_cold_pl | 24 | 0 | 1.4656 | -27.793 | -0.5911 |
-| sf_lv_hot_ph | 6 | 0 | -1.6326 | 45.787 | -0.5721 |
-| sf_lv_hot_pl | 22 | 0 | 2.0546 | -22.898 | -0.1756 |
-| ss_hv_cold_ph | 7 | 0 | -3.1988 | 35.379 | -1.4388 |
-| ss_hv_cold_pl | 24 | 0 | 0.50474 | -28.496 | -0.8662 |
-| ss_hv_hot_ph | 6 | 0 | -2.6624 | 44.327 | 0.0605 |
-| ss_hv_hot_pl | 21 | 0 | -2.1018 | -23.737 | 0.0331 |
-| ss_lv_cold_ph | 8 | 0 | 2.4403 | 35.536 | -1.2653 |
-| ss_lv_cold_pl | 25 | 0 | 3.545 | -28.386 | -0.8513 |
-| ss_lv_hot_ph | 6 | 0 | -2.4753 | 44.56 | -0.9507 |
-| ss_lv_hot_pl | 22 | 0 | 1.1929 | -23.562 | -0.4507 |
-| tt_hv_cold | 13 | 0 | -2.9153 | 1.1966 | -1.4857 |
-| tt_hv_cold_ph | 7 | 0 | -2.3776 | 36.514 | -1.8 |
-| tt_hv_cold_pl | 23 | 0 | -1.5694 | -27.885 | -0.9506 |
-| tt_hv_hot | 12 | 0 | -0.84819 | 7.9194 | -0.4529 |
-| tt_hv_hot_ph | 6 | 0 | -1.8166 | 45.558 | -0.7781 |
-| tt_hv_hot_pl | 21 | 0 | -1.2545 | -23.068 | -0.2875 |
-| tt_lv_cold | 14 | 0 | 1.3526 | 1.3529 | -1.2401 |
-| tt_lv_cold_ph | 8 | 0 | 3.3251 | 36.695 | -1.5142 |
-| tt_lv_cold_pl | 24 | 0 | 1.5235 | -27.749 | -0.9131 |
-| tt_lv_hot | 12 | 0 | -0.63283 | 8.1441 | -0.7742 |
-| tt_lv_hot_ph | 6 | 0 | -1.6029 | 45.822 | -1.1072 |
-| tt_lv_hot_pl | 22 | 0 | 2.0894 | -22.868 | -0.5239 |
-| tt_ph | 7 | 0 | 0.69406 | 40.788 | -1.4261 |
-| tt_pl | 23 | 0 | 1.5524 | -25.583 | -0.7258 |
+| ff_hv_cold_ph | 7 | 0 | -1.3263 | 37.96 | -0.6314 |
+| ff_hv_cold_pl | 23 | 0 | -0.55975 | -27.136 | -0.3373 |
+| ff_hv_hot_ph | 6 | 0 | -0.7744 | 47.082 | 0.8052 |
+| ff_hv_hot_pl | 21 | 0 | -0.28081 | -22.307 | 0.8395 |
+| ff_lv_cold_ph | 7 | 0 | -1.229 | 38.082 | -1.875 |
+| ff_lv_cold_pl | 23 | 0 | -0.47324 | -27.064 | -1.3091 |
+| ff_lv_hot_ph | 6 | 0 | -0.63374 | 47.264 | -0.4361 |
+| ff_lv_hot_pl | 21 | 0 | -0.15277 | -22.196 | -0.2071 |
+| fs_hv_cold_ph | 7 | 0 | -2.1799 | 36.783 | -1.5164 |
+| fs_hv_cold_pl | 23 | 0 | -1.432 | -27.785 | -0.9527 |
+| fs_hv_hot_ph | 6 | 0 | -1.6528 | 45.804 | -1.2244 |
+| fs_hv_hot_pl | 21 | 0 | -1.1748 | -23.015 | -0.7872 |
+| fs_lv_cold_ph | 7 | 0 | -2.0947 | 36.886 | -0.8356 |
+| fs_lv_cold_pl | 23 | 0 | -1.3655 | -27.728 | -0.391 |
+| fs_lv_hot_ph | 6 | 0 | -1.5246 | 45.968 | -0.7911 |
+| fs_lv_hot_pl | 21 | 0 | -1.0648 | -22.919 | -0.364 |
+| sf_hv_cold_ph | 7 | 0 | -2.1701 | 36.796 | -0.5065 |
+| sf_hv_cold_pl | 24 | 0 | 1.5207 | -27.764 | -0.7812 |
+| sf_hv_hot_ph | 6 | 0 | -1.6212 | 45.845 | 1.7661 |
+| sf_hv_hot_pl | 21 | 0 | -1.1293 | -22.973 | 1.5376 |
+| sf_lv_cold_ph | 7 | 0 | -2.07 | 36.921 | -0.7678 |
+| sf_lv_cold_pl | 24 | 0 | 1.6126 | -27.689 | -0.4977 |
+| sf_lv_hot_ph | 6 | 0 | -1.4787 | 46.029 | -0.6782 |
+| sf_lv_hot_pl | 21 | 0 | -0.99845 | -22.86 | -0.4672 |
+| ss_hv_cold_ph | 7 | 0 | -3.0092 | 35.638 | -1.0825 |
+| ss_hv_cold_pl | 24 | 0 | 0.63916 | -28.401 | -0.8317 |
+| ss_hv_hot_ph | 6 | 0 | -2.4868 | 44.586 | 0.1657 |
+| ss_hv_hot_pl | 21 | 0 | -2.0095 | -23.671 | 0.268 |
+| ss_lv_cold_ph | 7 | 0 | -2.9228 | 35.744 | -0.5697 |
+| ss_lv_cold_pl | 24 | 0 | 0.70994 | -28.342 | -0.165 |
+| ss_lv_hot_ph | 6 | 0 | -2.3568 | 44.752 | -0.2061 |
+| ss_lv_hot_pl | 21 | 0 | -1.8961 | -23.573 | -0.0153 |
+| tt_hv_cold | 13 | 0 | -2.7326 | 1.3865 | -0.4209 |
+| tt_hv_cold_ph | 7 | 0 | -2.1748 | 36.79 | -0.5573 |
+| tt_hv_cold_pl | 23 | 0 | -1.4179 | -27.773 | -0.2887 |
+| tt_hv_hot | 12 | 0 | -0.69611 | 8.0848 | 0.5796 |
+| tt_hv_hot_ph | 6 | 0 | -1.6377 | 45.824 | 0.4222 |
+| tt_hv_hot_pl | 21 | 0 | -1.1517 | -22.994 | 0.6343 |
+| tt_lv_cold | 14 | 0 | 1.4728 | 1.4732 | -0.058 |
+| tt_lv_cold_ph | 7 | 0 | -2.0831 | 36.904 | -0.2317 |
+| tt_lv_cold_pl | 24 | 0 | 1.5892 | -27.708 | 0.1004 |
+| tt_lv_hot | 12 | 0 | -0.56881 | 8.2191 | -0.494 |
+| tt_lv_hot_ph | 6 | 0 | -1.5037 | 45.997 | -0.7436 |
+| tt_lv_hot_pl | 21 | 0 | -1.0317 | -22.89 | -0.344 |
+| tt_ph | 7 | 0 | 0.84526 | 41 | 0.0079 |
+| tt_pl | 22 | 0 | -1.4105 | -25.548 | 0.3185 |
 
 ## model
 
