@@ -65,6 +65,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **KLU gave the calibration deck no steady gain.** With `option klu` the calibration deck kept every row figure at tt, ss_cold and ff_hot (samples 1 and 2, decision margins within 0.0001 mV), but beside the unchanged deck it took 41.0 against 47.3 s at tt, sample 1, and 45.5 against 42.9 s at ff_hot, sample 1, while the model's calibration path deck took 15.5 against 11.8 s. Both keep the default solver.
 - **A longer step limit in loop_delay moved its delays.** The deck's `tran 5p 190n` gives no step limit, so ngspice holds every step at 5 ps. Beside the unchanged deck at tt (73 s), a 20 ps limit took 21 s and a 50 ps limit 10 s, but the 20 ps limit moved the comparator delay at 1 mV from 0.7343 to 0.7347 ns, the DAC delay from 0.7005 to 0.7040 ns, the leg delays by up to 1.4 ps and the comparator input capacitance from 6.113 to 6.064 fF, and the 50 ps limit moved the DAC delay by 29 ps. The three runs are 2 % of the estimate below, and the deck keeps its 5 ps steps for the loop design's delays.
 - **Where CI's time goes.** One run of each bench on this machine, three at once with other worktrees' runs beside them, took: conversion 238 to 311 s at tt, 226 to 266 s at ss_cold and 236 to 269 s at ff_hot, agreement a conversion run and 18 s of block runs, startup 124 s, loop_delay 73 to 105 s, calibration 36 to 47 s at tt and 58 to 67 s at ss_cold and ff_hot, model 39 s (its calibration path 10 s, comparator 11 s, the model in Python about 14 s), ota_dc 25 to 38 s, psrr, cap_bank, ota_ac and cmfb 2 s or less, logic 9 s, and DRC with LVS of the OTA 12 s, with pytest at 41 s (wall times of the run folders, which equal the CPU time of one-thread runs). With CI's counts (9 conversion, 3 agreement, 38 calibration, 54 ota_dc with signoff/ota.toml and the fault, 6 startup with the fault, 14 model with the fault, 3 loop_delay, 66 short ac runs, the flow at about 150 s) this is about 9,000 CPU seconds, a third of the user time of the CI run of ce7cb48. The machine's own contention does not make up the rest: calibration copies at tt took 31 s alone and 36 to 39 s three at once with 7 of 8 cores busy. The nine conversions and three agreements are 34 % of the estimate, the calibrations 24 % and ota_dc 19 %, so even a conversion deck that cost nothing would not halve it.
+- **KLU in ota_dc was slower without the node set it cannot take.** ota_dc runs six 61-point sweeps on Sparse 1.3, because KLU stops on its .nodeset ("doAnalyses: out of memory", at the operating point and again at every sweep when the operating point ran on Sparse first). The ff_hot run folder of the clean-clone CI run of 1e1b4ea, run again by hand alone with signoff's start-up file, took 8.0 s as it is, 42 s with KLU and no node set and 53 s on Sparse with no node set, with the same gain and G_net to 7 digits. The node set is what makes the run short, so the deck keeps it and Sparse.
 - **Both signoff runs on every core.** `make test` started signoff/ctdsm.toml and signoff/ota.toml at once, each at its default of one simulation a core, so up to 16 simulations shared 8 cores. Eight copies of the conversion deck of ce7cb48 cut to its first 3 us (run by hand from one `signoff sim` folder) took 51 s alone, 75 to 82 s each eight at once, and 118 to 123 s of CPU each (238 to 243 s of wall) sixteen at once, so sixteen at once cost half as much CPU again as eight and took longer in all. The 690 to 1,210 s of CI's conversion runs fit that. The modulator's run now takes one core less than the machine has and the drawn OTA's run one core. The clean-clone .ci/run of 1e1b4ea then took 1,881 s of wall time on 8 cores with 10,651 s of user and 60 s of system time, and its 14 conversion runs (nine rows, five offset samples) took 247 to 382 s each. The clean-clone .ci/run of ce7cb48, run right after it on the same machine in the same way, took 1,979 s with 13,274 s of user and 72 s of system time, and its nine conversion runs 396 to 613 s each. So the change of cores took a conversion run from about 500 to 300 s, but the whole run only to 0.80 of ce7cb48's CPU (10,711 against 13,346 s), because the other benches cost about the same and the offset row added five conversion runs. The 25,330 s reported for ce7cb48 from another machine of this kind were not reproduced here, and CI was not halved.
 
 ## Comparators
