@@ -1,7 +1,9 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
+# the drawn cells, each with its own layout script and extraction (target gds-CELL)
+DRAWN := ota
 
-.PHONY: all deps tables loop cosim gds sim model overload flow crossed mc budget test clean
+.PHONY: all deps tables loop cosim gds $(addprefix gds-,$(DRAWN)) sim model overload flow crossed mc budget test clean
 
 all: cosim
 
@@ -30,8 +32,10 @@ $(COSIM_DIR)/cal_sar.so: $(COSIM_SRC)
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module cal_sar_cosim cal_sar.v $(abspath rtl/cal_sar.sv)
 	test -f $@
 
-# the drawn ota, from its netlist, and its extraction with parallel fingers joined
-gds:
+# the drawn cells, each from its netlist, and their extractions with parallel fingers joined
+gds: $(addprefix gds-,$(DRAWN))
+
+gds-ota:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
 
