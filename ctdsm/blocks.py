@@ -28,8 +28,9 @@ def environment():
     return header, netlist, folder
 
 
-def write_deck(body, path, header, netlist, params=None):
-    """The deck at body with the corner's header and netlist included and the project's paths made absolute."""
+def write_deck(body, path, header, netlist, params=None, temperature=None):
+    """The deck at body with the corner's header and netlist included and the project's paths made absolute. A
+    temperature given here replaces the header's, as ngspice takes the last .temp line."""
     lines = Path(body).read_text().splitlines()
     if not lines or not lines[0].strip():
         raise BlockRunError(f"{body} has no title line")
@@ -43,16 +44,18 @@ def write_deck(body, path, header, netlist, params=None):
     rest = "\n".join(kept)
     rest = rest.replace("../circuits/", f"{ROOT}/circuits/").replace("$ROOT", str(ROOT))
     text = [lines[0], f".include {header}", f".include {netlist}"]
+    if temperature is not None:
+        text.append(f".temp {temperature:g}")
     text += [f".param {name}={value}" for name, value in (params or {}).items()]
     Path(path).write_text("\n".join(text) + "\n" + rest + "\n")
 
 
-def run(body, name, folder, header, netlist, params=None, timeout=1800):
+def run(body, name, folder, header, netlist, params=None, timeout=1800, temperature=None):
     """Runs the deck in folder as NAME.sp and returns the figures that it printed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
-    write_deck(body, deck, header, netlist, params)
+    write_deck(body, deck, header, netlist, params, temperature)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
                                 capture_output=True, text=True, timeout=timeout)

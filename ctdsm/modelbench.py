@@ -34,6 +34,9 @@ RECORD = 2 ** 15
 AMPLITUDES_DB = np.linspace(-9.0, -0.5, 12)
 AGREEMENT_VIN = 0.3
 
+# the specified temperature range, whose ends a part may be calibrated at and run at
+TEMPERATURE_ENDS = (-40.0, 85.0)
+
 LOOP_FIELDS = ("k_u", "k_v", "k_g", "k_2", "leak1", "leak2", "tau1", "tau2", "zero1", "zero2", "tau_g", "w1", "w2",
                "w0", "tau_s1", "tau_s2", "tau_s0")
 
@@ -266,10 +269,10 @@ def code_params(code):
     return {f"b{k}": (code >> k) & 1 for k in range(5)}
 
 
-def calibration(folder, header, netlist):
-    """The code that cal_sar sets through the calibration path. The loop filter's ac run then takes int1 at that
-    code, with its real rc."""
-    found = blocks.run(BENCHES / "model_calibration.sp", "calibration", folder, header, netlist)
+def calibration(folder, header, netlist, temperature=None):
+    """The code that cal_sar sets through the calibration path, at the corner's temperature unless another is
+    given. The loop filter's ac run then takes int1 at that code, with its real rc."""
+    found = blocks.run(BENCHES / "model_calibration.sp", "calibration", folder, header, netlist, temperature=temperature)
     code, done, fail = blocks.need(found, ["cal_code", "cal_done", "cal_fail"], "the calibration run")
     if fail or not done:
         raise BlockRunError(f"calibration ended with cal_done {done:g} and cal_fail {fail:g} at code {code:g}")
@@ -343,11 +346,26 @@ class Printer:
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def calibration_temperature(where):
+    """None to calibrate at the corner's own temperature, or the other end of the range for a part that was
+    calibrated there and has since drifted to this end."""
+    if where == "here":
+        return None
+    temperature = measure.environment_number("SIGNOFF_TEMP")
+    low, high = TEMPERATURE_ENDS
+    if temperature not in TEMPERATURE_ENDS:
+        raise BlockRunError(f"calibration at the other end needs a run at {low:g} or {high:g} C, not {temperature:g} C")
+    return high if temperature == low else low
+
+
 def sndr(args, report):
     header, netlist, folder = blocks.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     vdd = measure.environment_number("SIGNOFF_VDD")
-    code = calibration(folder, header, netlist)
+    temperature = calibration_temperature(args.calibrate_at)
+    code = calibration(folder, header, netlist, temperature)
+    if temperature is not None:
+        report("calibration_temp", temperature)
     report("cal_code", code)
     params = block_params(folder, header, netlist, code, vdd, report)
     band = args.record // (2 * OSR)
@@ -386,6 +404,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=("sndr", "agreement"))
     parser.add_argument("--record", type=int, default=RECORD)
     parser.add_argument("--vin", type=float, default=AGREEMENT_VIN)
+    parser.add_argument("--calibrate-at", choices=("here", "other-end"), default="here",
+                        help="calibrate at the corner's temperature, or at the other end of the range (sndr only)")
     args = parser.parse_args(argv)
     try:
         status = (sndr if args.bench == "sndr" else agreement)(args, Printer())

@@ -273,3 +273,23 @@ def test_model_imports_no_bench():
              for alias in node.names} | {node.module for node in ast.walk(tree) if isinstance(node, ast.ImportFrom)}
     assert not {name for name in names if name and "modelbench" in name}
     assert not hasattr(model, "main")
+
+
+def test_calibration_at_the_other_end(monkeypatch):
+    assert modelbench.calibration_temperature("here") is None
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert modelbench.calibration_temperature("other-end") == -40
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    assert modelbench.calibration_temperature("other-end") == 85
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(BlockRunError, match="-40 or 85"):
+        modelbench.calibration_temperature("other-end")
+
+
+def test_deck_takes_a_temperature_after_the_corner(tmp_path):
+    body = tmp_path / "body.sp"
+    body.write_text("title\nr1 a 0 1k\n")
+    deck = tmp_path / "deck.sp"
+    blocks.write_deck(body, deck, tmp_path / "header.spice", tmp_path / "netlist.spice", temperature=-40)
+    lines = deck.read_text().splitlines()
+    assert lines.index(".temp -40") > lines.index(f".include {tmp_path / 'header.spice'}")
