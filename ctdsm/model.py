@@ -2,9 +2,11 @@
 
 Every voltage is differential. u is the input and v the dac level (V), i1 and i2 are the integrators'
 internal states and o1 and o2 their outputs behind each ota's loaded pole and zero, g is the current of the
-resonator line, and s1, s2 and s0 are the summer legs at the comparator input:
+resonator line, d the dac's current into int1 behind r_dac1's line, and s1, s2 and s0 are the summer legs at the
+comparator input:
 
-    di1/dt = k_u u + k_v v + k_g g - leak1(o1) i1       int1, resonator from int2
+    dd/dt  = (v - d) / tau_d                             r_dac1 as a line
+    di1/dt = k_u u + k_v d + k_g g - leak1(o1) i1       int1, resonator from int2
     dp1/dt = (i1 - p1) / tau1                            ota1 loaded pole
     o1     = p1 + (zero1 / tau1) (p1 - i1)               and its feedthrough zero
     di2/dt = k_2 o1 - leak2(o2) i2                       int2
@@ -35,7 +37,8 @@ from ctdsm.loop import OSR, T, discretise, sqnr_db
 from ctdsm.measure import triangular_mean
 
 # states, in the order of the equations above; the inputs are u, v and the leaks' swing terms
-I1, P1, I2, P2, G, S1, S2, S0 = range(8)
+I1, P1, I2, P2, G, S1, S2, S0, D = range(9)
+STATES = 9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -62,6 +65,7 @@ class Params:
     tau_s1: float = 1e-12
     tau_s2: float = 1e-12
     tau_s0: float = 1e-12
+    tau_d: float = 1e-12
     t_dac: float = 13e-9
     offset: float = 0.0
     decision_t0: float = 0.0
@@ -80,7 +84,7 @@ class Params:
 
 def outputs(p):
     """Rows that give o1 and o2 from the states."""
-    o1, o2 = np.zeros(8), np.zeros(8)
+    o1, o2 = np.zeros(STATES), np.zeros(STATES)
     o1[P1], o1[I1] = 1 + p.zero1 / p.tau1, -p.zero1 / p.tau1
     o2[P2], o2[I2] = 1 + p.zero2 / p.tau2, -p.zero2 / p.tau2
     return o1, o2
@@ -89,9 +93,10 @@ def outputs(p):
 def matrices(p):
     """(A, B, C) of the state equations above, with the leaks at their balance values."""
     o1, o2 = outputs(p)
-    a = np.zeros((8, 8))
-    b = np.zeros((8, 4))
-    b[I1, 0], b[I1, 1], a[I1, G], a[I1, I1] = p.k_u, p.k_v, p.k_g, -p.leak1
+    a = np.zeros((STATES, STATES))
+    b = np.zeros((STATES, 4))
+    b[I1, 0], a[I1, D], a[I1, G], a[I1, I1] = p.k_u, p.k_v, p.k_g, -p.leak1
+    b[D, 1], a[D, D] = 1 / p.tau_d, -1 / p.tau_d
     b[I1, 2] = 1.0
     a[P1, I1], a[P1, P1] = 1 / p.tau1, -1 / p.tau1
     a[I2] += p.k_2 * o1
@@ -105,7 +110,7 @@ def matrices(p):
     a[S2] += o2 / p.tau_s2
     a[S2, S2] -= 1 / p.tau_s2
     b[S0, 1], a[S0, S0] = 1 / p.tau_s0, -1 / p.tau_s0
-    c = np.zeros(8)
+    c = np.zeros(STATES)
     c[S1], c[S2], c[S0] = p.w1, p.w2, p.w0
     return a, b, c
 
@@ -115,8 +120,8 @@ def response(p, frequency):
     a, b, c = matrices(p)
     rows = np.array([*outputs(p), c])
     frequency = np.asarray(frequency, dtype=float)
-    systems = 2j * np.pi * frequency[:, None, None] * np.eye(8)[None] - a[None]
-    solved = np.linalg.solve(systems, np.broadcast_to(b[:, :2], (len(frequency), 8, 2)))
+    systems = 2j * np.pi * frequency[:, None, None] * np.eye(STATES)[None] - a[None]
+    solved = np.linalg.solve(systems, np.broadcast_to(b[:, :2], (len(frequency), STATES, 2)))
     return np.einsum("ok,fki->iof", rows, solved)
 
 
@@ -149,7 +154,7 @@ class Modulator:
         noise = self.random.normal(0.0, noise_rms, periods) if noise_rms > 0 else np.zeros(periods)
         jitter = self.random.normal(0.0, p.jitter_rms, periods) if p.jitter_rms > 0 else np.zeros(periods)
         (phi_a, gamma_a), (phi_b, gamma_b) = self.before, self.after
-        state = np.zeros(8)
+        state = np.zeros(STATES)
         bits = np.empty(periods, dtype=np.int8)
         self.late = self.resets = 0
         dac = self.level(0)
@@ -193,7 +198,7 @@ class Modulator:
         """DAC levels of the loop with the comparator replaced by its input plus the given errors, for the textbook
         check of the noise transfer function."""
         (phi_a, gamma_a), (phi_b, gamma_b) = self.before, self.after
-        state, dac, levels = np.zeros(8), 0.0, np.empty(len(errors))
+        state, dac, levels = np.zeros(STATES), 0.0, np.empty(len(errors))
         for n, error in enumerate(errors):
             level = self.c @ state + error
             state = phi_a @ state + gamma_a @ np.array([0.0, dac, 0.0, 0.0])
@@ -215,7 +220,7 @@ def pulse_response(params, length=8):
     """Comparator input at the rising edges 1..length after a unit dac pulse decided at edge 0."""
     modulator = Modulator(params)
     (phi_a, gamma_a), (phi_b, gamma_b) = modulator.before, modulator.after
-    state, samples = np.zeros(8), []
+    state, samples = np.zeros(STATES), []
     for k in range(length + 1):
         now, before = (1.0 if k == 0 else 0.0), (1.0 if k == 1 else 0.0)
         state = phi_a @ state + gamma_a @ np.array([0.0, before, 0.0, 0.0])

@@ -123,6 +123,21 @@ def solve(residual, fields, values, signs):
     return {name: sign * math.exp(value) for name, value, sign in zip(fields, result.x, signs)}
 
 
+def dac_path(frequency, h_input, h_dac):
+    """(k_v / k_u, tau_d) from int1's output. The input and the dac meet at int1's virtual ground, so their ratio
+    there is k_v / (k_u (1 + s tau_d)) whatever the ota does, with tau_d the lag of r_dac1's line. The gain is read
+    from 100 kHz to 10 MHz and the lag from 1 to 10 MHz, where its phase is large enough to read."""
+    inverse = h_input[0] / h_dac[0]
+    flat = (frequency >= 1e5) & (frequency <= 1e7)
+    fast = (frequency >= 1e6) & (frequency <= 1e7)
+    if flat.sum() < 3 or fast.sum() < 3:
+        raise BlockRunError("the loop filter run has too few points from 100 kHz to 10 MHz")
+    ratio = 1 / float(np.median(inverse[flat].real))
+    tau_d = ratio * float(np.median(inverse[fast].imag / (2 * np.pi * frequency[fast])))
+    # lumped resistors read as a lead of about 13 ps at tt, far below what the loop can see, and are held at none
+    return ratio, max(tau_d, 1e-12)
+
+
 def fit_loop(frequency, h_input, h_dac, leak1):
     """Model parameters whose transfer functions from the input and the dac to o1, o2 and y follow the ac runs, with
     int1's leak as int1 alone gives it."""
@@ -130,11 +145,8 @@ def fit_loop(frequency, h_input, h_dac, leak1):
     f = frequency[use]
     measured = np.array([[h[use] for h in h_input], [h[use] for h in h_dac]])
     guess = initial_guess(frequency, h_input, h_dac)
+    ratio, tau_d = dac_path(frequency, h_input, h_dac)
     signs = {name: 1.0 if guess[name] >= 0 else -1.0 for name in LOOP_FIELDS}
-
-    # int1 takes the input and the dac at one node, so their ratio is read off the run, flat from 100 kHz to 10 MHz
-    flat = (frequency >= 1e5) & (frequency <= 1e7)
-    ratio = float(np.median((h_dac[0][flat] / h_input[0][flat]).real))
 
     # the comparator input counts most, and the band below 1 MHz carries the dc balance
     weight = np.ones(measured.shape)
@@ -145,7 +157,7 @@ def fit_loop(frequency, h_input, h_dac, leak1):
         def params_of(logs):
             found = {name: signs[name] * math.exp(value) for name, value in zip(fields, logs)}
             params = dataclasses.replace(base, **found)
-            return dataclasses.replace(params, k_v=params.k_u * ratio)
+            return dataclasses.replace(params, k_v=params.k_u * ratio, tau_d=tau_d)
 
         def residual(logs):
             r = weight * misfit(params_of(logs), f, measured)
@@ -320,7 +332,7 @@ def block_params(folder, header, netlist, code, vdd, report):
                                  **comparator)
     for name in ("k_u", "k_v", "k_g", "k_2", "leak1", "leak2", "slope1", "curve1", "slope2", "curve2"):
         report(f"{name}_per_us", getattr(params, name) * 1e-6)
-    for name in ("tau1", "tau2", "tau_g", "tau_s1", "tau_s2", "tau_s0", "t_dac", "decision_t0", "decision_tau"):
+    for name in ("tau1", "tau2", "tau_g", "tau_s1", "tau_s2", "tau_s0", "tau_d", "t_dac", "decision_t0", "decision_tau"):
         report(f"{name}_ns", getattr(params, name) * 1e9)
     for name in ("w1", "w2", "w0", "dac_one", "dac_zero"):
         report(name, getattr(params, name))

@@ -148,9 +148,18 @@ def test_fit_recovers_a_known_loop():
     frequency = np.logspace(math.log10(3e3), math.log10(3e8), 101)
     h = model.response(truth, frequency)
     fitted = modelbench.fit_loop(frequency, list(h[0]), list(h[1]), truth.leak1)
-    assert fitted.k_v / fitted.k_u == pytest.approx(truth.k_v / truth.k_u, rel=1e-6)
-    for name in ("k_u", "k_g", "k_2", "w1", "w2", "w0"):
+    for name in ("k_u", "k_v", "k_g", "k_2", "w1", "w2", "w0"):
         assert getattr(fitted, name) == pytest.approx(getattr(truth, name), rel=0.02), name
+    assert modelbench.fit_error_pct(fitted, frequency, list(h[0]), list(h[1])) < 1
+
+
+def test_fit_finds_a_lag_on_the_dac_path_alone():
+    truth = dataclasses.replace(resonator_loop(1), tau_d=0.3e-9)
+    frequency = np.logspace(math.log10(3e3), math.log10(3e8), 101)
+    h = model.response(truth, frequency)
+    fitted = modelbench.fit_loop(frequency, list(h[0]), list(h[1]), truth.leak1)
+    assert fitted.tau_d == pytest.approx(truth.tau_d, rel=0.1)
+    assert fitted.k_v == pytest.approx(truth.k_v, rel=0.02)
     assert modelbench.fit_error_pct(fitted, frequency, list(h[0]), list(h[1])) < 1
 
 
