@@ -85,21 +85,25 @@ mc: cosim gds
 	$(PYTHON) -m ctdsm.spread --by-corner build/mc/ota/spec/values.csv build/mc/calibration/spec/values.csv > build/mc/spread.md
 	cat build/mc/spread.md
 
-# both configurations run at once, the drawn ota's on one core and the modulator's on the rest. Each
-# signoff run takes every core unless told, and sixteen runs on eight cores cost half as much cpu
-# again as eight (doc/failures.md, Benches). Their logs are printed whole, one after the other, and
-# either failing fails the target
+# the modulator's configuration runs on one core less than the machine has, and the drawn cells' own
+# configurations one after another on the last core. Each signoff run takes every core unless told, and
+# sixteen runs on eight cores cost half as much cpu again as eight (doc/failures.md, Benches). The logs are
+# printed whole, one after the other, and any run failing fails the target
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out signoff/ctdsm.toml,$(CONFIGS))
 CORES ?= $(shell nproc)
 test: deps cosim gds
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  jobs=1; [ "$$name" = ctdsm ] && jobs=$$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )); \
-	  echo "signoff run -j $$jobs $$config (log in build/logs/signoff-$$name.log)"; \
-	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
-	done; wait
+	@jobs=$$(( $(CORES) > 2 ? $(CORES) - 1 : 1 )); \
+	echo "signoff run -j $$jobs signoff/ctdsm.toml (log in build/logs/signoff-ctdsm.log)"; \
+	( signoff run -j $$jobs signoff/ctdsm.toml > build/logs/signoff-ctdsm.log 2>&1; echo $$? > build/logs/signoff-ctdsm.status ) & \
+	( for config in $(CELL_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "signoff run -j 1 $$config (log in build/logs/signoff-$$name.log)"; \
+	    signoff run -j 1 $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status; \
+	  done ) & \
+	wait
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/logs/signoff-$$name.log; \
