@@ -242,7 +242,8 @@ def netlist_kind(row, folder):
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{cells}: missing, so the netlist of {row.name} is unknown")
-    return "schematic, extracted OTA" if EXTRACTED_MARK in cells.read_text() else "schematic"
+    drawn = re.findall(rf"^\* (\w+), {EXTRACTED_MARK}", cells.read_text(), re.M)
+    return "schematic, extracted " + ", ".join(drawn) if drawn else "schematic"
 
 
 # results table

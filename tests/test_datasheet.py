@@ -41,7 +41,7 @@ def test_known_results():
 
     gain = found["ota_gain"]
     assert gain.entry.worst == 41.5 and gain.margin == pytest.approx(1.5)
-    assert (gain.count, gain.netlist, gain.status) == (2, "schematic, extracted OTA", "met")
+    assert (gain.count, gain.netlist, gain.status) == (2, "schematic, extracted ota", "met")
     assert found["ota_gain_stretch"].margin == pytest.approx(-8.5)
     assert found["ota_gain_stretch"].status == "missed (stretch)"
     assert found["dr14_decision_before_retiming"].netlist == "schematic"
@@ -50,7 +50,7 @@ def test_known_results():
     table = datasheet.results_markdown(list(found.values()), [run])
     assert table.startswith("Written by doc/datasheet.py from these runs:\n\n- case run\n")
     assert str(CASE) not in table
-    assert "| ota_gain | ≥ 40 dB | 41.50 dB | 1.50 dB | 41.50 to 44.00 dB | 2 | tt, sample 2 | schematic, extracted OTA | met |" in table
+    assert "| ota_gain | ≥ 40 dB | 41.50 dB | 1.50 dB | 41.50 to 44.00 dB | 2 | tt, sample 2 | schematic, extracted ota | met |" in table
     assert "| ota_gain_stretch | ≥ 50 dB | 41.50 dB | -8.50 dB |" in table
     assert "| sndr_model | ≥ 58 dB | not run |  |  |  |  |  | not run |" in table
     assert "| dr14_decision_before_retiming | ≤ 10 ns | 1.644 ns | 8.356 ns |  | 1 | ss_cold | schematic | met |" in table
