@@ -1,4 +1,6 @@
-loop delay of the summer legs, comparator, retiming flip-flop and dac
+loop delay of the summer legs, comparator, retiming flip-flop, dac and the r_dac1 and r_2 lines
+
+.include ../circuits/int2.sp
 
 * leg values of circuits/summer.sp, for the drive that puts a true 1 mV on the comparator
 .param r_s1=177.5k r_s2=150k r_a=100k r_b=100k r_c=29.3k
@@ -71,6 +73,26 @@ rs2n s2n_in s2n 1.4k
 xsum2 vcm vcm s2p s2n vcm vcm o2p o2n 0 summer
 xcmp2 o2p o2n clkb q2 q2b vdd 0 comparator
 
+* r_2 stepped at int1's output (1 k, about 1/gm of OTA1) into int2 integrating at code 14
+* 1e6 H across each bank sets the operating point and is invisible above 1 kHz
+iib vdd ibias 10u
+rib vdd ibias 10meg
+xbias ibias ib1 ib2 vdd 0 bias
+vhi hi 0 {vdd}
+rrst 0 rst 1k
+rlo0 0 k0 1k
+rhi1 hi k1 1k
+rhi2 hi k2 1k
+rhi3 hi k3 1k
+rlo4 0 k4 1k
+vr2p r2p_in 0 pwl(0 0.75 90.25n 0.75 90.3n 0.85)
+vr2n r2n_in 0 pwl(0 0.85 90.25n 0.85 90.3n 0.75)
+rr2p r2p_in r2p 1k
+rr2n r2n_in r2n 1k
+xint2 r2p r2n vg2p vg2n x2p x2n vcm ib2 rst k0 k1 k2 k3 k4 vdd 0 int2
+lb2p vg2p x2n 1e6
+lb2n vg2n x2p 1e6
+
 * input capacitance probe
 vcin_src cin_in 0 pwl(0 0.8 20n 0.8 20.1n 0.82 30n 0.82 30.1n 0.8)
 rcin cin_in cin 100
@@ -81,6 +103,7 @@ set num_threads=1
 * klu, 115 s against 132 s with the default solver at tt, with the same figures
 option klu
 save vdd clkb q sp sn drvp drvn xdac.dacp xdac.dacn vcin_src#branch s0p s0n o0p o0n s1p s1n o1p o1n s2p s2n o2p o2n
+save xdacs.dacp xdacs.dacn vgsp vgsn r2p r2n xint2.r2p7 xint2.r2n7 vg2p vg2n
 tran 5p 190n
 
 let clkn = v(clkb) / v(vdd)
@@ -212,6 +235,34 @@ let int2_leg_edge_fraction = y2_e1
 let int2_leg_next_edge_fraction = y2_e2
 let int2_leg_edge_ns = (te1 - ts2) * 1e9
 print int2_leg_step_mv int2_leg_gain int2_leg_delay_ns int2_leg_t90_ns int2_leg_edge_fraction int2_leg_next_edge_fraction int2_leg_edge_ns
+
+* line delays, from the middle of the step at the line's input to half the current step into the virtual
+* ground. r_2's current is the drop across its last piece, whose far end sits on int2's virtual ground
+let rd_in = v(xdacs.dacp) - v(xdacs.dacn)
+let rd_out = v(vgsp) - v(vgsn)
+meas tran rd_in_start find rd_in at=88n
+meas tran rd_in_end find rd_in at=100n
+meas tran rd_out_start find rd_out at=88n
+meas tran rd_out_end find rd_out at=100n
+let rd_x = (rd_in - rd_in_start) / (rd_in_end - rd_in_start)
+let rd_y = (rd_out - rd_out_start) / (rd_out_end - rd_out_start)
+meas tran rd_t_in when rd_x=0.5 cross=1 td=88n
+meas tran rd_t_out when rd_y=0.5 cross=1 td=88n
+
+let r2_in = v(r2p) - v(r2n)
+let r2_out = v(xint2.r2p7) - v(vg2p) - v(xint2.r2n7) + v(vg2n)
+meas tran r2_in_start find r2_in at=88n
+meas tran r2_in_end find r2_in at=100n
+meas tran r2_out_start find r2_out at=88n
+meas tran r2_out_end find r2_out at=100n
+let r2_x = (r2_in - r2_in_start) / (r2_in_end - r2_in_start)
+let r2_y = (r2_out - r2_out_start) / (r2_out_end - r2_out_start)
+meas tran r2_t_in when r2_x=0.5 cross=1 td=88n
+meas tran r2_t_out when r2_y=0.5 cross=1 td=88n
+
+let r_dac1_delay_ns = (rd_t_out - rd_t_in) * 1e9
+let r2_delay_ns = (r2_t_out - r2_t_in) * 1e9
+print r_dac1_delay_ns r2_delay_ns
 .endc
 
 .end

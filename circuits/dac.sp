@@ -13,8 +13,8 @@ xmp4 drvn db vrefp vrefp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=
 xmn4 drvn db vrefn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmn3
 
 * r_dac1, 201/200 of r_in1 at r_in1's width so the ratio holds over corners
-* a distributed line drawn in 8 pieces of 6.28 k, l = (r - 277.6) / 230.31 at w=1.41 and tt, whose current
-* into the virtual ground reaches half its step 0.36 ns late at tt (16 pieces move that by 0.013 ns)
+* a distributed line drawn in 8 pieces of 6.28 k, l = (r - 277.6) / 230.31 at w=1.41 and tt. half the current step
+* reaches the virtual ground 0.45 ns after the drivers' outputs at tt, and 16 pieces moved the line's delay by 0.013 ns
 xrdp1 dacp rdp1 vss sky130_fd_pr__res_high_po w=1.41 l=26.08  $ 1.005 r_in1 in 8, 0.056 % high against it at ss_cold and 0.023 % low at ff_hot
 xrdp2 rdp1 rdp2 vss sky130_fd_pr__res_high_po w=1.41 l=26.08
 xrdp3 rdp2 rdp3 vss sky130_fd_pr__res_high_po w=1.41 l=26.08

@@ -1,7 +1,7 @@
 .subckt int2 inp inn vgp vgn outp outn vcm ib int_rst d0 d1 d2 d3 d4 vdd vss
 
-* r_2, 180 k, a distributed line in 8 pieces of 22.5 k (l = (r - 964) / 994.9 at tt), whose current reaches
-* half its step 0.25 ns late at tt behind 1 k (16 pieces move that by 0.013 ns)
+* r_2, 180 k, a distributed line in 8 pieces of 22.5 k, l = (r - 964) / 994.9 at tt. half the current step reaches
+* the virtual ground 0.16 ns after int2's inputs at tt, and 16 pieces moved the line's delay by 0.013 ns
 xr2p1 inp r2p1 vss sky130_fd_pr__res_high_po w=0.35 l=21.645
 xr2p2 r2p1 r2p2 vss sky130_fd_pr__res_high_po w=0.35 l=21.645
 xr2p3 r2p2 r2p3 vss sky130_fd_pr__res_high_po w=0.35 l=21.645

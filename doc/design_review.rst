@@ -136,7 +136,7 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - serious
      - R_dac1 and R_2 are single kit resistors whose capacitance the kit lumps at the ends, so no run carries their line delay, and the model's fit cannot put a delay on the DAC path alone.
      - Both resistors are to be drawn in pieces as lines, measured by loop_delay, and the model's fit is to carry a delay on the DAC path.
-     - Not built yet. It belongs with drawing the DAC, and stands in signoff/pending as dr25_resistor_lines.
+     - R_dac1 is drawn in 8 pieces by layout/dac.py (signoff/dac.toml checks its DRC, LVS and extraction) and R_2 is written in 8 pieces in int2, and loop_delay prints r_dac1_delay_ns and r2_delay_ns. The model's fit with a delay on the DAC path alone is not built, and stands in signoff/pending as dr25_resistor_lines.
    * - DR26
      - moderate
      - The layout's dummies were islands of their own, 0.6 um from the array, and ABBA with two-finger units put both ends of the input array on xm1 and of the cross array on xm9, so edge stress and poly density fell on one device of each pair.

@@ -9,17 +9,19 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
 from ota import (BAR, HEAD, LI, LICON, M1, M2, M2_LABEL, M3, M3_LABEL, MCON, NPC, PAD, POLY, POLY_RES,  # noqa: E402
-                 PSDM, RPM, TRACK_PITCH, TRUNK_PITCH, Wiring, interleave, mirrored, mos_row, pairs, read_subckt,
+                 PSDM, RPM, TRACK_PITCH, TRUNK_PITCH, Wiring, mirrored, mos_row, pairs, read_subckt,
                  ring, row_parts, single, snap, stacked)
 
+# one gate net a row, because d and db switch in opposite directions and side by side their tracks
+# coupled 16 fF, which doubled at every edge
 NMOS_ROWS = [
-    [interleave("xmn1", "xmn2")],
-    [single("xmn3"), single("xmn4")],
+    [single("xmn1"), single("xmn3")],
+    [single("xmn2"), single("xmn4")],
 ]
 
 PMOS_ROWS = [
-    [interleave("xmp1", "xmp2")],
-    [single("xmp3"), single("xmp4")],
+    [single("xmp1"), single("xmp3")],
+    [single("xmp2"), single("xmp4")],
 ]
 
 # the two legs, each a chain of pieces named LEG1, LEG2 ..., side by side in turn between two dummy pieces
@@ -54,6 +56,8 @@ def wide_resistor_row(wiring, legs, dummies, devices, y, rail):
     if len(shapes) != 1:
         raise SystemExit(f"error: the pieces and dummies of {legs} need one width and length, not {sorted(shapes)}")
     (width, length), = shapes
+    if abs(width - 1.41) > 1e-6:
+        raise SystemExit(f"error: the heads are drawn for w=1.41, not w={width}")
     pitch = snap(width + POLY_GAP)
     body = snap(length / 2)
     span = body + HEAD + 0.08
