@@ -80,7 +80,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Gate contacts and pads of the short NMOS drivers failed DRC.** The first drawing of the DAC gave 12 DRC items (KLayout npc.1, li.1, li.6, ct.4, m1.2 and m2.2, Magic li.5, licon.1, licon.8, met1.2 and met2.2) in `signoff run signoff/dac.toml --only drc,lvs,pex`. The drivers' NMOS are l=0.15, and the row drawer of the OTA's script draws a gate contact bar as wide as the gates it joins, which over a lone finger (an end dummy, xmn3, xmn4) leaves no room for a licon and its poly, li and npc enclosures. The two contacts of such a finger on one net also land on one track 0.44 um apart, so their via pads stand 0.12 um apart on m1 and m2. layout/dac.py widens each lone short gate's bar to 0.27 um of poly with li and npc around its contact, and joins pads of one net that sit closer than the metal spacing. The same run then passed DRC and LVS.
 - **The level row read 199.9 % on the first bench.** benches/dac.sp took a high d to put dacp on VREFP, but each driver is an inverter, so a high d puts dacp on VREFN (first `signoff run signoff/dac.toml`, 10 samples at tt). The bench now compares each level with the reference of its own sign, and reads 0.124 to 0.134 % over the three corners with mismatch.
 - **Drawn wiring slowed the DAC edges by 0.14 ns.** With the first extracted DAC in the modulator's benches, loop_delay at tt gave dac_delay_ns 0.8385 against 0.7005 with the schematic's wire loads, and dac_skew_ns 0.284 against 0.228. The extraction put 37 and 42 fF on d and db against 3 fF estimates, 15.9 fF of it between d and db, which switch in opposite directions, so it counts twice at every edge. The drivers of both sides were interleaved in one row, and the row drawer runs the gate tracks of d and db side by side, since only nets named as a pair (p and n, 1 and 2) get a rail track between them. Each driver row now holds the devices of one gate net (xmn1 with xmn3, xmn2 with xmn4, and the same for the PMOS), which leaves 1.7 fF between d and db and 24 fF on each, and the same bench gives dac_delay_ns 0.7555 and dac_skew_ns 0.246.
-- **The model's fit error rose from 1.9 to 7.5 % with the R_dac1 line in (DR25).** The model at tt gave fit_error_pct 1.88 with the schematic DAC, 7.40 with the first drawn DAC and R_2 as one resistor, 7.50 with both lines in pieces and 7.48 with the redrawn driver rows, while sndr_peak_db went from 59.31 to 58.75, 59.21 and 59.00 dB. The fit takes k_v as a fixed ratio of k_u read off int1's flat band, so a delay on the DAC path alone shows up as misfit. The model is unchanged, and its fit stays open in signoff/pending.
+- **The model's fit error rose from 1.9 to 7.5 % with the R_dac1 line in (DR25).** The model at tt gave fit_error_pct 1.88 with the schematic DAC, 7.40 with the first drawn DAC and R_2 as one resistor, 7.50 with both lines in pieces and 7.48 with the redrawn driver rows, while sndr_peak_db went from 59.31 to 58.75, 59.21 and 59.00 dB. The fit takes k_v as a fixed ratio of k_u read off int1's flat band, so a delay on the DAC path alone shows up as misfit. Over the locked row's 4 samples at the three corners the fit error runs from 6.1 to 8.9 % against 1.6 to 2.5 %, and the worst SNDR is 58.95 dB against 58.69 dB before (signoff sim of model with --samples 4). The model is unchanged, and its fit stays open in signoff/pending.
 
 ## Calibration path
 
