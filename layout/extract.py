@@ -106,7 +106,7 @@ def main():
     parser.add_argument("--out", default="build/pex/ota.spice")
     args = parser.parse_args()
     out = Path(args.out)
-    found = run_magic(args.gds, args.top, out.parent / "magic")
+    found = run_magic(args.gds, args.top, out.parent / "magic" / args.top)
     ports, _ = read_subckt(args.netlist, args.top)
     lines = reduce(cards(found), ports)
     out.write_text("\n".join([f"* {args.top}, extracted by Magic, parallel fingers joined by layout/extract.py", *lines, ""]))
