@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 # the drawn cells, each with its own layout script and extraction (target gds-CELL)
-DRAWN := ota
+DRAWN := ota comparator
 
 .PHONY: all deps tables loop cosim gds $(addprefix gds-,$(DRAWN)) sim model overload flow crossed mc budget test clean
 
@@ -38,6 +38,10 @@ gds: $(addprefix gds-,$(DRAWN))
 gds-ota:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
+
+gds-comparator:
+	$(PYTHON) layout/comparator.py --netlist circuits/comparator.sp --out build/gds/comparator.gds
+	$(PYTHON) layout/extract.py --netlist circuits/comparator.sp --top comparator --gds build/gds/comparator.gds --out build/pex/comparator.spice
 
 # the stock OpenROAD flow of cal_sar on one core, outside signoff, with its figures at the end (build/flow)
 flow:

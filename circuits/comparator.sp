@@ -2,8 +2,8 @@
 
 * input pair and tail
 xm0 tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16  $ clocked tail, 2x the pair so the pair sets the current
-xm1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ lvt for gm at a 0.8 V input at ss_cold, minimum size for under 15 fF input
-xm2 xp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ matched to xm1
+xm1 xn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24  $ lvt for gm at a 0.8 V input at ss_cold, minimum size for under 15 fF input, four fingers for the common centroid
+xm2 xp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=4 ad=0.435 as=0.6525 pd=4.16 ps=6.24  $ matched to xm1
 
 * regenerative latch
 xm3 outn outp xn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ minimum length for fast regeneration
@@ -37,19 +37,12 @@ xm16 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd
 xm17 qb sp sqb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xm13
 xm18 sqb q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xm13
 
-* parasitics
-cw_inp inp vss 2f  $ wire load estimate
-cw_inn inn vss 2f  $ wire load estimate
-cw_xn xn vss 0.5f  $ wire load estimate
-cw_xp xp vss 0.5f  $ wire load estimate
-cw_outp outp vss 1f  $ wire load estimate
-cw_outn outn vss 1f  $ wire load estimate
-cw_bn bn vss 0.5f  $ wire load estimate
-cw_bp bp vss 0.5f  $ wire load estimate
-cw_sn sn vss 0.5f  $ wire load estimate
-cw_sp sp vss 0.5f  $ wire load estimate
-cw_q q vss 1f  $ wire load estimate
-cw_qb qb vss 1f  $ wire load estimate
-cw_tail tail vss 0.5f  $ wire load estimate
+* dummies at the ends of the shared diffusions, gates off
+* the pair's ABBA pattern of two-finger units ends on the tail, so xn and xp see equal junctions
+xmd1 tail vss tail vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=2 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+xmd7 outn vdd outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd8 outp vdd outp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd9 xn vdd xn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd10 xp vdd xp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends comparator

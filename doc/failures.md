@@ -74,6 +74,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **cal_comparator flipped early.** Its slow, large input pair let both StrongARM outputs fall together, so both latch inputs asserted and q glitched each cycle. The first inverter now has a low trip point (PMOS l = 0.42, NMOS l = 1), and q is read on the falling edge, as cal_sar reads it.
 - **ngspice stopped on a kit model bin.** nfet_01v8 at w = 4, l = 1, nf = 2 falls in a bin with a negative Dsub, which is fatal. The device uses 4 um fingers (w = 8, nf = 2).
 - **cal_comparator offset too large.** A w = 16, l = 2 pair gave about 1.3 mV sigma over four samples. The pair is now w = 32, l = 2 with larger latch devices (about 0.8 mV over four samples).
+- **Drawn comparator: via pads too close on short gates.** The first drawing fired m1.2 and m2.2 in KLayout and met1.2 and met2.2 in Magic (signoff run of signoff/comparator.toml with --only drc,lvs,pex), because at the 0.44 um contact pitch of a 0.15 um gate two via pads on one track stand 0.12 um apart. layout/comparator.py joins such pads on m1 and m2. The lone 0.15 um gates also get a contact head of their own (poly 0.27 um, li 0.33 um, npc 0.37 um wide), since the OTA's gate bars are as wide as a gate of 0.5 um or more.
+- **Drawn comparator: columns shorted at the gap.** With the buffers and the latch in a column of their own, tracks of both columns at one height met in the gap between them. LVS shorted outp to outn, and via2.1a_b and nwell.2a fired (the same run). Each column now keeps its own tracks and trunks, the nets of both columns are joined on m4, and the gap holds the n-wells 1.27 um apart. A via1 pad beside a via2 pad on one track then left an m2 notch (m2.2), which is filled.
+- **Comparator bench ran its search source to 10^5 V.** The offset search integrates a current into a capacitor with a 1 Tohm leak, and in the operating point the capacitor is open, so the search current flowed into the leak (signoff sim of the comparator bench at tt). The current is now zero until 1 ns.
+- **Drawn comparator slower than its budget and offset by its wiring.** On the extraction the decision at 1 mV beyond the comparator's own threshold takes 2.48 ns at tt, 5.65 ns at ss_cold and 1.69 ns at ff_hot against 0.82, 1.76 and (not run) ns on the schematic without wiring, and the systematic offset is 7.67, 5.45 and 9.35 mV (signoff sim of the comparator bench with --samples 0). The wiring puts 12 to 14 fF on xn and xp, 25 to 27 fF on outn and outp and 14 to 20 fF on each buffer and latch node, against 0.5 to 1 fF in the old estimates, and the n half of every pair lies one track pitch further from its devices than the p half, so xn carries 1.7 fF and outn 2.2 fF more than their partners. loop_delay's 1 mV decisions then find no edge, and dr14 is not measured. Moving the trunks over the devices and the buffers into a column of their own cut xn from 26 to 14 fF and outn from 43 to 27 fF, not enough. This is not mended.
 
 ## Calibration path
 
