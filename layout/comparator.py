@@ -2,7 +2,7 @@
 
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import gdstk
@@ -11,19 +11,18 @@ sys.path.insert(0, str(Path(__file__).parent))
 from ota import (BAR, LI, M1, M2, M2_LABEL, M3, M3_LABEL, M4, NPC, PAD, POLY, TRUNK_PITCH, Wiring,  # noqa: E402
                  centroid, interleave, mos_row, pairs, read_subckt, ring, row_parts, single, snap)
 
-# floorplan by instance name: the strongarm in one column and its buffers and latch in another, each
-# column an nmos region under a pmos region, bottom up
+# floorplan by instance name: the strongarm and its first inverters in one column, the other buffers and
+# the latch in another, each column an nmos region under a pmos region, bottom up
 
 CORE = [
-    [[single("xm0")], [centroid("xm1", "xm2")], [single("xm3"), single("xm4")]],
-    [[interleave("xm7", "xm8", unit=1), interleave("xm9", "xm10", unit=1)], [single("xm5"), single("xm6")]],
+    [[single("xm0")], [centroid("xm1", "xm2")], [single("xm20"), single("xm3"), single("xm4"), single("xm22")]],
+    [[interleave("xm7", "xm8", unit=1), interleave("xm9", "xm10", unit=1)],
+     [single("xm19"), single("xm5"), single("xm6"), single("xm21")]],
 ]
 
 LOGIC = [
-    [[single("xm13"), single("xm14"), single("xm17"), single("xm18")],
-     [single("xm24"), single("xm20"), single("xm22"), single("xm26")]],
-    [[single("xm23"), single("xm19"), single("xm21"), single("xm25")],
-     [single("xm11"), single("xm12"), single("xm15"), single("xm16")]],
+    [[single("xm13"), single("xm14"), single("xm17"), single("xm18")], [single("xm24"), single("xm26")]],
+    [[single("xm23"), single("xm25")], [single("xm11"), single("xm12"), single("xm15"), single("xm16")]],
 ]
 
 # trunks are placed in this order, the pairs nested with the clock and tail alone between their halves
@@ -31,13 +30,22 @@ PRIORITY = [("outp", "outn"), ("xp", "xn"), "tail", "clk", ("inp", "inn"), ("bp"
             "q", "qb", "vss", "vdd"]
 CENTRED = {"clk", "tail"}
 
+# the half of each pair whose track lies nearer in each row, nmos rows then pmos rows. Of the choices
+# whose extractions balanced xn against xp and outn against outp best, this one gave the comparator
+# bench the least systematic offset at tt
+CORE_FIRST = ["nnn", "pn"]
+LOGIC_FIRST = ["pp", "nn"]
+
+# pairs whose tracks lie nearest to their devices, in this order
+NEAREST = [("outp", "outn"), ("xp", "xn"), ("bp", "bn"), ("sp", "sn"), ("inp", "inn")]
+
 # contact head on a lone short gate: poly 0.05 and li 0.08 past the licon, npc 0.1 past it
 HEAD_POLY = 0.27
 HEAD_LI = 0.33
 HEAD_NPC = 0.37
 
-MARGIN = 1.2
-RING_GAP = 3.0
+MARGIN = 0.6
+RING_GAP = 1.6
 GAP = 2.6
 
 
@@ -80,12 +88,23 @@ class Drawing(Wiring):
                         super().box(layer, left, y - PAD / 2, right, y + PAD / 2)
 
 
-def region(rows, devices, rail):
+def region(rows, devices, rail, first):
     """Rows drawn apart, each in its own cell from y = 0, with the region's height and width."""
+    # mos_row stacks a row's nets in the order of their names and puts rail tracks between the halves of
+    # a pair. The names are ranked, and hidden from its pairing, for tracks half as deep and the latch's
+    # nodes nearest to their devices, and given back after. FIRST names the half whose track comes first
+    # in each row, so that neither half always has the deeper track
+    def ranked(side):
+        order = "ab" if side == "p" else "ba"
+        rank = {net: f"{index}{letter}{net}_" for index, pair in enumerate(NEAREST) for letter, net in zip(order, pair)}
+        return rank, {name: replace(device, nets=[rank.get(net, net) for net in device.nets]) for name, device in devices.items()}
     y, drawn = 0.0, []
-    for row in rows:
+    for row, side in zip(rows, first):
+        rank, renamed = ranked(side)
+        back = {name: net for net, name in rank.items()}
         part = Drawing(gdstk.Cell("row"))
-        y, right = mos_row(part, row, devices, y + MARGIN, rail)
+        y, right = mos_row(part, row, renamed, y + MARGIN, rail)
+        part.tracks = {(back.get(net, net), ty): xs for (net, ty), xs in part.tracks.items()}
         part.bridge(part.tracks)
         part.level(part.tracks)
         drawn.append((part, right))
@@ -180,7 +199,8 @@ def draw(netlist, top):
     wiring = Drawing(cell)
 
     # both columns with their nmos and pmos boundary at one height, each with tracks of its own
-    columns = [[region(nmos, devices, vss), region(pmos, devices, vdd)] for nmos, pmos in (CORE, LOGIC)]
+    columns = [[region(nmos, devices, vss, first[0]), region(pmos, devices, vdd, first[1])]
+               for (nmos, pmos), first in ((CORE, CORE_FIRST), (LOGIC, LOGIC_FIRST))]
     boundary = max(column[0][1] for column in columns)
     x, extents, tracks = 0.0, [], []
     for nmos, pmos in columns:
