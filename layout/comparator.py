@@ -224,11 +224,19 @@ def draw(netlist, top):
     taken, placed = [], []
     for found, extent in zip(tracks, extents):
         placed.append(trunks(found, ports, heights, extent, taken))
-    for index, net in enumerate(sorted(both)):
+    # each strap as near the middle of its trunks' overlap as the straps already drawn leave room
+    straps = []
+    for net in sorted(both):
         low = max(trunk[net][1] for trunk in placed) + 1.0
         high = min(trunk[net][2] for trunk in placed) - 1.0
-        strap = snap(low + (high - low) * (index + 1) / (len(both) + 1))
         left, right = placed[0][net][0], placed[1][net][0]
+        heights = sorted((snap(low + 0.5 * step) for step in range(int((high - low) / 0.5) + 1)),
+                         key=lambda y: abs(y - (low + high) / 2))
+        free = [y for y in heights if all(abs(y - other) >= 1.0 for other in straps)]
+        if not free:
+            raise SystemExit(f"error: no room for the m4 strap of {net}")
+        strap = free[0]
+        straps.append(strap)
         wiring.box(M4, left - 0.2, strap - 0.2, right + 0.2, strap + 0.2)
         for trunk in placed:
             wiring.via3(trunk[net][0], strap)

@@ -77,9 +77,10 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Drawn comparator: via pads too close on short gates.** The first drawing fired m1.2 and m2.2 in KLayout and met1.2 and met2.2 in Magic (signoff run of signoff/comparator.toml with --only drc,lvs,pex), because at the 0.44 um contact pitch of a 0.15 um gate two via pads on one track stand 0.12 um apart. layout/comparator.py joins such pads on m1 and m2. The lone 0.15 um gates also get a contact head of their own (poly 0.27 um, li 0.33 um, npc 0.37 um wide), since the OTA's gate bars are as wide as a gate of 0.5 um or more.
 - **Drawn comparator: columns shorted at the gap.** With the buffers and the latch in a column of their own, tracks of both columns at one height met in the gap between them. LVS shorted outp to outn, and via2.1a_b and nwell.2a fired (the same run). Each column now keeps its own tracks and trunks, the nets of both columns are joined on m4, and the gap holds the n-wells 1.27 um apart. A via1 pad beside a via2 pad on one track then left an m2 notch (m2.2), which is filled.
 - **Comparator bench ran its search source to 10^5 V.** The offset search integrates a current into a capacitor with a 1 Tohm leak, and in the operating point the capacitor is open, so the search current flowed into the leak (signoff sim of the comparator bench at tt). The current is now zero until 1 ns.
-- **Drawn comparator offset by its wiring.** The two-column drawing gave a systematic offset of 7.67 mV at tt, 5.45 mV at ss_cold and 9.35 mV at ff_hot (signoff sim of the comparator bench with --samples 0), and loop_delay's 1 mV decisions found no edge, so dr14 was not measured. mos_row stacks the n half of every pair one track pitch further from its devices than the p half, so xn carried 1.7 fF and outn 2.2 fF more than their partners. layout/comparator.py now ranks the nets' names before mos_row stacks them and chooses in each row which half lies nearer. Of the choices whose extractions balanced the halves best, the one kept gives -0.01 mV at tt, 0.62 mV at ss_cold and -1.31 mV at ff_hot in the sign-off run, and loop_delay's 1 mV decision takes 2.10 ns at tt.
-- **Drawn comparator wiring far above its estimates.** The first extraction put 26 fF on xn, 43 fF on outn and 24 to 31 fF on each buffer and latch node, against 0.5 to 1 fF in the old estimates, because every net ran on m2 tracks to trunks beside the cell across nine rows. The trunks now stand over the devices, the first inverters sit with the StrongARM and the rest in a column of their own, and the rows carry no rail tracks between the halves of a pair, which halves their depth. xn is now 10.2 fF, outn 15.5 fF and the buffer and latch nodes 12 to 19 fF. The decision at 1 mV still takes 4.40 ns at ss_cold against 2.5 ns (1.76 ns on the schematic without wiring), and this is open.
+- **Drawn comparator offset by its wiring.** The two-column drawing gave a systematic offset of 7.67 mV at tt, 5.45 mV at ss_cold and 9.35 mV at ff_hot (signoff sim of the comparator bench with --samples 0), and loop_delay's 1 mV decisions found no edge, so dr14 was not measured. mos_row stacks the n half of every pair one track pitch further from its devices than the p half, so xn carried 1.7 fF and outn 2.2 fF more than their partners. layout/comparator.py now ranks the nets' names before mos_row stacks them and chooses in each row which half lies nearer. Of the choices whose extractions balanced the halves best, the one kept gives -0.07 mV at tt, 0.58 mV at ss_cold and -1.39 mV at ff_hot in the sign-off run, and loop_delay's 1 mV decision takes 2.08 ns at tt.
+- **Drawn comparator wiring far above its estimates.** The first extraction put 26 fF on xn, 43 fF on outn and 24 to 31 fF on each buffer and latch node, against 0.5 to 1 fF in the old estimates, because every net ran on m2 tracks to trunks beside the cell across nine rows. The trunks now stand over the devices, the first inverters sit with the StrongARM and the rest in a column of their own, and the rows carry no rail tracks between the halves of a pair, which halves their depth. xn is now 10.2 fF, outn 15.5 fF and the buffer and latch nodes 12 to 19 fF. The decision at 1 mV still takes 4.41 ns at ss_cold against 2.5 ns (1.76 ns on the schematic without wiring), and this is open.
 - **Planted comparator fault broke DRC instead of crossing the input.** Its first form dropped the via2 of the inp gate track on the inn trunk. Once the trunks stood over the devices, the inn trunk no longer reached that track, so the via was left alone on m3 (m3.2 and m3.6) and the inp gates floated instead of joining inn (signoff run of a scratch configuration on the patched layout with --only drc,lvs). The fault now exchanges the labels of the two input trunks, which leaves every wire as drawn and fails LVS alone.
+- **Drawn comparator shorted bn to vss at other sizes.** With the latch and buffers at twice their widths, the script set the m4 straps of bn and vss 0.3 um apart, and LVS found bn on vss (signoff sim of the comparator bench on a scratch configuration, which checks the extraction against the schematic). Each strap is now placed at least 1 um from the straps already drawn.
 
 ## Calibration path
 
