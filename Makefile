@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 # the drawn cells, each with its own layout script and extraction (target gds-CELL)
-DRAWN := ota dac
+DRAWN := ota dac comparator
 
 .PHONY: all deps tables loop cosim gds $(addprefix gds-,$(DRAWN)) sim model overload flow crossed mc budget test clean
 
@@ -42,6 +42,10 @@ gds-ota:
 gds-dac:
 	$(PYTHON) layout/dac.py --netlist circuits/dac.sp --out build/gds/dac.gds
 	$(PYTHON) layout/extract.py --netlist circuits/dac.sp --top dac --gds build/gds/dac.gds --out build/pex/dac.spice
+
+gds-comparator:
+	$(PYTHON) layout/comparator.py --netlist circuits/comparator.sp --out build/gds/comparator.gds
+	$(PYTHON) layout/extract.py --netlist circuits/comparator.sp --top comparator --gds build/gds/comparator.gds --out build/pex/comparator.spice
 
 # the stock OpenROAD flow of cal_sar on one core, outside signoff, with its figures at the end (build/flow)
 flow:
