@@ -387,6 +387,17 @@ REFIT = {
 REFIT_LEGS = {"r_s1": 177.5e3, "r_s2": 150e3, "r_s0": 882e3, "r_g": 1.844e6}
 
 
+# loop_delay with the comparator and the dac drawn and extracted and r_dac1 a line of 8 pieces, which loop_delay
+# measures itself; r_g as in the study above
+# signoff sim signoff/ctdsm.toml loop_delay --corner tt,ss_cold -j 2 --out build/ld_drawn
+DRAWN = {
+    "tt": Delays(11.678 * NS, leg_from_rise(0.61316 * NS, 1.72089 * NS), leg_from_rise(0.71740 * NS, 1.73069 * NS),
+                 leg_from_rise(0.65917 * NS, 1.67698 * NS), 16.4 * NS, 0.44752 * NS),
+    "ss_cold": Delays(11.153 * NS, leg_from_rise(0.68115 * NS, 1.96565 * NS), leg_from_rise(0.90780 * NS, 2.11094 * NS),
+                      leg_from_rise(0.82937 * NS, 2.03623 * NS), 21.6 * NS, 0.49751 * NS),
+}
+
+
 def design(delays, tau_ota=0.8e-9, obg=2.8, notch_fraction=0.58):
     """The loop at its calibrated point (RC 1.1) with the given measured delays."""
     notch_rad = 2 * math.pi * notch_fraction * BAND_HZ * T
@@ -438,6 +449,7 @@ def main(argv=None):
     for corner in ("tt", "ss_cold"):
         figures[f"sqnr_peak_landed_{corner}_db"] = report(f"landed, {corner} delays", LANDED[corner].apply(landed), args.cycles, amplitudes)
         figures[f"sqnr_peak_refit_{corner}_db"] = report(f"refit, {corner} delays", REFIT[corner].apply(drawn), args.cycles, amplitudes)
+        figures[f"sqnr_peak_drawn_{corner}_db"] = report(f"drawn, {corner} delays", DRAWN[corner].apply(drawn), args.cycles, amplitudes)
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
     return 0
