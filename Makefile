@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ctdsm.toml
 # the drawn cells, each with its own layout script and extraction (target gds-CELL)
-DRAWN := ota
+DRAWN := ota cap_bank
 
 .PHONY: all deps tables loop cosim gds $(addprefix gds-,$(DRAWN)) sim model overload flow crossed mc budget test clean
 
@@ -38,6 +38,13 @@ gds: $(addprefix gds-,$(DRAWN))
 gds-ota:
 	$(PYTHON) layout/ota.py --netlist circuits/ota.sp --out build/gds/ota.gds
 	$(PYTHON) layout/extract.py --netlist circuits/ota.sp --gds build/gds/ota.gds --out build/pex/ota.spice
+
+# the banks of the integrators and the replica's, from one unit cell
+gds-cap_bank:
+	$(PYTHON) layout/cap_bank.py --netlist circuits/cap_bank.sp --top cap_bank --out build/gds/cap_bank.gds
+	$(PYTHON) layout/extract.py --netlist circuits/cap_bank.sp --top cap_bank --gds build/gds/cap_bank.gds --out build/pex/cap_bank.spice
+	$(PYTHON) layout/cap_bank.py --netlist circuits/rep_bank.sp --top rep_bank --out build/gds/rep_bank.gds
+	$(PYTHON) layout/extract.py --netlist circuits/rep_bank.sp --top rep_bank --gds build/gds/rep_bank.gds --out build/pex/rep_bank.spice
 
 # the stock OpenROAD flow of cal_sar on one core, outside signoff, with its figures at the end (build/flow)
 flow:

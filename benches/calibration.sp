@@ -1,6 +1,7 @@
-calibration of the first integrator rc through the replica, with cal_sar in d_cosim and a step probe on int1
+calibration of the integrator rc products through the replica, with cal_sar in d_cosim and step probes on int1 and int2
 
 .include ../circuits/int1.sp
+.include ../circuits/int2.sp
 
 * supplies, references ramped to end just before rst_n rises. ref_delay holds them back past rst_n,
 * for the case of references that are not valid in time (DR7)
@@ -11,7 +12,7 @@ rrefp vrefp_in vrefp 10
 vrefn_src vrefn_in 0 pwl(0 0 {5n + ref_delay} 0 {95n + ref_delay} 0.4)
 rrefn vrefn_in vrefn 10
 
-* bias, one block for each int1
+* bias, one block for each int1, the first one's second output for int2
 ibias1 0 ibias1_in 10u
 ribias1 ibias1_in 0 10meg
 xbias1 ibias1_in ib1 ib1_spare vdd 0 bias
@@ -52,8 +53,10 @@ xgate clk cal_en 0 0 vdd vdd calclk sky130_fd_sc_hd__dlclkp_1
 * calibration path
 xladder vrefp vrefn vcm vth 0 ref_ladder
 * a second replica, never charged, gives vth the same load so that kickback is common mode
-xvthrep vrefp vrefn 0 0 d0 d1 d2 d3 d4 vth vdd 0 cal_replica
-xrep vrefp vrefn rrst rchg d0 d1 d2 d3 d4 rep vdd 0 cal_replica
+xvthrep vrefp vrefn 0 0 vth vdd 0 cal_replica
+xvthbank vrefn vth d0 d1 d2 d3 d4 0 rep_bank
+xrep vrefp vrefn rrst rchg rep vdd 0 cal_replica
+xrepbank vrefn rep d0 d1 d2 d3 d4 0 rep_bank
 xcal rep vth calclk cq cqb vdd 0 cal_comparator
 xbufcal cq 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 
@@ -65,6 +68,10 @@ rinn inn_in inn 100
 
 * int1 on the trimmed code
 xint1 inp inn lcm lcm vgp vgn outp outn vcm ib1 rst d0 d1 d2 d3 d4 vdd 0 int1
+
+* int2 on the trimmed code, on the same step through its own r_2 and biased from the first block's
+* second output, as ota2 is in the modulator
+xint2 inp inn vg2p vg2n out2p out2n vcm ib1_spare rst d0 d1 d2 d3 d4 vdd 0 int2
 
 * int1 on code 14, the untrimmed reference, where the bank alone gives 1.12 of nominal
 vhigh high_in 0 {vdd}
@@ -88,6 +95,9 @@ xlpu1 outpu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xlpu2 outpu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xlnu1 outnu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xlnu2 outnu lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+* int2's summer leg on each output
+xl2p out2p lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
+xl2n out2n lcm 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 
 .control
 set num_threads=1
@@ -95,7 +105,7 @@ set num_threads=1
 set xtrtol=7
 option method=gear
 save vdd rstn rchg calclk rep vth vcm vrefp vrefn cmp_out d0 d1 d2 d3 d4 cal_done cal_fail rst
-+ inp inn vgp vgn outp outn vgpu vgnu outpu outnu
++ inp inn vgp vgn outp outn vgpu vgnu outpu outnu vg2p vg2n out2p out2n
 tran 50p 2900n 0 0.25n
 
 let logic_high = v(vdd)[length(v(vdd))-1]/2
@@ -138,6 +148,20 @@ let rc_untrim_ns = rc_untrim*1e9
 let rc_error_pct = (rc_trim/66n - 1)*100
 let rc_untrimmed_pct = (rc_untrim/66n - 1)*100
 print rc_trim_ns rc_untrim_ns rc_error_pct rc_untrimmed_pct
+
+* int2's rc on the same code, against 1.1 times r_2 c2 (180 k, 0.4 pF)
+let vin_int2 = v(inp) - v(inn) - (v(vg2p) - v(vg2n))
+let vout_int2 = v(out2p) - v(out2n)
+meas tran o2_a find vout_int2 at=2700n
+meas tran o2_b find vout_int2 at=2780n
+meas tran o2_c find vout_int2 at=2820n
+meas tran o2_d find vout_int2 at=2900n
+meas tran i2_pre avg vin_int2 from=2700n to=2780n
+meas tran i2_post avg vin_int2 from=2820n to=2900n
+let rc_int2 = (i2_post - i2_pre) / ((o2_d - o2_c)/80n - (o2_b - o2_a)/80n)
+let int2_rc_ns = rc_int2*1e9
+let int2_rc_error_pct = (rc_int2/79.2n - 1)*100
+print int2_rc_ns int2_rc_error_pct
 
 * decisions, replica against vth just before each comparator clock
 foreach n 1 2 3 4 5

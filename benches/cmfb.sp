@@ -56,8 +56,12 @@ xrg1n1 ig1n rg1n1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrg1n2 rg1n1 rg1n2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrg1n3 rg1n2 rg1n3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrg1n4 rg1n3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
-xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
-xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
+xcb1p1 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1p2 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1p3 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1n1 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
+xcb1n2 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
+xcb1n3 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv1p v1p 0 5f
@@ -75,8 +79,8 @@ vmd1n dan v1n 0
 * int2 network, ota2 opened at its gates
 xri2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xri2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
-xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv2p v2p 0 5f

@@ -39,8 +39,10 @@ xgate clk cal_en 0 0 vdd vdd calclk sky130_fd_sc_hd__dlclkp_1
 * calibration path
 xladder vrefp vrefn vcm vth 0 ref_ladder
 * a second replica, never charged, gives vth the same load so that kickback is common mode
-xvthrep vrefp vrefn 0 0 d0 d1 d2 d3 d4 vth vdd 0 cal_replica
-xrep vrefp vrefn rrst rchg d0 d1 d2 d3 d4 rep vdd 0 cal_replica
+xvthrep vrefp vrefn 0 0 vth vdd 0 cal_replica
+xvthbank vrefn vth d0 d1 d2 d3 d4 0 rep_bank
+xrep vrefp vrefn rrst rchg rep vdd 0 cal_replica
+xrepbank vrefn rep d0 d1 d2 d3 d4 0 rep_bank
 xcal rep vth calclk cq cqb vdd 0 cal_comparator
 xbufcal cq 0 0 vdd vdd cmp_out sky130_fd_sc_hd__buf_2
 

@@ -18,16 +18,20 @@ xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
-xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
-xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
+xcb1p1 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1p2 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1p3 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1n1 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
+xcb1n2 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
+xcb1n3 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv1p v1p 0 5f
 cwv1n v1n 0 5f
 cwo1p x1p 0 10f
 cwo1n x1n 0 10f
-xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
-xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwv2p v2p 0 5f
@@ -70,8 +74,12 @@ xrgn1 x2p rgn1 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn2 rgn1 rgn2 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn3 rgn2 rgn3 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
 xrgn4 rgn3 v1n 0 sky130_fd_pr__res_high_po w=0.35 l=462.4
-xcb1p v1p x1n d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
-xcb1n v1n x1p d0 d1 d2 d3 d4 0 cap_bank cnom=1.14e-12
+xcb1p1 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1p2 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1p3 v1p x1n d0 d1 d2 d3 d4 0 cap_bank
+xcb1n1 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
+xcb1n2 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
+xcb1n3 v1n x1p d0 d1 d2 d3 d4 0 cap_bank
 xsw1p v1p rst x1n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw1n v1n rst x1p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos1 g1p v1p dc {vos}
@@ -85,8 +93,8 @@ cwo1n x1n 0 10f
 * int2
 xr2p x1p v2p 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
 xr2n x1n v2n 0 sky130_fd_pr__res_high_po w=0.35 l=179.95
-xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
-xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank cnom=0.38e-12
+xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank
+xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsw2n v2n rst x2p 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vos2 g2p v2p dc {vos}

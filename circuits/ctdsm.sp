@@ -31,9 +31,11 @@ xbufdb qrb vss vss vdd vdd ddb sky130_fd_sc_hd__buf_8
 xdac dd ddb vrefp vrefn vg1p vg1n drvp drvn vdd vss dac
 
 * calibration path
-xrep vrefp vrefn rrst rchg d0 d1 d2 d3 d4 rep vdd vss cal_replica
+xrep vrefp vrefn rrst rchg rep vdd vss cal_replica
+xrepbank vrefn rep d0 d1 d2 d3 d4 vss rep_bank
 * an idle replica loads vth like rep, so the comparator's kickback is common to both inputs
-xvthrep vrefp vrefn vss vss d0 d1 d2 d3 d4 vth vdd vss cal_replica
+xvthrep vrefp vrefn vss vss vth vdd vss cal_replica
+xvthbank vrefn vth d0 d1 d2 d3 d4 vss rep_bank
 xcal rep vth calclk cq cqb vdd vss cal_comparator
 xbufcal cq vss vss vdd vdd cal_cmp sky130_fd_sc_hd__buf_2
 

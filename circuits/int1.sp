@@ -39,10 +39,15 @@ xrgn14 rgn13 rgn14 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 xrgn15 rgn14 rgn15 vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 xrgn16 rgn15 vgn vss sky130_fd_pr__res_high_po w=0.35 l=114.87
 
-* integrating banks
-* cnom 0.95 of the loop's c1 puts 1.12 of nominal at code 14 (12 or 13 once trimmed at tt), so the kit's rc spread lands on codes 6 to 25
-xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank cnom=1.14e-12
-xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank cnom=1.14e-12
+* integrating banks, three int2 banks in parallel a side
+* 1.14 pF, 0.95 of the loop's c1, puts 1.12 of nominal at code 14 (12 or 13 once trimmed at tt), so the kit's rc spread lands on codes 6 to 25.
+* int2's unit makes int1's track int2's and the replica's over the kit's capacitor corners, and the switches in parallel keep r times c
+xcbp1 vgp outn d0 d1 d2 d3 d4 vss cap_bank
+xcbp2 vgp outn d0 d1 d2 d3 d4 vss cap_bank
+xcbp3 vgp outn d0 d1 d2 d3 d4 vss cap_bank
+xcbn1 vgn outp d0 d1 d2 d3 d4 vss cap_bank
+xcbn2 vgn outp d0 d1 d2 d3 d4 vss cap_bank
+xcbn3 vgn outp d0 d1 d2 d3 d4 vss cap_bank
 
 * reset switches
 * off leakage 2 pA at ff_hot with the source at 0.8 V, against 8 uA of signal current

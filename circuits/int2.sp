@@ -4,9 +4,9 @@
 xr2p inp vgp vss sky130_fd_pr__res_high_po w=0.35 l=179.95
 xr2n inn vgn vss sky130_fd_pr__res_high_po w=0.35 l=179.95
 
-* integrating banks
-xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank cnom=0.38e-12
-xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank cnom=0.38e-12
+* integrating banks, 0.38 pF nominal, 0.95 of the loop's c2
+xcbp vgp outn d0 d1 d2 d3 d4 vss cap_bank
+xcbn vgn outp d0 d1 d2 d3 d4 vss cap_bank
 
 * reset switches
 xswp vgp int_rst outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

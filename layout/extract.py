@@ -2,7 +2,8 @@
 
 Magic writes one device for each finger. Fingers in parallel are joined into one device of the summed
 width with nf fingers, as the schematic writes them, because the kit's models scale the threshold
-shift and the mismatch by the instance's width. Dummies, whose every terminal is one net, are left out.
+shift and the mismatch by the instance's width. Dummies, whose every terminal is one net, are left out,
+dummy capacitors too. Each MIM unit stays a device of its own, with its own mismatch draw.
 Wiring capacitance and the resistor segments are kept as Magic found them.
 """
 
@@ -69,6 +70,8 @@ def reduce(lines, ports):
         if words[0].lower() == ".subckt":
             header = f".subckt {words[1]} {' '.join(ports)}"
         elif words[0].lower() == ".ends":
+            continue
+        elif words[0][0].lower() == "x" and "cap_mim" in line and words[1] == words[2]:
             continue
         elif words[0][0].lower() == "x" and "fet" in line:
             nets = [word for word in words[1:] if "=" not in word]
