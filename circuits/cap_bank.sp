@@ -3,7 +3,9 @@
 * one unit, int2's cnom/62 at 0.38 pF, is the only capacitor of every bank, so int1's and the
 * replica's units (three of these) have the same perimeter share and each its own mismatch draw
 
-* fixed half of nominal, 31 units
+* fixed part, 22 units. half of nominal is 31, and the drawn bank's own wiring stands in for the other 9:
+* the extraction adds about 37 fF at code 0 (strips over the bottom plate, the off switches' drain-source
+* wiring) and 0.3 fF to each unit, so the trim lands on code 13 at tt as it did before the drawing
 xcf_1 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  $ 6.13 fF, 1.6 um side
 xcf_2 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcf_3 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
