@@ -27,8 +27,8 @@ SHOWN = {
     "loop_delay": ["comp_delay_1mv_ns", "dac_delay_ns", "dac_leg_edge_fraction", "int1_leg_edge_fraction",
                    "int2_leg_edge_fraction", "comp_cin_ff"],
     "cal_offset": ["cal_offset_mv"],
-    "cap_bank": ["rc_worst_ps", "c_open_ff"],
-    "calibration": ["cal_code", "cal_fail", "rc_error_pct", "rc_untrimmed_pct", "vth_settle_mv"],
+    "cap_bank": ["rc_worst_ps", "c_open_ff", "step_error_lsb"],
+    "calibration": ["cal_code", "cal_fail", "rc_error_pct", "rc_untrimmed_pct", "int2_rc_error_pct", "vth_settle_mv"],
     "model": ["sndr_peak_db", "cal_code", "int1_dc_gain_db", "int2_dc_gain_db", "fit_error_pct", "noise_estimate_dbfs"],
 }
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")

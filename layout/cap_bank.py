@@ -14,8 +14,11 @@ from ota import CAPM, M2, M2_LABEL, M3, M3_LABEL, M4, PAD, VIA3, Wiring, mos_row
 PITCH = 2.5
 # the unit's top-plate strip on m4, over the left part of the capacitor
 STRIP = (0.2, 0.6)
-# a dummy's plate is tied through an m4 tab to the sheet beside it, clear of its column's strip
-TAB = (0.95, 2.02)
+# a dummy's plate is tied through an m4 tab to the shield beside it, clear of its column's strip
+TAB = (0.95, 1.8)
+# an m4 shield on the bottom plate between columns, so that neighbouring columns of two bit lines couple
+# to the bottom plate, by the same share for every unit, and not to each other
+SHIELD = (1.685, 2.015)
 # m3 pads of the via stacks stay 1.34 um from any capacitor (Magic's capm.11), so the switch region
 # starts this far above the array
 CLEARANCE = 2.4
@@ -65,9 +68,11 @@ def units(devices):
 def slots(counts, rows, centre):
     """Column pairs of each net, in full pairs of ROWS units and one partial pair, spread over the array.
 
-    A pair's two columns are point reflections of each other, so every net's centroid is the array's
-    centre. An odd count leaves one hole in its partial pair, which moves that net's centroid by less
-    than a pitch over its count."""
+    A pair's two columns mirror each other about the centre column, so every net's centroid lies on the
+    array's axis. A partial column holds its units at the exit edge, where its strip passes no dummy: a
+    strip over dummies couples to the bottom plate, and point-reflected partial columns made the two
+    smallest bits 0.1 LSB heavy each, far more than the centroid's shift along the columns costs. An odd
+    count leaves one hole in its partial pair."""
     found = []
     for net, count in counts.items():
         if net == centre:
@@ -83,24 +88,20 @@ def slots(counts, rows, centre):
 def plan(counts, rows):
     """Net of each inner position (column, row from the exit side), or None for a dummy."""
     centre = min(counts, key=counts.get)
-    if counts[centre] > rows or (rows - counts[centre]) % 2:
+    if counts[centre] > rows:
         return None
     pairs = slots(counts, rows, centre)
     columns = 2 * len(pairs) + 1
     middle = len(pairs)
     grid = [[None] * rows for _ in range(columns)]
-    start = (rows - counts[centre]) // 2
-    for row in range(start, start + counts[centre]):
+    for row in range(counts[centre]):
         grid[middle][row] = centre
     for offset, (net, count, hole) in enumerate(pairs, 1):
         left, right = grid[middle - offset], grid[middle + offset]
         for row in range(count):
-            left[row] = net
-            right[rows - 1 - row] = net
+            left[row] = right[row] = net
         if hole:
-            # the unit nearest the middle row gives way
-            row = min(range(rows - count, rows), key=lambda row: abs(row - (rows - 1) / 2))
-            right[row] = None
+            right[count - 1] = None
     return grid
 
 
@@ -143,15 +144,16 @@ def unit_cells(library, top, side):
         wiring = Wiring(cell)
         wiring.box(CAPM, edge, edge, edge + side, edge + side)
         wiring.box(M3, 0, 0, PITCH, PITCH)
+        middle = edge + side / 2
         if kind != "dummy":
             wiring.box(M4, edge + STRIP[0], 0, edge + STRIP[1], PITCH)
+        wiring.box(M4, edge + SHIELD[0], 0, edge + SHIELD[1], PITCH)
+        wiring.box(VIA3, edge + side + 0.15, middle - 0.1, edge + side + 0.35, middle + 0.1)
         if kind == "unit":
             wiring.contacts(VIA3, edge + STRIP[0], edge + 0.3, edge + STRIP[1], edge + side - 0.3, 0.2, 0.4)
         else:
-            middle = edge + side / 2
             wiring.box(M4, edge + TAB[0], middle - 0.3, edge + TAB[1], middle + 0.3)
             wiring.box(VIA3, edge + side - 0.45, middle - 0.1, edge + side - 0.25, middle + 0.1)
-            wiring.box(VIA3, edge + side + 0.15, middle - 0.1, edge + side + 0.35, middle + 0.1)
         cells[kind] = cell
     return cells
 
