@@ -4,8 +4,8 @@
 * replica's units (three of these) have the same perimeter share and each its own mismatch draw
 
 * fixed part, 22 units. half of nominal is 31, and the drawn bank's own wiring stands in for the other 9:
-* the extraction adds about 37 fF at code 0 (strips over the bottom plate, the off switches' drain-source
-* wiring) and 0.3 fF to each unit, so the trim lands on code 13 at tt as it did before the drawing
+* the extraction adds about 29 fF at code 0 (the top-plate strips, the off switches' drain-source wiring)
+* and 0.6 fF to each unit (its strip and shield), so the trim lands on code 13 at tt as it did before
 xcf_1 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  $ 6.13 fF, 1.6 um side
 xcf_2 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
 xcf_3 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6

@@ -5,7 +5,7 @@
 
 * fixed part, 31 units. int1's 31 fixed units less 10 for the node's own load (r_rep's substrate capacitance,
 * the reset switch and the cal_comparator input) make 21, 63 of these, and 32 more are dropped for the drawn
-* bank's wiring, about 205 fF on the replica node at code 12 in the extraction, 47 fF of it the bottom
+* bank's wiring, about 205 fF on the replica node at code 12 in the extraction, 43 fF of it the bottom
 * plate's capacitance to the substrate. without that the load is a fixed part of a code-dependent total
 * and the trim moves by up to 3 % from code 8 to code 19
 xcf_1 a b sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6  $ 6.13 fF, 1.6 um side
