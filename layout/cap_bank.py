@@ -14,11 +14,12 @@ from ota import CAPM, M2, M2_LABEL, M3, M3_LABEL, M4, PAD, VIA3, Wiring, mos_row
 PITCH = 2.5
 # the unit's top-plate strip on m4, over the left part of the capacitor
 STRIP = (0.2, 0.6)
-# a dummy's plate is tied through an m4 tab to the shield beside it, clear of its column's strip
-TAB = (0.95, 1.8)
+# a dummy's plate is tied through an m4 tab to the shield beside it, clear of its column's strip; the tab
+# starts from the capacitor's left edge, the shield from its right edge
+TAB = (0.95, 0.2)
 # an m4 shield on the bottom plate between columns, so that neighbouring columns of two bit lines couple
 # to the bottom plate, by the same share for every unit, and not to each other
-SHIELD = (1.685, 2.015)
+SHIELD = (0.085, 0.415)
 # m3 pads of the via stacks stay 1.34 um from any capacitor (Magic's capm.11), so the switch region
 # starts this far above the array
 CLEARANCE = 2.4
@@ -147,12 +148,12 @@ def unit_cells(library, top, side):
         middle = edge + side / 2
         if kind != "dummy":
             wiring.box(M4, edge + STRIP[0], 0, edge + STRIP[1], PITCH)
-        wiring.box(M4, edge + SHIELD[0], 0, edge + SHIELD[1], PITCH)
+        wiring.box(M4, edge + side + SHIELD[0], 0, edge + side + SHIELD[1], PITCH)
         wiring.box(VIA3, edge + side + 0.15, middle - 0.1, edge + side + 0.35, middle + 0.1)
         if kind == "unit":
             wiring.contacts(VIA3, edge + STRIP[0], edge + 0.3, edge + STRIP[1], edge + side - 0.3, 0.2, 0.4)
         else:
-            wiring.box(M4, edge + TAB[0], middle - 0.3, edge + TAB[1], middle + 0.3)
+            wiring.box(M4, edge + TAB[0], middle - 0.3, edge + side + TAB[1], middle + 0.3)
             wiring.box(VIA3, edge + side - 0.45, middle - 0.1, edge + side - 0.25, middle + 0.1)
         cells[kind] = cell
     return cells
