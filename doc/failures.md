@@ -90,6 +90,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **The drawn wiring moved the trim from code 13 to code 9.** With 31 fixed int2 units in cap_bank and 63 in rep_bank, calibration at tt on the extracted banks ended at code 9 with -4.6 % after trim and +18.9 % before (signoff sim of calibration at tt). The extraction adds about 37 fF to each cap_bank at code 0 (the top-plate strips over the bottom-plate sheet and the off switches' drain-source wiring) and about 0.3 fF to each unit, and about 205 fF to the replica node at code 12, 47 fF of it the sheet's capacitance to the substrate. The fixed parts were cut to 22 units (cap_bank) and 31 units (rep_bank), which puts int1's capacitance at code 13 and the replica's at code 12 within 1.1 % of the landed values. The trim landed on code 13 again, with -0.75 % after trim and +4.22 % before (landed 0.26 % and 4.51 %). With the shields and the partial columns of the next case it lands on code 13 with +0.90 % after trim and +6.06 % before.
 - **A slotted bottom plate saved nothing.** Cutting the m3 sheet under each strip between units left the open bank's capacitance at 226.7 fF (226.65 fF before), and Magic then read the sheet's pieces as unrelated metal3 beside each capacitor (capm.11). The sheet is whole again.
 - **The two smallest bits were heavy by 0.1 LSB each.** With 22 fixed units the extracted bank's largest step error was 0.38 LSB at tt and 0.48 LSB at ff_hot against the row's 0.5 (signoff run of signoff/cap_bank.toml, 10 samples a corner). An m4 shield on the bottom plate between columns, which turns the 1 fF between neighbouring columns' strips into capacitance to the bottom plate, left it at 0.38 LSB at tt, with every odd step about 1.1 LSB and the step from code 23 to 24 at 0.62 LSB (signoff sim of cap_bank at tt, steps printed from its run.sp). Partial columns were point reflections of each other, so the strip of every second one ran over dummies, whose plates are the bottom plate, and the LSB and the next bit, which sit only in partial columns, took about 2 strip cells of parasitic a unit against 1.2 for the others. Partial columns now keep their units at the exit edge in both columns of a pair, which moves the centroid of those bits along the columns by up to 2 pitches and keeps it on the array's axis. The largest step error is 0.22 LSB at tt and 0.27 LSB at ff_hot. What remains is mostly the step from code 23 to 24 (0.78 LSB at tt), where the MSB's and the next bit's switches and tracks couple by 4.6 fF.
+- **Fewer fixed units made the bank's step coarser.** Cutting the fixed part to 22 units brought the trim back to code 13, but the extracted unit was 6.74 fF against 6.13 fF, so the step at code 8 grew from 5.5 % to 6.2 % of the total and the code range from 50 to 200 % of nominal to 43 to 208 % (signoff sim of cap_bank at tt, 20.2 fF a step). That widens the half step that the calibration budget of DR9 carries, and four samples at ss_cold gave -4.16 % on one of them at code 7 (signoff sim of calibration at ss_cold with 4 samples). The unit side is now 1.51 um, whose 5.51 fF and 0.62 fF of own wiring make 6.13 fF, and the fixed parts are 28 units (cap_bank) and 45 units (rep_bank). The step is 18.38 fF, the span 4.04 and int1's capacitance at code 13 within 0.4 % of the landed bank, and calibration at tt lands on code 13 with +0.70 % after trim and +5.43 % before.
 - **The code sweep lost its vectors.** The first cap_bank bench stopped with "no assignment found", because a `let` vector belongs to the plot of the analysis before it and every ac run starts a new plot. The codes' capacitances are kept in the operating point's plot (op1), which each step selects again before it writes.
 - **The bank's row ran at typical only.** A row with samples and no corners runs its samples at the typical corner, and the first full run of signoff/cap_bank.toml said that no run had set the capacitor corner. The row names its three corners, and its worst value moved from 0.39 LSB at tt to 0.48 LSB at ff_hot on that drawing.
 
