@@ -44,22 +44,22 @@ lbp vgp x1n 1e6
 lbn vgn x1p 1e6
 
 * loads: r_2 to int2's virtual ground, the summer and the comparator input
-xr2p1 x1p r2p_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p2 r2p_1 r2p_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p3 r2p_2 r2p_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p4 r2p_3 r2p_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p5 r2p_4 r2p_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p6 r2p_5 r2p_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p7 r2p_6 r2p_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p8 r2p_7 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n1 x1n r2n_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n2 r2n_1 r2n_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n3 r2n_2 r2n_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n4 r2n_3 r2n_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n5 r2n_4 r2n_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n6 r2n_5 r2n_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n7 r2n_6 r2n_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n8 r2n_7 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
+xr2p1 x1p r2p_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p2 r2p_1 r2p_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p3 r2p_2 r2p_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p4 r2p_3 r2p_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p5 r2p_4 r2p_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p6 r2p_5 r2p_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p7 r2p_6 r2p_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p8 r2p_7 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n1 x1n r2n_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n2 r2n_1 r2n_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n3 r2n_2 r2n_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n4 r2n_3 r2n_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n5 r2n_4 r2n_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n6 r2n_5 r2n_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n7 r2n_6 r2n_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n8 r2n_7 vcm 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
 xsum x1p x1n vcm vcm drvp drvn sump sumn 0 summer
 ccp sump 0 15f
 ccn sumn 0 15f

@@ -38,22 +38,22 @@ cwv2p v2p 0 5f
 cwv2n v2n 0 5f
 cwo2p x2p 0 10f
 cwo2n x2n 0 10f
-xr2p1 x1p r2p_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p2 r2p_1 r2p_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p3 r2p_2 r2p_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p4 r2p_3 r2p_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p5 r2p_4 r2p_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p6 r2p_5 r2p_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p7 r2p_6 r2p_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2p8 r2p_7 v2p 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n1 x1n r2n_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n2 r2n_1 r2n_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n3 r2n_2 r2n_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n4 r2n_3 r2n_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n5 r2n_4 r2n_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n6 r2n_5 r2n_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n7 r2n_6 r2n_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2n8 r2n_7 v2n 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
+xr2p1 x1p r2p_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p2 r2p_1 r2p_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p3 r2p_2 r2p_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p4 r2p_3 r2p_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p5 r2p_4 r2p_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p6 r2p_5 r2p_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p7 r2p_6 r2p_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2p8 r2p_7 v2p 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n1 x1n r2n_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n2 r2n_1 r2n_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n3 r2n_2 r2n_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n4 r2n_3 r2n_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n5 r2n_4 r2n_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n6 r2n_5 r2n_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n7 r2n_6 r2n_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2n8 r2n_7 v2n 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
 vos1 g1p v1p dc {vos}
 vos2 g2p v2p dc {vos}
 xota1 g1p v1n x1p x1n vcm ib1 t1a t1b vdd 0 ota
@@ -105,22 +105,22 @@ cwo1p x1p 0 10f
 cwo1n x1n 0 10f
 
 * int2
-xr2pb1 x1p r2pb_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb2 r2pb_1 r2pb_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb3 r2pb_2 r2pb_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb4 r2pb_3 r2pb_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb5 r2pb_4 r2pb_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb6 r2pb_5 r2pb_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb7 r2pb_6 r2pb_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2pb8 r2pb_7 v2p 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb1 x1n r2nb_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb2 r2nb_1 r2nb_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb3 r2nb_2 r2nb_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb4 r2nb_3 r2nb_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb5 r2nb_4 r2nb_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb6 r2nb_5 r2nb_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb7 r2nb_6 r2nb_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
-xr2nb8 r2nb_7 v2n 0 sky130_fd_pr__res_high_po w=0.35 l=21.645
+xr2pb1 x1p r2pb_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb2 r2pb_1 r2pb_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb3 r2pb_2 r2pb_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb4 r2pb_3 r2pb_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb5 r2pb_4 r2pb_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb6 r2pb_5 r2pb_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb7 r2pb_6 r2pb_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2pb8 r2pb_7 v2p 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb1 x1n r2nb_1 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb2 r2nb_1 r2nb_2 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb3 r2nb_2 r2nb_3 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb4 r2nb_3 r2nb_4 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb5 r2nb_4 r2nb_5 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb6 r2nb_5 r2nb_6 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb7 r2nb_6 r2nb_7 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
+xr2nb8 r2nb_7 v2n 0 sky130_fd_pr__res_high_po w=0.35 l=21.262
 xcb2p v2p x2n d0 d1 d2 d3 d4 0 cap_bank
 xcb2n v2n x2p d0 d1 d2 d3 d4 0 cap_bank
 xsw2p v2p rst x2n 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

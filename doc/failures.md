@@ -107,6 +107,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Fewer fixed units made the bank's step coarser.** Cutting the fixed part to 22 units brought the trim back to code 13, but the extracted unit was 6.74 fF against 6.13 fF, so the step at code 8 grew from 5.5 % to 6.2 % of the total and the code range from 50 to 200 % of nominal to 43 to 208 % (signoff sim of cap_bank at tt, 20.2 fF a step). That widens the half step that the calibration budget of DR9 carries, and four samples at ss_cold gave -4.16 % on one of them at code 7 (signoff sim of calibration at ss_cold with 4 samples). The unit side is now 1.51 um, whose 5.51 fF and 0.62 fF of own wiring make 6.13 fF, and the fixed parts are 28 units (cap_bank) and 45 units (rep_bank). The step is 18.38 fF, the span 4.04 and int1's capacitance at code 13 within 0.4 % of the landed bank, and calibration at tt lands on code 13 with +0.70 % after trim and +5.43 % before.
 - **The code sweep lost its vectors.** The first cap_bank bench stopped with "no assignment found", because a `let` vector belongs to the plot of the analysis before it and every ac run starts a new plot. The codes' capacitances are kept in the operating point's plot (op1), which each step selects again before it writes.
 - **The bank's row ran at typical only.** A row with samples and no corners runs its samples at the typical corner, and the first full run of signoff/cap_bank.toml said that no run had set the capacitor corner. The row names its three corners, and its worst value moved from 0.39 LSB at tt to 0.48 LSB at ff_hot on that drawing.
+- **int2's RC drifted from int1's with the drawn banks, and the model's SNDR fell at ff_hot.** With every bank drawn from one unit and extracted, the calibration bench put int2's RC 1.7 % above int1's at tt, 2 % below at ss_cold and 4 % above at ff_hot (int2 +5.7 % against 1.1 times nominal there), because R_2 (w = 0.35) and R_in1 (w = 1.41) no longer share a corner behaviour with the capacitors' perimeter term to hide it. The model row with 4 samples at the three corners gave 58.30 dB at ff_hot sample 4 (`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ff_hot --samples 4`, comparator, dac and banks extracted). R_2 is now 0.983 of 180 k, which puts int2 on int1 at tt (+0.05 against +0.07 % at 85 C, +2.35 against +2.32 % at -40 C), -2.9 % at ss_cold and +3.9 % at ff_hot (calibration, nominal), and the same model runs gave 59.09 dB worst at ss_cold and ff_hot.
 
 ## Crossed corners
 
