@@ -26,10 +26,11 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # benches whose figures come from no netlist of the corner
-OWN_SOURCES = {"model": "model", "agreement": "model and transistors", "logic": "RTL in Icarus",
+OWN_SOURCES = {"model": "model", "model_drift": "model", "agreement": "model and transistors", "logic": "RTL in Icarus",
                "flow": "routed sky130hd cells, slow and fast"}
 NO_CORNER = ("logic", "flow")
 EXTRACTED_MARK = "extracted by the project"
+DRAWN_ORDER = {name: index for index, name in enumerate(("ota", "comparator", "dac", "cap_bank", "rep_bank"))}
 PNG_LIMIT = 60_000
 # the model bench's tone bins, 65 and 129
 TONE_BINS = (modelbench.RECORD // (2 * model.OSR) // 8 | 1, modelbench.RECORD // (2 * model.OSR) // 4 | 1)
@@ -242,7 +243,8 @@ def netlist_kind(row, folder):
     cells = folder / "cells.spice"
     if not cells.is_file():
         raise DatasheetError(f"{cells}: missing, so the netlist of {row.name} is unknown")
-    drawn = re.findall(rf"^\* (\w+), {EXTRACTED_MARK}", cells.read_text(), re.M)
+    drawn = sorted(re.findall(rf"^\* (\w+), {EXTRACTED_MARK}", cells.read_text(), re.M),
+                   key=lambda name: (DRAWN_ORDER.get(name, len(DRAWN_ORDER)), name))
     return "schematic, extracted " + ", ".join(drawn) if drawn else "schematic"
 
 

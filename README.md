@@ -162,23 +162,26 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | Bench | Holds | Prints |
 |---|---|---|
 | conversion | ctdsm with cal_sar in d_cosim, input through 100 ohm | error_pct_fs (post script ctdsm/measure.py), idd_ma, cal_code |
-| calibration | ref_ladder, cal_replica, cal_comparator, cal_sar in d_cosim, two int1 with a step probe | rc_error_pct, rc_untrimmed_pct, the code, each decision's margin, replica against int1 |
+| calibration | ref_ladder, cal_replica and rep_bank, cal_comparator, cal_sar in d_cosim, two int1 and an int2 with step probes | rc_error_pct, rc_untrimmed_pct, int2_rc_error_pct, the code, each decision's margin, replica against int1 |
 | ota_dc | OTA1 inside its int1 and OTA2 bare, with the real next stages (R_g, the summer cell with the loop comparator and DAC drivers, an int2 in reset for R_2), inputs held by a DC servo, ±0.3 V per side up and down, one OTA at a time | gain_db, gnet_us, gneg_ratio |
 | ota_ac | each integrator, 1e6 H across the banks for the operating point | ugf_mhz, pm_deg, the low-frequency slope |
 | cmfb | each integrator with the CMFB loop broken, the summer and loop comparator as load | pm_deg |
 | startup | both OTAs from a 1 us supply ramp, ±3 sigma offset, outputs forced to the rails by bench switches from 1.4 to 1.6 us with the supply up, INT_RST held and released (loop closed), references before and after VDD | settle_us from the release, for each case |
 | psrr | int1 with the dac | psrr_db |
 | ota_budget | command `python3 -m ctdsm.budget`: ota_dc's circuit with each OTA forced to -0.3, 0 and +0.3 V per side | each device's drain-source voltage and margin over saturation, G_net, G_neg and G_pos split into devices and the rest (doc/ota.md) |
-| loop_delay | summer, comparator, retiming flip-flop and dac | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance |
-| cap_bank | one bank | R C of each unit and the worst |
+| loop_delay | summer, comparator, retiming flip-flop and dac, an int2 for R_2 | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance, the half-current delays of the R_dac1 and R_2 lines |
+| cap_bank | one bank and the replica's | R C of each unit and the worst, the capacitance at every code and the largest step against the mean step |
+| comparator | the loop comparator behind the summer, q loaded by buf_4 and the retiming flip-flop, its threshold found first | cmp_delay_1mv_ns, cmp_offset_mv |
+| dac | the DAC into a virtual-ground load | each level against the reference, dac_level_error_pct |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
 | model | command `python3 -m ctdsm.modelbench sndr`: the calibration path, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
+| model_drift | command `python3 -m ctdsm.modelbench sndr --calibrate-at other-end`: as model, with the calibration path run at the other end of the temperature range (-40 or 85 C) | sndr_peak_db of a part calibrated at one end and run at the other, calibration_temp, cal_code |
 | agreement | command `python3 -m ctdsm.modelbench agreement`: ctdsm as in conversion at +0.3 of full scale, then the model's block runs and the model | code_diff_pct, both mean codes |
 | logic | command `python3 -m ctdsm.logic`: cal_sar in Icarus (Logic and flow) | failures, unknown_outputs |
 | flow | command `bash flow/cal_sar/run.sh`: the stock OpenROAD flow of cal_sar | setup_slack_ns, hold_slack_ns, violations |
 | overload | as conversion, with the input at 1.3 of full scale from 3.0 to 6.2 us and back to 0.3 | error_pct_fs after the return, INT_RST pulses, DOUT runs |
 
-loop_delay and cap_bank carry project rows for DR14 and DR8, and the model at tt without mismatch carries dr10_sndr_model_typical, the row that the planted resonator fault aims at. cal_offset and overload have no row and run only by `signoff sim` or `make overload`. ota_dc also writes its gain and net conductance over the sweep into its run folder (ota_dc.txt) for the datasheet.
+loop_delay and cap_bank carry project rows for DR14 and DR8, calibration the int2 row of DR24 and with model_drift the reported rows of DR23, comparator, dac and cap_bank the rows of their own configurations, and the model at tt without mismatch carries dr10_sndr_model_typical, the row that the planted resonator fault aims at. cal_offset and overload have no row and run only by `signoff sim` or `make overload`. ota_dc also writes its gain and net conductance over the sweep into its run folder (ota_dc.txt) for the datasheet.
 
 ## Ports
 
@@ -207,8 +210,8 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 | `make overload` | the whole modulator at typical driven to 1.3 of full scale and back (3 min 53 s on one core at 7cbb8b8) |
 | `make flow` | cal_sar through the stock OpenROAD flow into build/flow, printing slack, violations, cells and die area (about 2.5 minutes of one core) |
 | `python3 doc/datasheet.py FOLDER --run NAME` | doc/results.md, the datasheet's tables and its three plots from a `signoff run` or `signoff sim` folder (the plots need ImageMagick) |
-| `make gds` | the OTA layout into build/gds/ota.gds and its extraction into build/pex/ota.spice, in a few seconds |
-| `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml and signoff/ota.toml at once, the modulator's on one core less than the machine has (CORES, from nproc) and the drawn OTA's on one, each with its log in build/logs/ (31 minutes on 8 cores from a clean clone at 1e1b4ea) |
+| `make gds` | every drawn cell's layout into build/gds/ and its extraction into build/pex/, in about 10 s (`make gds-ota`, `gds-comparator`, `gds-dac` and `gds-cap_bank` one at a time) |
+| `make test` | the unit tests, then `signoff run` on signoff/ctdsm.toml on one core less than the machine has (CORES, from nproc) and the drawn cells' configurations one after another on the last core, each with its log in build/logs/ |
 | `make crossed` | each block's shortest bench at the 46 crossings of process, supply, temperature and passives, outside CI, with a table a bench in build/crossed/ (startup takes about 4 CPU minutes a run and calibration and loop_delay a minute or more, so the whole target takes hours of CPU) |
 | `make mc` | ota_dc and cmfb with 100 fixed-seed samples and calibration with 30 at the three corners, outside CI, with the spread in build/mc/spread.md (about 27 minutes on 8 cores, doc/mc.md) |
 | `make budget` | the OTA's headroom and conductance budget at the four hardest crossings and the locked corners into build/budget/budget.md, in under a minute (doc/ota.md) |

@@ -10,39 +10,55 @@ Each integrator's OTA is a single-stage fully differential amplifier whose load 
 
 ![OTA layout](ota_layout.png)
 
-The OTA layout is drawn by layout/render.py from the GDS that `make gds` writes.
+The OTA layout is drawn by layout/render.py from the GDS that `make gds-ota` writes.
+
+The loop comparator, the DAC and the capacitor banks are drawn as well, each by a script of its own, and every row of the modulator simulates the extraction of the OTA, the comparator, the DAC and the banks. The comparator's input pair runs AABBBBAA on one diffusion with dummies at both ends, its latch pairs are mirrored, and its clock and tail trunks run on the centre line between the pair's trunks, so the kickback reaches both inputs alike. R_dac1 is a line of eight res_high_po pieces at R_in1's width on each side, and the two lines are interleaved piece by piece between dummy pieces. R_2 is written as a line of eight pieces too, and loop_delay measures the delay of both lines (0.45 ns for R_dac1 and 0.16 ns for R_2 at tt). Every bank, int1's, int2's and the replica's, is built from one MIM unit of 1.51 um (6.13 fF with its wiring), each unit its own instance, so that the banks share one perimeter share and int2's RC follows int1's over the capacitor corners. int2 has one bank cell on each side, int1 three in parallel, and the replica's bank is a cell of its own from the same unit. Each bank array is common centroid inside a ring of dummy units.
+
+| Cell | Size | Area |
+|---|---|---|
+| ota | 126.4 by 246.7 um | 31,172 um² |
+| comparator | 36.9 by 49.5 um | 1,827 um² |
+| dac | 50.4 by 105.4 um | 5,311 um² |
+| cap_bank | 59.2 by 44.3 um | 2,623 um² |
+| rep_bank | 99.2 by 49.3 um | 4,891 um² |
+
+![comparator layout](comparator_layout.png) ![dac layout](dac_layout.png)
+
+![cap_bank layout](cap_bank_layout.png) ![rep_bank layout](rep_bank_layout.png)
+
+Each cell's own configuration in signoff/ checks DRC in KLayout's and Magic's decks, LVS in netgen and the extraction, and holds one row on that block alone. The areas are signoff's figures from those configurations, and the pictures are drawn by layout/render.py.
 
 Both integrators have a 5-bit binary MIM capacitor bank. At start-up a replica of the first bank is charged from the reference through a resistor of three times R_in1 and compared with a threshold on the reference ladder, and cal_sar's five-bit successive-approximation search sets all three banks to 1.1 times the nominal RC product. The loop is stable above 0.85 of the nominal RC product, and the calibrated window is 1.012 to 1.188.
 
 ## Results
 
-The tables give every row of the specification and the project's rows for cases of the design review, each with its worst figure over the corners and samples that its run simulated. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Rows with samples draw fixed-seed mismatch samples at each corner. In the Netlist column, schematic means the schematic netlists with junction areas and estimated wire loads, extracted OTA means that the OTA among them is the extraction of its drawn layout, and model means the model of the loop with parameters from block runs at the same corner and sample (see Noise and SNDR budget). The margin is the distance to the nearer limit and is negative where a row is missed. Values is the number of figures that the worst is taken over, one for each corner, point and sample, and one for each OTA where a run measures both. A stretch row gates nothing, and a row with no value in the runs named is marked not run.
+The tables give every row of the specification and the project's rows for cases of the design review, each with its worst figure over the corners and samples that its run simulated. The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low). Rows with samples draw fixed-seed mismatch samples at each corner. In the Netlist column, schematic means the schematic netlists with junction areas, and the cells named after extracted are the extractions of their drawn layouts, and model means the model of the loop with parameters from block runs at the same corner and sample (see Noise and SNDR budget). The margin is the distance to the nearer limit and is negative where a row is missed. Values is the number of figures that the worst is taken over, one for each corner, point and sample, and one for each OTA where a run measures both. A stretch row gates nothing, and a row with no value in the runs named is marked not run.
 
 <!-- datasheet.py results -->
 Written by doc/datasheet.py from these runs:
 
-- the CI run of 1e1b4ea (signoff/ctdsm.toml)
+- the CI run of 6ddfe50
 
 Rows of the specification:
 
 | Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| conversion_typical | ±1 %FS | 0.3028 %FS | 0.6972 %FS | -0.2665 to 0.3028 %FS | 3 | tt, vin -0.5 FS | schematic, extracted OTA | met |
-| conversion | ±1 %FS | 0.3876 %FS | 0.6124 %FS | -0.2907 to 0.3876 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted OTA | met |
-| supply_current | ≤ 1.5 mA | 0.5053 mA | 0.9947 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted OTA | met |
-| rc_calibrated | ±8 % | -3.080 % | 4.920 % | -3.080 to 0.4365 % | 30 | ss_cold, sample 10 | schematic, extracted OTA | met |
-| rc_untrimmed | none |  |  | -22.41 to 36.16 % | 30 |  | schematic, extracted OTA | reported |
-| ota_gain | ≥ 40 dB | 44.65 dB | 4.65 dB | 44.65 to 49.60 dB | 60 | ff_hot, sample 5 | schematic, extracted OTA | met |
-| ota_gain_stretch | ≥ 50 dB | 44.65 dB | -5.35 dB | 44.65 to 49.60 dB | 60 | ff_hot, sample 5 | schematic, extracted OTA | missed (stretch) |
-| ota_net_conductance | ≥ 0 uS | 1.736 uS | 1.736 uS | 1.736 to 5.377 uS | 60 | ff_hot, sample 9 | schematic, extracted OTA | met |
-| ota_ugf | ≥ 50 MHz | 125.2 MHz | 75.2 MHz | 125.2 to 157.1 MHz | 6 | ff_hot | schematic, extracted OTA | met |
-| integrator_phase_margin | ≥ 45 deg | 89.95 deg | 44.95 deg | 89.95 to 96.14 deg | 6 | ss_cold | schematic, extracted OTA | met |
-| cmfb_phase_margin | ≥ 45 deg | 62.77 deg | 17.77 deg | 62.77 to 75.67 deg | 6 | ff_hot | schematic, extracted OTA | met |
-| startup | ≤ 1 us | 0.3639 us | 0.6361 us | 0.01073 to 0.3639 us | 10 | ss_cold | schematic, extracted OTA | met |
-| int1_psrr | ≥ 36 dB | 51.61 dB | 15.61 dB | 51.61 to 65.04 dB | 30 | ss_cold, sample 8 | schematic, extracted OTA | met |
-| sndr_model | ≥ 58 dB | 58.69 dB | 0.69 dB | 58.69 to 59.75 dB | 12 | tt, sample 4 | model | met |
-| sndr_model_stretch | ≥ 64 dB | 58.69 dB | -5.31 dB | 58.69 to 59.75 dB | 12 | tt, sample 4 | model | missed (stretch) |
-| model_agreement | ≤ 1 %FS | 0.06056 %FS | 0.93944 %FS | 0.04845 to 0.06056 %FS | 3 | tt | model and transistors | met |
+| conversion_typical | ±1 %FS | 0.2786 %FS | 0.7214 %FS | -0.2665 to 0.2786 %FS | 3 | tt, vin -0.5 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| conversion | ±1 %FS | 0.2907 %FS | 0.7093 %FS | -0.2786 to 0.2907 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| supply_current | ≤ 1.5 mA | 0.5113 mA | 0.9887 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| rc_calibrated | ±8 % | 1.727 % | 6.273 % | -0.8886 to 1.727 % | 30 | ff_hot, sample 2 | schematic, extracted ota, cap_bank, rep_bank | met |
+| rc_untrimmed | none |  |  | -23.07 to 39.97 % | 30 |  | schematic, extracted ota, cap_bank, rep_bank | reported |
+| ota_gain | ≥ 40 dB | 44.28 dB | 4.28 dB | 44.28 to 48.26 dB | 60 | ff_hot, sample 9 | schematic, extracted ota, comparator, dac, cap_bank | met |
+| ota_gain_stretch | ≥ 50 dB | 44.28 dB | -5.72 dB | 44.28 to 48.26 dB | 60 | ff_hot, sample 9 | schematic, extracted ota, comparator, dac, cap_bank | missed (stretch) |
+| ota_net_conductance | ≥ 0 uS | 1.749 uS | 1.749 uS | 1.749 to 5.306 uS | 60 | ff_hot, sample 6 | schematic, extracted ota, comparator, dac, cap_bank | met |
+| ota_ugf | ≥ 50 MHz | 109.7 MHz | 59.7 MHz | 109.7 to 153.4 MHz | 6 | ff_hot | schematic, extracted ota, comparator, dac, cap_bank | met |
+| integrator_phase_margin | ≥ 45 deg | 89.95 deg | 44.95 deg | 89.95 to 97.04 deg | 6 | ss_cold | schematic, extracted ota, comparator, dac, cap_bank | met |
+| cmfb_phase_margin | ≥ 45 deg | 62.71 deg | 17.71 deg | 62.71 to 74.96 deg | 6 | ff_hot | schematic, extracted ota, comparator, dac, cap_bank | met |
+| startup | ≤ 1 us | 0.3581 us | 0.6419 us | 0.01196 to 0.3581 us | 10 | tt | schematic, extracted ota, comparator, dac, cap_bank | met |
+| int1_psrr | ≥ 36 dB | 50.40 dB | 14.40 dB | 50.40 to 64.65 dB | 30 | ss_cold, sample 6 | schematic, extracted ota, dac, cap_bank | met |
+| sndr_model | ≥ 58 dB | 58.95 dB | 0.95 dB | 58.95 to 59.96 dB | 12 | tt, sample 2 | model | met |
+| sndr_model_stretch | ≥ 64 dB | 58.95 dB | -5.05 dB | 58.95 to 59.96 dB | 12 | tt, sample 2 | model | missed (stretch) |
+| model_agreement | ≤ 1 %FS | 0.06056 %FS | 0.93944 %FS | 0.01211 to 0.06056 %FS | 3 | tt | model and transistors | met |
 | logic_bench | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
 | logic_reset | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
 | flow_setup_slack | ≥ 0 ns | 5.757 ns | 5.757 ns |  | 1 | no corner | routed sky130hd cells, slow and fast | met |
@@ -53,19 +69,22 @@ Project rows for cases of the design review:
 
 | Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dr14_decision_before_retiming | ≤ 10 ns | 1.644 ns | 8.356 ns | 0.4797 to 1.644 ns | 3 | ss_cold | schematic | met |
-| dr15_reference_settled | ±3 mV | 1.320 mV | 1.680 mV | -1.115 to 1.320 mV | 30 | ff_hot, sample 8 | schematic, extracted OTA | met |
-| dr8_bank_switch_rc | ≤ 500 ps | 270.3 ps | 229.7 ps | 49.20 to 270.3 ps | 30 | ss_cold, sample 6 | schematic | met |
-| dr21_code_hot_passives_high | 4 to 27 | 6 | 2 |  | 4 | ss_cold at 85 C, sample 1 | schematic, extracted OTA | met |
-| dr21_rc_hot_passives_high | ±8 % | -2.499 % | 5.501 % | -2.499 to -2.342 % | 4 | ss_cold at 85 C, sample 2 | schematic, extracted OTA | met |
-| dr21_code_cold_passives_low | 4 to 27 | 23 | 4 |  | 4 | ff_hot at -40 C, sample 1 | schematic, extracted OTA | met |
-| dr21_rc_cold_passives_low | ±8 % | -0.6677 % | 7.3323 % | -0.6677 to -0.5115 % | 4 | ff_hot at -40 C, sample 2 | schematic, extracted OTA | met |
-| dr16_ota_gain_supply_temperature | ≥ 40 dB | 43.41 dB | 3.41 dB | 43.41 to 48.98 dB | 24 | ff_hot at 85 C and 1.62 V | schematic, extracted OTA | met |
-| dr16_ota_net_conductance_supply_temperature | ≥ 0 uS | 2.077 uS | 2.077 uS | 2.077 to 4.775 uS | 24 | ff_hot at 85 C and 1.98 V | schematic, extracted OTA | met |
-| dr16_ota_gain_ff_hot_low_supply | ≥ 40 dB | 43.41 dB | 3.41 dB | 43.41 to 43.63 dB | 2 | ff_hot at 85 C and 1.62 V | schematic, extracted OTA | met |
-| dr10_sndr_model_typical | ≥ 58 dB | 59.31 dB | 1.31 dB |  | 1 | tt | model | met |
-| dr17_net_conductance_ff_hot | ≥ 0 uS | 2.077 uS | 2.077 uS | 2.077 to 2.192 uS | 2 | ff_hot | schematic, extracted OTA | met |
-| dr22_offset | none |  |  | -1.308 to 0.3270 %FS | 5 |  | schematic, extracted OTA | reported |
+| dr14_decision_before_retiming | ≤ 10 ns | 5.714 ns | 4.286 ns | 1.476 to 5.714 ns | 3 | ss_cold | schematic, extracted ota, comparator, dac, cap_bank | met |
+| dr15_reference_settled | ±3 mV | 1.304 mV | 1.696 mV | -1.168 to 1.304 mV | 30 | ff_hot, sample 8 | schematic, extracted ota, cap_bank, rep_bank | met |
+| dr8_bank_switch_rc | ≤ 500 ps | 438.5 ps | 61.5 ps | 61.84 to 438.5 ps | 30 | ss_cold, sample 1 | schematic, extracted cap_bank, rep_bank | met |
+| dr24_int2_rc | ±8 % | 4.241 % | 3.759 % | -3.037 to 4.241 % | 30 | ff_hot, sample 9 | schematic, extracted ota, cap_bank, rep_bank | met |
+| dr21_code_hot_passives_high | 4 to 27 | 6 | 2 |  | 4 | ss_cold at 85 C, sample 1 | schematic, extracted ota, cap_bank, rep_bank | met |
+| dr21_rc_hot_passives_high | ±8 % | -0.5659 % | 7.4341 % | -0.5659 to -0.2681 % | 4 | ss_cold at 85 C, sample 3 | schematic, extracted ota, cap_bank, rep_bank | met |
+| dr21_code_cold_passives_low | 4 to 27 | 24 | 3 |  | 4 | ff_hot at -40 C, sample 1 | schematic, extracted ota, cap_bank, rep_bank | met |
+| dr21_rc_cold_passives_low | ±8 % | 0.2624 % | 7.7376 % | -0.06251 to 0.2624 % | 4 | ff_hot at -40 C, sample 2 | schematic, extracted ota, cap_bank, rep_bank | met |
+| dr16_ota_gain_supply_temperature | ≥ 40 dB | 43.27 dB | 3.27 dB | 43.27 to 48.95 dB | 24 | ff_hot at 85 C and 1.62 V | schematic, extracted ota, comparator, dac, cap_bank | met |
+| dr16_ota_net_conductance_supply_temperature | ≥ 0 uS | 2.183 uS | 2.183 uS | 2.183 to 4.775 uS | 24 | ff_hot at 85 C and 1.98 V | schematic, extracted ota, comparator, dac, cap_bank | met |
+| dr16_ota_gain_ff_hot_low_supply | ≥ 40 dB | 43.27 dB | 3.27 dB | 43.27 to 43.63 dB | 2 | ff_hot at 85 C and 1.62 V | schematic, extracted ota, comparator, dac, cap_bank | met |
+| dr10_sndr_model_typical | ≥ 58 dB | 59.17 dB | 1.17 dB |  | 1 | tt | model | met |
+| dr17_net_conductance_ff_hot | ≥ 0 uS | 2.183 uS | 2.183 uS | 2.183 to 2.192 uS | 2 | ff_hot | schematic, extracted ota, comparator, dac, cap_bank | met |
+| dr22_offset | none |  |  | -2.035 to 0.01210 %FS | 5 |  | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | reported |
+| dr23_rc_fixed_code | none |  |  | 2.313 to 9.101 % | 2 |  | schematic, extracted ota, cap_bank, rep_bank | reported |
+| dr23_sndr_calibrated_other_end | none |  |  | 58.73 to 59.69 dB | 2 |  | model | reported |
 <!-- datasheet.py end results -->
 
 ### What is not met
@@ -138,13 +157,13 @@ cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole
 The VDD current below is the mean over 3 to 10 us of a conversion run after calibration, with the given input. It holds the OTAs, the CMFB amplifiers, the bias, both comparators and the kit cells of the top level. The DAC drivers and the reference ladder run from VREFP and VREFN, and their current and the IBIAS current come from outside and are not measured by any bench. The specification bounds the supply current at typical (the supply_current row).
 
 <!-- datasheet.py supply -->
-Written by doc/datasheet.py from the conversion runs in the CI run of 1e1b4ea (signoff/ctdsm.toml).
+Written by doc/datasheet.py from the conversion runs in the CI run of 6ddfe50.
 
 | Corner | Code | VDD current at vin -0.5 FS (mA) | VDD current at vin 0 FS (mA) | VDD current at vin 0.5 FS (mA) |
 |---|---|---|---|---|
-| tt | 13 | 0.497 | 0.505 | 0.497 |
-| ss_cold | 7 | 0.461 | 0.468 | 0.461 |
-| ff_hot | 21 | 0.523 | 0.531 | 0.523 |
+| tt | 13 | 0.504 | 0.511 | 0.505 |
+| ss_cold | 7 | 0.468 | 0.472 | 0.468 |
+| ff_hot | 22 | 0.530 | 0.539 | 0.530 |
 <!-- datasheet.py end supply -->
 
 ## Offset
@@ -152,13 +171,13 @@ Written by doc/datasheet.py from the conversion runs in the CI run of 1e1b4ea (s
 The OTA1 offset reaches the output through 1 + R_in1/R_dac1 + R_in1/R_g, about 2.03, and sets the modulator's input-referred offset. It is measured as the conversion error at a zero input with mismatch samples at typical (the dr22_offset row, reported without a limit). DC lies outside the channel of a low-IF receiver, so no trim is provided.
 
 <!-- datasheet.py offset -->
-Written by doc/datasheet.py from the 5 samples of the dr22_offset row in the CI run of 1e1b4ea (signoff/ctdsm.toml).
+Written by doc/datasheet.py from the 5 samples of the dr22_offset row in the CI run of 6ddfe50.
 
 | | %FS | mV at the input |
 |---|---|---|
-| mean | -0.250 | -2.00 |
-| sigma | 0.652 | 5.22 |
-| range | -1.308 to +0.327 | -10.46 to +2.62 |
+| mean | -0.712 | -5.70 |
+| sigma | 0.775 | 6.20 |
+| range | -2.035 to +0.012 | -16.28 to +0.10 |
 <!-- datasheet.py end offset -->
 
 ## Noise and SNDR budget
@@ -172,18 +191,18 @@ The SNDR of a run is the worst over two tone bins (79 and 157 kHz in a record of
 In the runs named in the table the three inputs together lie 14 to 16 dB under the model's in-band noise and distortion and under the -72 dBFS that the loop budget allowed them (ctdsm architecture, Loop). The SNDR is therefore set by the loop's quantization noise, and the 58 dB row rests on the loop design (see What is not met).
 
 <!-- datasheet.py budget -->
-Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 1e1b4ea (signoff/ctdsm.toml); ss_cold from spec/model/ss_cold_sample_4 of the CI run of 1e1b4ea (signoff/ctdsm.toml); ff_hot from spec/model/ff_hot_sample_1 of the CI run of 1e1b4ea (signoff/ctdsm.toml)).
+Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_2 of the CI run of 6ddfe50; ss_cold from spec/model/ss_cold_sample_1 of the CI run of 6ddfe50; ff_hot from spec/model/ff_hot_sample_2 of the CI run of 6ddfe50).
 
 | At each corner's peak | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Amplitude (dBFS) and tone | -2.82 at 157 kHz | -2.82 at 157 kHz | -2.82 at 157 kHz |
-| Resistor and OTA noise, .noise estimate (dBFS) | -80.6 | -81.4 | -80.0 |
-| Supply disturbance, stated 10 mV rms, through int1's supply rejection (dBFS) | -90.1 (55.0 dB) | -87.3 (52.2 dB) | -92.1 (57.0 dB) |
-| DAC edge jitter, stated 5 ps rms, estimate from the record's edges (dBFS) | -82.9 | -83.0 | -83.0 |
-| These three together (dBFS) | -78.3 | -78.5 | -78.1 |
-| SNDR of the model without these inputs (dB) | 58.68 | 59.34 | 58.92 |
-| SNDR of the model with them (dB) | 58.69 | 59.01 | 59.16 |
-| In-band noise and distortion with them (dBFS) | -61.5 | -61.8 | -62.0 |
+| Amplitude (dBFS) and tone | -3.59 at 157 kHz | -5.14 at 157 kHz | -3.59 at 157 kHz |
+| Resistor and OTA noise, .noise estimate (dBFS) | -80.5 | -81.4 | -80.0 |
+| Supply disturbance, stated 10 mV rms, through int1's supply rejection (dBFS) | -91.3 (56.2 dB) | -88.9 (53.8 dB) | -91.7 (56.7 dB) |
+| DAC edge jitter, stated 5 ps rms, estimate from the record's edges (dBFS) | -82.7 | -82.3 | -82.6 |
+| These three together (dBFS) | -78.2 | -78.4 | -77.9 |
+| SNDR of the model without these inputs (dB) | 59.30 | 58.32 | 59.24 |
+| SNDR of the model with them (dB) | 58.96 | 59.14 | 59.09 |
+| In-band noise and distortion with them (dBFS) | -62.5 | -64.3 | -62.7 |
 <!-- datasheet.py end budget -->
 
 ## Plots
@@ -191,15 +210,15 @@ Written by doc/datasheet.py from the model run with the lowest peak at each corn
 <!-- datasheet.py model plots -->
 ![Model output spectrum at the worst corner](model_spectrum.png)
 
-Output spectrum of the model at tt, the corner with the lowest peak, from spec/model/tt_sample_4 of the CI run of 1e1b4ea (signoff/ctdsm.toml), at -2.82 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.69 dB, as the run did.
+Output spectrum of the model at tt, the corner with the lowest peak, from spec/model/tt_sample_2 of the CI run of 6ddfe50, at -3.59 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.96 dB, as the run did.
 
 ![Model SNDR against input amplitude](model_sndr.png)
 
-SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 1e1b4ea (signoff/ctdsm.toml); ss_cold from spec/model/ss_cold_sample_4 of the CI run of 1e1b4ea (signoff/ctdsm.toml); ff_hot from spec/model/ff_hot_sample_1 of the CI run of 1e1b4ea (signoff/ctdsm.toml)).
+SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_2 of the CI run of 6ddfe50; ss_cold from spec/model/ss_cold_sample_1 of the CI run of 6ddfe50; ff_hot from spec/model/ff_hot_sample_2 of the CI run of 6ddfe50).
 <!-- datasheet.py end model plots -->
 
 <!-- datasheet.py ota plot -->
 ![OTA gain and net output conductance](ota_gain.png)
 
-Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_5 of the CI run of 1e1b4ea (signoff/ctdsm.toml); ss_cold from spec/ota_dc/ss_cold_sample_5 of the CI run of 1e1b4ea (signoff/ctdsm.toml); ff_hot from spec/ota_dc/ff_hot_sample_5 of the CI run of 1e1b4ea (signoff/ctdsm.toml)).
+Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_8 of the CI run of 6ddfe50; ss_cold from spec/ota_dc/ss_cold_sample_5 of the CI run of 6ddfe50; ff_hot from spec/ota_dc/ff_hot_sample_9 of the CI run of 6ddfe50).
 <!-- datasheet.py end ota plot -->
