@@ -125,18 +125,18 @@ The plan of the modulator was reviewed before design work by working concrete fa
    * - DR23
      - moderate
      - The calibration holds only at the temperature where it ran: res_high_po's coefficient moves the RC product at a fixed code by about 6.6 % from -40 to 85 C.
-     - The datasheet is to state the drift at a fixed code and the model's SNDR at the drifted RC products, with a rule for recalibration.
-     - Not built yet. It belongs with drawing the banks, and stands in signoff/pending as dr23_temperature_drift.
+     - The datasheet states the drift at a fixed code and the model's SNDR at the drifted RC products, with a rule for recalibration.
+     - The reported rows dr23_rc_fixed_code (the calibration bench at tt, -40 and 85 C) and dr23_sndr_calibrated_other_end (the model_drift bench, the model at one end with the code that calibration set at the other). In the CI run of 6ddfe50 the RC at code 14 is +2.31 and +9.10 %, a drift of 0.053 % per kelvin, and the model gives 58.73 dB at 85 C (code 13 from -40 C) and 59.69 dB at -40 C (code 12 from 85 C). The datasheet's Temperature drift section gives the rule for recalibration, and notes that a part that ends on code 14 at -40 C reaches +9.10 % at 85 C.
    * - DR24
      - serious
      - int2's bank unit does not track int1's and the replica's over the MIM perimeter corners, so int2's calibrated RC can reach about ±9 %, and no row sees int2. The units are written as m copies that share one mismatch draw.
-     - Every bank and the replica are to be built from one unit capacitor, and the calibration bench is to probe int2 too.
-     - Not built yet. It belongs with drawing the banks, and stands in signoff/pending as dr24_int2_bank_unit.
+     - Every bank and the replica are built from one unit capacitor, and the calibration bench probes int2 too.
+     - Every bank is built from one 1.51 um MIM unit, each unit its own instance (circuits/cap_bank.sp, rep_bank.sp), drawn in common centroid by layout/cap_bank.py and checked by signoff/cap_bank.toml (SIGNOFF PASS, step error 0.30 LSB worst). The calibration bench probes int2, and the project row dr24_int2_rc gives -3.04 to +4.24 % with 10 samples at the three corners in the CI run of 6ddfe50. R_2 is 0.983 of 180 k, because the drawn banks left int2's RC 1.7 % above int1's at tt (Design failures, Calibration path).
    * - DR25
      - serious
      - R_dac1 and R_2 are single kit resistors whose capacitance the kit lumps at the ends, so no run carries their line delay, and the model's fit cannot put a delay on the DAC path alone.
-     - Both resistors are to be drawn in pieces as lines, measured by loop_delay, and the model's fit is to carry a delay on the DAC path.
-     - R_dac1 is drawn in 8 pieces by layout/dac.py (signoff/dac.toml checks its DRC, LVS and extraction) and R_2 is written in 8 pieces in int2, and loop_delay prints r_dac1_delay_ns and r2_delay_ns. The model's fit with a delay on the DAC path alone is not built, and stands in signoff/pending as dr25_resistor_lines.
+     - Both resistors are drawn in pieces as lines and measured by loop_delay, and the model's fit carries a delay on the DAC path.
+     - R_dac1 is drawn in 8 pieces by layout/dac.py (signoff/dac.toml checks its DRC, LVS and extraction) and R_2 is written in 8 pieces in int2, and loop_delay prints r_dac1_delay_ns and r2_delay_ns (0.45 and 0.16 ns at tt, 0.50 and 0.21 ns at ss_cold). The model carries the DAC's current into int1 behind a lag tau_d of its own, read with k_v from int1's output, where the input and the DAC meet (0.57 ns at tt in the CI run of 6ddfe50, fit errors 1.9 to 2.6 % over its model runs, against 7.5 % at tt with the old tie). `make loop` with the drawn delays gives 59.13 and 59.01 dB, so the loop was not refitted, and the model's SNDR row gives 58.95 dB worst in the CI run of 6ddfe50, 0.05 dB short of the 59 dB aimed at.
    * - DR26
      - moderate
      - The layout's dummies were islands of their own, 0.6 um from the array, and ABBA with two-finger units put both ends of the input array on xm1 and of the cross array on xm9, so edge stress and poly density fell on one device of each pair.

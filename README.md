@@ -25,54 +25,67 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 1e1b4ea, with shared/ beside it and HOME empty (`bash .ci/run` timed by GNU time: 1,881 s of wall time on 8 cores, 10,651 s of user and 60 s of system time; the spec check of signoff/ctdsm.toml took 1,490 s and its faults 315 s). Every row simulates the schematic netlists, with junction areas and estimated wire loads, except the OTA, which is the extraction of its drawn layout, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml and signoff/ota.toml both ended SIGNOFF PASS. doc/results.md has every row with its range, margin and run, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 6ddfe50, with shared/ beside it and HOME empty (`bash .ci/run` timed by GNU time: 2,563 s of wall time on 8 cores, 14,602 s of user and 79 s of system time; the spec check of signoff/ctdsm.toml took 1,912 s and its faults 606 s). Every row of signoff/ctdsm.toml simulates the extractions of the drawn OTA, comparator, DAC and banks among the schematic netlists of the other blocks, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS and signoff/comparator.toml SIGNOFF OPEN (below). doc/results.md has every row with its range, margin, run and the cells that were extracted in it, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
 
-| Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
-|---|---|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.303 %FS (range -0.267 to +0.303) | 0.70 %FS | tt, vin -0.5 | conversion | extracted OTA | met |
-| Conversion error, every corner | ±1 %FS | 0.388 %FS (range -0.291 to +0.388) | 0.61 %FS | ss_cold, vin -0.5 | conversion | extracted OTA | met |
-| Supply current at typical | ≤ 1.5 mA | 0.505 mA | 0.99 mA | tt, vin 0 | conversion | extracted OTA | met |
-| Calibrated RC error | ±8 % | -3.08 % (range -3.08 to +0.44) | 4.9 % | ss_cold sample 10 | calibration | extracted OTA | met |
-| RC error before trim (code 14) | reported | -22.4 to +36.2 % | | every corner | calibration | extracted OTA | measured |
-| OTA DC gain, full load | ≥ 40 dB | 44.65 dB (range to 49.60) | 4.65 dB | ff_hot sample 5 | ota_dc | extracted | met |
-| OTA net output conductance | ≥ 0 uS | 1.74 uS | 1.74 uS | ff_hot sample 9 | ota_dc | extracted | met |
-| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 125.2 MHz | 75.2 MHz | ff_hot | ota_ac | extracted | met |
-| Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | extracted | met |
-| CMFB phase margin | ≥ 45 deg | 62.8 deg | 17.8 deg | ff_hot | cmfb | extracted | met |
-| Start-up settling | ≤ 1 us | 0.364 us | 0.64 us | ss_cold | startup | extracted | met |
-| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 51.6 dB | 15.6 dB | ss_cold sample 8 | psrr | extracted OTA | met |
-| Peak SNDR over 625 kHz | ≥ 58 dB | 58.69 dB (range to 59.75) | 0.69 dB | tt sample 4 | model | model | met |
-| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.061 %FS | 0.94 %FS | tt | agreement | model, extracted OTA | met |
-| cal_sar bench, failed checks | 0 | 0 | | no corner | logic | RTL in Icarus | met |
-| cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | RTL in Icarus | met |
-| cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | routed sky130hd | met |
-| cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | routed sky130hd | met |
-| OTA DC gain, stretch | ≥ 50 dB | 44.65 dB | -5.4 dB | ff_hot sample 5 | ota_dc | extracted | missed (stretch) |
-| Peak SNDR, stretch | ≥ 64 dB | 58.69 dB | -5.3 dB | tt sample 4 | model | model | missed (stretch) |
-
-signoff/ota.toml's own row, the drawn OTA's gain with 10 samples at tt, passed in the same run, as did its DRC and LVS.
+| Row | Limit | Worst | Margin | Where | Bench | Status |
+|---|---|---|---|---|---|---|
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.279 %FS (range -0.267 to +0.279) | 0.72 %FS | tt, vin -0.5 | conversion | met |
+| Conversion error, every corner | ±1 %FS | 0.291 %FS (range -0.279 to +0.291) | 0.71 %FS | ss_cold, vin -0.5 | conversion | met |
+| Supply current at typical | ≤ 1.5 mA | 0.511 mA | 0.99 mA | tt, vin 0 | conversion | met |
+| Calibrated RC error | ±8 % | +1.73 % (range -0.89 to +1.73) | 6.3 % | ff_hot sample 2 | calibration | met |
+| RC error before trim (code 14) | reported | -23.1 to +40.0 % | | every corner | calibration | measured |
+| OTA DC gain, full load | ≥ 40 dB | 44.28 dB (range to 48.26) | 4.28 dB | ff_hot sample 9 | ota_dc | met |
+| OTA net output conductance | ≥ 0 uS | 1.75 uS | 1.75 uS | ff_hot sample 6 | ota_dc | met |
+| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 109.7 MHz | 59.7 MHz | ff_hot | ota_ac | met |
+| Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | met |
+| CMFB phase margin | ≥ 45 deg | 62.7 deg | 17.7 deg | ff_hot | cmfb | met |
+| Start-up settling | ≤ 1 us | 0.358 us | 0.64 us | tt | startup | met |
+| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 6 | psrr | met |
+| Peak SNDR over 625 kHz | ≥ 58 dB | 58.95 dB (range to 59.96) | 0.95 dB | tt sample 2 | model | met |
+| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.061 %FS | 0.94 %FS | tt | agreement | met |
+| cal_sar bench, failed checks | 0 | 0 | | no corner | logic | met |
+| cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | met |
+| cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | met |
+| cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | met |
+| OTA DC gain, stretch | ≥ 50 dB | 44.28 dB | -5.7 dB | ff_hot sample 9 | ota_dc | missed (stretch) |
+| Peak SNDR, stretch | ≥ 64 dB | 58.95 dB | -5.05 dB | tt sample 2 | model | missed (stretch) |
 
 Project rows for cases of the design review, from the same run:
 
-| Row | Limit | Worst | Where | Bench | Netlist | Status |
-|---|---|---|---|---|---|---|
-| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 1.64 ns | ss_cold | loop_delay | schematic | met |
-| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.32 mV | ff_hot sample 8 | calibration | extracted OTA | met |
-| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 270 ps | ss_cold sample 6 | cap_bank | schematic | met |
-| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -2.50 % | ss_cold at 85 C | calibration | extracted OTA | met |
-| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 23, -0.67 % | ff_hot at -40 C | calibration | extracted OTA | met |
-| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 43.41 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | met |
-| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.08 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted | met |
-| dr16_ota_gain_ff_hot_low_supply: ota_dc at ff_hot, 1.62 V, 85 C, nominal | ≥ 40 dB | 43.41 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted | met |
-| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.31 dB | tt | model | model | met |
-| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.08 uS | ff_hot | ota_dc | extracted | met |
-| dr22_offset: conversion at vin 0, 5 samples at tt | reported | -1.31 to +0.33 %FS (mean -0.25, sigma 0.65) | tt | conversion | extracted OTA | reported |
+| Row | Limit | Worst | Where | Bench | Status |
+|---|---|---|---|---|---|
+| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 5.71 ns | ss_cold | loop_delay | met |
+| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.30 mV | ff_hot sample 8 | calibration | met |
+| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 439 ps | ss_cold sample 1 | cap_bank | met |
+| dr24_int2_rc: int2's calibrated RC against 1.1 times nominal | ±8 % | +4.24 % (range -3.04 to +4.24) | ff_hot sample 9 | calibration | met |
+| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -0.57 % | ss_cold at 85 C | calibration | met |
+| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +0.26 % | ff_hot at -40 C | calibration | met |
+| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | met |
+| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.18 uS | ff_hot at 1.98 V, 85 C | ota_dc | met |
+| dr16_ota_gain_ff_hot_low_supply: ota_dc at ff_hot, 1.62 V, 85 C, nominal | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | met |
+| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.17 dB | tt | model | met |
+| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.18 uS | ff_hot | ota_dc | met |
+| dr22_offset: conversion at vin 0, 5 samples at tt | reported | -2.04 to +0.01 %FS (mean -0.71, sigma 0.78) | tt | conversion | reported |
+| dr23_rc_fixed_code: RC at code 14 at -40 and 85 C | reported | +2.31 and +9.10 % | tt | calibration | reported |
+| dr23_sndr_calibrated_other_end: model at one end with the other end's code | reported | 58.73 dB at 85 C, 59.69 dB at -40 C | tt | model_drift | reported |
 
-The drawn OTA passes DRC in KLayout's and Magic's decks and LVS in netgen, with an area of 31,172 um² (signoff/ota.toml in the same CI run) and 2,045 fF of extracted wiring capacitance (the 620 capacitors that `make gds` extracts). The five planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (34.01 dB), resonator_uncrossed by dr10_sndr_model_typical (51.28 dB), cal_sar_polarity by logic_bench, and layout_input_finger by LVS in signoff/ota.toml.
+Each drawn cell's own configuration, in the same run:
 
-The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold: vin -0.5 gave 0.327 and 0.363 %FS from the same deck in earlier runs with the OTA before the redesign, and 0.351 and 0.327 %FS in the CI runs of 2ebc10d and a2bcd09. The cause was not found.
+| Configuration | DRC, LVS, extraction | Row | Worst | Status |
+|---|---|---|---|---|
+| signoff/ota.toml | pass, 31,172 um², 2,045 fF of wiring | ota_gain_extracted, 10 samples at tt, ≥ 40 dB | 46.31 dB | SIGNOFF PASS |
+| signoff/comparator.toml | pass, 1,827 um², 218.5 fF | comparator_decision_1mv, ≤ 2.5 ns | 4.41 ns at ss_cold (2.08 ns at tt, 1.41 ns at ff_hot) | SIGNOFF OPEN |
+| | | comparator_offset, 10 samples at tt, reported | -20.9 to +14.8 mV | reported |
+| signoff/dac.toml | pass, 5,311 um², 362.6 fF | dac_levels, each level against the reference, 10 samples, ≤ 0.3 % | 0.134 % at ff_hot sample 2 | SIGNOFF PASS |
+| signoff/cap_bank.toml | pass, cap_bank 2,623 um² and 187.2 fF, rep_bank 4,891 um² and 428.6 fF | bank_step_error, 10 samples, ≤ 0.5 LSB | 0.299 LSB at ff_hot sample 6 | SIGNOFF PASS |
 
-The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, doc/mc.md), with G_net positive everywhere, but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The model holds 58 dB at all 46 crossings (58.30 dB worst at ff, 1.62 V, -40 C, passives high, the model bench without mismatch at f537559, doc/crossed.md). On a mismatch draw that CI does not use (`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ff_hot --samples 4 --seed 7` at bad1b3b), the peak SNDR row, whose margin is the smallest, gave 58.96 dB worst (ff_hot, model). The loop design (`make loop`) gives a worst quantization-limited peak SQNR of 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR23 to DR25, DR30, DR31) and CI's cost, which the change of cores in `make test` took to 0.80 of ce7cb48's on the same machine (10,711 against 13,346 s of user and system time, 1,881 against 1,979 s of wall time), not to the half aimed at.
+The comparator's configuration is open because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns of the loop's delay budget, where the schematic without wiring takes 1.76 ns. Two floorplans, a mirrored core and five resizings were recorded (doc/failures.md, Comparators), and the row stands in signoff/pending. The loop itself holds, because the DAC is retimed on the falling edge (dr14, 5.71 ns against 10 ns) and the model takes the measured decision time.
+
+The nine planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (33.96 dB), resonator_uncrossed by dr10_sndr_model_typical (51.01 dB), cal_sar_polarity by logic_bench, and layout_input_finger, layout_comparator_input, layout_dac_leg and layout_bank_bitline by LVS in their cells' configurations.
+
+The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold in earlier runs, and the cause was not found.
+
+The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, `make mc` at 63c0ea5, doc/mc.md), both with the comparator, DAC and banks still from their schematics, and the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The loop design (`make loop` at 25b21ba) gives a worst quantization-limited peak SQNR of 59.13 dB with the delays that loop_delay measures at tt on the drawn comparator and DAC and 59.01 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR30, DR31), the comparator's delay budget and CI's cost, which with the drawn cells came to 1.37 times that of 1e1b4ea on the same machine (14,681 against 10,711 s of user and system time) and 2,563 s of wall time, over the 40 minutes aimed at.
 
 ## Loop
 
@@ -92,12 +105,12 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 
 ## Model
 
-The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.modelbench sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
+The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the DAC's current into int1 behind R_dac1's line lag, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.modelbench sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
 
 | Block run | Deck | Gives |
 |---|---|---|
 | calibration path | benches/model_calibration.sp | the code that cal_sar sets (the calibration bench's path without its int1 step probes, which the ac run below replaces) |
-| loop filter, ac | benches/model_loop.sp | the transfer functions from the input and from the DAC to int1's and int2's outputs and the comparator input, which the state equations are fitted to (integrator gains at the calibrated code, the resonator with its sign, the OTAs' poles and zeros, the summer weights and leg poles), int1 alone for its leak, both leaks again with the outputs at ±0.25 V per side, the DAC levels at both data values, and .noise at the comparator input |
+| loop filter, ac | benches/model_loop.sp | the transfer functions from the input and from the DAC to int1's and int2's outputs and the comparator input, which the state equations are fitted to (integrator gains at the calibrated code, the resonator with its sign, the OTAs' poles and zeros, the summer weights and leg poles; the DAC's gain and line lag into int1 are read from int1's output, where input and DAC meet at one node), int1 alone for its leak, both leaks again with the outputs at ±0.25 V per side, the DAC levels at both data values, and .noise at the comparator input |
 | comparator | benches/model_comparator.sp | offset, decision time against overdrive, the retimed DAC edge after the sampling edge |
 | psrr | benches/psrr.sp | int1's supply rejection |
 

@@ -89,15 +89,17 @@ Project rows for cases of the design review:
 
 ### What is not met
 
-Every row of the specification and every project row holds in the CI run of 1e1b4ea (signoff/ctdsm.toml and signoff/ota.toml both ended SIGNOFF PASS), and neither stretch row is reached.
+Every row of the specification and every project row of signoff/ctdsm.toml holds in the CI run of 6ddfe50, on the extracted OTA, comparator, DAC and banks, and neither stretch row is reached. signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS there. signoff/comparator.toml ended SIGNOFF OPEN, because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns that the loop's delay budget gave it (2.08 ns at tt, 1.41 ns at ff_hot, the comparator bench in the same run). The schematic without wiring takes 1.76 ns there, and the drawing puts 10 to 19 fF of wiring on every node of the StrongARM, its buffers and the latch. Two floorplans, a mirrored core and five resizings were recorded (Design failures, Comparators), and the row stands in signoff/pending. The loop does not depend on the budget itself, because the DAC is retimed on the falling edge: loop_delay's decision at 1 mV is 5.71 ns at ss_cold against the 10 ns of dr14, and the model takes each run's measured decision time.
 
-The OTA holds 40 dB at all 46 crossings of the specified range without mismatch (41.09 dB worst at ff, 1.62 V, 85 C with passives high, ota_dc on the extracted OTA at 63c0ea5, Crossed corners) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, Mismatch sweeps), but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high (ff, sf and tt). There the input device on the low output has least drain-source voltage and its gds rises at the swing end, and G_neg, which follows the resistors, is smallest against G_pos (doc/ota.md).
+The OTA holds 40 dB at all 46 crossings of the specified range without mismatch (41.09 dB worst at ff, 1.62 V, 85 C with passives high, ota_dc on the extracted OTA at 63c0ea5, Crossed corners) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, Mismatch sweeps), but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high (ff, sf and tt). There the input device on the low output has least drain-source voltage and its gds rises at the swing end, and G_neg, which follows the resistors, is smallest against G_pos (doc/ota.md). Neither the crossings nor the 100-sample sweeps were run again with the comparator, DAC and banks extracted.
 
-The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window, to leave room for the other noise sources. `make loop` gives 58.77 dB with the tt loop delays and 58.50 dB with the ss_cold ones over RC 1.012 to 1.188 (Design review, DR19). The target is missed by 1.5 dB after three recorded attempts, and about 1 dB of it is the line lag of R_g (Design failures, Loop). The 58 dB row is met in the model runs named above, with the margin that the results table gives.
+The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window. With the delays that loop_delay measures on the drawn comparator and DAC, R_dac1 a line, `make loop` gives 59.13 dB with the tt delays and 59.01 dB with the ss_cold ones over RC 1.012 to 1.188 (`make loop` at 25b21ba, the same legs as before), so the loop was not refitted. The model's 59 dB aimed at for the worst sample is missed by 0.05 dB (58.95 dB at tt sample 2 in the CI run of 6ddfe50).
 
-The CMFB phase margin reaches the 55 deg aimed at: 62.77 deg worst in the CI run of 1e1b4ea (cmfb, ff_hot, extracted OTA), 59.0 deg over 100 samples at ff_hot (`make mc` at 63c0ea5) and 61.9 deg over the crossings without mismatch (cmfb at f537559).
+The CMFB phase margin reaches the 55 deg aimed at: 62.71 deg worst in the CI run of 6ddfe50 (cmfb, ff_hot).
 
-Neither stretch row is reached. In the CI run of 1e1b4ea the OTA gives 44.65 dB against 50 dB and the model 58.69 dB against 64 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
+CI's cost grew with the drawn cells: the clean-clone .ci/run of 6ddfe50 took 2,563 s of wall time on 8 cores and 14,681 s of user and system time, 1.37 times the 10,711 s of 1e1b4ea on the same machine and past the 40 minutes aimed at (signoff/pending, ci_cost_drawn).
+
+Neither stretch row is reached. In the CI run of 6ddfe50 the OTA gives 44.28 dB against 50 dB and the model 58.95 dB against 64 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
 
 ## Ports
 
@@ -141,6 +143,19 @@ The references and IBIAS must be valid before rst_n rises, and CLK must run. Whi
 cal_done rises on the 103rd rising clock edge after rst_n rises, so a calibration takes 103 clocks (2.58 us at 40 MHz). In the conversion bench at tt in the CI run of 83475c2, cal_done crossed half the supply 2.556 us after rst_n rose. The conversion rows discard 32 further clocks for the loop to settle before their record starts.
 
 cal_sar accepts final codes 1 to 30. A code of 0 or 31, which a stuck comparator or invalid references give, raises cal_fail and keeps INT_RST high, so the modulator stays held until rst_n is pulsed again. The banks are drawn at 0.95 of the loop's nominal capacitance, so calibration ends on code 12 or 13 at tt, and the kit's RC spread before trim (-28.5 % to +47.1 % at code 14) lands on codes 6 to 25 over the 46 crossings of process, supply, temperature and passives (Crossed corners, Results). The project rows dr21 keep the two ends at least three codes inside the window with mismatch.
+
+## Temperature drift
+
+The calibration sets the code at the temperature where it runs, and the RC product then follows res_high_po's temperature coefficient. At typical, the RC product at the fixed code 14 is +2.31 % against 1.1 times nominal at -40 C and +9.10 % at 85 C (the dr23_rc_fixed_code row, calibration bench, CI run of 6ddfe50), a drift of 6.6 % over the range, 0.053 % per kelvin.
+
+| Calibrated at | Code | RC there | Run at | RC there | Model SNDR there |
+|---|---|---|---|---|---|
+| -40 C | 14 (13 in the model's calibration path) | +2.32 % | 85 C | +9.10 % at code 14 | 58.73 dB at code 13 |
+| 85 C | 12 | +0.07 % | -40 C | -6.2 % | 59.69 dB at code 12 |
+
+The codes and the RC products at their own temperature are the calibration bench's at typical, and +9.10 % is its RC at code 14 and 85 C. The -6.2 % is derived from the two fixed-code figures (1.0007 / 1.0664), not simulated. The SNDR is the dr23_sndr_calibrated_other_end row, the model at one end with the code that its calibration path set at the other end (the model_drift bench in the same run). The model's calibration path, with its own loads, ends on code 13 at -40 C where the calibration bench ends on code 14, since -40 C lies near a decision boundary at typical. So the SNDR at 85 C is for about +4.6 %, and the part that ends on code 14 at -40 C reaches +9.10 % at 85 C, outside the ±8 % that the calibration holds and outside the loop's window of 1.012 to 1.188, where the loop design gives about 58.4 dB of quantization-limited SQNR at 1.21 (Design review, DR23). Only typical was run at both ends.
+
+A calibration therefore holds for a change of temperature of (8 - |e|) / 0.053 K, where e is the residue of the calibration in percent, which is at most 2.3 % in the runs above and 107 K at that residue. The rule is to recalibrate (take rst_n low and high again, 103 clocks) whenever the die temperature has moved by more than 100 K since the last calibration, and in particular before a part that was calibrated at -40 C is run above 60 C. A recalibration request that runs the search without a reset is left to the modes.
 
 ## Overload recovery
 
