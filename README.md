@@ -27,47 +27,47 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 Figures from `signoff run` in `.ci/run` on a clean clone of commit 6ddfe50, with shared/ beside it and HOME empty (`bash .ci/run` timed by GNU time: 2,563 s of wall time on 8 cores, 14,602 s of user and 79 s of system time; the spec check of signoff/ctdsm.toml took 1,912 s and its faults 606 s). Every row of signoff/ctdsm.toml simulates the extractions of the drawn OTA, comparator, DAC and banks among the schematic netlists of the other blocks, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS and signoff/comparator.toml SIGNOFF OPEN (below). doc/results.md has every row with its range, margin, run and the cells that were extracted in it, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
 
-| Row | Limit | Worst | Margin | Where | Bench | Status |
-|---|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.279 %FS (range -0.267 to +0.279) | 0.72 %FS | tt, vin -0.5 | conversion | met |
-| Conversion error, every corner | ±1 %FS | 0.291 %FS (range -0.279 to +0.291) | 0.71 %FS | ss_cold, vin -0.5 | conversion | met |
-| Supply current at typical | ≤ 1.5 mA | 0.511 mA | 0.99 mA | tt, vin 0 | conversion | met |
-| Calibrated RC error | ±8 % | +1.73 % (range -0.89 to +1.73) | 6.3 % | ff_hot sample 2 | calibration | met |
-| RC error before trim (code 14) | reported | -23.1 to +40.0 % | | every corner | calibration | measured |
-| OTA DC gain, full load | ≥ 40 dB | 44.28 dB (range to 48.26) | 4.28 dB | ff_hot sample 9 | ota_dc | met |
-| OTA net output conductance | ≥ 0 uS | 1.75 uS | 1.75 uS | ff_hot sample 6 | ota_dc | met |
-| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 109.7 MHz | 59.7 MHz | ff_hot | ota_ac | met |
-| Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | met |
-| CMFB phase margin | ≥ 45 deg | 62.7 deg | 17.7 deg | ff_hot | cmfb | met |
-| Start-up settling | ≤ 1 us | 0.358 us | 0.64 us | tt | startup | met |
-| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 6 | psrr | met |
-| Peak SNDR over 625 kHz | ≥ 58 dB | 58.95 dB (range to 59.96) | 0.95 dB | tt sample 2 | model | met |
-| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.061 %FS | 0.94 %FS | tt | agreement | met |
-| cal_sar bench, failed checks | 0 | 0 | | no corner | logic | met |
-| cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | met |
-| cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | met |
-| cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | met |
-| OTA DC gain, stretch | ≥ 50 dB | 44.28 dB | -5.7 dB | ff_hot sample 9 | ota_dc | missed (stretch) |
-| Peak SNDR, stretch | ≥ 64 dB | 58.95 dB | -5.05 dB | tt sample 2 | model | missed (stretch) |
+| Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.279 %FS (range -0.267 to +0.279) | 0.72 %FS | tt, vin -0.5 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| Conversion error, every corner | ±1 %FS | 0.291 %FS (range -0.279 to +0.291) | 0.71 %FS | ss_cold, vin -0.5 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| Supply current at typical | ≤ 1.5 mA | 0.511 mA | 0.99 mA | tt, vin 0 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| Calibrated RC error | ±8 % | +1.73 % (range -0.89 to +1.73) | 6.3 % | ff_hot sample 2 | calibration | extracted ota, cap_bank, rep_bank | met |
+| RC error before trim (code 14) | reported | -23.1 to +40.0 % | | every corner | calibration | extracted ota, cap_bank, rep_bank | measured |
+| OTA DC gain, full load | ≥ 40 dB | 44.28 dB (range to 48.26) | 4.28 dB | ff_hot sample 9 | ota_dc | extracted ota, comparator, dac, cap_bank | met |
+| OTA net output conductance | ≥ 0 uS | 1.75 uS | 1.75 uS | ff_hot sample 6 | ota_dc | extracted ota, comparator, dac, cap_bank | met |
+| OTA unity-gain frequency, integrator load | ≥ 50 MHz | 109.7 MHz | 59.7 MHz | ff_hot | ota_ac | extracted ota, comparator, dac, cap_bank | met |
+| Integrator loop phase margin | ≥ 45 deg | 90.0 deg | 45.0 deg | ss_cold | ota_ac | extracted ota, comparator, dac, cap_bank | met |
+| CMFB phase margin | ≥ 45 deg | 62.7 deg | 17.7 deg | ff_hot | cmfb | extracted ota, comparator, dac, cap_bank | met |
+| Start-up settling | ≤ 1 us | 0.358 us | 0.64 us | tt | startup | extracted ota, comparator, dac, cap_bank | met |
+| int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 6 | psrr | extracted ota, dac, cap_bank | met |
+| Peak SNDR over 625 kHz | ≥ 58 dB | 58.95 dB (range to 59.96) | 0.95 dB | tt sample 2 | model | model | met |
+| Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.061 %FS | 0.94 %FS | tt | agreement | model and transistors, all extracted | met |
+| cal_sar bench, failed checks | 0 | 0 | | no corner | logic | RTL in Icarus | met |
+| cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | RTL in Icarus | met |
+| cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | routed sky130hd | met |
+| cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | routed sky130hd | met |
+| OTA DC gain, stretch | ≥ 50 dB | 44.28 dB | -5.7 dB | ff_hot sample 9 | ota_dc | extracted ota, comparator, dac, cap_bank | missed (stretch) |
+| Peak SNDR, stretch | ≥ 64 dB | 58.95 dB | -5.05 dB | tt sample 2 | model | model | missed (stretch) |
 
 Project rows for cases of the design review, from the same run:
 
-| Row | Limit | Worst | Where | Bench | Status |
-|---|---|---|---|---|---|
-| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 5.71 ns | ss_cold | loop_delay | met |
-| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.30 mV | ff_hot sample 8 | calibration | met |
-| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 439 ps | ss_cold sample 1 | cap_bank | met |
-| dr24_int2_rc: int2's calibrated RC against 1.1 times nominal | ±8 % | +4.24 % (range -3.04 to +4.24) | ff_hot sample 9 | calibration | met |
-| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -0.57 % | ss_cold at 85 C | calibration | met |
-| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +0.26 % | ff_hot at -40 C | calibration | met |
-| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | met |
-| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.18 uS | ff_hot at 1.98 V, 85 C | ota_dc | met |
-| dr16_ota_gain_ff_hot_low_supply: ota_dc at ff_hot, 1.62 V, 85 C, nominal | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | met |
-| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.17 dB | tt | model | met |
-| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.18 uS | ff_hot | ota_dc | met |
-| dr22_offset: conversion at vin 0, 5 samples at tt | reported | -2.04 to +0.01 %FS (mean -0.71, sigma 0.78) | tt | conversion | reported |
-| dr23_rc_fixed_code: RC at code 14 at -40 and 85 C | reported | +2.31 and +9.10 % | tt | calibration | reported |
-| dr23_sndr_calibrated_other_end: model at one end with the other end's code | reported | 58.73 dB at 85 C, 59.69 dB at -40 C | tt | model_drift | reported |
+| Row | Limit | Worst | Where | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 5.71 ns | ss_cold | loop_delay | extracted ota, comparator, dac, cap_bank | met |
+| dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.30 mV | ff_hot sample 8 | calibration | extracted ota, cap_bank, rep_bank | met |
+| dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 439 ps | ss_cold sample 1 | cap_bank | extracted cap_bank, rep_bank | met |
+| dr24_int2_rc: int2's calibrated RC against 1.1 times nominal | ±8 % | +4.24 % (range -3.04 to +4.24) | ff_hot sample 9 | calibration | extracted ota, cap_bank, rep_bank | met |
+| dr21 code and RC at the highest RC product (ss_cold at 85 C, 4 samples) | codes 4 to 27, ±8 % | code 6, -0.57 % | ss_cold at 85 C | calibration | extracted ota, cap_bank, rep_bank | met |
+| dr21 code and RC at the lowest RC product (ff_hot at -40 C, 4 samples) | codes 4 to 27, ±8 % | code 24, +0.26 % | ff_hot at -40 C | calibration | extracted ota, cap_bank, rep_bank | met |
+| dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted ota, comparator, dac, cap_bank | met |
+| dr16 OTA net conductance at the same points | ≥ 0 uS | 2.18 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted ota, comparator, dac, cap_bank | met |
+| dr16_ota_gain_ff_hot_low_supply: ota_dc at ff_hot, 1.62 V, 85 C, nominal | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted ota, comparator, dac, cap_bank | met |
+| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.17 dB | tt | model | model | met |
+| dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.18 uS | ff_hot | ota_dc | extracted ota, comparator, dac, cap_bank | met |
+| dr22_offset: conversion at vin 0, 5 samples at tt | reported | -2.04 to +0.01 %FS (mean -0.71, sigma 0.78) | tt | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | reported |
+| dr23_rc_fixed_code: RC at code 14 at -40 and 85 C | reported | +2.31 and +9.10 % | tt | calibration | extracted ota, cap_bank, rep_bank | reported |
+| dr23_sndr_calibrated_other_end: model at one end with the other end's code | reported | 58.73 dB at 85 C, 59.69 dB at -40 C | tt | model_drift | model | reported |
 
 Each drawn cell's own configuration, in the same run:
 

@@ -12,7 +12,7 @@ Each integrator's OTA is a single-stage fully differential amplifier whose load 
 
 The OTA layout is drawn by layout/render.py from the GDS that `make gds-ota` writes.
 
-The loop comparator, the DAC and the capacitor banks are drawn as well, each by a script of its own, and every row of the modulator simulates the extraction of the OTA, the comparator, the DAC and the banks. The comparator's input pair runs AABBBBAA on one diffusion with dummies at both ends, its latch pairs are mirrored, and its clock and tail trunks run on the centre line between the pair's trunks, so the kickback reaches both inputs alike. R_dac1 is a line of eight res_high_po pieces at R_in1's width on each side, and the two lines are interleaved piece by piece between dummy pieces. R_2 is written as a line of eight pieces too, and loop_delay measures the delay of both lines (0.45 ns for R_dac1 and 0.16 ns for R_2 at tt). Every bank, int1's, int2's and the replica's, is built from one MIM unit of 1.51 um (6.13 fF with its wiring), each unit its own instance, so that the banks share one perimeter share and int2's RC follows int1's over the capacitor corners. int2 has one bank cell on each side, int1 three in parallel, and the replica's bank is a cell of its own from the same unit. Each bank array is common centroid inside a ring of dummy units.
+The loop comparator, the DAC and the capacitor banks are drawn as well, each by a script of its own, and every row of the modulator simulates the extraction of the OTA, the comparator, the DAC and the banks. The comparator's input pair runs AABBBBAA on one diffusion with dummies at both ends, its latch pairs are mirrored, and its clock and tail trunks run on the centre line between the pair's trunks, so the kickback reaches both inputs alike. R_dac1 is a line of eight res_high_po pieces at R_in1's width on each side, and the two lines are interleaved piece by piece between dummy pieces. R_2 is written as a line of eight pieces too, and loop_delay measures the delay of both lines (0.45 ns for R_dac1 and 0.16 ns for R_2 at tt, 0.50 and 0.21 ns at ss_cold, on the extracted OTA, comparator, DAC and banks in the CI run of 6ddfe50). Every bank, int1's, int2's and the replica's, is built from one MIM unit of 1.51 um (6.13 fF with its wiring), each unit its own instance, so that the banks share one perimeter share and int2's RC follows int1's over the capacitor corners. int2 has one bank cell on each side, int1 three in parallel, and the replica's bank is a cell of its own from the same unit. Each bank array is common centroid inside a ring of dummy units.
 
 | Cell | Size | Area |
 |---|---|---|

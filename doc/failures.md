@@ -127,6 +127,8 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **The agreement printed a signed difference against a lone maximum.** The first agreement run printed -0.012 %FS for a row that bounds the difference by 1 %FS from above only, so a large negative difference would have passed. code_diff_pct is now the size of the difference, and its sign is printed as code_diff_signed_pct.
 - **The calibration bench was most of the model's time.** The model's first runs took the code from the calibration bench, whose two int1 step probes made it 73 s of a 90 s run, so the model runs the calibration path alone (benches/model_calibration.sp, 22 s with gear against 46 s for the bench) and takes int1's real rc at that code from the loop filter's ac run. A review of the change put the model back on the bench itself to drop the second deck, and the clean-clone .ci/run of 285fbe1 then took 1892 s, over the 30 minutes (the same work had taken 1606 s at 2ebc10d, and most of the difference was the machine, with every bench slower). The separate path deck was kept for the 13 model runs' 24 s each, and both decks share the circuit files.
 
+- **A free DAC lag in the loop fit took up another path's error.** The first fit with a DAC-path lag left k_v and tau_d free among the other loop fields. On the lumped schematic at tt it found tau_d 0.63 ns and tau1 0.74 ns, lowered the weighted misfit from 0.265 to 0.208 by bettering int2's output, and raised the fit error to int1's output and the comparator input from 1.9 to 8.2 %, near the 10 % limit (the model at tt, `signoff sim` into build/model_taud). k_v and tau_d are now read from int1's output, where the input and the DAC meet, so that the lag is that of the DAC path alone: on the lumped schematic it reads a 13 ps lead and is held at none (fit error 1.88 %), and with R_dac1 a line it reads 0.57 ns (fit error 1.96 %).
+
 ## Logic
 
 - **Icarus case statements on strings.** A `case` on the testbench's case names stopped vvp with "%cmp/u operand width mismatch". The names are compared with if and else.
