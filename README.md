@@ -79,6 +79,8 @@ Each drawn cell's own configuration, in the same run:
 | signoff/dac.toml | pass, 5,311 um², 362.6 fF | dac_levels, each level against the reference, 10 samples, ≤ 0.3 % | 0.134 % at ff_hot sample 2 | SIGNOFF PASS |
 | signoff/cap_bank.toml | pass, cap_bank 2,623 um² and 187.2 fF, rep_bank 4,891 um² and 428.6 fF | bank_step_error, 10 samples, ≤ 0.5 LSB | 0.299 LSB at ff_hot sample 6 | SIGNOFF PASS |
 
+On a mismatch draw that CI does not use (`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ff_hot --samples 4 --seed 7` on the code of 7918bc4), the SNDR row, whose margin is the smallest, gave 58.70 dB worst (ff_hot, model), against 58.95 dB on CI's draw. No other row with under 2 dB of margin was run on another draw.
+
 The comparator's configuration is open because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns of the loop's delay budget, where the schematic without wiring takes 1.76 ns. Two floorplans, a mirrored core and five resizings were recorded (doc/failures.md, Comparators), and the row stands in signoff/pending. The loop itself holds, because the DAC is retimed on the falling edge (dr14, 5.71 ns against 10 ns) and the model takes the measured decision time.
 
 The nine planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (33.96 dB), resonator_uncrossed by dr10_sndr_model_typical (51.01 dB), cal_sar_polarity by logic_bench, and layout_input_finger, layout_comparator_input, layout_dac_leg and layout_bank_bitline by LVS in their cells' configurations.
