@@ -144,8 +144,9 @@ module cal_sar #(
     // decision edge and read-back
     // cal_en moves on the falling edge so that the clock gate's latch sees it half a period
     // away from either rising edge, and the comparator is read half a period after it fires.
-    // dout is read there too, 7.5 ns after it is valid and 12.5 ns before the next decision
-    // can move it, so the count never leans on the loop comparator's shortest delay.
+    // dout is read there too, half a period after the decision that sets it and 12.5 ns before
+    // the next decision can move it, because the loop comparator's slow decisions at ss_cold
+    // settle dout well after 5 ns.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cal_en   <= 1'b0;

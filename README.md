@@ -164,19 +164,19 @@ The areas are signoff's figures from the cells' configurations. The unit capacit
 
 After RST_N rises cal_sar waits 48 clocks for the reference ladder to settle, then runs five trials from the MSB. Each trial discharges the replica for 2 clocks and charges it from VREFN toward VREFP through R_rep for 8 clocks. REP_CHG falls at the decision edge, which the clock gate passes to cal_comparator alone, and cal_sar reads CAL_CMP on the following falling edge. A trial bit is kept when the replica crossed VTH (RC too small). After the fifth trial cal_done rises and INT_RST falls, unless the code is 0 or 31, which a stuck comparator gives, in which case cal_fail rises and INT_RST stays high. The banks are drawn at 0.95 of the loop's nominal capacitance, so the kit's RC spread before trim (-28.5 % to +47.1 % at code 14 over the 46 crossings of the specified range, make crossed) lands on codes 6 to 25, at least five codes inside the accepted window of 1 to 30. VTH was placed from transistor runs of the calibration bench at tt, so the replica's own parasitics and the comparator are inside it. An idle replica loads VTH, so the comparator's kickback is common to both of its inputs.
 
-Once cal_done is high, cal_sar reads DOUT on each falling clock edge, 7.5 ns after it is valid, and counts equal bits in a row. After 16 it raises INT_RST at the next rising edge for 4 clocks, which zeroes both integrators, and then counts afresh. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. In the overload run at tt (`make overload` at 7cbb8b8, input at 1.3 of full scale from 3.0 to 6.2 us and then 0.3), INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock, and the record after 32 settling clocks read -0.115 %FS. A sine triggers the reset only near full scale: in the model runs the highest swept amplitude that met no reset is printed as overload_free_dbfs.
+Once cal_done is high, cal_sar reads DOUT on each falling clock edge and counts equal bits in a row. After 16 it raises INT_RST at the next rising edge for 4 clocks, which zeroes both integrators, and then counts afresh. DOUT is not counted during calibration, and after cal_fail INT_RST stays high. In the overload run at tt (`make overload` at 7cbb8b8, input at 1.3 of full scale from 3.0 to 6.2 us and then 0.3), INT_RST pulsed every 20 clocks during the overload and once 6.8 clocks after the return, int1 fell to the reset switches' own drop (64 mV) within one clock, and the record after 32 settling clocks read -0.115 %FS. A sine triggers the reset only near full scale: in the model runs the highest swept amplitude that met no reset is printed as overload_free_dbfs.
 
 ## Logic and flow
 
 cal_sar's self-checking Icarus bench (tests/cases/cal_sar_tb.sv, run by the logic command bench ctdsm/logic.py) wraps it in a model of the replica and its comparator. It sweeps the RC product over the bank's whole range in 0.1 % steps and checks that every search ends on the code nearest 1.1 times nominal (within the tie band that VTH's nominal half step leaves at other RC products), with cal_done, cal_fail and INT_RST right against the window of codes 1 to 30. It adds comparators stuck at 0 and 1, late by 0.1 ns to just under half a period, and toggling during the charge, the overload patterns (16 equal bits of either level, runs of 15, alternating bits, DOUT during calibration, random runs against a reference model), a stopped clock with a behavioural second-order loop, and resets at awkward moments. An unknown output at any time after the first reset counts in unknown_outputs. The planted fault cal_sar_polarity keeps each bit on the wrong comparator polarity.
 
-flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate on every delay, on one core. The routed block is then timed at each corner alone on its own OpenRCX extraction, and the router's DRC report, its antenna check and the kit's KLayout deck on the GDS are counted as violations. Inputs are taken as valid 5 ns after the rising edge, the outputs must reach the modulator's buffers and clock gate 5 ns before it, and minimum delays are zero for hold. rst_n is timed as if a register on CLK released it, which is an assumption of the constraints.
+flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky130hd at 40 MHz with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5 % derate on every delay, on one core. The routed block is then timed at each corner alone on its own OpenRCX extraction, and the router's DRC report, its antenna check and the kit's KLayout deck on the GDS are counted as violations. Inputs are constrained as valid 5 ns after the rising edge, which DOUT does not meet at ss_cold (dr14), but cal_sar's DOUT register is clocked on the falling edge, 12.5 ns after the rising one. The outputs must reach the modulator's buffers and clock gate 5 ns before the rising edge, and minimum delays are zero for hold. rst_n is timed as if a register on CLK released it, which is an assumption of the constraints.
 
 ## Benches
 
 | Bench | Holds | Prints |
 |---|---|---|
-| conversion | ctdsm with cal_sar in d_cosim, input through 100 ohm | error_pct_fs (post script ctdsm/measure.py), idd_ma, cal_code |
+| conversion | ctdsm with cal_sar in d_cosim, input through 100 ohm a side, VREFP and VREFN through 10 ohm a rail | error_pct_fs (post script ctdsm/measure.py), idd_ma, cal_code |
 | calibration | ref_ladder, cal_replica and rep_bank, cal_comparator, cal_sar in d_cosim, two int1 and an int2 with step probes | rc_error_pct, rc_untrimmed_pct, int2_rc_error_pct, the code, each decision's margin, replica against int1 |
 | ota_dc | OTA1 inside its int1 and OTA2 bare, with the real next stages (R_g, the summer cell with the loop comparator and DAC drivers, an int2 in reset for R_2), inputs held by a DC servo, ±0.3 V per side up and down, one OTA at a time | gain_db, gnet_us, gneg_ratio |
 | ota_ac | each integrator, 1e6 H across the banks for the operating point | ugf_mhz, pm_deg, the low-frequency slope |
@@ -203,12 +203,12 @@ loop_delay and cap_bank carry project rows for DR14 and DR8, calibration the int
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V, 1.62 to 1.98 V |
-| VREFP, VREFN | input | reference, 1.2 V and 0.4 V |
+| VREFP, VREFN | input | reference, 1.2 V and 0.4 V, driven through 10 ohm a rail in every conversion figure. They carry the DAC and ladder currents, so a larger source impedance lowers the modulator's gain |
 | IBIAS | input | 10 uA into the block |
 | CLK | input | 40 MHz, 50 % duty |
 | INP, INN | input | signal, common mode 0.8 V, ±0.8 V differential full scale |
 | VCM | output | reference mid-point for the input driver |
-| DOUT | output | bit stream, valid 5 ns after the rising clock edge |
+| DOUT | output | bit stream, high for a positive input. It settles after each decision, 5.71 ns after the rising clock edge for 1 mV at ss_cold (dr14) and later for smaller inputs, so it is read on the falling clock edge, as cal_sar reads it |
 | CODE[4:0], REP_RST, REP_CHG, CAL_EN, INT_RST | input | from cal_sar |
 | CAL_CMP | output | calibration comparator decision, to cal_sar |
 

@@ -106,12 +106,12 @@ Neither stretch row is reached. In the CI run of 6ddfe50 the OTA gives 44.28 dB 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V, 1.62 to 1.98 V |
-| VREFP, VREFN | input | reference, 1.2 V and 0.4 V, which also supply the DAC drivers |
+| VREFP, VREFN | input | reference, 1.2 V and 0.4 V, driven through 10 ohm a rail in every conversion figure. They carry the DAC and ladder currents, so a larger source impedance lowers the modulator's gain |
 | IBIAS | input | 10 uA into the block |
 | CLK | input | 40 MHz, 50 % duty |
 | INP, INN | input | signal, common mode 0.8 V, ±0.8 V differential full scale, each through 50 kohm to a virtual ground |
 | VCM | output | reference mid-point (0.8 V) for the input driver |
-| DOUT | output | bit stream, high for a positive input, valid 5 ns after the rising clock edge |
+| DOUT | output | bit stream, high for a positive input. It settles after each decision, 5.71 ns after the rising clock edge for 1 mV at ss_cold (dr14) and later for smaller inputs, so it is read on the falling clock edge, as cal_sar reads it |
 | CODE[4:0], REP_RST, REP_CHG, CAL_EN, INT_RST | input | from cal_sar |
 | CAL_CMP | output | calibration comparator decision, to cal_sar |
 
@@ -165,7 +165,7 @@ In the overload run at tt (`make overload` at 7cbb8b8, with the OTA before the r
 
 ## Calibration logic
 
-cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole range and checks each search against the code nearest 1.1 times nominal, with stuck, late and early comparators, the overload patterns, a stopped clock and resets at awkward moments, and counts any unknown output after the first reset. It ended with 0 failures and 0 unknown outputs in the CI run of 1e1b4ea. The kit's stock OpenROAD flow takes cal_sar to a routed block on sky130hd at 40 MHz with the slow and fast corners and a 5 % derate. In the CI run of 1e1b4ea it gave 198 cells on a die of 4,722 um², a worst setup slack of 5.757 ns (slow corner), a worst hold slack of 0.162 ns (fast corner) and no routing, antenna or DRC violation, in 131 s of one core. Inputs from the modulator are taken as valid 5 ns after the rising edge and outputs as needed 5 ns before it.
+cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole range and checks each search against the code nearest 1.1 times nominal, with stuck, late and early comparators, the overload patterns, a stopped clock and resets at awkward moments, and counts any unknown output after the first reset. It ended with 0 failures and 0 unknown outputs in the CI run of 1e1b4ea. The kit's stock OpenROAD flow takes cal_sar to a routed block on sky130hd at 40 MHz with the slow and fast corners and a 5 % derate. In the CI run of 1e1b4ea it gave 198 cells on a die of 4,722 um², a worst setup slack of 5.757 ns (slow corner), a worst hold slack of 0.162 ns (fast corner) and no routing, antenna or DRC violation, in 131 s of one core. Inputs from the modulator are constrained as valid 5 ns after the rising edge, which DOUT does not meet at ss_cold (dr14), but cal_sar's DOUT register is clocked on the falling edge, 12.5 ns after the rising one. Outputs are needed 5 ns before the rising edge.
 
 ## Supply current
 
