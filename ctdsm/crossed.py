@@ -16,7 +16,8 @@ PROCESSES = ["tt", "ss", "ff", "sf", "fs"]
 SUPPLIES = {"lv": 1.62, "hv": 1.98}
 TEMPERATURES = {"cold": -40, "hot": 85}
 PASSIVES = {"pl": "low", "ph": "high"}
-BENCHES = ["ota_dc", "ota_ac", "cmfb", "startup", "psrr", "loop_delay", "cal_offset", "cap_bank", "calibration", "model"]
+BENCHES = ["ota_dc", "ota_ac", "cmfb", "startup", "psrr", "loop_delay", "dac_edges", "cal_offset", "cap_bank", "calibration",
+           "model"]
 # the figures that the crossed tables show, where a bench prints more
 SHOWN = {
     "ota_dc": ["gain_db", "gnet_us", "gneg_ratio"],
@@ -26,6 +27,7 @@ SHOWN = {
     "psrr": ["psrr_db"],
     "loop_delay": ["comp_delay_1mv_ns", "dac_delay_ns", "dac_leg_edge_fraction", "int1_leg_edge_fraction",
                    "int2_leg_edge_fraction", "comp_cin_ff"],
+    "dac_edges": ["t_dac_ns", "dac_edge_one_ns", "dac_edge_zero_ns", "dac_skew_ps"],
     "cal_offset": ["cal_offset_mv"],
     "cap_bank": ["rc_worst_ps", "c_open_ff", "step_error_lsb"],
     "calibration": ["cal_code", "cal_fail", "rc_error_pct", "rc_untrimmed_pct", "int2_rc_error_pct", "vth_settle_mv"],
@@ -90,7 +92,8 @@ def parse(text):
 
 
 def read_runs(folder, bench):
-    """Figures of every run.log (command.log for a command bench) under FOLDER/spec/BENCH/CORNER/, as parse() gives them.
+    """Figures of every run.log and its post script's post.log (command.log for a command bench) under
+    FOLDER/spec/BENCH/CORNER/, as parse() gives them.
 
     signoff's own summary line stops after 30 figures, so the run logs are read. A name printed more
     than once (one value for each OTA, say) is given as least..greatest.
@@ -99,7 +102,9 @@ def read_runs(folder, bench):
     logs = sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/run.log")) or sorted(pathlib.Path(folder).glob(f"spec/{bench}/*/command.log"))
     for log in logs:
         values = {}
-        for line in log.read_text(errors="replace").splitlines():
+        post = log.with_name("post.log")
+        text = log.read_text(errors="replace") + ("\n" + post.read_text(errors="replace") if post.is_file() else "")
+        for line in text.splitlines():
             match = FIGURE.match(line)
             if match:
                 values.setdefault(match.group(1), []).append(float(match.group(2)))

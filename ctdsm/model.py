@@ -21,10 +21,13 @@ comparator input:
 A leak is the integrator's finite gain, k/leak its dc gain. leak(o) = leak + slope o + curve o^2 over
 the swing, and its part above the balance value is held over each piece of a period at its value at
 the piece's start. Everything else is exact between the clock edges: the comparator decides at each
-rising edge (y above its offset gives a one), the retimed dac level changes t_dac later, a decision
-later than the retiming edge leaves the dac at its old level for one period, each dac edge moves by
-a gaussian jitter whose charge error is injected as an impulse, and cal_sar zeroes the integrators
-for a few clocks after 16 equal bits in a row. The input carries the noise of the resistors and otas
+rising edge (y above its offset gives a one), and the retimed dac level changes about t_dac later.
+A change to a one lands dac_skew / 2 before t_dac and a change to a zero dac_skew / 2 after it, each
+where the charge of the drivers' differential output puts it, so a difference between the two
+directions' charge reaches the loop as it does in the circuit. A decision later than the retiming
+edge leaves the dac at its old level for one period, each dac edge moves by a gaussian jitter whose
+charge error is injected as an impulse, and cal_sar zeroes the integrators for a few clocks after
+16 equal bits in a row. The input carries the noise of the resistors and otas
 (an estimate from .noise) and the stated supply disturbance divided by the supply rejection.
 """
 
@@ -67,6 +70,7 @@ class Params:
     tau_s0: float = 1e-12
     tau_d: float = 1e-12
     t_dac: float = 13e-9
+    dac_skew: float = 0.0
     offset: float = 0.0
     decision_t0: float = 0.0
     decision_tau: float = 0.0
@@ -130,12 +134,15 @@ class Modulator:
 
     def __init__(self, params, seed=1):
         p = self.params = params
-        if not 0 < p.t_dac < T:
-            raise ValueError(f"the dac edge at {p.t_dac} s is not inside the clock period")
+        edges = {1: p.t_dac - p.dac_skew / 2, 0: p.t_dac + p.dac_skew / 2}
+        if not all(0 < edge < T for edge in edges.values()):
+            raise ValueError(f"the dac edges at {edges[1]} and {edges[0]} s are not inside the clock period")
         a, b, self.c = matrices(p)
         self.o1, self.o2 = outputs(p)
         self.before = discretise(a, b, p.t_dac)
         self.after = discretise(a, b, T - p.t_dac)
+        # the pieces of a period, split at the edge of a change to each data value
+        self.split = {bit: (discretise(a, b, edge), discretise(a, b, T - edge)) for bit, edge in edges.items()}
         self.kick = b[:, 1]
         self.random = np.random.default_rng(seed)
 
@@ -153,7 +160,6 @@ class Modulator:
         noise_rms = math.hypot(p.noise_rms, p.supply_rms / 10 ** (p.psrr_db / 20)) * math.sqrt(OSR)
         noise = self.random.normal(0.0, noise_rms, periods) if noise_rms > 0 else np.zeros(periods)
         jitter = self.random.normal(0.0, p.jitter_rms, periods) if p.jitter_rms > 0 else np.zeros(periods)
-        (phi_a, gamma_a), (phi_b, gamma_b) = self.before, self.after
         state = np.zeros(STATES)
         bits = np.empty(periods, dtype=np.int8)
         self.late = self.resets = 0
@@ -166,6 +172,7 @@ class Modulator:
             late = p.decision_tau > 0 and p.decision_t0 + p.decision_tau * math.log(1.0 / max(abs(y - p.offset), 1e-30)) > p.retime_limit
             new_dac = dac if late else self.level(bit)
             self.late += late
+            (phi_a, gamma_a), (phi_b, gamma_b) = self.split[bit] if new_dac != dac else (self.before, self.after)
 
             # cal_sar's overload reset: the 16th equal bit raises INT_RST at the next edge for a few clocks,
             # and the count starts afresh once it falls

@@ -1,6 +1,6 @@
 """The model's command benches: block runs at signoff's corner and sample, the fit of the model to them, then the
 model's peak SNDR (python3 -m ctdsm.modelbench sndr) or its mean code against the transistors' (python3 -m ctdsm.modelbench
-agreement)."""
+agreement). python3 -m ctdsm.modelbench edges is the comparator run's post script, which prints its dac edges alone."""
 
 import argparse
 import dataclasses
@@ -215,9 +215,28 @@ def crossings(time, signal, threshold):
     return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
 
 
+def charge_edges(time, dac, edges):
+    """For each period between sampling edges in which the dac changes sign, (period index, edge after the period's
+    start): the instant at which an ideal step between the levels at the period's two ends carries the same
+    charge as the drivers' differential output over the period."""
+    found = []
+    for k in range(len(edges) - 1):
+        start, end = edges[k], edges[k + 1]
+        old, new = np.interp([start, end], time, dac)
+        if np.sign(old) == np.sign(new):
+            continue
+        inside = (time > start) & (time < end)
+        t = np.concatenate([[start], time[inside], [end]])
+        v = np.concatenate([[old], dac[inside], [new]])
+        charge = float(np.sum((v[1:] + v[:-1]) / 2 * np.diff(t)))
+        found.append((k, (new * (end - start) - charge) / (new - old)))
+    return found
+
+
 def comparator_terms(time, clock, q, y, dac, vdd):
     """Offset (V), decision time against overdrive t = t0 + tau ln(1 V / overdrive), and the dac edge after the
-    sampling edge, from the comparator run. Raises when the run shows none of them."""
+    sampling edge, the mean of the two directions' charge edges and their difference (t_dac, dac_skew), from the
+    comparator run. Raises when the run shows none of them."""
     half = vdd / 2
     edges, direction = crossings(time, clock, half)
     edges = edges[direction > 0]
@@ -227,7 +246,6 @@ def comparator_terms(time, clock, q, y, dac, vdd):
     inputs = np.interp(edges, time, y)
     decisions = np.interp(edges + 0.45 * T, time, q) > half
     q_times, _ = crossings(time, q, half)
-    dac_times, _ = crossings(time, dac, 0.0)
 
     strong = np.abs(inputs) > 0.05
     if not np.any(strong) or np.any(decisions[strong] != (inputs[strong] > 0)):
@@ -240,22 +258,40 @@ def comparator_terms(time, clock, q, y, dac, vdd):
         raise BlockRunError("the comparator's offset lies outside the +-30 mV ramp")
     offset = (inputs[flips[0]] + inputs[flips[0] - 1]) / 2
 
-    overdrive, delay, dac_edge = [], [], []
+    overdrive, delay = [], []
     for k in range(1, len(edges)):
         if decisions[k] == decisions[k - 1]:
             continue
         after = q_times[(q_times > edges[k]) & (q_times < edges[k] + 0.45 * T)]
-        later = dac_times[(dac_times > edges[k]) & (dac_times < edges[k] + 0.95 * T)]
-        if len(later):
-            dac_edge.append(later[0] - edges[k])
         if len(after) and abs(inputs[k] - offset) > 3e-3:
             overdrive.append(abs(inputs[k] - offset))
             delay.append(after[0] - edges[k])
-    if len(set(np.round(np.log10(overdrive), 1))) < 2 or not dac_edge:
-        raise BlockRunError("the comparator run gives too few decision times or dac edges")
+    if len(set(np.round(np.log10(overdrive), 1))) < 2:
+        raise BlockRunError("the comparator run gives too few decision times")
     slope, intercept = np.polyfit(np.log(1 / np.array(overdrive)), np.array(delay), 1)
+
+    # the direction of each change, by the sign that the decisions give the new level; the first period is left
+    # out, since the dac may start there from the flip-flop's power-up state
+    changes = [(k, edge, np.interp(edges[k + 1], time, dac) > 0) for k, edge in charge_edges(time, dac, edges) if k > 0]
+    pairs = {(bool(decisions[k]), bool(positive)) for k, _, positive in changes if decisions[k] != decisions[k - 1]}
+    if pairs not in ({(True, True), (False, False)}, {(True, False), (False, True)}):
+        raise BlockRunError("the dac's differential level does not follow the decision with one sign for each value")
+    one_positive = (True, True) in pairs
+    to_one = [edge for _, edge, positive in changes if positive == one_positive]
+    to_zero = [edge for _, edge, positive in changes if positive != one_positive]
+    if len(to_one) < 3 or len(to_zero) < 3:
+        raise BlockRunError(f"the comparator run gives {len(to_one)} dac edges to a one and {len(to_zero)} to a zero, "
+                            "not three of each")
+    edge_one, edge_zero = float(np.median(to_one)), float(np.median(to_zero))
     return {"offset": float(offset), "decision_t0": float(intercept), "decision_tau": float(max(slope, 0.0)),
-            "t_dac": float(np.median(dac_edge)), "retime_limit": T / 2}
+            "t_dac": (edge_one + edge_zero) / 2, "dac_skew": edge_zero - edge_one, "retime_limit": T / 2}
+
+
+def comparator_run(folder, vdd):
+    """comparator_terms of the waveforms that benches/model_comparator.sp left in the folder."""
+    names = ["time", "v(clkb)", "v(q)", "v(inp)-v(inn)", "v(xdac.dacp)-v(xdac.dacn)"]
+    waves = measure.read_waveforms(Path(folder) / "model_comparator.txt", names)
+    return comparator_terms(*(waves[name] for name in names), vdd)
 
 
 # noise
@@ -318,10 +354,8 @@ def block_params(folder, header, netlist, code, vdd, report):
     h_y = np.interp(noise_frequency, frequency, h_input[2].real) + 1j * np.interp(noise_frequency, frequency, h_input[2].imag)
     noise_rms = input_noise_rms(noise_frequency, onoise, h_y)
 
-    found = blocks.run(BENCHES / "model_comparator.sp", "comparator", folder, header, netlist)
-    waves = measure.read_waveforms(folder / "model_comparator.txt", ["time", "v(clkb)", "v(q)", "v(inp)-v(inn)", "v(xdac.dacp)-v(xdac.dacn)"])
-    comparator = comparator_terms(waves["time"], waves["v(clkb)"], waves["v(q)"], waves["v(inp)-v(inn)"],
-                                  waves["v(xdac.dacp)-v(xdac.dacn)"], vdd)
+    blocks.run(BENCHES / "model_comparator.sp", "comparator", folder, header, netlist)
+    comparator = comparator_run(folder, vdd)
 
     found = blocks.run(BENCHES / "psrr.sp", "psrr", folder, header, netlist)
     (psrr_db,) = blocks.need(found, ["psrr_db"], "the psrr run")
@@ -332,7 +366,8 @@ def block_params(folder, header, netlist, code, vdd, report):
                                  **comparator)
     for name in ("k_u", "k_v", "k_g", "k_2", "leak1", "leak2", "slope1", "curve1", "slope2", "curve2"):
         report(f"{name}_per_us", getattr(params, name) * 1e-6)
-    for name in ("tau1", "tau2", "tau_g", "tau_s1", "tau_s2", "tau_s0", "tau_d", "t_dac", "decision_t0", "decision_tau"):
+    for name in ("tau1", "tau2", "tau_g", "tau_s1", "tau_s2", "tau_s0", "tau_d", "t_dac", "dac_skew", "decision_t0",
+                 "decision_tau"):
         report(f"{name}_ns", getattr(params, name) * 1e9)
     for name in ("w1", "w2", "w0", "dac_one", "dac_zero"):
         report(name, getattr(params, name))
@@ -411,16 +446,30 @@ def agreement(args, report):
     return 0
 
 
+def edges(args, report):
+    """The comparator run's figures on their own, as the post script of benches/model_comparator.sp."""
+    terms = comparator_run(os.environ.get("SIGNOFF_DIR") or ".", measure.environment_number("SIGNOFF_VDD"))
+    report("t_dac_ns", terms["t_dac"] * 1e9)
+    report("dac_edge_one_ns", (terms["t_dac"] - terms["dac_skew"] / 2) * 1e9)
+    report("dac_edge_zero_ns", (terms["t_dac"] + terms["dac_skew"] / 2) * 1e9)
+    report("dac_skew_ps", terms["dac_skew"] * 1e12)
+    report("comparator_offset_mv", terms["offset"] * 1e3)
+    return 0
+
+
+COMMANDS = {"sndr": sndr, "agreement": agreement, "edges": edges}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ctdsm.modelbench")
-    parser.add_argument("bench", choices=("sndr", "agreement"))
+    parser.add_argument("bench", choices=tuple(COMMANDS))
     parser.add_argument("--record", type=int, default=RECORD)
     parser.add_argument("--vin", type=float, default=AGREEMENT_VIN)
     parser.add_argument("--calibrate-at", choices=("here", "other-end"), default="here",
                         help="calibrate at the corner's temperature, or at the other end of the range (sndr only)")
     args = parser.parse_args(argv)
     try:
-        status = (sndr if args.bench == "sndr" else agreement)(args, Printer())
+        status = COMMANDS[args.bench](args, Printer())
     except (BlockRunError, measure.MeasureError, OverflowError, ValueError, np.linalg.LinAlgError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

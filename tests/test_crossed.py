@@ -37,6 +37,15 @@ def test_run_logs_give_every_figure_and_both_ends(tmp_path):
     assert figures == {("ota_dc", "tt_lv_hot"): {"gain_db": "39..45", "gnet_us": "-0.02"}}
 
 
+def test_post_script_figures_come_with_the_run_log(tmp_path):
+    run = tmp_path / "spec" / "dac_edges" / "ss_lv_cold_ph"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("No. of Data Rows : 10579\n")
+    (run / "post.log").write_text("t_dac_ns = 13.53\ndac_skew_ps = -2.5\n")
+    figures = read_runs(tmp_path, "dac_edges")
+    assert figures == {("dac_edges", "ss_lv_cold_ph"): {"t_dac_ns": "13.53", "dac_skew_ps": "-2.5"}}
+
+
 def test_parse_garbled_figure_fails():
     with pytest.raises(ValueError):
         parse("ota_dc tt: gain_db=, gnet_us=2\n")

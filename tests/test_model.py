@@ -72,6 +72,36 @@ def test_dac_level_mismatch_shifts_the_mean():
     assert shifted - plain == pytest.approx(-0.01, abs=0.002)
 
 
+def test_dac_skew_moves_the_mean_by_the_transitions():
+    # an edge to a one early by s/2 and an edge to a zero late by s/2 each add s/T of the one level's area, so the
+    # loop holds the mean level at the input less s/T times the transitions per period
+    skew = 250e-12
+    record = np.full((8192 + 64, 2), 0.1)
+    plain = model.weighted_mean(model.Modulator(dataclasses.replace(TEXTBOOK, t_dac=1e-9)).run(record, 64))
+    for sign in (1, -1):
+        bits = model.Modulator(dataclasses.replace(TEXTBOOK, t_dac=1e-9, dac_skew=sign * skew)).run(record, 64)
+        rate = np.mean(np.abs(np.diff(bits)))
+        assert model.weighted_mean(bits) - plain == pytest.approx(-sign * rate * skew / T, rel=0.05)
+
+
+def test_dac_skew_raises_the_second_harmonic():
+    # the transitions' density follows the input, so their charge lands in band as even-order distortion
+    def second_harmonic(params):
+        bits = model.Modulator(params).tone(0.5, 2 ** 14, 33)
+        spectrum = np.abs(np.fft.rfft((2.0 * bits - 1) * np.hanning(len(bits)))) ** 2
+        return db(spectrum[64:69].sum() / spectrum[31:36].sum()), model.sndr_db(bits, 33)
+
+    plain, plain_sndr = second_harmonic(dataclasses.replace(TEXTBOOK, t_dac=1e-9, noise_rms=1e-4))
+    skewed, skewed_sndr = second_harmonic(dataclasses.replace(TEXTBOOK, t_dac=1e-9, noise_rms=1e-4, dac_skew=100e-12))
+    assert skewed - plain > 15
+    assert skewed_sndr < plain_sndr
+
+
+def test_dac_edges_must_lie_inside_the_period():
+    with pytest.raises(ValueError):
+        model.Modulator(dataclasses.replace(TEXTBOOK, t_dac=1e-9, dac_skew=3e-9))
+
+
 def test_finite_gain_is_the_leak():
     params = dataclasses.replace(TEXTBOOK, leak1=1 / T / 100, k_2=0.0)
     assert abs(model.response(params, [1.0])[0, 0, 0]) == pytest.approx(100, rel=1e-3)
@@ -193,7 +223,7 @@ def test_input_noise_rms():
         modelbench.input_noise_rms(frequency[:20], np.full(20, 1e-7), np.full(20, 2.0))
 
 
-def comparator_waves(offset=2e-3, t0=0.4e-9, tau=0.1e-9, dac_delay=13e-9, vdd=1.8):
+def comparator_waves(offset=2e-3, t0=0.4e-9, tau=0.1e-9, dac_delay=13e-9, vdd=1.8, to_zero_later=0.0, ramp=0.4e-9):
     levels = [-0.3, 0.3, -0.3, 0.1, -0.1, 0.03, -0.03, 0.01, -0.01] + [(-30 + 2 * k) / 1000 for k in range(31)]
     step = 10e-12
     time = np.arange(0, 5e-9 + len(levels) * T, step)
@@ -210,7 +240,12 @@ def comparator_waves(offset=2e-3, t0=0.4e-9, tau=0.1e-9, dac_delay=13e-9, vdd=1.
             overdrive = abs(level - offset)
             flip = edge + t0 + tau * math.log(1 / overdrive)
             q[time >= flip] = vdd * new
-            dac[time >= edge + dac_delay] = 0.8 if new else -0.8
+            # a linear edge of the given length, centred on its delay, whose charge edge is that delay
+            centre = edge + dac_delay + (0.0 if new else to_zero_later)
+            after = time >= centre - ramp / 2
+            level = np.clip((time[after] - centre) / ramp + 0.5, 0.0, 1.0)
+            start, end = (-0.8, 0.8) if new else (0.8, -0.8)
+            dac[after] = start + (end - start) * level
             decision = new
     y[time < 5e-9 - T / 2] = levels[0]
     return time, clock, q, y, dac, vdd
@@ -220,7 +255,50 @@ def test_comparator_terms_recover_offset_and_delay():
     terms = modelbench.comparator_terms(*comparator_waves())
     assert terms["offset"] == pytest.approx(2e-3, abs=1.01e-3)
     assert terms["t_dac"] == pytest.approx(13e-9, abs=20e-12)
+    assert terms["dac_skew"] == pytest.approx(0.0, abs=5e-12)
     assert terms["decision_tau"] == pytest.approx(0.1e-9, rel=0.1)
+
+
+def test_comparator_terms_give_each_direction_its_charge_edge():
+    # edges to a zero 60 ps later than edges to a one: t_dac is their mean, dac_skew their difference. The square
+    # clock's crossing reads 5 ps early on the 10 ps grid, which moves t_dac alone
+    for later in (60e-12, -60e-12):
+        terms = modelbench.comparator_terms(*comparator_waves(to_zero_later=later))
+        assert terms["t_dac"] == pytest.approx(13e-9 + later / 2 + 5e-12, abs=2e-12)
+        assert terms["dac_skew"] == pytest.approx(later, abs=3e-12)
+
+
+def test_charge_edge_of_a_settling_output():
+    # an exponential settling from -0.8 to 0.8 starting 13 ns after the edge carries the charge of a step at 13 ns
+    # plus its time constant
+    time = np.arange(0.0, 3 * T, 5e-12)
+    edges = np.array([0.0, T, 2 * T])
+    start = T + 13e-9
+    dac = np.where(time < start, -0.8, 0.8 - 1.6 * np.exp(-(time - start) / 0.3e-9))
+    ((index, edge),) = modelbench.charge_edges(time, dac, edges)
+    assert index == 1
+    assert edge == pytest.approx(13.3e-9, abs=2e-12)
+
+
+def test_comparator_terms_reject_a_dac_that_ignores_the_decision():
+    time, clock, q, y, dac, vdd = comparator_waves()
+    with pytest.raises(BlockRunError):
+        modelbench.comparator_terms(time, clock, q, y, np.full_like(dac, -0.8), vdd)
+
+
+def test_edges_post_prints_each_direction(tmp_path, monkeypatch, capsys):
+    time, clock, q, y, dac, vdd = comparator_waves(to_zero_later=60e-12)
+    header = "time v(clkb) v(q) v(inp)-v(inn) v(xdac.dacp)-v(xdac.dacn)"
+    np.savetxt(tmp_path / "model_comparator.txt", np.column_stack([time, clock, q, y, dac]), header=header, comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    assert modelbench.main(["edges"]) == 0
+    found = blocks.figures(capsys.readouterr().out)
+    assert found["dac_skew_ps"] == pytest.approx(60, abs=3)
+    assert found["dac_edge_zero_ns"] - found["dac_edge_one_ns"] == pytest.approx(0.06, abs=0.003)
+
+    (tmp_path / "model_comparator.txt").unlink()
+    assert modelbench.main(["edges"]) == 1
 
 
 def test_comparator_terms_reject_a_dead_comparator():
