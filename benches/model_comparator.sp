@@ -42,10 +42,7 @@ rinn inn_src inn 50k
 xcmp inp inn clkb q qb vdd 0 comparator
 xbufout q 0 0 vdd vdd dout sky130_fd_sc_hd__buf_4
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
-xinvclk clkb 0 0 vdd vdd clkn sky130_fd_sc_hd__clkinv_2
-xretime clkn q 0 0 vdd vdd qr qrb sky130_fd_sc_hd__dfxbp_1
-xbufd qr 0 0 vdd vdd dd sky130_fd_sc_hd__buf_8
-xbufdb qrb 0 0 vdd vdd ddb sky130_fd_sc_hd__buf_8
+xretime clkb q qb dd ddb vdd 0 retime
 xdac dd ddb vrefp vrefn vgp vgn drvp drvn vdd 0 dac
 
 * dac loads: int1's virtual grounds held at the common mode, the summer's dac legs

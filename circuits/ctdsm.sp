@@ -24,10 +24,7 @@ xcmp sump sumn clkb q qb vdd vss comparator
 xbufout q vss vss vdd vdd dout sky130_fd_sc_hd__buf_4
 
 * dac data retimed on the falling clock edge, so its edges carry no decision time
-xinvclk clkb vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_2
-xretime clkn q vss vss vdd vdd qr qrb sky130_fd_sc_hd__dfxbp_1
-xbufd qr vss vss vdd vdd dd sky130_fd_sc_hd__buf_8
-xbufdb qrb vss vss vdd vdd ddb sky130_fd_sc_hd__buf_8
+xretime clkb q qb dd ddb vdd vss retime
 xdac dd ddb vrefp vrefn vg1p vg1n drvp drvn vdd vss dac
 
 * calibration path
