@@ -1,6 +1,7 @@
 """The model's command benches: block runs at signoff's corner and sample, the fit of the model to them, then the
 model's peak SNDR (python3 -m ctdsm.modelbench sndr) or its mean code against the transistors' (python3 -m ctdsm.modelbench
-agreement). python3 -m ctdsm.modelbench edges is the comparator run's post script, which prints its dac edges alone."""
+agreement). python3 -m ctdsm.modelbench edges is the comparator run's post script, which prints its dac edges alone, and
+python3 -m ctdsm.modelbench skew --params FILE sweeps the dac skew of a model run's parameters."""
 
 import argparse
 import dataclasses
@@ -383,7 +384,10 @@ def block_params(folder, header, netlist, code, vdd, report):
 
 def load_params(path):
     """Parameters that a model run left in its folder."""
-    return model.Params(**json.loads(Path(path).read_text()))
+    try:
+        return model.Params(**json.loads(Path(path).read_text()))
+    except (OSError, ValueError, TypeError) as problem:
+        raise BlockRunError(f"{path} holds no model parameters: {problem}") from None
 
 
 # benches
@@ -457,7 +461,24 @@ def edges(args, report):
     return 0
 
 
-COMMANDS = {"sndr": sndr, "agreement": agreement, "edges": edges}
+def skew(args, report):
+    """The model's peak against the dac skew, from the parameters that a model run left: the mean and least over
+    four seeds and both signs at each skew."""
+    if not args.params:
+        raise BlockRunError("skew needs --params, the model_params.json of a model run")
+    params = load_params(args.params)
+    band = args.record // (2 * OSR)
+    bins = [band // 8 | 1, band // 4 | 1]
+    for picoseconds in args.skews:
+        peaks = [model.worst(model.peak_sndr(dataclasses.replace(params, dac_skew=sign * picoseconds * 1e-12),
+                                             AMPLITUDES_DB, bins, args.record, seed=seed))
+                 for seed in (1, 2, 3, 4) for sign in (1, -1)]
+        report(f"sndr_mean_db_at_{picoseconds:g}ps", float(np.mean(peaks)))
+        report(f"sndr_least_db_at_{picoseconds:g}ps", min(peaks))
+    return 0
+
+
+COMMANDS = {"sndr": sndr, "agreement": agreement, "edges": edges, "skew": skew}
 
 
 def main(argv=None):
@@ -467,6 +488,8 @@ def main(argv=None):
     parser.add_argument("--vin", type=float, default=AGREEMENT_VIN)
     parser.add_argument("--calibrate-at", choices=("here", "other-end"), default="here",
                         help="calibrate at the corner's temperature, or at the other end of the range (sndr only)")
+    parser.add_argument("--params", help="model_params.json of a model run (skew only)")
+    parser.add_argument("--skews", type=float, nargs="+", default=[0, 20, 30, 40], help="dac skews in ps (skew only)")
     args = parser.parse_args(argv)
     try:
         status = COMMANDS[args.bench](args, Printer())

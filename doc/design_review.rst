@@ -157,3 +157,8 @@ The plan of the modulator was reviewed before design work by working concrete fa
      - The datasheet's list of runs named a folder of the machine, and ctdsm/model.py and ctdsm/modelbench.py imported each other.
      - doc/datasheet.py names each run by the name it is given (commit and configuration) and never by its folder. The model's command has one entry point, ``python3 -m ctdsm.modelbench``, and the model imports no bench.
      - tests/test_datasheet.py checks that the results table names no folder, and tests/test_model.py that ctdsm/model.py imports no bench and has no entry point.
+   * - DR32
+     - moderate
+     - One dfxbp's q and q_n drove the DAC, parting its two directions' charge edges by up to 41 ps with mismatch, and the model held one delay.
+     - A flip-flop for each line. The model takes each direction's edge.
+     - dr32_dac_skew, sndr_model, fault retime_single_flop.

@@ -1,4 +1,5 @@
 import dataclasses
+import json
 import math
 
 import numpy as np
@@ -299,6 +300,21 @@ def test_edges_post_prints_each_direction(tmp_path, monkeypatch, capsys):
 
     (tmp_path / "model_comparator.txt").unlink()
     assert modelbench.main(["edges"]) == 1
+
+
+def test_skew_sweep_reads_a_model_run(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(modelbench, "AMPLITUDES_DB", np.array([-6.0, -3.0]))
+    params = tmp_path / "model_params.json"
+    params.write_text(json.dumps(dataclasses.asdict(dataclasses.replace(TEXTBOOK, t_dac=1e-9))))
+    assert modelbench.main(["skew", "--params", str(params), "--skews", "0", "200", "--record", "2048"]) == 0
+    found = blocks.figures(capsys.readouterr().out)
+    assert found["sndr_mean_db_at_200ps"] < found["sndr_mean_db_at_0ps"]
+    assert found["sndr_least_db_at_0ps"] <= found["sndr_mean_db_at_0ps"]
+
+    params.write_text('{"k_u": 1.0, "no_such_field": 2.0}')
+    assert modelbench.main(["skew", "--params", str(params)]) == 1
+    assert modelbench.main(["skew", "--params", str(tmp_path / "missing.json")]) == 1
+    assert modelbench.main(["skew"]) == 1
 
 
 def test_comparator_terms_reject_a_dead_comparator():

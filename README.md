@@ -9,7 +9,7 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 ```
                  VREFP VREFN                               ref_ladder: VCM 0.8 V, VTH
                    |     |
- INP --R_in1--+   dac (NRZ, retimed on the falling CLK edge) <--- flip-flop <---+
+ INP --R_in1--+   dac (NRZ, retimed on the falling CLK edge) <--- flip-flops <--+
  INN --R_in1--+    |  R_dac1        |  direct leg                              |
               v    v                v                                          |
           +--------+          +--------+          +--------+      +----------+ |
@@ -91,7 +91,7 @@ The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst a
 
 ## Loop
 
-The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g from int2 back to int1, crossed, and a direct DAC leg into the summer. The comparator decides at the rising clock edge and a kit flip-flop passes its decision to the DAC at the falling edge, so the DAC edges carry no input-dependent decision time. That fixed half period, the DAC driver delay and each summer leg's step response are inside the coefficients. Every long res_high_po leg is drawn in pieces as the distributed line it is (the summer's int legs in four, R_g in sixteen), and the direct DAC leg is a tee whose short-circuit current equals the fitted 882 kohm leg's, so that it settles within a clock. `make loop` fits the three summer legs to an NTF with zeros at 0.58 of the band edge and an out-of-band gain of 2.8, using the sampled response of the continuous-time loop with the leg responses and line delays that the loop_delay bench measured at tt, and prints the peak with the ss_cold responses as well.
+The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g from int2 back to int1, crossed, and a direct DAC leg into the summer. The comparator decides at the rising clock edge, and two kit flip-flops, one for each DAC data line and each fed from its own side of the comparator's latch, pass the decision to the DAC at the falling edge. The DAC edges therefore carry no input-dependent decision time, and both data lines take the same path, so a change to a one and a change to a zero carry the same charge. That fixed half period, the DAC driver delay and each summer leg's step response are inside the coefficients. Every long res_high_po leg is drawn in pieces as the distributed line it is (the summer's int legs in four, R_g in sixteen), and the direct DAC leg is a tee whose short-circuit current equals the fitted 882 kohm leg's, so that it settles within a clock. `make loop` fits the three summer legs to an NTF with zeros at 0.58 of the band edge and an out-of-band gain of 2.8, using the sampled response of the continuous-time loop with the leg responses and line delays that the loop_delay bench measured at tt, and prints the peak with the ss_cold responses as well.
 
 | Item | Value |
 |---|---|
@@ -107,13 +107,13 @@ The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g f
 
 ## Model
 
-The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the DAC's current into int1 behind R_dac1's line lag, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.modelbench sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
+The model (ctdsm/model.py) runs the loop period by period in Python, exact between clock edges, with the state equations written in its docstring: both integrators with their leaks, each OTA's loaded pole and feedthrough zero, R_g as a line, the DAC's current into int1 behind R_dac1's line lag, the three summer legs, the comparator with its offset and decision time, the retimed DAC edge of each direction with jitter, and cal_sar's overload reset. Every parameter comes from block runs at the same corner and sample, which the model bench (`python3 -m ctdsm.modelbench sndr`, ctdsm/modelbench.py) makes through signoff's header and netlist:
 
 | Block run | Deck | Gives |
 |---|---|---|
 | calibration path | benches/model_calibration.sp | the code that cal_sar sets (the calibration bench's path without its int1 step probes, which the ac run below replaces) |
 | loop filter, ac | benches/model_loop.sp | the transfer functions from the input and from the DAC to int1's and int2's outputs and the comparator input, which the state equations are fitted to (integrator gains at the calibrated code, the resonator with its sign, the OTAs' poles and zeros, the summer weights and leg poles; the DAC's gain and line lag into int1 are read from int1's output, where input and DAC meet at one node), int1 alone for its leak, both leaks again with the outputs at ±0.25 V per side, the DAC levels at both data values, and .noise at the comparator input |
-| comparator | benches/model_comparator.sp | offset, decision time against overdrive, the retimed DAC edge after the sampling edge |
+| comparator | benches/model_comparator.sp | offset, decision time against overdrive, and the charge edge of each DAC direction after the sampling edge, where a step between the period's end levels carries the charge of the drivers' differential output over the period |
 | psrr | benches/psrr.sp | int1's supply rejection |
 
 Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a supply disturbance of 10 mV rms in the band on the shared 1.8 V rail, which reaches the input divided by the supply rejection. The resistor and OTA noise is the .noise output referred to the input through the ac run and is an estimate, since ngspice has no periodic noise analysis. The bench prints sndr_peak_db, the lower of two tone bins' peaks (bins 65 and 129 of a 2^15 record, 79 and 157 kHz) over 12 amplitudes from -9 to -0.5 dBFS, each after 512 settling clocks, with a Hann window, the tone in 5 bins and the noise in bins 3 to 512 scaled to the whole band. The agreement bench (`python3 -m ctdsm.modelbench agreement`) runs the whole modulator on transistors at +0.3 of full scale, an input that no conversion row and no model fit uses, then the model's block runs, and prints the difference of the two triangular-weighted means of 256 bits after calibration and 32 settling cycles. The model runs there without its noise, supply and jitter inputs, since the transistor run has none.
@@ -133,7 +133,8 @@ Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a sup
 | ref_ladder | circuits/ref_ladder.sp | res_high_po ladder with VCM and VTH taps, MIM decoupling on VCM |
 | cal_replica | circuits/cal_replica.sp | R_rep = 3 R_in1, reset and charge switches |
 | rep_bank | circuits/rep_bank.sp, layout/cap_bank.py | the replica's bank from the same unit (45 fixed units, binary parts of 9 to 144), switch plates on VREFN, drawn (99.2 by 49.3 um, 4,891 um²) |
-| ctdsm | circuits/ctdsm.sp | top level, kit buffer cells on every logic line, the retiming flip-flop, the clock gate for CAL_EN |
+| retime | circuits/retime.sp | the clock inverter, a kit flip-flop (dfxtp_1) and a buf_8 for each DAC data line, clocked on the falling edge |
+| ctdsm | circuits/ctdsm.sp | top level, kit buffer cells on every logic line, the retiming, the clock gate for CAL_EN |
 | cal_sar | rtl/cal_sar.sv | the calibration sequence, synthesisable SystemVerilog; rtl/cal_sar_cosim.sv wraps it for d_cosim |
 
 Sizes and their reasons are given beside each device. The gm/ID tables that they cite come from `make tables`.
@@ -184,10 +185,11 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | startup | both OTAs from a 1 us supply ramp, ±3 sigma offset, outputs forced to the rails by bench switches from 1.4 to 1.6 us with the supply up, INT_RST held and released (loop closed), references before and after VDD | settle_us from the release, for each case |
 | psrr | int1 with the dac | psrr_db |
 | ota_budget | command `python3 -m ctdsm.budget`: ota_dc's circuit with each OTA forced to -0.3, 0 and +0.3 V per side | each device's drain-source voltage and margin over saturation, G_net, G_neg and G_pos split into devices and the rest (doc/ota.md) |
-| loop_delay | summer, comparator, retiming flip-flop and dac, an int2 for R_2 | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance, the half-current delays of the R_dac1 and R_2 lines |
+| loop_delay | summer, comparator, retiming and dac, an int2 for R_2 | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance, the half-current delays of the R_dac1 and R_2 lines |
 | cap_bank | one bank and the replica's | R C of each unit and the worst, the capacitance at every code and the largest step against the mean step |
-| comparator | the loop comparator behind the summer, q loaded by buf_4 and the retiming flip-flop, its threshold found first | cmp_delay_1mv_ns, cmp_offset_mv |
+| comparator | the loop comparator behind the summer, q loaded by buf_4 and a retiming flip-flop and qb by the other, its threshold found first | cmp_delay_1mv_ns, cmp_offset_mv |
 | dac | the DAC into a virtual-ground load | each level against the reference, dac_level_error_pct |
+| dac_edges | the model's comparator run (benches/model_comparator.sp, post script `python3 -m ctdsm.modelbench edges`): comparator, retiming, DAC into held virtual grounds and the summer | t_dac_ns, the charge edge of each direction, dac_skew_ps |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
 | model | command `python3 -m ctdsm.modelbench sndr`: the calibration path, the loop filter's ac and noise runs, the comparator and psrr, then the model (Model) | sndr_peak_db, each block parameter, noise_estimate_dbfs, overload_free_dbfs |
 | model_drift | command `python3 -m ctdsm.modelbench sndr --calibrate-at other-end`: as model, with the calibration path run at the other end of the temperature range (-40 or 85 C) | sndr_peak_db of a part calibrated at one end and run at the other, calibration_temp, cal_code |
