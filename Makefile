@@ -3,7 +3,7 @@ CONFIG := signoff/ctdsm.toml
 # the drawn cells, each with its own layout script and extraction (target gds-CELL)
 DRAWN := ota dac comparator cap_bank
 
-.PHONY: all deps tables loop cosim gds $(addprefix gds-,$(DRAWN)) sim model overload flow crossed mc budget test clean
+.PHONY: all deps tables loop cosim gds $(addprefix gds-,$(DRAWN)) sim model overload spectrum flow crossed mc budget test clean
 
 all: cosim
 
@@ -77,6 +77,15 @@ overload:
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) overload --corner tt --out build/overload
 	@cat build/overload/spec/overload/tt/post.log
+
+# a sine of 2048 record clocks on the whole modulator, outside CI, at ss_cold unless SPECTRUM_CORNER names another
+SPECTRUM_CORNER ?= ss_cold
+spectrum:
+	@echo "make spectrum: the whole modulator at $(SPECTRUM_CORNER) converting a -3.59 dBFS sine at 97.7 kHz, 2048 bits after calibration,"
+	@echo "with its SNDR and harmonics (about 15 to 30 minutes on one core; figures print at the end)"
+	@$(MAKE) --no-print-directory cosim gds
+	signoff sim $(CONFIG) spectrum --corner $(SPECTRUM_CORNER) --samples 0 --out build/spectrum
+	@cat build/spectrum/spec/spectrum/$(SPECTRUM_CORNER)/post.log
 
 # each block's shortest bench at every crossing of the specified range, outside CI
 crossed: cosim gds

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ctdsm.loop import OSR, sqnr_db
+
 T = 25e-9
 SETTLE_CYCLES = 32
 RECORD_BITS = 256
@@ -64,10 +66,10 @@ def calibration_done(waves, vdd):
     return done[0]
 
 
-def bits_at(waves, edges, vdd):
-    """DOUT as +1/-1 at SAMPLE_AFTER_EDGE after each clock edge, where it must sit at a rail."""
+def bits_at(waves, edges, vdd, after=SAMPLE_AFTER_EDGE):
+    """DOUT as +1/-1 at a delay after each clock edge, where it must sit at a rail."""
     half = vdd / 2
-    levels = np.interp(edges + SAMPLE_AFTER_EDGE, waves["time"], waves["dout"])
+    levels = np.interp(edges + after, waves["time"], waves["dout"])
     if np.any(np.abs(levels - half) < 0.3 * vdd):
         raise MeasureError("DOUT is between the rails at a sampling instant")
     return np.where(levels > half, 1.0, -1.0)
@@ -150,6 +152,82 @@ def overload(folder, vdd):
     }
 
 
+def deck_values(path, names):
+    """Values that the deck printed as "name = number" in its log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing: the deck left no log")
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=" and words[0].lower() in names:
+            try:
+                found[words[0].lower()] = float(words[2])
+            except ValueError:
+                raise MeasureError(f"{path}: {words[0]} = {words[2]!r} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path} does not give {', '.join(missing)}")
+    return found
+
+
+def hann_spectrum(bits):
+    """Power in each bin of the record under a Hann window, as sqnr_db takes it."""
+    return np.abs(np.fft.rfft(bits * np.hanning(len(bits)))) ** 2
+
+
+def harmonic_dbc(power, tone_bin, order, osr=OSR):
+    """Power of a harmonic in the five bins around order times the tone bin, against the tone's five bins."""
+    band = (len(power) - 1) // osr
+    centre = order * tone_bin
+    if centre + 2 > band:
+        raise MeasureError(f"harmonic {order} of bin {tone_bin} lies outside the band of {band} bins")
+    tone = power[tone_bin - 2:tone_bin + 3].sum()
+    return 10 * math.log10(power[centre - 2:centre + 3].sum() / tone)
+
+
+def spectrum(folder, vdd, tone_bin, record_bits, settle_clocks, tone_start=None):
+    """SNDR, harmonics and tone level of a record of DOUT read on the falling clock edges after calibration and settling."""
+    waves = read_waveforms(Path(folder) / "spectrum.txt", ["time", "clk", "dout", "cal_done", "int_rst"])
+    time, half = waves["time"], vdd / 2
+    done = calibration_done(waves, vdd)
+    if tone_start is not None and done > tone_start:
+        raise MeasureError(f"cal_done rose at {done * 1e6:.3f} us, after the tone started at {tone_start * 1e6:.3f} us")
+    if tone_bin != int(tone_bin) or record_bits != int(record_bits) or settle_clocks != int(settle_clocks):
+        raise MeasureError("the tone bin, record length and settling clocks must be whole numbers")
+    tone_bin, record_bits, settle_clocks = int(tone_bin), int(record_bits), int(settle_clocks)
+
+    # record on the falling edges, where cal_sar and the retiming flip-flop read DOUT
+    falling = rising_edges(time, -waves["clk"], -half)
+    edges = falling[falling > done][settle_clocks:]
+    if len(edges) < record_bits:
+        raise MeasureError(f"the run holds {len(edges)} clock edges after calibration and settling, not {record_bits}")
+    edges = edges[:record_bits]
+    bits = bits_at(waves, edges, vdd, after=0.0)
+
+    # spectrum
+    band = record_bits // (2 * OSR)
+    try:
+        sndr = sqnr_db(bits, tone_bin)
+    except ValueError as problem:
+        raise MeasureError(str(problem)) from None
+    power = hann_spectrum(bits)
+    largest = 3 + int(np.argmax(power[3:band + 1]))
+    if abs(largest - tone_bin) > 1:
+        raise MeasureError(f"the largest in-band bin is {largest}, not the tone's bin {tone_bin}")
+    window = np.hanning(record_bits)
+    tone = power[tone_bin - 2:tone_bin + 3].sum()
+    resets = rising_edges(time, waves["int_rst"], half)
+    return {
+        "sndr_db": sndr,
+        "hd2_dbc": harmonic_dbc(power, tone_bin, 2),
+        "hd3_dbc": harmonic_dbc(power, tone_bin, 3),
+        "tone_dbfs": 10 * math.log10(4 * tone / (record_bits * np.sum(window ** 2))),
+        "int_rst_pulses_record": int(np.sum((resets >= edges[0] - T) & (resets <= edges[-1]))),
+        "record_start_us": edges[0] * 1e6,
+    }
+
+
 def environment_number(name):
     word = os.environ.get(name)
     if word is None:
@@ -163,13 +241,32 @@ def environment_number(name):
     return value
 
 
+def print_spectrum(folder, vdd):
+    names = ["tone_bin", "amplitude_dbfs", "record_bits", "settle_clocks", "tone_start_us"]
+    given = deck_values(Path(folder) / "run.log", names)
+    figures = spectrum(folder, vdd, given["tone_bin"], given["record_bits"], given["settle_clocks"],
+                       given["tone_start_us"] * 1e-6)
+    frequency = given["tone_bin"] / (given["record_bits"] * T)
+    print(f"tone_bin = {given['tone_bin']:.0f}")
+    print(f"tone_khz = {frequency / 1e3:.3f}")
+    print(f"amplitude_dbfs = {given['amplitude_dbfs']:.2f}")
+    print(f"record_bits = {given['record_bits']:.0f}")
+    for name in ["sndr_db", "hd2_dbc", "hd3_dbc", "tone_dbfs"]:
+        print(f"{name} = {figures[name]:.2f}")
+    print(f"int_rst_pulses_record = {figures['int_rst_pulses_record']}")
+    print(f"record_start_us = {figures['record_start_us']:.3f}")
+    return 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in (["conversion"], ["overload"]):
-        print("usage: python3 -m ctdsm.measure conversion|overload", file=sys.stderr)
+    if argv not in (["conversion"], ["overload"], ["spectrum"]):
+        print("usage: python3 -m ctdsm.measure conversion|overload|spectrum", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR") or "."
     try:
+        if argv == ["spectrum"]:
+            return print_spectrum(folder, environment_number("SIGNOFF_VDD"))
         if argv == ["conversion"]:
             mean, error = conversion(folder, environment_number("SIGNOFF_VIN"), environment_number("SIGNOFF_VDD"))
         else:

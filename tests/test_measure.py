@@ -8,12 +8,12 @@ VDD = 1.8
 
 
 def modulate(value, count):
-    """Second-order one-bit modulator with a DC input, as +1/-1 levels."""
+    """Second-order one-bit modulator with a DC input or a sequence, as +1/-1 levels."""
     first = second = 0.0
     bits = []
-    for _ in range(count):
+    for sample in np.broadcast_to(value, (count,)):
         bit = 1.0 if second >= 0 else -1.0
-        first += value - bit
+        first += sample - bit
         second += first - bit
         bits.append(bit)
     return np.array(bits)
@@ -211,3 +211,165 @@ def test_overload_main_prints_its_figures(tmp_path, monkeypatch, capsys):
     assert measure.main(["overload"]) == 0
     out = capsys.readouterr().out
     assert "error_pct_fs = " in out and "int_rst_pulses_overload = 1" in out
+
+
+RECORD = 2048
+SETTLE = 64
+
+
+def tone(amplitude_dbfs, tone_bin, count=RECORD, harmonics=()):
+    """A coherent sine in full scales, with (order, dBc) harmonics added."""
+    phase = 2 * np.pi * tone_bin * np.arange(count + 1) / RECORD
+    amplitude = 10 ** (amplitude_dbfs / 20)
+    wave = amplitude * np.sin(phase)
+    for order, dbc in harmonics:
+        wave += amplitude * 10 ** (dbc / 20) * np.sin(order * phase + 0.3)
+    return wave
+
+
+def convert(wave):
+    """The modulator's bits for a wave, aligned with it. The loop's bits lag its input by one clock."""
+    return modulate(wave[1:], len(wave) - 1)
+
+
+def write_spectrum(folder, record, settle=SETTLE, valid=(2e-9, 20e-9), resets=(), columns=None):
+    """A spectrum run as wrdata writes it: the record follows cal_done and settle clocks of -1."""
+    done_at = 10
+    bits = np.concatenate([-np.ones(settle - 1), record])
+    time, clock, dout, done = clocked(bits, done_at, done_at + len(bits) + 4, 1e-9, valid)
+    reset = np.zeros_like(time)
+    for clock_index in resets:
+        reset[(time > (done_at + settle + clock_index) * T) & (time < (done_at + settle + clock_index + 4) * T)] = VDD
+    names = columns or ["time", "clk", "dout", "cal_done", "int_rst"]
+    write_table(folder / "spectrum.txt", names, [time, clock, dout, done, reset])
+
+
+def reference_sndr(record, wave):
+    """SNDR from the modulator's own error: the known input's power over the in-band power of bits less input."""
+    count = len(record)
+    window = np.hanning(count)
+    error = np.abs(np.fft.rfft((record - wave) * window)) ** 2 * 2 / (count * np.sum(window ** 2))
+    band = count // 64
+    noise = error[3:band + 1].sum() * (band + 1) / (band - 2)
+    return 10 * np.log10(np.mean(wave ** 2) / noise)
+
+
+def test_spectrum_sndr_agrees_with_the_modulator_error(tmp_path):
+    wave = tone(-3.59, 5)
+    record = convert(wave)
+    write_spectrum(tmp_path, record)
+    figures = measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)
+    assert figures["sndr_db"] == pytest.approx(reference_sndr(record, wave[:RECORD]), abs=1.0)
+    assert figures["tone_dbfs"] == pytest.approx(-3.59, abs=0.1)
+    assert figures["hd2_dbc"] < -60 and figures["hd3_dbc"] < -60
+    assert figures["int_rst_pulses_record"] == 0
+
+
+def test_spectrum_follows_the_amplitude(tmp_path):
+    wave = tone(-9.61, 7)
+    record = convert(wave)
+    write_spectrum(tmp_path, record)
+    figures = measure.spectrum(tmp_path, VDD, 7, RECORD, SETTLE)
+    assert figures["tone_dbfs"] == pytest.approx(-9.61, abs=0.1)
+    assert figures["sndr_db"] == pytest.approx(reference_sndr(record, wave[:RECORD]), abs=1.0)
+
+
+def test_spectrum_reads_planted_harmonics(tmp_path):
+    # the modulator's own third harmonic is near -68 dBc, so the planted one stands well above it
+    record = convert(tone(-3.59, 5, harmonics=[(2, -50), (3, -45)]))
+    write_spectrum(tmp_path, record)
+    figures = measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)
+    assert figures["hd2_dbc"] == pytest.approx(-50, abs=1.0)
+    assert figures["hd3_dbc"] == pytest.approx(-45, abs=1.0)
+    assert figures["sndr_db"] < 44
+
+
+def test_spectrum_skips_the_settling_clocks(tmp_path):
+    # read 100 clocks early, the record starts in the settling bits
+    record = convert(tone(-3.59, 5))
+    write_spectrum(tmp_path, record, settle=SETTLE + 100)
+    clean = measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE + 100)["sndr_db"]
+    assert measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)["sndr_db"] < clean - 6
+
+
+def test_spectrum_wrong_bin_fails(tmp_path):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)))
+    with pytest.raises(measure.MeasureError, match="largest in-band bin is 5"):
+        measure.spectrum(tmp_path, VDD, 7, RECORD, SETTLE)
+
+
+def test_spectrum_counts_resets_in_the_record(tmp_path):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)), resets=[300, 1200])
+    assert measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)["int_rst_pulses_record"] == 2
+
+
+def test_spectrum_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)
+
+
+def test_spectrum_short_record_fails(tmp_path):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5, count=RECORD - 10)))
+    with pytest.raises(measure.MeasureError, match="clock edges"):
+        measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)
+
+
+def test_spectrum_dout_between_rails_fails(tmp_path):
+    # DOUT valid only until 11 ns, so the falling edge at 12.5 ns finds it changing
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)), valid=(2e-9, 11e-9))
+    path = tmp_path / "spectrum.txt"
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    for index in range(1, len(lines) - 1):
+        row = lines[index].split()
+        if (float(row[0]) % T) == pytest.approx(12e-9, abs=1e-12) or (float(row[0]) % T) == pytest.approx(13e-9, abs=1e-12):
+            row[names.index("dout")] = f"{VDD / 2:.9e}"
+            lines[index] = " ".join(row)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError, match="between the rails"):
+        measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)
+
+
+def test_spectrum_missing_column_fails(tmp_path):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)), columns=["time", "clk", "dout", "cal_done", "rst"])
+    with pytest.raises(measure.MeasureError, match="no column"):
+        measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE)
+
+
+def test_spectrum_tone_before_calibration_ends_fails(tmp_path):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)))
+    with pytest.raises(measure.MeasureError, match="after the tone started"):
+        measure.spectrum(tmp_path, VDD, 5, RECORD, SETTLE, tone_start=100e-9)
+
+
+def test_spectrum_harmonic_outside_the_band_fails(tmp_path):
+    write_spectrum(tmp_path, convert(tone(-3.59, 11)))
+    with pytest.raises(measure.MeasureError, match="outside the band"):
+        measure.spectrum(tmp_path, VDD, 11, RECORD, SETTLE)
+
+
+def write_log(folder, **values):
+    (folder / "run.log").write_text("".join(f"{name} = {value:.10e}\n" for name, value in values.items()))
+
+
+def test_spectrum_main_prints_its_figures(tmp_path, monkeypatch, capsys):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)))
+    write_log(tmp_path, tone_bin=5, amplitude_dbfs=-3.59, record_bits=RECORD, settle_clocks=SETTLE, tone_start_us=0.3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["spectrum"]) == 0
+    out = capsys.readouterr().out
+    assert "tone_bin = 5\n" in out and "amplitude_dbfs = -3.59\n" in out and "tone_khz = 97.656\n" in out
+    assert "sndr_db = " in out and "hd2_dbc = " in out and "hd3_dbc = " in out
+
+
+def test_spectrum_main_fails_without_the_deck_values(tmp_path, monkeypatch, capsys):
+    write_spectrum(tmp_path, convert(tone(-3.59, 5)))
+    write_log(tmp_path, tone_bin=5, amplitude_dbfs=-3.59, record_bits=RECORD, tone_start_us=0.3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert measure.main(["spectrum"]) == 1
+    assert "settle_clocks" in capsys.readouterr().err
+    (tmp_path / "run.log").unlink()
+    assert measure.main(["spectrum"]) == 1
+    assert "missing" in capsys.readouterr().err
