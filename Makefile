@@ -82,7 +82,7 @@ overload:
 SPECTRUM_CORNER ?= ss_cold
 spectrum:
 	@echo "make spectrum: the whole modulator at $(SPECTRUM_CORNER) converting a -3.59 dBFS sine at 97.7 kHz, 2048 bits after calibration,"
-	@echo "with its SNDR and harmonics (about 15 to 30 minutes on one core; figures print at the end)"
+	@echo "with its SNDR and harmonics (about 15 minutes on one core; figures print at the end)"
 	@$(MAKE) --no-print-directory cosim gds
 	signoff sim $(CONFIG) spectrum --corner $(SPECTRUM_CORNER) --samples 0 --out build/spectrum
 	@cat build/spectrum/spec/spectrum/$(SPECTRUM_CORNER)/post.log

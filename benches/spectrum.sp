@@ -11,6 +11,10 @@ spectrum of the whole modulator converting a differential sine, calibrated by ca
 .param record_bits=2048
 .param settle_clocks=64
 
+* longest time step. The conversion deck's 5 ns left a flat in-band floor about 11 dB over the
+* shaped one at ss_cold, and 1, 0.5 and 0.25 ns agreed within a record's spread
+.param max_step=0.5n
+
 * cal_done rises 106 clocks after rst_n, at about 2.66 us on every corner, so the tone starts after it
 .param tone_start=3u
 
@@ -56,6 +60,7 @@ xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
 .csparam record_bits={record_bits}
 .csparam settle_clocks={settle_clocks}
 .csparam tone_start_us={tone_start*1e6}
+.csparam max_step={max_step}
 
 .control
 set num_threads=1
@@ -65,7 +70,7 @@ set xtrtol=7
 option method=gear
 option klu
 save vdd clk dout cal_done cal_fail int_rst code0 code1 code2 code3 code4
-tran 0.25n $&stop_time 0 5n
+tran 0.25n $&stop_time 0 $&max_step
 
 * the input as run, for the post script
 print tone_bin amplitude_dbfs record_bits settle_clocks tone_start_us
