@@ -195,8 +195,22 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | logic | command `python3 -m ctdsm.logic`: cal_sar in Icarus (Logic and flow) | failures, unknown_outputs |
 | flow | command `bash flow/cal_sar/run.sh`: the stock OpenROAD flow of cal_sar | setup_slack_ns, hold_slack_ns, violations |
 | overload | as conversion, with the input at 1.3 of full scale from 3.0 to 6.2 us and back to 0.3 | error_pct_fs after the return, INT_RST pulses, DOUT runs |
+| spectrum | as conversion, with a sine around 0.8 V from 3 us, after cal_done, at amplitude_dbfs (-3.59) on bin tone_bin (5) of a record of 2048 bits, DOUT read on the falling clock edges after 64 settling clocks | sndr_db (Hann window, tone in 5 bins, noise from bin 3 to the band edge), hd2_dbc, hd3_dbc, tone_dbfs, INT_RST pulses in the record (post script ctdsm/measure.py), cal_code |
 
-loop_delay and cap_bank carry project rows for DR14 and DR8, calibration the int2 row of DR24 and with model_drift the reported rows of DR23, comparator, dac and cap_bank the rows of their own configurations, and the model at tt without mismatch carries dr10_sndr_model_typical, the row that the planted resonator fault aims at. cal_offset and overload have no row and run only by `signoff sim` or `make overload`. ota_dc also writes its gain and net conductance over the sweep into its run folder (ota_dc.txt) for the datasheet.
+loop_delay and cap_bank carry project rows for DR14 and DR8, calibration the int2 row of DR24 and with model_drift the reported rows of DR23, comparator, dac and cap_bank the rows of their own configurations, and the model at tt without mismatch carries dr10_sndr_model_typical, the row that the planted resonator fault aims at. cal_offset, overload and spectrum have no row and run only by `signoff sim`, `make overload` or `make spectrum`. ota_dc also writes its gain and net conductance over the sweep into its run folder (ota_dc.txt) for the datasheet.
+
+The spectrum bench holds the time step to 0.5 ns, because the conversion deck's 5 ns left a flat in-band floor at ss_cold (doc/failures.md, Benches). With a -3.59 dBFS sine on bin 5 (97.66 kHz) and nominal devices it gave the figures below (`signoff sim signoff/ctdsm.toml spectrum --corner CORNER --samples 0 --at max_step=STEP` on the deck of 4a711c3 with the step given by --at, and ngspice's elapsed time on one thread beside other runs). Calibration ended on code 7 at ss_cold and 13 at tt, the tone read -3.63 dBFS, and INT_RST did not pulse in any record.
+
+| Corner | Longest step | SNDR | HD2 | HD3 | Elapsed |
+|---|---|---|---|---|---|
+| ss_cold | 1 ns | 60.23 dB | -68.63 dBc | -77.03 dBc | 795 s |
+| ss_cold | 0.5 ns | 59.02 dB | -70.34 dBc | -74.17 dBc | 883 s |
+| ss_cold | 0.25 ns | 61.60 dB | -72.07 dBc | -77.72 dBc | 1,185 s |
+| ss_cold, `make spectrum` at 4a711c3 | 0.5 ns | 60.49 dB | -73.31 dBc | -77.23 dBc | 932 s |
+| tt | 1 ns | 58.58 dB | -71.35 dBc | -80.27 dBc | 817 s |
+| tt | 0.5 ns | 59.19 dB | -77.68 dBc | -83.92 dBc | 1,042 s |
+
+Below 1 ns the SNDR of one record moves by about a dB from one step to the next without a trend, as the bit pattern follows the time steps. The two runs at ss_cold with 0.5 ns differ only in the order of the comparator extraction's capacitors, which `make gds` wrote anew with the same values, and gave 59.02 and 60.49 dB. The noise in five bins around bin 18 is about -84 dBc at ss_cold and -78 to -82 dBc at tt, so the third harmonic at tt is not resolved from the noise.
 
 ## Ports
 
@@ -223,6 +237,7 @@ The project needs the tools of the `chip` machine: ngspice 45 with its XSPICE co
 | `make sim` | builds the calibration logic for d_cosim and the extracted OTA, then runs the whole modulator at typical on a DC input of 0.25 of full scale and prints the mean code and its error (3 min 12 s on one core from a clean clone at 6328aa4; the run's figures print when it ends) |
 | `make model` | the model's block runs and its SNDR sweep at typical without mismatch (1 min 7 s on one core from a clean clone at d66ce0f, whose model runs the same decks) |
 | `make overload` | the whole modulator at typical driven to 1.3 of full scale and back (3 min 53 s on one core at 7cbb8b8) |
+| `make spectrum` | the whole modulator at ss_cold (or SPECTRUM_CORNER) converting a -3.59 dBFS sine at 97.66 kHz, with the SNDR and second and third harmonics of 2048 bits after calibration and 64 settling clocks (15 min 32 s of ngspice at ss_cold on one core at 4a711c3) |
 | `make flow` | cal_sar through the stock OpenROAD flow into build/flow, printing slack, violations, cells and die area (about 2.5 minutes of one core) |
 | `python3 doc/datasheet.py FOLDER --run NAME` | doc/results.md, the datasheet's tables and its three plots from a `signoff run` or `signoff sim` folder (the plots need ImageMagick) |
 | `make gds` | every drawn cell's layout into build/gds/ and its extraction into build/pex/, in about 10 s (`make gds-ota`, `gds-comparator`, `gds-dac` and `gds-cap_bank` one at a time) |

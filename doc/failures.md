@@ -69,6 +69,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **Both signoff runs on every core.** `make test` started signoff/ctdsm.toml and signoff/ota.toml at once, each at its default of one simulation a core, so up to 16 simulations shared 8 cores. Eight copies of the conversion deck of ce7cb48 cut to its first 3 us (run by hand from one `signoff sim` folder) took 51 s alone, 75 to 82 s each eight at once, and 118 to 123 s of CPU each (238 to 243 s of wall) sixteen at once, so sixteen at once cost half as much CPU again as eight and took longer in all. The 690 to 1,210 s of CI's conversion runs fit that. The modulator's run now takes one core less than the machine has and the drawn OTA's run one core. The clean-clone .ci/run of 1e1b4ea then took 1,881 s of wall time on 8 cores with 10,651 s of user and 60 s of system time, and its 14 conversion runs (nine rows, five offset samples) took 247 to 382 s each. The clean-clone .ci/run of ce7cb48, run right after it on the same machine in the same way, took 1,979 s with 13,274 s of user and 72 s of system time, and its nine conversion runs 396 to 613 s each. So the change of cores took a conversion run from about 500 to 300 s, but the whole run only to 0.80 of ce7cb48's CPU (10,711 against 13,346 s), because the other benches cost about the same and the offset row added five conversion runs. The 25,330 s reported for ce7cb48 from another machine of this kind were not reproduced here, and CI was not halved.
 
 - **CI past 40 minutes with the drawn cells.** The clean-clone .ci/run of 6ddfe50 passed (signoff/ctdsm.toml and every drawn cell's configuration but the comparator's SIGNOFF PASS) but took 2,563 s of wall time on 8 cores and 14,602 s of user and 79 s of system time, against 1,881 s and 10,711 s for 1e1b4ea on the same machine. Summed over their run folders, the 40 calibration runs took 3,957 s against 1,949 s, loop_delay 642 against 244 s, conversion 4,706 against 4,207 s, and the start-up fault's three runs one after another set the faults' 606 s. Each bank unit is its own MIM instance, 448 of them in the calibration deck, so the parallel units of each bit were joined into one instance with m and mult of their count, which the kit's MIM model takes as the sum of independent draws. The calibration deck at tt and at -40 and 85 C gave the same figures to nine digits, and the runs took 238 and 122 s against 132 and 250 s for the unjoined extraction, two at once, so the units are not what costs the time and the extraction keeps one device a unit. The cost stands open in signoff/pending as ci_cost_drawn.
+- **The spectrum deck's 5 ns step raised the in-band floor at ss_cold.** With the conversion deck's `tran 0.25n ... 0 5n`, the first full spectrum run at ss_cold (-3.59 dBFS on bin 5, `make spectrum` at 458a343) gave 48.76 dB SNDR, -56.92 dBc HD2 and -57.35 dBc HD3. Its in-band spectrum was flat at about -64 dBc a bin from bin 3 to the band edge, where the run at tt fell to -87 dBc a bin at the low end as the noise transfer function expects, and gave 56.83 dB. The floor was not the DAC's transition density, whose in-band spectrum accounted for 2 % of the in-band power in a least-squares fit. With the longest step at 1, 0.5 and 0.25 ns the same input at ss_cold gave 60.23, 59.02 and 61.60 dB (HD2 -68.63, -70.34 and -72.07 dBc) in 795, 883 and 1,185 s against 773 s, and the in-band spectrum followed the noise shaping again. The deck now steps at 0.5 ns at most (its parameter max_step). The conversion and overload decks keep their 5 ns, and their figures were not run again with a shorter step.
 
 ## Comparators
 
