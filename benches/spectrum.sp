@@ -15,7 +15,7 @@ spectrum of the whole modulator converting a differential sine, calibrated by ca
 * shaped one at ss_cold, and 1, 0.5 and 0.25 ns agreed within a record's spread
 .param max_step=0.5n
 
-* cal_done rises 106 clocks after rst_n, at about 2.66 us on every corner, so the tone starts after it
+* cal_done rises at 2.656 us at tt and ss_cold, a fixed count of clocks after rst_n, so the tone starts after it
 .param tone_start=3u
 
 * supply and references, valid before rst_n rises
