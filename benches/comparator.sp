@@ -36,11 +36,11 @@ ri1n i1n_in i1n 1k
 xsum i1p i1n vcm vcm vcm vcm sp sn 0 summer
 xcmp sp sn clkb q qb vdd 0 comparator
 
-* q's and qb's loads in the modulator: the output buffer and the retiming flip-flops of circuits/retime.sp
+* q's load in the modulator: the output buffer, and a flip-flop and an inverter of circuits/retime.sp
 xbufout q 0 0 vdd vdd dout sky130_fd_sc_hd__buf_4
 xclkinv clkb 0 0 vdd vdd clkf sky130_fd_sc_hd__clkinv_2
 xffd clkf q 0 0 vdd vdd qr sky130_fd_sc_hd__dfxtp_1
-xffdb clkf qb 0 0 vdd vdd qrb sky130_fd_sc_hd__dfxtp_1
+xinvd q 0 0 vdd vdd qn sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ xsum i1p i1n vcm vcm vcm vcm sp sn 0 summer
 xcmp sp sn clkb q qb vdd 0 comparator
 
 * retiming on the falling edge, dac into int1 virtual grounds and a loaded summer
-xretime clkb q qb d db vdd 0 retime
+xretime clkb q d db vdd 0 retime
 xdac d db vrefp vrefn vgp vgn drvp drvn vdd 0 dac
 rvgp vgp vcm 100
 rvgn vgn vcm 100
@@ -46,9 +46,7 @@ xcmpd dlp dln clkb dq dqb vdd 0 comparator
 * leg steps: the dac leg steps once, at the falling edge of 89.55 ns, from data set by an ideal logic fixture
 vdata data_in 0 pwl(0 0 70n 0 70.1n {vdd})
 rdata data_in data 100
-vdatab datab_in 0 pwl(0 {vdd} 70n {vdd} 70.1n 0)
-rdatab datab_in datab 100
-xretimes clkb data datab ds dsb vdd 0 retime
+xretimes clkb data ds dsb vdd 0 retime
 xdacs ds dsb vrefp vrefn vgsp vgsn s0p s0n vdd 0 dac
 rvgsp vgsp vcm 100
 rvgsn vgsn vcm 100

@@ -42,7 +42,7 @@ rinn inn_src inn 50k
 xcmp inp inn clkb q qb vdd 0 comparator
 xbufout q 0 0 vdd vdd dout sky130_fd_sc_hd__buf_4
 xload dout 0 0 vdd vdd dout_load sky130_fd_sc_hd__buf_2
-xretime clkb q qb dd ddb vdd 0 retime
+xretime clkb q dd ddb vdd 0 retime
 xdac dd ddb vrefp vrefn vgp vgn drvp drvn vdd 0 dac
 
 * dac loads: int1's virtual grounds held at the common mode, the summer's dac legs

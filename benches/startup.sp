@@ -143,7 +143,7 @@ xsum x1p x1n x2p x2n drvp drvn sump sumn 0 summer
 xbufclk clk 0 0 vdd vdd clkb sky130_fd_sc_hd__clkbuf_4
 xcmp sump sumn clkb q qb vdd 0 comparator
 xbufout q 0 0 vdd vdd dout sky130_fd_sc_hd__buf_4
-xretime clkb q qb dd ddb vdd 0 retime
+xretime clkb q dd ddb vdd 0 retime
 xdac dd ddb vrefp vrefn v1p v1n drvp drvn vdd 0 dac
 * output forcing
 s1p x1p fhi frc 0 force

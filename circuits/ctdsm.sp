@@ -24,7 +24,7 @@ xcmp sump sumn clkb q qb vdd vss comparator
 xbufout q vss vss vdd vdd dout sky130_fd_sc_hd__buf_4
 
 * dac data retimed on the falling clock edge, so its edges carry no decision time
-xretime clkb q qb dd ddb vdd vss retime
+xretime clkb q dd ddb vdd vss retime
 xdac dd ddb vrefp vrefn vg1p vg1n drvp drvn vdd vss dac
 
 * calibration path

@@ -91,7 +91,7 @@ The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst a
 
 ## Loop
 
-The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g from int2 back to int1, crossed, and a direct DAC leg into the summer. The comparator decides at the rising clock edge, and two kit flip-flops, one for each DAC data line and each fed from its own side of the comparator's latch, pass the decision to the DAC at the falling edge. The DAC edges therefore carry no input-dependent decision time, and both data lines take the same path, so a change to a one and a change to a zero carry the same charge. That fixed half period, the DAC driver delay and each summer leg's step response are inside the coefficients. Every long res_high_po leg is drawn in pieces as the distributed line it is (the summer's int legs in four, R_g in sixteen), and the direct DAC leg is a tee whose short-circuit current equals the fitted 882 kohm leg's, so that it settles within a clock. `make loop` fits the three summer legs to an NTF with zeros at 0.58 of the band edge and an out-of-band gain of 2.8, using the sampled response of the continuous-time loop with the leg responses and line delays that the loop_delay bench measured at tt, and prints the peak with the ss_cold responses as well.
+The loop filter is L(s) = (1/(s tau1)) (a1 + a2/(s tau2)) with a resonator R_g from int2 back to int1, crossed, and a direct DAC leg into the summer. The comparator decides at the rising clock edge, and two kit flip-flops, one for each DAC data line, the second fed from the comparator's q through an inverter, pass the decision to the DAC at the falling edge. The DAC edges therefore carry no input-dependent decision time, and both data lines take the same path, so a change to a one and a change to a zero carry the same charge. That fixed half period, the DAC driver delay and each summer leg's step response are inside the coefficients. Every long res_high_po leg is drawn in pieces as the distributed line it is (the summer's int legs in four, R_g in sixteen), and the direct DAC leg is a tee whose short-circuit current equals the fitted 882 kohm leg's, so that it settles within a clock. `make loop` fits the three summer legs to an NTF with zeros at 0.58 of the band edge and an out-of-band gain of 2.8, using the sampled response of the continuous-time loop with the leg responses and line delays that the loop_delay bench measured at tt, and prints the peak with the ss_cold responses as well.
 
 | Item | Value |
 |---|---|
@@ -133,7 +133,7 @@ Two inputs are stated, not measured: 5 ps rms jitter on the DAC edges, and a sup
 | ref_ladder | circuits/ref_ladder.sp | res_high_po ladder with VCM and VTH taps, MIM decoupling on VCM |
 | cal_replica | circuits/cal_replica.sp | R_rep = 3 R_in1, reset and charge switches |
 | rep_bank | circuits/rep_bank.sp, layout/cap_bank.py | the replica's bank from the same unit (45 fixed units, binary parts of 9 to 144), switch plates on VREFN, drawn (99.2 by 49.3 um, 4,891 um²) |
-| retime | circuits/retime.sp | the clock inverter, a kit flip-flop (dfxtp_1) and a buf_8 for each DAC data line, clocked on the falling edge |
+| retime | circuits/retime.sp | the clock inverter, a kit flip-flop (dfxtp_1) and a buf_8 for each DAC data line, clocked on the falling edge, the second line's data the comparator's q through an inverter |
 | ctdsm | circuits/ctdsm.sp | top level, kit buffer cells on every logic line, the retiming, the clock gate for CAL_EN |
 | cal_sar | rtl/cal_sar.sv | the calibration sequence, synthesisable SystemVerilog; rtl/cal_sar_cosim.sv wraps it for d_cosim |
 
@@ -187,7 +187,7 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 | ota_budget | command `python3 -m ctdsm.budget`: ota_dc's circuit with each OTA forced to -0.3, 0 and +0.3 V per side | each device's drain-source voltage and margin over saturation, G_net, G_neg and G_pos split into devices and the rest (doc/ota.md) |
 | loop_delay | summer, comparator, retiming and dac, an int2 for R_2 | comparator delay at 1, 10 and 100 mV at its input, DAC delay, each summer leg's step (gain, delay, fraction at the sampling edge), comparator input capacitance, the half-current delays of the R_dac1 and R_2 lines |
 | cap_bank | one bank and the replica's | R C of each unit and the worst, the capacitance at every code and the largest step against the mean step |
-| comparator | the loop comparator behind the summer, q loaded by buf_4 and a retiming flip-flop and qb by the other, its threshold found first | cmp_delay_1mv_ns, cmp_offset_mv |
+| comparator | the loop comparator behind the summer, q loaded by buf_4, a retiming flip-flop and an inverter, its threshold found first | cmp_delay_1mv_ns, cmp_offset_mv |
 | dac | the DAC into a virtual-ground load | each level against the reference, dac_level_error_pct |
 | dac_edges | the model's comparator run (benches/model_comparator.sp, post script `python3 -m ctdsm.modelbench edges`): comparator, retiming, DAC into held virtual grounds and the summer | t_dac_ns, the charge edge of each direction, dac_skew_ps |
 | cal_offset | cal_comparator on a slow ramp | cal_offset_mv |
