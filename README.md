@@ -201,18 +201,14 @@ flow/cal_sar/run.sh takes cal_sar through the kit's stock OpenROAD flow on sky13
 
 loop_delay and cap_bank carry project rows for DR14 and DR8, calibration the int2 row of DR24 and with model_drift the reported rows of DR23, comparator, dac and cap_bank the rows of their own configurations, and the model at tt without mismatch carries dr10_sndr_model_typical, the row that the planted resonator fault aims at. cal_offset, overload and spectrum have no row and run only by `signoff sim`, `make overload` or `make spectrum`. ota_dc also writes its gain and net conductance over the sweep into its run folder (ota_dc.txt) for the datasheet.
 
-The spectrum bench holds the time step to 0.5 ns, because the conversion deck's 5 ns left a flat in-band floor at ss_cold (doc/failures.md, Benches). With a -3.59 dBFS sine on bin 5 (97.66 kHz) and nominal devices it gave the figures below (`signoff sim signoff/ctdsm.toml spectrum --corner CORNER --samples 0 --at max_step=STEP` on the deck of 4a711c3 with the step given by --at, and ngspice's elapsed time on one thread beside other runs). Calibration ended on code 7 at ss_cold and 13 at tt, the tone read -3.63 dBFS, and INT_RST did not pulse in any record.
+The spectrum bench holds the time step to 0.5 ns, because the conversion deck's 5 ns left a flat in-band floor at ss_cold (doc/failures.md, Benches). With a -3.59 dBFS sine on bin 5 (97.66 kHz) and nominal devices it gave the figures below (`signoff sim signoff/ctdsm.toml spectrum --corner CORNER --samples 0` on the circuit of b4aaad3, and ngspice's elapsed time on one thread beside other runs). Calibration ended on code 7 at ss_cold and 13 at tt, the tone read -3.63 dBFS, and INT_RST did not pulse in either record.
 
-| Corner | Longest step | SNDR | HD2 | HD3 | Elapsed |
-|---|---|---|---|---|---|
-| ss_cold | 1 ns | 60.23 dB | -68.63 dBc | -77.03 dBc | 795 s |
-| ss_cold | 0.5 ns | 59.02 dB | -70.34 dBc | -74.17 dBc | 883 s |
-| ss_cold | 0.25 ns | 61.60 dB | -72.07 dBc | -77.72 dBc | 1,185 s |
-| ss_cold, `make spectrum` at 4a711c3 | 0.5 ns | 60.49 dB | -73.31 dBc | -77.23 dBc | 932 s |
-| tt | 1 ns | 58.58 dB | -71.35 dBc | -80.27 dBc | 817 s |
-| tt | 0.5 ns | 59.19 dB | -77.68 dBc | -83.92 dBc | 1,042 s |
+| Corner | SNDR | HD2 | HD3 | Elapsed |
+|---|---|---|---|---|
+| ss_cold | 58.31 dB | -74.24 dBc | -75.83 dBc | 1,030 s |
+| tt | 59.90 dB | -74.88 dBc | -81.15 dBc | 933 s |
 
-Below 1 ns the SNDR of one record moves by about a dB from one step to the next without a trend, as the bit pattern follows the time steps. The two runs at ss_cold with 0.5 ns differ only in the order of the comparator extraction's capacitors, which `make gds` wrote anew with the same values, and gave 59.02 and 60.49 dB. The noise in five bins around bin 18 is about -84 dBc at ss_cold and -78 to -82 dBc at tt, so the third harmonic at tt is not resolved from the noise.
+One record of 2048 bits is good to about ±1.5 dB. Below a 1 ns step the SNDR moves by 1 to 2.5 dB from one step to the next without a trend, as the bit pattern follows the time steps, and two runs at ss_cold that differed only in the order of the comparator extraction's capacitors gave 59.02 and 60.49 dB (on the retiming of one flip-flop). The noise in five bins around bin 18 is about -84 dBc at ss_cold and -78 to -82 dBc at tt, so a harmonic below about -80 dBc is not resolved from the noise. The specification's SNDR row is judged on the model, whose record is 2^15 clocks.
 
 ## Ports
 

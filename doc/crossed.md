@@ -2,7 +2,7 @@
 
 The locked corners (tt, ss_cold at ss, 1.62 V, -40 C with passives high, ff_hot at ff, 1.98 V, 85 C with passives low) are not the whole specified range. Every process corner of the kit (tt, ss, ff, sf, fs) was crossed with both ends of the supply (1.62 and 1.98 V) and temperature (-40 and 85 C) ranges and both passive corners, and tt transistors also with typical passives, 46 crossings in all. Each block's shortest bench ran once at each crossing without mismatch through `make crossed` (ctdsm/crossed.py), which writes a configuration of the crossings into build/ with the locked rows alone and runs `signoff sim` on it. Names read process, supply (lv 1.62 V, hv 1.98 V), temperature (cold -40 C, hot 85 C) and passives (pl low, ph high), so ff_lv_hot_ph is ff at 1.62 V and 85 C with passives high.
 
-Every figure is from the schematic netlists with the drawn OTA's extraction. The benches that hold the OTA ran on the NMOS-side OTA: ota_dc at 63c0ea5 (`python3 -m ctdsm.crossed --benches ota_dc --cores 7`), ota_ac, cmfb, psrr, model and startup at f537559 (`python3 -m ctdsm.crossed --benches ota_ac,cmfb,psrr,model,startup --cores 8`), and calibration, with its loads moved off the ladder (Design failures, Benches), at bad1b3b (`python3 -m ctdsm.crossed --benches calibration --cores 5`), which have the same circuits, layout and decks of those benches. loop_delay, cap_bank and cal_offset hold no OTA, and their tables are from earlier runs on the same circuits of the blocks that they hold. The whole modulator did not run at the crossings on the new OTA.
+Every figure is from the schematic netlists with the drawn OTA's extraction. The benches that hold the OTA ran on the NMOS-side OTA: ota_dc at 63c0ea5 (`python3 -m ctdsm.crossed --benches ota_dc --cores 7`), ota_ac, cmfb, psrr, model and startup at f537559 (`python3 -m ctdsm.crossed --benches ota_ac,cmfb,psrr,model,startup --cores 8`), and calibration, with its loads moved off the ladder (Design failures, Benches), at bad1b3b (`python3 -m ctdsm.crossed --benches calibration --cores 5`), which have the same circuits, layout and decks of those benches. loop_delay, cap_bank and cal_offset hold no OTA, and their tables are from earlier runs on the same circuits of the blocks that they hold. dac_edges ran at b4aaad3 (`python3 -m ctdsm.crossed --benches dac_edges --cores 2`) on the drawn comparator and DAC with the retiming of two flip-flops. The whole modulator did not run at the crossings on the new OTA.
 
 ## Results
 
@@ -18,6 +18,7 @@ Every figure is from the schematic netlists with the drawn OTA's extraction. The
 | psrr | psrr_db | 50.2 dB | sf_lv_cold_pl | at least 36 dB | held |
 | model | sndr_peak_db | 58.30 dB | ff_lv_cold_ph | at least 58 dB | held at every crossing |
 | loop_delay | comp_delay_1mv_ns | 1.64 ns | ss_lv_cold_ph | at most 10 ns (DR14) | held |
+| dac_edges | dac_skew_ps | -2.05 and +4.72 ps | fs_hv_hot_pl, ss_lv_hot_ph | ±30 ps with mismatch (DR32) | held at every crossing, nominal devices |
 | loop_delay | dac_leg_edge_fraction | 0.99997 | ss_lv_cold_ph | | the direct leg settles within the clock |
 | cap_bank | rc_worst_ps | 283 ps | fs_lv_cold_ph | at most 500 ps (0.02 T) | held |
 | cal_offset | cal_offset_mv | -0.33 mV | ss_lv_cold_ph | | systematic part only, no mismatch |
@@ -398,6 +399,57 @@ The tables below were written by `make crossed` (ctdsm/crossed.py) from the run 
 | tt_lv_hot_pl | 148.43 | 476.01 |
 | tt_ph | 89.533 | 676 |
 | tt_pl | 65.929 | 476.01 |
+
+## dac_edges
+
+| corner | t_dac_ns | dac_edge_one_ns | dac_edge_zero_ns | dac_skew_ps |
+|---|---|---|---|---|
+| ff_hv_cold_ph | 12.99 | 12.99 | 12.991 | 0.087952 |
+| ff_hv_cold_pl | 12.99 | 12.99 | 12.99 | 0.067719 |
+| ff_hv_hot_ph | 13.017 | 13.016 | 13.017 | 1.0971 |
+| ff_hv_hot_pl | 13.016 | 13.016 | 13.016 | 0.62084 |
+| ff_lv_cold_ph | 13.208 | 13.207 | 13.209 | 2.1328 |
+| ff_lv_cold_pl | 13.207 | 13.206 | 13.208 | 2.1183 |
+| ff_lv_hot_ph | 13.19 | 13.19 | 13.19 | 0.055744 |
+| ff_lv_hot_pl | 13.19 | 13.19 | 13.19 | 0.047692 |
+| fs_hv_cold_ph | 13.015 | 13.014 | 13.015 | 0.72893 |
+| fs_hv_cold_pl | 13.014 | 13.014 | 13.015 | 0.74083 |
+| fs_hv_hot_ph | 13.05 | 13.051 | 13.049 | -2.0387 |
+| fs_hv_hot_pl | 13.05 | 13.051 | 13.049 | -2.0474 |
+| fs_lv_cold_ph | 13.276 | 13.276 | 13.276 | 0.62007 |
+| fs_lv_cold_pl | 13.275 | 13.275 | 13.276 | 0.6305 |
+| fs_lv_hot_ph | 13.278 | 13.277 | 13.278 | 0.75834 |
+| fs_lv_hot_pl | 13.277 | 13.277 | 13.277 | 0.75623 |
+| sf_hv_cold_ph | 13.06 | 13.059 | 13.061 | 1.6255 |
+| sf_hv_cold_pl | 13.06 | 13.059 | 13.06 | 1.6323 |
+| sf_hv_hot_ph | 13.059 | 13.058 | 13.06 | 1.7478 |
+| sf_hv_hot_pl | 13.059 | 13.058 | 13.059 | 1.7253 |
+| sf_lv_cold_ph | 13.377 | 13.376 | 13.378 | 1.3822 |
+| sf_lv_cold_pl | 13.376 | 13.375 | 13.377 | 1.3779 |
+| sf_lv_hot_ph | 13.284 | 13.284 | 13.285 | 1.0559 |
+| sf_lv_hot_pl | 13.284 | 13.283 | 13.284 | 1.2176 |
+| ss_hv_cold_ph | 13.134 | 13.135 | 13.134 | -1.82 |
+| ss_hv_cold_pl | 13.134 | 13.135 | 13.134 | -1.2713 |
+| ss_hv_hot_ph | 13.15 | 13.15 | 13.151 | 0.84674 |
+| ss_hv_hot_pl | 13.15 | 13.149 | 13.15 | 0.84258 |
+| ss_lv_cold_ph | 13.529 | 13.529 | 13.53 | 0.73771 |
+| ss_lv_cold_pl | 13.529 | 13.53 | 13.529 | -1.2732 |
+| ss_lv_hot_ph | 13.424 | 13.421 | 13.426 | 4.7168 |
+| ss_lv_hot_pl | 13.423 | 13.421 | 13.425 | 4.4038 |
+| tt_hv_cold | 13.021 | 13.021 | 13.021 | 0.75971 |
+| tt_hv_cold_ph | 13.021 | 13.021 | 13.022 | 0.83049 |
+| tt_hv_cold_pl | 13.021 | 13.021 | 13.021 | 0.50349 |
+| tt_hv_hot | 13.056 | 13.055 | 13.057 | 1.8996 |
+| tt_hv_hot_ph | 13.057 | 13.056 | 13.058 | 2.4665 |
+| tt_hv_hot_pl | 13.056 | 13.055 | 13.057 | 1.9023 |
+| tt_lv_cold | 13.305 | 13.304 | 13.306 | 1.3321 |
+| tt_lv_cold_ph | 13.305 | 13.305 | 13.306 | 1.369 |
+| tt_lv_cold_pl | 13.305 | 13.304 | 13.305 | 1.3431 |
+| tt_lv_hot | 13.277 | 13.276 | 13.277 | 0.8311 |
+| tt_lv_hot_ph | 13.277 | 13.276 | 13.277 | 0.83401 |
+| tt_lv_hot_pl | 13.276 | 13.276 | 13.277 | 0.82986 |
+| tt_ph | 13.134 | 13.133 | 13.134 | 1.3448 |
+| tt_pl | 13.133 | 13.132 | 13.134 | 1.3446 |
 
 ## cal_offset
 
