@@ -25,12 +25,12 @@ Every analog block is a hand-written SPICE subcircuit on the kit's devices (circ
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 6ddfe50, with shared/ beside it and HOME empty (`bash .ci/run` timed by GNU time: 2,563 s of wall time on 8 cores, 14,602 s of user and 79 s of system time; the spec check of signoff/ctdsm.toml took 1,912 s and its faults 606 s). Every row of signoff/ctdsm.toml simulates the extractions of the drawn OTA, comparator, DAC and banks among the schematic netlists of the other blocks, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS and signoff/comparator.toml SIGNOFF OPEN (below). doc/results.md has every row with its range, margin, run and the cells that were extracted in it, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 856d4fa, with shared/ beside it and HOME empty (`bash .ci/run` timed by GNU time: 1,604 s of wall time on 8 cores, 10,228 s of user and 60 s of system time; the spec check of signoff/ctdsm.toml took 1,267 s and its faults 292 s). Every row of signoff/ctdsm.toml simulates the extractions of the drawn OTA, comparator, DAC and banks among the schematic netlists of the other blocks, and cal_sar runs in d_cosim. The model rows come from the model with its parameters from block runs at the same corner and sample (Model). The locked corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C, res and cap low). Rows with samples ran fixed-seed mismatch samples at each corner (10, or 4 for the model). signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS and signoff/comparator.toml SIGNOFF OPEN (below). doc/results.md has every row with its range, margin, run and the cells that were extracted in it, written by doc/datasheet.py from the same run, and doc/datasheet.md is the datasheet.
 
 | Row | Limit | Worst | Margin | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.279 %FS (range -0.267 to +0.279) | 0.72 %FS | tt, vin -0.5 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
-| Conversion error, every corner | ±1 %FS | 0.291 %FS (range -0.279 to +0.291) | 0.71 %FS | ss_cold, vin -0.5 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| Conversion error, typical (0, ±0.5 FS) | ±1 %FS | 0.315 %FS (range -0.279 to +0.315) | 0.69 %FS | tt, vin 0 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| Conversion error, every corner | ±1 %FS | 0.315 %FS (range -0.279 to +0.315) | 0.69 %FS | tt, vin 0 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
 | Supply current at typical | ≤ 1.5 mA | 0.511 mA | 0.99 mA | tt, vin 0 | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | met |
 | Calibrated RC error | ±8 % | +1.73 % (range -0.89 to +1.73) | 6.3 % | ff_hot sample 2 | calibration | extracted ota, cap_bank, rep_bank | met |
 | RC error before trim (code 14) | reported | -23.1 to +40.0 % | | every corner | calibration | extracted ota, cap_bank, rep_bank | measured |
@@ -41,20 +41,20 @@ Figures from `signoff run` in `.ci/run` on a clean clone of commit 6ddfe50, with
 | CMFB phase margin | ≥ 45 deg | 62.7 deg | 17.7 deg | ff_hot | cmfb | extracted ota, comparator, dac, cap_bank | met |
 | Start-up settling | ≤ 1 us | 0.358 us | 0.64 us | tt | startup | extracted ota, comparator, dac, cap_bank | met |
 | int1 supply rejection, 1 kHz to 1 MHz | ≥ 36 dB | 50.4 dB | 14.4 dB | ss_cold sample 6 | psrr | extracted ota, dac, cap_bank | met |
-| Peak SNDR over 625 kHz | ≥ 58 dB | 58.95 dB (range to 59.96) | 0.95 dB | tt sample 2 | model | model | met |
+| Peak SNDR over 625 kHz | ≥ 58 dB | 58.50 dB (range to 59.77) | 0.50 dB | tt sample 4 | model | model | met |
 | Model against transistors, mean code at +0.3 FS | ≤ 1 %FS | 0.061 %FS | 0.94 %FS | tt | agreement | model and transistors, all extracted | met |
 | cal_sar bench, failed checks | 0 | 0 | | no corner | logic | RTL in Icarus | met |
 | cal_sar reset test, unknown outputs | 0 | 0 | | no corner | logic | RTL in Icarus | met |
 | cal_sar flow, setup and hold slack | ≥ 0 ns | 5.757 ns (slow), 0.162 ns (fast) | | slow and fast | flow | routed sky130hd | met |
 | cal_sar flow, routing and DRC violations | 0 | 0 | | | flow | routed sky130hd | met |
 | OTA DC gain, stretch | ≥ 50 dB | 44.28 dB | -5.7 dB | ff_hot sample 9 | ota_dc | extracted ota, comparator, dac, cap_bank | missed (stretch) |
-| Peak SNDR, stretch | ≥ 64 dB | 58.95 dB | -5.05 dB | tt sample 2 | model | model | missed (stretch) |
+| Peak SNDR, stretch | ≥ 64 dB | 58.50 dB | -5.50 dB | tt sample 4 | model | model | missed (stretch) |
 
 Project rows for cases of the design review, from the same run:
 
 | Row | Limit | Worst | Where | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 5.71 ns | ss_cold | loop_delay | extracted ota, comparator, dac, cap_bank | met |
+| dr14_decision_before_retiming: loop comparator decision at 1 mV | ≤ 10 ns | 5.77 ns | ss_cold | loop_delay | extracted ota, comparator, dac, cap_bank | met |
 | dr15_reference_settled: VTH change over the calibration | ±3 mV | 1.30 mV | ff_hot sample 8 | calibration | extracted ota, cap_bank, rep_bank | met |
 | dr8_bank_switch_rc: worst bank unit R C | ≤ 500 ps | 439 ps | ss_cold sample 1 | cap_bank | extracted cap_bank, rep_bank | met |
 | dr24_int2_rc: int2's calibrated RC against 1.1 times nominal | ±8 % | +4.24 % (range -3.04 to +4.24) | ff_hot sample 9 | calibration | extracted ota, cap_bank, rep_bank | met |
@@ -63,11 +63,13 @@ Project rows for cases of the design review, from the same run:
 | dr16 OTA gain at 1.62 and 1.98 V and -40 and 85 C | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted ota, comparator, dac, cap_bank | met |
 | dr16 OTA net conductance at the same points | ≥ 0 uS | 2.18 uS | ff_hot at 1.98 V, 85 C | ota_dc | extracted ota, comparator, dac, cap_bank | met |
 | dr16_ota_gain_ff_hot_low_supply: ota_dc at ff_hot, 1.62 V, 85 C, nominal | ≥ 40 dB | 43.27 dB | ff_hot at 1.62 V, 85 C | ota_dc | extracted ota, comparator, dac, cap_bank | met |
-| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.17 dB | tt | model | model | met |
+| dr10_sndr_model_typical: model at tt, nominal | ≥ 58 dB | 59.39 dB | tt | model | model | met |
+| dr32_dac_skew: charge edge of a DAC change to a zero less a change to a one, 10 samples | ±30 ps | -23.7 ps (range to +16.5) | ss_cold sample 2 | dac_edges | extracted comparator, dac | met |
+| dr32_sndr_model_ss_cold: model at ss_cold, nominal | ≥ 58 dB | 59.81 dB | ss_cold | model | model | met |
 | dr17_net_conductance_ff_hot: ota_dc at ff_hot, nominal | ≥ 0 uS | 2.18 uS | ff_hot | ota_dc | extracted ota, comparator, dac, cap_bank | met |
-| dr22_offset: conversion at vin 0, 5 samples at tt | reported | -2.04 to +0.01 %FS (mean -0.71, sigma 0.78) | tt | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | reported |
+| dr22_offset: conversion at vin 0, 5 samples at tt | reported | not measured: sample 3 gave no value (below) | tt | conversion | extracted ota, comparator, dac, cap_bank, rep_bank | not measured |
 | dr23_rc_fixed_code: RC at code 14 at -40 and 85 C | reported | +2.31 and +9.10 % | tt | calibration | extracted ota, cap_bank, rep_bank | reported |
-| dr23_sndr_calibrated_other_end: model at one end with the other end's code | reported | 58.73 dB at 85 C, 59.69 dB at -40 C | tt | model_drift | model | reported |
+| dr23_sndr_calibrated_other_end: model at one end with the other end's code | reported | 58.67 dB at 85 C, 59.74 dB at -40 C | tt | model_drift | model | reported |
 
 Each drawn cell's own configuration, in the same run:
 
@@ -79,15 +81,15 @@ Each drawn cell's own configuration, in the same run:
 | signoff/dac.toml | pass, 5,311 um², 362.6 fF | dac_levels, each level against the reference, 10 samples, ≤ 0.3 % | 0.134 % at ff_hot sample 2 | SIGNOFF PASS |
 | signoff/cap_bank.toml | pass, cap_bank 2,623 um² and 187.2 fF, rep_bank 4,891 um² and 428.6 fF | bank_step_error, 10 samples, ≤ 0.5 LSB | 0.299 LSB at ff_hot sample 6 | SIGNOFF PASS |
 
-On a mismatch draw that CI does not use (`signoff sim signoff/ctdsm.toml model --corner tt,ss_cold,ff_hot --samples 4 --seed 7` on the code of 7918bc4), the SNDR row, whose margin is the smallest, gave 58.70 dB worst (ff_hot, model), against 58.95 dB on CI's draw. No other row with under 2 dB of margin was run on another draw.
+On a mismatch draw that CI does not use (`--seed 7` with `signoff sim` on the circuit of 856d4fa), the SNDR row, whose margin is the smallest, gave 58.35 dB worst (model with 4 samples at the three corners, ff_hot sample 70004), against 58.50 dB on CI's draw. dr32_dac_skew with 10 samples of the same seed gave -14.3 to +8.1 ps at tt, -13.1 to +10.2 ps at ff_hot and -41.9 to +18.2 ps at ss_cold, so sample 70007 at ss_cold lies outside the row's ±30 ps, where CI's draw gives -23.7 ps. The spread at ss_cold (sigma 12.6 ps on CI's draw and 17.6 ps on seed 7, against 22.0 ps with the one flip-flop) comes in about equal parts from the flip-flops, the buffers and the drivers, and larger kit cells did not narrow it (doc/failures.md, DAC). The model loses about 1.2 dB at 40 ps at ss_cold, where its nominal peak is 59.81 dB. The find stands in signoff/pending (dr32_dac_skew_other_draw). No other row with under 2 dB of margin was run on another draw.
 
-The comparator's configuration is open because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns of the loop's delay budget, where the schematic without wiring takes 1.76 ns. Two floorplans, a mirrored core and five resizings were recorded (doc/failures.md, Comparators), and the row stands in signoff/pending. The loop itself holds, because the DAC is retimed on the falling edge (dr14, 5.71 ns against 10 ns) and the model takes the measured decision time.
+The comparator's configuration is open because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns of the loop's delay budget, where the schematic without wiring takes 1.76 ns. Two floorplans, a mirrored core and five resizings were recorded (doc/failures.md, Comparators), and the row stands in signoff/pending. The loop itself holds, because the DAC is retimed on the falling edge (dr14, 5.77 ns against 10 ns) and the model takes the measured decision time.
 
-The nine planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (33.96 dB), resonator_uncrossed by dr10_sndr_model_typical (51.01 dB), cal_sar_polarity by logic_bench, and layout_input_finger, layout_comparator_input, layout_dac_leg and layout_bank_bitline by LVS in their cells' configurations.
+The ten planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (33.96 dB), resonator_uncrossed by dr10_sndr_model_typical (51.27 dB), cal_sar_polarity by logic_bench, retime_single_flop (both DAC lines from one dfxbp's q and q_n) by dr32_dac_skew (-41.0 ps at tt sample 4), and layout_input_finger, layout_comparator_input, layout_dac_leg and layout_bank_bitline by LVS in their cells' configurations.
 
-The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold in earlier runs, and the cause was not found.
+The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold in earlier runs, and the cause was not found. In the CI run of 856d4fa one of the five samples of dr22_offset (tt, vin 0, sample 3) gave no value, because DOUT stood between the rails 10 ns after one clock edge, where the conversion's post script reads it: the loop comparator decided 9.98 ns after the edge and its output fell again 13.0 ns after it, as a slow decision that leaves the latch's q and qb both high resolved at the reset. The row is reported and gates nothing, and the find stands in signoff/pending (dout_read_after_slow_decision).
 
-The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, `make mc` at 63c0ea5, doc/mc.md), both with the comparator, DAC and banks still from their schematics, and the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The loop design (`make loop` at 25b21ba) gives a worst quantization-limited peak SQNR of 59.13 dB with the delays that loop_delay measures at tt on the drawn comparator and DAC and 59.01 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR30, DR31), the comparator's delay budget and CI's cost, which with the drawn cells came to 1.37 times that of 1e1b4ea on the same machine (14,681 against 10,711 s of user and system time) and 2,563 s of wall time, over the 40 minutes aimed at.
+The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, `make mc` at 63c0ea5, doc/mc.md), both with the comparator, DAC and banks still from their schematics, and the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The loop design (`make loop` at 25b21ba) gives a worst quantization-limited peak SQNR of 59.13 dB with the delays that loop_delay measures at tt on the drawn comparator and DAC and 59.01 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR30, DR31), the comparator's delay budget and CI's cost. On the machine of the CI run of 856d4fa, .ci/run on clean clones took 10,288 s of user and system time and 1,604 s of wall time for 856d4fa, and 10,750 s and 1,715 s for the landed 3da390a, so the DAC's retiming, the dac_edges rows and their planted fault cost no measurable CPU (0.96 of 3da390a). 1e1b4ea, against which ci_cost_drawn is set, was not run on that machine.
 
 ## Loop
 

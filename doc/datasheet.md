@@ -12,7 +12,7 @@ Each integrator's OTA is a single-stage fully differential amplifier whose load 
 
 The OTA layout is drawn by layout/render.py from the GDS that `make gds-ota` writes.
 
-The loop comparator, the DAC and the capacitor banks are drawn as well, each by a script of its own, and every row of the modulator simulates the extraction of the OTA, the comparator, the DAC and the banks. The comparator's input pair runs AABBBBAA on one diffusion with dummies at both ends, its latch pairs are mirrored, and its clock and tail trunks run on the centre line between the pair's trunks, so the kickback reaches both inputs alike. R_dac1 is a line of eight res_high_po pieces at R_in1's width on each side, and the two lines are interleaved piece by piece between dummy pieces. R_2 is written as a line of eight pieces too, and loop_delay measures the delay of both lines (0.45 ns for R_dac1 and 0.16 ns for R_2 at tt, 0.50 and 0.21 ns at ss_cold, on the extracted OTA, comparator, DAC and banks in the CI run of 6ddfe50). Every bank, int1's, int2's and the replica's, is built from one MIM unit of 1.51 um (6.13 fF with its wiring), each unit its own instance, so that the banks share one perimeter share and int2's RC follows int1's over the capacitor corners. int2 has one bank cell on each side, int1 three in parallel, and the replica's bank is a cell of its own from the same unit. Each bank array is common centroid inside a ring of dummy units.
+The loop comparator, the DAC and the capacitor banks are drawn as well, each by a script of its own, and every row of the modulator simulates the extraction of the OTA, the comparator, the DAC and the banks. The comparator's input pair runs AABBBBAA on one diffusion with dummies at both ends, its latch pairs are mirrored, and its clock and tail trunks run on the centre line between the pair's trunks, so the kickback reaches both inputs alike. R_dac1 is a line of eight res_high_po pieces at R_in1's width on each side, and the two lines are interleaved piece by piece between dummy pieces. R_2 is written as a line of eight pieces too, and loop_delay measures the delay of both lines (0.43 ns for R_dac1 and 0.16 ns for R_2 at tt, 0.46 and 0.21 ns at ss_cold, on the extracted OTA, comparator, DAC and banks in the CI run of 856d4fa). Every bank, int1's, int2's and the replica's, is built from one MIM unit of 1.51 um (6.13 fF with its wiring), each unit its own instance, so that the banks share one perimeter share and int2's RC follows int1's over the capacitor corners. int2 has one bank cell on each side, int1 three in parallel, and the replica's bank is a cell of its own from the same unit. Each bank array is common centroid inside a ring of dummy units.
 
 | Cell | Size | Area |
 |---|---|---|
@@ -37,15 +37,15 @@ The tables give every row of the specification and the project's rows for cases 
 <!-- datasheet.py results -->
 Written by doc/datasheet.py from these runs:
 
-- the CI run of 6ddfe50
+- the CI run of 856d4fa
 
 Rows of the specification:
 
 | Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| conversion_typical | ±1 %FS | 0.2786 %FS | 0.7214 %FS | -0.2665 to 0.2786 %FS | 3 | tt, vin -0.5 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
-| conversion | ±1 %FS | 0.2907 %FS | 0.7093 %FS | -0.2786 to 0.2907 %FS | 9 | ss_cold, vin -0.5 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
-| supply_current | ≤ 1.5 mA | 0.5113 mA | 0.9887 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| conversion_typical | ±1 %FS | 0.3149 %FS | 0.6851 %FS | -0.2786 to 0.3149 %FS | 3 | tt, vin 0.0 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| conversion | ±1 %FS | 0.3149 %FS | 0.6851 %FS | -0.2786 to 0.3149 %FS | 9 | tt, vin 0.0 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
+| supply_current | ≤ 1.5 mA | 0.5105 mA | 0.9895 mA |  | 1 | tt, vin 0.0 FS | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | met |
 | rc_calibrated | ±8 % | 1.727 % | 6.273 % | -0.8886 to 1.727 % | 30 | ff_hot, sample 2 | schematic, extracted ota, cap_bank, rep_bank | met |
 | rc_untrimmed | none |  |  | -23.07 to 39.97 % | 30 |  | schematic, extracted ota, cap_bank, rep_bank | reported |
 | ota_gain | ≥ 40 dB | 44.28 dB | 4.28 dB | 44.28 to 48.26 dB | 60 | ff_hot, sample 9 | schematic, extracted ota, comparator, dac, cap_bank | met |
@@ -54,10 +54,10 @@ Rows of the specification:
 | ota_ugf | ≥ 50 MHz | 109.7 MHz | 59.7 MHz | 109.7 to 153.4 MHz | 6 | ff_hot | schematic, extracted ota, comparator, dac, cap_bank | met |
 | integrator_phase_margin | ≥ 45 deg | 89.95 deg | 44.95 deg | 89.95 to 97.04 deg | 6 | ss_cold | schematic, extracted ota, comparator, dac, cap_bank | met |
 | cmfb_phase_margin | ≥ 45 deg | 62.71 deg | 17.71 deg | 62.71 to 74.96 deg | 6 | ff_hot | schematic, extracted ota, comparator, dac, cap_bank | met |
-| startup | ≤ 1 us | 0.3581 us | 0.6419 us | 0.01196 to 0.3581 us | 10 | tt | schematic, extracted ota, comparator, dac, cap_bank | met |
+| startup | ≤ 1 us | 0.3580 us | 0.6420 us | 0.01220 to 0.3580 us | 10 | tt | schematic, extracted ota, comparator, dac, cap_bank | met |
 | int1_psrr | ≥ 36 dB | 50.40 dB | 14.40 dB | 50.40 to 64.65 dB | 30 | ss_cold, sample 6 | schematic, extracted ota, dac, cap_bank | met |
-| sndr_model | ≥ 58 dB | 58.95 dB | 0.95 dB | 58.95 to 59.96 dB | 12 | tt, sample 2 | model | met |
-| sndr_model_stretch | ≥ 64 dB | 58.95 dB | -5.05 dB | 58.95 to 59.96 dB | 12 | tt, sample 2 | model | missed (stretch) |
+| sndr_model | ≥ 58 dB | 58.50 dB | 0.50 dB | 58.50 to 59.77 dB | 12 | tt, sample 4 | model | met |
+| sndr_model_stretch | ≥ 64 dB | 58.50 dB | -5.50 dB | 58.50 to 59.77 dB | 12 | tt, sample 4 | model | missed (stretch) |
 | model_agreement | ≤ 1 %FS | 0.06056 %FS | 0.93944 %FS | 0.01211 to 0.06056 %FS | 3 | tt | model and transistors | met |
 | logic_bench | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
 | logic_reset | ≤ 0 | 0 | 0 |  | 1 | no corner | RTL in Icarus | met |
@@ -69,7 +69,7 @@ Project rows for cases of the design review:
 
 | Row | Limit | Worst | Margin | Range | Values | Where | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
-| dr14_decision_before_retiming | ≤ 10 ns | 5.714 ns | 4.286 ns | 1.476 to 5.714 ns | 3 | ss_cold | schematic, extracted ota, comparator, dac, cap_bank | met |
+| dr14_decision_before_retiming | ≤ 10 ns | 5.767 ns | 4.233 ns | 1.476 to 5.767 ns | 3 | ss_cold | schematic, extracted ota, comparator, dac, cap_bank | met |
 | dr15_reference_settled | ±3 mV | 1.304 mV | 1.696 mV | -1.168 to 1.304 mV | 30 | ff_hot, sample 8 | schematic, extracted ota, cap_bank, rep_bank | met |
 | dr8_bank_switch_rc | ≤ 500 ps | 438.5 ps | 61.5 ps | 61.84 to 438.5 ps | 30 | ss_cold, sample 1 | schematic, extracted cap_bank, rep_bank | met |
 | dr24_int2_rc | ±8 % | 4.241 % | 3.759 % | -3.037 to 4.241 % | 30 | ff_hot, sample 9 | schematic, extracted ota, cap_bank, rep_bank | met |
@@ -80,26 +80,28 @@ Project rows for cases of the design review:
 | dr16_ota_gain_supply_temperature | ≥ 40 dB | 43.27 dB | 3.27 dB | 43.27 to 48.95 dB | 24 | ff_hot at 85 C and 1.62 V | schematic, extracted ota, comparator, dac, cap_bank | met |
 | dr16_ota_net_conductance_supply_temperature | ≥ 0 uS | 2.183 uS | 2.183 uS | 2.183 to 4.775 uS | 24 | ff_hot at 85 C and 1.98 V | schematic, extracted ota, comparator, dac, cap_bank | met |
 | dr16_ota_gain_ff_hot_low_supply | ≥ 40 dB | 43.27 dB | 3.27 dB | 43.27 to 43.63 dB | 2 | ff_hot at 85 C and 1.62 V | schematic, extracted ota, comparator, dac, cap_bank | met |
-| dr10_sndr_model_typical | ≥ 58 dB | 59.17 dB | 1.17 dB |  | 1 | tt | model | met |
+| dr10_sndr_model_typical | ≥ 58 dB | 59.39 dB | 1.39 dB |  | 1 | tt | model | met |
+| dr32_dac_skew | ±30 ps | -23.69 ps | 6.31 ps | -23.69 to 16.48 ps | 30 | ss_cold, sample 2 | schematic, extracted comparator, dac | met |
+| dr32_sndr_model_ss_cold | ≥ 58 dB | 59.81 dB | 1.81 dB |  | 1 | ss_cold | model | met |
 | dr17_net_conductance_ff_hot | ≥ 0 uS | 2.183 uS | 2.183 uS | 2.183 to 2.192 uS | 2 | ff_hot | schematic, extracted ota, comparator, dac, cap_bank | met |
-| dr22_offset | none |  |  | -2.035 to 0.01210 %FS | 5 |  | schematic, extracted ota, comparator, dac, cap_bank, rep_bank | reported |
+| dr22_offset | none | not run |  |  |  |  |  | not run |
 | dr23_rc_fixed_code | none |  |  | 2.313 to 9.101 % | 2 |  | schematic, extracted ota, cap_bank, rep_bank | reported |
-| dr23_sndr_calibrated_other_end | none |  |  | 58.73 to 59.69 dB | 2 |  | model | reported |
+| dr23_sndr_calibrated_other_end | none |  |  | 58.67 to 59.74 dB | 2 |  | model | reported |
 <!-- datasheet.py end results -->
 
 ### What is not met
 
-Every row of the specification and every project row of signoff/ctdsm.toml holds in the CI run of 6ddfe50, on the extracted OTA, comparator, DAC and banks, and neither stretch row is reached. signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS there. signoff/comparator.toml ended SIGNOFF OPEN, because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns that the loop's delay budget gave it (2.08 ns at tt, 1.41 ns at ff_hot, the comparator bench in the same run). The schematic without wiring takes 1.76 ns there, and the drawing puts 10 to 19 fF of wiring on every node of the StrongARM, its buffers and the latch. Two floorplans, a mirrored core and five resizings were recorded (Design failures, Comparators), and the row stands in signoff/pending. The loop does not depend on the budget itself, because the DAC is retimed on the falling edge: loop_delay's decision at 1 mV is 5.71 ns at ss_cold against the 10 ns of dr14, and the model takes each run's measured decision time.
+Every row of the specification and every project row of signoff/ctdsm.toml holds in the CI run of 856d4fa, on the extracted OTA, comparator, DAC and banks, and neither stretch row is reached. signoff/ctdsm.toml, signoff/ota.toml, signoff/dac.toml and signoff/cap_bank.toml ended SIGNOFF PASS there. signoff/comparator.toml ended SIGNOFF OPEN, because the drawn comparator decides in 4.41 ns at 1 mV at ss_cold against the 2.5 ns that the loop's delay budget gave it (2.08 ns at tt, 1.41 ns at ff_hot, the comparator bench in the same run). The schematic without wiring takes 1.76 ns there, and the drawing puts 10 to 19 fF of wiring on every node of the StrongARM, its buffers and the latch. Two floorplans, a mirrored core and five resizings were recorded (Design failures, Comparators), and the row stands in signoff/pending. The loop does not depend on the budget itself, because the DAC is retimed on the falling edge: loop_delay's decision at 1 mV is 5.77 ns at ss_cold against the 10 ns of dr14, and the model takes each run's measured decision time.
 
 The OTA holds 40 dB at all 46 crossings of the specified range without mismatch (41.09 dB worst at ff, 1.62 V, 85 C with passives high, ota_dc on the extracted OTA at 63c0ea5, Crossed corners) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, ota_dc on the extracted OTA in `make mc` at 63c0ea5, Mismatch sweeps), but the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high (ff, sf and tt). There the input device on the low output has least drain-source voltage and its gds rises at the swing end, and G_neg, which follows the resistors, is smallest against G_pos (doc/ota.md). Neither the crossings nor the 100-sample sweeps were run again with the comparator, DAC and banks extracted.
 
-The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window. With the delays that loop_delay measures on the drawn comparator and DAC, R_dac1 a line, `make loop` gives 59.13 dB with the tt delays and 59.01 dB with the ss_cold ones over RC 1.012 to 1.188 (`make loop` at 25b21ba, the same legs as before), so the loop was not refitted. The model's 59 dB aimed at for the worst sample is missed by 0.05 dB (58.95 dB at tt sample 2 in the CI run of 6ddfe50).
+The loop design aimed at a quantization-limited peak SQNR of 60 dB at both ends of the calibrated window. With the delays that loop_delay measures on the drawn comparator and DAC, R_dac1 a line, `make loop` gives 59.13 dB with the tt delays and 59.01 dB with the ss_cold ones over RC 1.012 to 1.188 (`make loop` at 25b21ba, the same legs as before), so the loop was not refitted. The model's 59 dB aimed at for the worst sample is missed by 0.5 dB (58.50 dB at tt sample 4 in the CI run of 856d4fa, with each DAC direction at its own charge edge).
 
-The CMFB phase margin reaches the 55 deg aimed at: 62.71 deg worst in the CI run of 6ddfe50 (cmfb, ff_hot).
+The CMFB phase margin reaches the 55 deg aimed at: 62.71 deg worst in the CI run of 856d4fa (cmfb, ff_hot).
 
-CI's cost grew with the drawn cells: the clean-clone .ci/run of 6ddfe50 took 2,563 s of wall time on 8 cores and 14,681 s of user and system time, 1.37 times the 10,711 s of 1e1b4ea on the same machine and past the 40 minutes aimed at (signoff/pending, ci_cost_drawn).
+CI's cost grew with the drawn cells: the clean-clone .ci/run of 6ddfe50 took 2,563 s of wall time on 8 cores and 14,681 s of user and system time, 1.37 times the 10,711 s of 1e1b4ea on the same machine and past the 40 minutes aimed at (signoff/pending, ci_cost_drawn). On another 8-core machine the clean-clone .ci/run of 856d4fa took 1,604 s of wall time and 10,288 s of user and system time, and that of 3da390a 1,715 s and 10,750 s.
 
-Neither stretch row is reached. In the CI run of 6ddfe50 the OTA gives 44.28 dB against 50 dB and the model 58.95 dB against 64 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
+Neither stretch row is reached. In the CI run of 856d4fa the OTA gives 44.28 dB against 50 dB and the model 58.50 dB against 64 dB, and the 64 dB SNDR is beyond what a second-order loop with a one-bit quantizer reaches at OSR 32. The route to it is a third-order loop with a 1.5-bit quantizer, which is later work.
 
 ## Ports
 
@@ -146,12 +148,12 @@ cal_sar accepts final codes 1 to 30. A code of 0 or 31, which a stuck comparator
 
 ## Temperature drift
 
-The calibration sets the code at the temperature where it runs, and the RC product then follows res_high_po's temperature coefficient. At typical, the RC product at the fixed code 14 is +2.31 % against 1.1 times nominal at -40 C and +9.10 % at 85 C (the dr23_rc_fixed_code row, calibration bench, CI run of 6ddfe50), a drift of 6.6 % over the range, 0.053 % per kelvin.
+The calibration sets the code at the temperature where it runs, and the RC product then follows res_high_po's temperature coefficient. At typical, the RC product at the fixed code 14 is +2.31 % against 1.1 times nominal at -40 C and +9.10 % at 85 C (the dr23_rc_fixed_code row, calibration bench, CI run of 856d4fa), a drift of 6.6 % over the range, 0.053 % per kelvin.
 
 | Calibrated at | Code | RC there | Run at | RC there | Model SNDR there |
 |---|---|---|---|---|---|
-| -40 C | 14 (13 in the model's calibration path) | +2.32 % | 85 C | +9.10 % at code 14 | 58.73 dB at code 13 |
-| 85 C | 12 | +0.07 % | -40 C | -6.2 % | 59.69 dB at code 12 |
+| -40 C | 14 (13 in the model's calibration path) | +2.32 % | 85 C | +9.10 % at code 14 | 58.67 dB at code 13 |
+| 85 C | 12 | +0.07 % | -40 C | -6.2 % | 59.74 dB at code 12 |
 
 The codes and the RC products at their own temperature are the calibration bench's at typical, and +9.10 % is its RC at code 14 and 85 C. The -6.2 % is derived from the two fixed-code figures (1.0007 / 1.0664), not simulated. The SNDR is the dr23_sndr_calibrated_other_end row, the model at one end with the code that its calibration path set at the other end (the model_drift bench in the same run). The model's calibration path, with its own loads, ends on code 13 at -40 C where the calibration bench ends on code 14, since -40 C lies near a decision boundary at typical. So the SNDR at 85 C is for about +4.6 %, and the part that ends on code 14 at -40 C reaches +9.10 % at 85 C, outside the ±8 % that the calibration holds and outside the loop's window of 1.012 to 1.188, where the loop design gives about 58.4 dB of quantization-limited SQNR at 1.21 (Design review, DR23). Only typical was run at both ends.
 
@@ -172,18 +174,18 @@ cal_sar's self-checking Icarus bench sweeps the RC product over the bank's whole
 The VDD current below is the mean over 3 to 10 us of a conversion run after calibration, with the given input. It holds the OTAs, the CMFB amplifiers, the bias, both comparators and the kit cells of the top level. The DAC drivers and the reference ladder run from VREFP and VREFN, and their current and the IBIAS current come from outside and are not measured by any bench. The specification bounds the supply current at typical (the supply_current row).
 
 <!-- datasheet.py supply -->
-Written by doc/datasheet.py from the conversion runs in the CI run of 6ddfe50.
+Written by doc/datasheet.py from the conversion runs in the CI run of 856d4fa.
 
 | Corner | Code | VDD current at vin -0.5 FS (mA) | VDD current at vin 0 FS (mA) | VDD current at vin 0.5 FS (mA) |
 |---|---|---|---|---|
-| tt | 13 | 0.504 | 0.511 | 0.505 |
-| ss_cold | 7 | 0.468 | 0.472 | 0.468 |
-| ff_hot | 22 | 0.530 | 0.539 | 0.530 |
+| tt | 13 | 0.505 | 0.510 | 0.505 |
+| ss_cold | 7 | 0.468 | 0.474 | 0.468 |
+| ff_hot | 22 | 0.531 | 0.541 | 0.531 |
 <!-- datasheet.py end supply -->
 
 ## Offset
 
-The OTA1 offset reaches the output through 1 + R_in1/R_dac1 + R_in1/R_g, about 2.03, and sets the modulator's input-referred offset. It is measured as the conversion error at a zero input with mismatch samples at typical (the dr22_offset row, reported without a limit). DC lies outside the channel of a low-IF receiver, so no trim is provided.
+The OTA1 offset reaches the output through 1 + R_in1/R_dac1 + R_in1/R_g, about 2.03, and sets the modulator's input-referred offset. It is measured as the conversion error at a zero input with mismatch samples at typical (the dr22_offset row, reported without a limit). DC lies outside the channel of a low-IF receiver, so no trim is provided. The figures below are from the CI run of 6ddfe50, on the retiming of one flip-flop. In the CI run of 856d4fa sample 3 gave no value, because DOUT stood between the rails where the conversion's post script reads it, 10 ns after a clock edge (signoff/pending, dout_read_after_slow_decision).
 
 <!-- datasheet.py offset -->
 Written by doc/datasheet.py from the 5 samples of the dr22_offset row in the CI run of 6ddfe50.
@@ -208,18 +210,18 @@ The SNDR of a run is the worst over two tone bins (79 and 157 kHz in a record of
 In the runs named in the table the three inputs together lie 14 to 16 dB under the model's in-band noise and distortion and under the -72 dBFS that the loop budget allowed them (ctdsm architecture, Loop). The SNDR is therefore set by the loop's quantization noise, and the 58 dB row rests on the loop design (see What is not met).
 
 <!-- datasheet.py budget -->
-Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_2 of the CI run of 6ddfe50; ss_cold from spec/model/ss_cold_sample_1 of the CI run of 6ddfe50; ff_hot from spec/model/ff_hot_sample_2 of the CI run of 6ddfe50).
+Written by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 856d4fa; ss_cold from spec/model/ss_cold_sample_2 of the CI run of 856d4fa; ff_hot from spec/model/ff_hot_sample_2 of the CI run of 856d4fa).
 
 | At each corner's peak | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Amplitude (dBFS) and tone | -3.59 at 157 kHz | -5.14 at 157 kHz | -3.59 at 157 kHz |
+| Amplitude (dBFS) and tone | -2.82 at 157 kHz | -2.82 at 157 kHz | -2.82 at 157 kHz |
 | Resistor and OTA noise, .noise estimate (dBFS) | -80.5 | -81.4 | -80.0 |
-| Supply disturbance, stated 10 mV rms, through int1's supply rejection (dBFS) | -91.3 (56.2 dB) | -88.9 (53.8 dB) | -91.7 (56.7 dB) |
-| DAC edge jitter, stated 5 ps rms, estimate from the record's edges (dBFS) | -82.7 | -82.3 | -82.6 |
-| These three together (dBFS) | -78.2 | -78.4 | -77.9 |
-| SNDR of the model without these inputs (dB) | 59.30 | 58.32 | 59.24 |
-| SNDR of the model with them (dB) | 58.96 | 59.14 | 59.09 |
-| In-band noise and distortion with them (dBFS) | -62.5 | -64.3 | -62.7 |
+| Supply disturbance, stated 10 mV rms, through int1's supply rejection (dBFS) | -90.8 (55.8 dB) | -88.4 (53.3 dB) | -91.7 (56.7 dB) |
+| DAC edge jitter, stated 5 ps rms, estimate from the record's edges (dBFS) | -83.0 | -83.0 | -82.9 |
+| These three together (dBFS) | -78.3 | -78.6 | -78.0 |
+| SNDR of the model without these inputs (dB) | 58.62 | 59.07 | 58.63 |
+| SNDR of the model with them (dB) | 58.50 | 59.28 | 58.51 |
+| In-band noise and distortion with them (dBFS) | -61.3 | -62.1 | -61.3 |
 <!-- datasheet.py end budget -->
 
 ## Plots
@@ -227,15 +229,15 @@ Written by doc/datasheet.py from the model run with the lowest peak at each corn
 <!-- datasheet.py model plots -->
 ![Model output spectrum at the worst corner](model_spectrum.png)
 
-Output spectrum of the model at tt, the corner with the lowest peak, from spec/model/tt_sample_2 of the CI run of 6ddfe50, at -3.59 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.96 dB, as the run did.
+Output spectrum of the model at tt, the corner with the lowest peak, from spec/model/tt_sample_4 of the CI run of 856d4fa, at -2.82 dBFS and 157 kHz (the amplitude and tone bin that set the run's SNDR). doc/datasheet.py re-ran it from the folder's model_params.json and got 58.50 dB, as the run did.
 
 ![Model SNDR against input amplitude](model_sndr.png)
 
-SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_2 of the CI run of 6ddfe50; ss_cold from spec/model/ss_cold_sample_1 of the CI run of 6ddfe50; ff_hot from spec/model/ff_hot_sample_2 of the CI run of 6ddfe50).
+SNDR of the model against input amplitude at the tone bin that sets each run's peak, made by doc/datasheet.py from the model run with the lowest peak at each corner (tt from spec/model/tt_sample_4 of the CI run of 856d4fa; ss_cold from spec/model/ss_cold_sample_2 of the CI run of 856d4fa; ff_hot from spec/model/ff_hot_sample_2 of the CI run of 856d4fa).
 <!-- datasheet.py end model plots -->
 
 <!-- datasheet.py ota plot -->
 ![OTA gain and net output conductance](ota_gain.png)
 
-Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_8 of the CI run of 6ddfe50; ss_cold from spec/ota_dc/ss_cold_sample_5 of the CI run of 6ddfe50; ff_hot from spec/ota_dc/ff_hot_sample_9 of the CI run of 6ddfe50).
+Gain and net output conductance of OTA1 (solid) and OTA2 (dashed) over the ota_dc sweep of the differential output, made by doc/datasheet.py from the run with the lowest gain at each corner (tt from spec/ota_dc/tt_sample_8 of the CI run of 856d4fa; ss_cold from spec/ota_dc/ss_cold_sample_5 of the CI run of 856d4fa; ff_hot from spec/ota_dc/ff_hot_sample_9 of the CI run of 856d4fa).
 <!-- datasheet.py end ota plot -->

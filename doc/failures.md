@@ -93,7 +93,7 @@ Each entry is a failure met while designing, with its cause and the fix. The run
 - **The model's fit error rose from 1.9 to 7.5 % with the R_dac1 line in (DR25).** The model at tt gave fit_error_pct 1.88 with the schematic DAC, 7.40 with the first drawn DAC and R_2 as one resistor, 7.50 with both lines in pieces and 7.48 with the redrawn driver rows, while sndr_peak_db went from 59.31 to 58.75, 59.21 and 59.00 dB. The fit takes k_v as a fixed ratio of k_u read off int1's flat band, so a delay on the DAC path alone shows up as misfit. Over the locked row's 4 samples at the three corners the fit error runs from 6.1 to 8.9 % against 1.6 to 2.5 %, and the worst SNDR is 58.95 dB against 58.69 dB before (signoff sim of model with --samples 4). The model is unchanged, and its fit stays open in signoff/pending.
 - **The DAC's two directions carried unequal charge.** The retiming took both data lines from one dfxbp_1, q and q_n, which take different paths inside the cell. The dac_edges bench (the charge edge of each direction from the drivers' differential output over each period) put a change to a zero 21 ps before a change to a one at ss_cold with nominal devices, and -41 to +32 ps apart with mismatch at tt. Each transition then adds the same charge error, and the transitions' density follows the input, so the error lands in band. The model had taken one DAC delay, the median of both directions' zero crossings, and saw none of it. With each direction at its own charge edge, the model's sndr_model row read 57.84 dB at tt sample 4 (-41 ps). Each line now has a flip-flop (dfxtp_1) and buf_8 of its own (circuits/retime.sp). The nominal difference fell to -2.0 to +4.7 ps over the 46 crossings (`python3 -m ctdsm.crossed --benches dac_edges`), the spread with mismatch to -23.7 to +16.5 ps at ss_cold, and the model's worst rose to 58.50 dB (tt sample 4). A full-circuit DC run at ss_cold (vin 0, 0.1 ns step limit, a copy of the conversion deck with the driver nodes saved) agreed with the bench before the change, -9 ps, and the same run with the references through 100 ohm and the supply through 0.5 ohm gave -17 ps. A report of 65 ps in the other direction at ss_cold, with 55.4 to 57.0 dB SNDR on transistors, was not reproduced. The spectrum bench (-3.59 dBFS on bin 5, one record of 2048 bits) read 59.02 to 61.60 dB at ss_cold on the retiming of one flip-flop with steps of 0.25 to 1 ns, and 59.15 and 60.57 dB with 0.1 and 0.05 ns (copies of the deck), with HD2 -68.6 to -73.3 dBc. On the mended retiming it reads 58.31 dB at ss_cold and 59.90 dB at tt, HD2 -74.2 and -74.9 dBc.
 - **Flip-flops on both latch outputs set both DAC lines alike.** The first mended retiming fed the second flip-flop from the comparator's qb. The spectrum bench at tt then read 30.1 and 30.9 dB (HD2 -35 and -39 dBc) in two runs, against 60.8 dB at ss_cold. A slow decision can leave the NAND latch's q and qb both high until the comparator resets, which the one flip-flop on q never saw. In a run of the same deck with the retiming nodes saved it happened once in 200 clocks, q rising 4.4 ns after the clock edge and qb staying high, so both lines were high for a period and the DAC gave no differential level. The second flip-flop now takes q through an inverter, and the same bench at tt reads 59.9 dB.
-- **Larger retiming cells did not narrow the spread.** With mismatch the remaining difference comes in about equal parts from the flip-flops, the buffers and the drivers (decomposed from the edges of each stage in 10 samples at ss_cold). buf_16 in place of buf_8 left it at a sigma of 11.8 ps, clkbuf_16 gave 17.8 ps and dfxtp_4 with buf_16 27.3 ps, against 11.8 ps for the landed cells (dac_edges, 10 samples at ss_cold each, with the flip-flops on q and qb). The landed cells were kept.
+- **Larger retiming cells did not narrow the spread.** With mismatch the remaining difference comes in about equal parts from the flip-flops, the buffers and the drivers (decomposed from the edges of each stage in 10 samples at ss_cold). buf_16 in place of buf_8 left it at a sigma of 11.8 ps, clkbuf_16 gave 17.8 ps and dfxtp_4 with buf_16 27.3 ps, against 11.8 ps for the landed cells (dac_edges, 10 samples at ss_cold each, with the flip-flops on q and qb). The landed cells were kept. With the second flip-flop on q through an inverter, 10 samples of seed 7 gave a sigma of 17.6 ps at ss_cold and -41.9 ps at sample 70007, outside the ±30 ps of dr32_dac_skew, which CI's draw meets at -23.7 ps.
 
 ## Calibration path
 
