@@ -4,8 +4,8 @@
 xinvclk clk vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_2
 
 * one flip-flop and one buffer for each data line, so both lines take the same path from the clock and every
-* dac change pairs a rising and a falling line whichever way it goes. q and q_n of one dfxbp took different
-* paths, which put the two directions' charge edges 21 ps apart at ss_cold and up to 41 ps apart with mismatch.
+* dac change pairs a rising and a falling line whichever way it goes. q and q_n of one flip-flop take
+* different paths inside the cell and give the two directions unequal charge.
 * the second line's data is q inverted, not the latch's qb: a slow decision can leave q and qb both high
 * until the comparator resets, and two flip-flops on q and qb then set both lines alike
 xinvd q vss vss vdd vdd qn sky130_fd_sc_hd__inv_1

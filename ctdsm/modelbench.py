@@ -409,6 +409,12 @@ def calibration_temperature(where):
     return high if temperature == low else low
 
 
+def tone_bins(record):
+    """The two tone bins of a record, an eighth and a quarter of the band, odd so that they share no factor with it."""
+    band = record // (2 * OSR)
+    return [band // 8 | 1, band // 4 | 1]
+
+
 def sndr(args, report):
     header, netlist, folder = blocks.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
@@ -419,8 +425,7 @@ def sndr(args, report):
         report("calibration_temp", temperature)
     report("cal_code", code)
     params = block_params(folder, header, netlist, code, vdd, report)
-    band = args.record // (2 * OSR)
-    bins = [band // 8 | 1, band // 4 | 1]
+    bins = tone_bins(args.record)
     resets = {}
     found = model.peak_sndr(params, AMPLITUDES_DB, bins, args.record, seed=seed + 1, resets=resets)
     for tone_bin, (value, level_db) in found.items():
@@ -467,8 +472,7 @@ def skew(args, report):
     if not args.params:
         raise BlockRunError("skew needs --params, the model_params.json of a model run")
     params = load_params(args.params)
-    band = args.record // (2 * OSR)
-    bins = [band // 8 | 1, band // 4 | 1]
+    bins = tone_bins(args.record)
     for picoseconds in args.skews:
         peaks = [model.worst(model.peak_sndr(dataclasses.replace(params, dac_skew=sign * picoseconds * 1e-12),
                                              AMPLITUDES_DB, bins, args.record, seed=seed))
