@@ -87,7 +87,7 @@ The comparator's configuration is open because the drawn comparator decides in 4
 
 The ten planted faults are caught in the same run: ota_cross_pair by dr17_net_conductance_ff_hot (-224.6 uS) and by startup (1.6 us, unsettled), ota_supply_bias by dr16_ota_gain_ff_hot_low_supply (33.96 dB), resonator_uncrossed by dr10_sndr_model_typical (51.27 dB), cal_sar_polarity by logic_bench, retime_single_flop (both DAC lines from one dfxbp's q and q_n) by dr32_dac_skew (-41.0 ps at tt sample 4), and layout_input_finger, layout_comparator_input, layout_dac_leg and layout_bank_bitline by LVS in their cells' configurations.
 
-The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold in earlier runs, and the cause was not found. In the CI run of 856d4fa one of the five samples of dr22_offset (tt, vin 0, sample 3) gave no value, because DOUT stood between the rails 10 ns after one clock edge, where the conversion's post script reads it: the loop comparator decided 9.98 ns after the edge and its output fell again 13.0 ns after it, as a slow decision that leaves the latch's q and qb both high resolved at the reset. The row is reported and gates nothing, and the find stands in signoff/pending (dout_read_after_slow_decision). The clean-clone .ci/run of 10d32bb, whose changes after 856d4fa are comments, documents and a refactor of the model bench's tone bins, passed on the same machine (1,532 s of wall time, 9,812 s of user and system time). Every figure but the conversions repeated, the calibration, startup and supply rows in their last digits. Its conversions were not bit-exact with those of 856d4fa (tt at vin 0 read -0.024 against +0.315 %FS, ss_cold at vin -0.5 +0.279 against -0.024 %FS), and all five dr22_offset samples gave a value there (-0.654 to +0.218 %FS).
+The conversion deck integrates with gear at the usual truncation tolerance and KLU, with ngspice's device bypass left off as in every deck, because it moved the comparators' decisions near their thresholds (doc/failures.md, Benches). Its figures move by up to a few hundredths of a percent of full scale from one solver setting to another, as the bit pattern of a delta-sigma loop follows any change of the time steps. It is not bit-exact from run to run either at ss_cold in earlier runs, and the cause was not found. In the CI run of 856d4fa one of the five samples of dr22_offset (tt, vin 0, sample 3) gave no value, because DOUT stood between the rails 10 ns after one clock edge, where the conversion's post script reads it: the loop comparator decided 9.98 ns after the edge and its output fell again 13.0 ns after it, as a slow decision that leaves the latch's q and qb both high resolved at the reset. The row is reported and gates nothing, and the find stands in signoff/pending (dout_read_after_slow_decision). The clean-clone .ci/run of 10d32bb, whose changes after 856d4fa are comments, documents and a refactor of the model bench's tone bins, passed on the same machine (1,532 s of wall time, 9,812 s of user and system time). Every figure but those of the conversion runs (conversion, supply current, dr22_offset) repeated, the calibration and startup rows to their last digits. Its conversions were not bit-exact with those of 856d4fa (tt at vin 0 read -0.024 against +0.315 %FS, ss_cold at vin -0.5 +0.279 against -0.024 %FS), and all five dr22_offset samples gave a value there (-0.654 to +0.218 %FS).
 
 The OTA holds 40 dB at all 46 crossings of the specified range (41.09 dB worst at ff, 1.62 V, 85 C, passives high, ota_dc on the extracted OTA without mismatch at 63c0ea5, doc/crossed.md) and in 100 samples at each locked corner (43.82 dB worst at ff_hot sample 25, `make mc` at 63c0ea5, doc/mc.md), both with the comparator, DAC and banks still from their schematics, and the 43 dB aimed at for the worst crossing is missed at the three crossings of 1.62 V and 85 C with passives high. Its budget is in doc/ota.md. The loop design (`make loop` at 25b21ba) gives a worst quantization-limited peak SQNR of 59.13 dB with the delays that loop_delay measures at tt on the drawn comparator and DAC and 59.01 dB with the ss_cold ones, under its 60 dB design target. signoff/pending lists the review cases that are not built yet (DR30, DR31), the comparator's delay budget and CI's cost. On the machine of the CI run of 856d4fa, .ci/run on clean clones took 10,288 s of user and system time and 1,604 s of wall time for 856d4fa, and 10,750 s and 1,715 s for the landed 3da390a, so the DAC's retiming, the dac_edges rows and their planted fault cost no measurable CPU (0.96 of 3da390a). 1e1b4ea, against which ci_cost_drawn is set, was not run on that machine.
 
